@@ -1,0 +1,167 @@
+"""Transistor modules"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from rutile.netlist import Device
+from rutile.tech import Tech
+
+
+@dataclass(frozen=True)
+class Rules:
+    """Rule values the module and frame geometry need, in nm."""
+
+    grid: int
+    margin: int            # box edge to active, half the active space
+    end: int               # active edge to gate edge past an end contact
+    contacted: int         # gate edge to gate edge across a contact column
+    plain: int             # gate edge to gate edge across a shared column without contact
+    cont: int
+    cont_space: int
+    cont_active: int       # active enclosure of a contact
+    cont_poly: int         # poly enclosure of a contact
+    cont_gate: int         # contact on active to gate
+    gate_cont_active: int  # contact on poly to active
+    endcap: int
+    poly_width: int
+    poly_space: int
+    poly_active: int
+    m1_width: int
+    m1_space: int
+    m1_endcap: int
+    m1_area: int           # nm2
+
+    @classmethod
+    def from_tech(cls, tech: Tech) -> "Rules":
+        grid = tech.nm("grid")
+        half_space = tech.nm("active_space") / 2
+        cont, cont_active, cont_gate = tech.nm("cont_size"), tech.nm("cont_active_enclosure"), tech.nm("active_cont_poly_space")
+        return cls(
+            grid=grid,
+            margin=int(-(-half_space // grid) * grid),
+            end=max(cont_active + cont + cont_gate, tech.nm("active_sd_extension")),
+            contacted=2 * cont_gate + cont,
+            plain=tech.nm("poly_space"),
+            cont=cont,
+            cont_space=tech.nm("cont_space"),
+            cont_active=cont_active,
+            cont_poly=tech.nm("cont_poly_enclosure"),
+            cont_gate=cont_gate,
+            gate_cont_active=tech.nm("poly_cont_active_space"),
+            endcap=tech.nm("poly_endcap"),
+            poly_width=tech.nm("poly_width"),
+            poly_space=tech.nm("poly_space"),
+            poly_active=tech.nm("poly_active_space"),
+            m1_width=tech.nm("m1_width"),
+            m1_space=tech.nm("m1_space"),
+            m1_endcap=tech.nm("m1_cont_endcap"),
+            m1_area=int(round(tech.um("m1_area") * 1e6)),
+        )
+
+
+@dataclass(frozen=True)
+class Frame:
+    """Vertical plan of the row, in nm."""
+
+    height: int
+    n_top: int       # NMOS actives end here, at the channel
+    p_bottom: int    # PMOS actives start here
+    n_floor: int     # lowest NMOS active edge
+    p_ceiling: int   # highest PMOS active edge
+
+    @classmethod
+    def from_tech(cls, tech: Tech) -> "Frame":
+        row = tech.row
+        tie_half = row.tie_width // 2
+        return cls(
+            height=row.height,
+            n_top=row.nwell_bottom - tech.nm("nwell_nactive_space"),
+            p_bottom=max(row.nwell_bottom + tech.nm("nwell_pactive_enclosure"),
+                         row.psd_band_bottom + tech.nm("psd_pgate_enclosure")),
+            n_floor=max(tie_half + tech.nm("active_space"), row.psd_tie_top + tech.nm("psd_ngate_space")),
+            p_ceiling=min(row.height - tie_half - tech.nm("active_space"),
+                          row.psd_band_top - tech.nm("psd_pgate_enclosure")),
+        )
+
+    def band_room(self, band: str) -> int:
+        return self.n_top - self.n_floor if band == "n" else self.p_ceiling - self.p_bottom
+
+    def active_span(self, band: str, width: int) -> tuple[int, int]:
+        if band == "n":
+            return self.n_top - width, self.n_top
+        return self.p_bottom, self.p_bottom + width
+
+
+@dataclass(frozen=True)
+class Module:
+    """One way to draw a device: finger count and source/drain flip.
+
+    x values are box-relative nm; the box carries half the active space on
+    each side so that two boxes side by side are legal.
+    """
+
+    device: str
+    band: str
+    fingers: int
+    flip: bool
+    width: int
+    height: int                 # active height of one finger
+    gate_net: str
+    column_nets: tuple
+    columns: tuple              # diffusion column centres
+    gates: tuple                # gate centres
+    gate_length: int
+
+    @property
+    def left_net(self) -> str:
+        return self.column_nets[0]
+
+    @property
+    def right_net(self) -> str:
+        return self.column_nets[-1]
+
+    @property
+    def name(self) -> str:
+        return f"{self.device}.f{self.fingers}{'r' if self.flip else ''}"
+
+
+def build_module(rules: Rules, device: Device, fingers: int, flip: bool) -> Module:
+    if fingers < 1:
+        raise ValueError(f"{device.name}: a module needs at least one finger")
+    if device.w % fingers:
+        raise ValueError(f"{device.name}: width {device.w} nm does not split into {fingers} fingers")
+    length = device.l
+    first, second = (device.d, device.s) if flip else (device.s, device.d)
+    nets = tuple(first if i % 2 == 0 else second for i in range(fingers + 1))
+
+    # columns and gates from the left box edge
+    x0 = rules.margin
+    gates, columns = [], []
+    columns.append(x0 + rules.cont_active + rules.cont // 2)
+    gate_left = x0 + rules.end
+    for i in range(fingers):
+        gates.append(gate_left + length // 2)
+        gate_right = gate_left + length
+        columns.append(gate_right + rules.cont_gate + rules.cont // 2)
+        gate_left = gate_right + rules.contacted
+    active = 2 * rules.end + fingers * length + (fingers - 1) * rules.contacted
+    return Module(device=device.name, band=device.kind, fingers=fingers, flip=flip,
+                  width=active + 2 * rules.margin, height=device.w // fingers, gate_net=device.g,
+                  column_nets=nets, columns=tuple(columns), gates=tuple(gates), gate_length=length)
+
+
+def modules_for(rules: Rules, device: Device, fingers=(1,), flips=(False, True)) -> list[Module]:
+    return [build_module(rules, device, f, flip) for f in fingers for flip in flips]
+
+
+def overlap(rules: Rules, left: Module, right: Module, contacted: bool = True) -> int:
+    """How far the right box slides into the left one when they share a column.
+
+    Zero unless both lie in one band and the facing columns carry one net.
+    A shared column without a contact brings the gates to poly spacing.
+    """
+    if left.band != right.band or left.right_net != right.left_net:
+        return 0
+    alone = 2 * (rules.end + rules.margin)
+    return alone - (rules.contacted if contacted else rules.plain)
