@@ -13,7 +13,7 @@ class Rules:
     """Rule values the module and frame geometry need, in nm."""
 
     grid: int
-    margin: int            # box edge to active, half the active space
+    margin: int            # box edge to active: half the active space, or what the pSD edge needs
     end: int               # active edge to gate edge past an end contact
     contacted: int         # gate edge to gate edge across a contact column
     plain: int             # gate edge to gate edge across a shared column without contact
@@ -39,7 +39,8 @@ class Rules:
         cont, cont_active, cont_gate = tech.nm("cont_size"), tech.nm("cont_active_enclosure"), tech.nm("active_cont_poly_space")
         return cls(
             grid=grid,
-            margin=int(-(-half_space // grid) * grid),
+            margin=max(int(-(-half_space // grid) * grid),
+                       tech.nm("psd_active_enclosure") - tech.row.psd_overhang),
             end=max(cont_active + cont + cont_gate, tech.nm("active_sd_extension")),
             contacted=2 * cont_gate + cont,
             plain=tech.nm("poly_space"),

@@ -1,0 +1,186 @@
+"""Device placement"""
+
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from rutile.modules import Frame, Rules
+from rutile.place.bstar import band_span
+from rutile.place.genetic import Problem, needs_contact, optimise
+from rutile.tech import Tech, load
+from rutile.template import Template, TemplateError, read
+
+__all__ = ["Placement", "place", "command", "needs_contact"]
+
+
+@dataclass
+class Placement:
+    cell: str
+    modules: dict      # device -> chosen Module
+    x: dict            # device -> box left, nm
+    level: dict        # device -> level in its band, nm
+    order: list        # preorder
+    width: int         # packed width, nm
+    sites: int         # width in whole sites
+    shared: list       # (left device, right device, net, contacted)
+    history: list      # best fitness per generation
+    candidates: int
+    cpu_seconds: float
+    operations: int    # contour operations of the best packing
+
+
+def place(template: Template, tech: Tech, seed: int | None = None) -> Placement:
+    """Choose a module per device and pack the template's tree."""
+    if template.instances:
+        names = ", ".join(i.name for i in template.instances)
+        raise TemplateError(f"{template.path}: placement takes devices only, not the instances {names}")
+    counts = template.genetic
+    missing = [key for key in ("population", "generations") if key not in counts]
+    if missing:
+        raise TemplateError(f"{template.path}: [genetic] has no {' or '.join(missing)}")
+
+    problem = Problem(template, Rules.from_tech(tech), Frame.from_tech(tech))
+    search = optimise(problem, counts["population"], counts["generations"],
+                      template.seed if seed is None else seed)
+    best = search.best
+    packing = best.packing
+    site = tech.row.site
+    return Placement(cell=template.cell, modules=best.modules, x=packing.x, level=packing.level,
+                     order=packing.order, width=packing.width, sites=-(-packing.width // site),
+                     shared=best.shared, history=search.history, candidates=search.candidates,
+                     cpu_seconds=search.cpu_seconds, operations=packing.operations)
+
+
+def command(template_path, seed: int | None = None) -> Placement:
+    """Place a template and write its placement, report and picture."""
+    template_path = Path(template_path)
+    template = read(template_path)
+    tech = load()
+    placement = place(template, tech, seed)
+    used_seed = template.seed if seed is None else seed
+
+    folder = template_path.resolve().parent.parent / "build" / "place" / template.cell
+    folder.mkdir(parents=True, exist_ok=True)
+    write_json(placement, used_seed, folder / "placement.json")
+    write_report(placement, tech, used_seed, folder / "report.md")
+    draw(placement, tech, folder / "placement.png")
+
+    row = tech.row
+    print(f"place: {placement.cell} packed {placement.width / 1000:.3f} um in {placement.sites} sites "
+          f"({placement.sites * row.site / 1000:.2f} um), {len(placement.shared)} shared columns, "
+          f"{placement.candidates} candidates, {placement.cpu_seconds:.2f} s CPU -> {folder}")
+    return placement
+
+
+def write_json(placement: Placement, seed: int, path: Path):
+    data = {
+        "cell": placement.cell,
+        "seed": seed,
+        "modules": {name: {"name": m.name, "fingers": m.fingers, "flip": m.flip, "band": m.band}
+                    for name, m in placement.modules.items()},
+        "x": placement.x,
+        "level": placement.level,
+        "order": placement.order,
+        "width": placement.width,
+        "sites": placement.sites,
+        "shared": [list(joint) for joint in placement.shared],
+        "history": placement.history,
+        "candidates": placement.candidates,
+        "cpu_seconds": placement.cpu_seconds,
+        "operations": placement.operations,
+    }
+    path.write_text(json.dumps(data, indent=2) + "\n")
+
+
+def write_report(placement: Placement, tech: Tech, seed: int, path: Path):
+    row = tech.row
+    cell_width = placement.sites * row.site
+    area = cell_width * row.height / 1e6
+    lines = [
+        f"# {placement.cell} placement",
+        "",
+        f"The devices of {placement.cell} are packed into {placement.width / 1000:.3f} um, which "
+        f"rounds up to {placement.sites} sites of {row.site / 1000:.2f} um. "
+        f"The cell is {cell_width / 1000:.2f} um wide and {row.height / 1000:.2f} um high.",
+        "",
+        "| quantity | value |",
+        "| --- | --- |",
+        f"| packed width | {placement.width / 1000:.3f} um |",
+        f"| cell width | {cell_width / 1000:.2f} um ({placement.sites} sites) |",
+        f"| cell area | {area:.2f} um2 |",
+        f"| shared columns | {len(placement.shared)} |",
+        f"| seed | {seed} |",
+        f"| candidates evaluated | {placement.candidates} |",
+        f"| CPU time | {placement.cpu_seconds:.3f} s |",
+        f"| contour operations | {placement.operations} |",
+        "",
+        "## Modules",
+        "",
+        "| device | module | band | x (um) | level (um) |",
+        "| --- | --- | --- | --- | --- |",
+    ]
+    for name in placement.order:
+        module = placement.modules[name]
+        lines.append(f"| {name} | {module.name} | {module.band} | {placement.x[name] / 1000:.3f} | "
+                     f"{placement.level[name] / 1000:.3f} |")
+    lines += ["", "## Shared columns", ""]
+    if placement.shared:
+        lines += ["| left | right | net | contact |", "| --- | --- | --- | --- |"]
+        lines += [f"| {left} | {right} | {net} | {'yes' if contacted else 'no'} |"
+                  for left, right, net, contacted in placement.shared]
+    else:
+        lines.append("No two neighbours share a diffusion column.")
+    lines += ["", "## Best fitness per generation", "",
+              "Fitness is the packed width in nm plus the penalties for band overflow, "
+              "gate misalignment and wire length. Generation 0 is the random first population.",
+              "", "| generation | best fitness |", "| --- | --- |"]
+    lines += [f"| {number} | {fitness:.1f} |" for number, fitness in enumerate(placement.history)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def draw(placement: Placement, tech: Tech, path: Path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.patches import Rectangle
+
+    frame = Frame.from_tech(tech)
+    margin = Rules.from_tech(tech).margin
+    row = tech.row
+    scale = 1e-3
+    cell_width = placement.sites * row.site
+    figure, axes = plt.subplots(figsize=(max(4.0, cell_width / 600), 6))
+
+    # draw the row frame and the well edge
+    axes.add_patch(Rectangle((0, 0), cell_width * scale, row.height * scale, fill=False, color="black"))
+    axes.axhline(row.nwell_bottom * scale, color="gray", linestyle="--", linewidth=0.8)
+    axes.axhspan(row.nwell_bottom * scale, row.height * scale, color="khaki", alpha=0.25)
+
+    # draw modules, actives and gates
+    colours = {"n": "tab:green", "p": "tab:orange"}
+    for name in placement.order:
+        module = placement.modules[name]
+        x, level = placement.x[name], placement.level[name]
+        bottom, top = band_span(frame, module.band, level, module.height)
+        axes.add_patch(Rectangle((x * scale, bottom * scale), module.width * scale, (top - bottom) * scale,
+                                 fill=False, edgecolor=colours[module.band], linestyle=":"))
+        axes.add_patch(Rectangle(((x + margin) * scale, bottom * scale), (module.width - 2 * margin) * scale,
+                                 (top - bottom) * scale, color=colours[module.band], alpha=0.35))
+        for gate in module.gates:
+            axes.plot([(x + gate) * scale] * 2, [(bottom - 180) * scale, (top + 180) * scale],
+                      color="red", linewidth=1.0)
+        label_y = bottom - 350 if module.band == "n" else top + 250
+        axes.text((x + module.width / 2) * scale, label_y * scale, f"{name}\n{module.gate_net}",
+                  ha="center", va="center", fontsize=7)
+
+    axes.set_xlim(-0.3, cell_width * scale + 0.3)
+    axes.set_ylim(-0.3, row.height * scale + 0.3)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title(f"{placement.cell}: {placement.sites} sites, {len(placement.shared)} shared columns")
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+    plt.close(figure)

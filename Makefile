@@ -1,0 +1,38 @@
+# rutile library
+
+PYTHON ?= python3
+CELLS = rut_maj3_1
+
+VENV = .venv
+RUTILE = $(VENV)/bin/rutile
+PYTEST = $(VENV)/bin/pytest
+STAGE = $(PYTHON) tools/stage.py
+
+# The stamp is touched only after pip succeeds, so a failed install is retried on the next run.
+INSTALLED = $(VENV)/installed
+
+.PHONY: library check views clean
+
+library: $(INSTALLED)
+	$(RUTILE) schem $(CELLS)
+	$(RUTILE) build --no-decks $(CELLS)
+
+# Cells are generated without the kit decks because sign-off runs DRC and LVS once.
+check: $(INSTALLED)
+	$(STAGE) pytest -- $(PYTEST) -n auto -p no:cacheprovider
+	$(STAGE) schem -- $(RUTILE) schem $(CELLS)
+	$(STAGE) cells -- $(RUTILE) build --no-decks $(CELLS)
+	$(STAGE) signoff -- signoff run signoff/rutile.toml
+
+$(INSTALLED): pyproject.toml
+	$(STAGE) install -- sh -c '$(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install --disable-pip-version-check -e ".[test]"'
+	touch $@
+
+# CI never runs this target, so the rebuilt check compares the committed views with a fresh build.
+# Liberty (lib/) and Verilog (verilog/) are copied here too once rutile char and rutile verilog write them.
+views:
+	mkdir -p lef
+	cp build/lef/*.lef lef/
+
+clean:
+	rm -rf build

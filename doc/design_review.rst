@@ -1,0 +1,135 @@
+Design review findings
+======================
+
+The design review of the architecture found fifteen ways in which the plan could fail, in ordinary operation (R1 to R5), at limits and errors (L1 to L5) and in the time budget (B1 to B5). This table gives each finding's failing case, the fix that the architecture now holds, the test or run that covers it and its status. A row is covered once that test or run is part of ``make check``. Rows for parts that are not built yet stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1
+     - With one contour for the whole row and the PMOS chain above the root, preorder packs every PMOS device before the second NMOS, so the PMOS devices drop into the NMOS band. A PMOS wider than its NMOS breaks a simple pairing too.
+     - high
+     - Each band has its own contour with a fixed floor, a device's type picks its band, and a nested instance raises both contours.
+     - tests/test_bstar.py, on the two trees of R1 (the PMOS chain above the root, and a PMOS wider than its NMOS)
+     - covered
+   * - R2
+     - The channel between filled bands holds one Metal1 track, which the gate-contact pads occupy, so D, CLK and the copies' outputs cannot cross a flip-flop copy in Metal1.
+     - high
+     - Nets that cross another copy run in Metal2 under OBS, and each copy drives the voter through its own output inverter.
+     - sign-off drc, lef and routed on rut_tmrdff_1
+     - open, not built yet
+   * - R3
+     - The budget lines added up to more than the 60 minutes that CI is given.
+     - high
+     - Superseded by B1 to B4.
+     - the per-stage table printed by .ci/run, as for B1 to B4
+     - open, not built yet
+   * - R4
+     - With the kit's xschemrc, ``xschem -n -s -q`` comments out the ``.subckt`` and ``.ends`` lines and writes into the working folder, which leaves LVS and extraction without a cell or a port order.
+     - medium
+     - ``rutile schem`` adds ``--tcl 'set top_is_subckt 1'`` and ``-o build/schem``.
+     - tests/test_schem.py, which exports rut_maj3_1 and reads a ``.subckt`` with the symbol's port order
+     - covered
+   * - R5
+     - Every storage node connects only devices of its own copy and placement fixes where they sit, so dropping the separation term from the routing cost may leave the spacing figure unchanged and the fault uncaught.
+     - medium
+     - The fault runs the spacing study on a test template in tests/cases/ in which two copies' critical nets share a channel. The patched rut_tmrdff_1 is built once and its spacing figure is written in this row.
+     - the separation fault's ``[[fault]]`` entry and this row
+     - open, not built yet
+   * - L1
+     - The template holds no connectivity, so a path removed from it is either routed again (LVS stays clean) or stops the build, which sign-off does not count as a catch.
+     - high
+     - The patch goes into the layout writer and leaves out one wire of the voter's inner net in rut_maj3_1.
+     - the ``voter_node_cut`` fault (tests/faults/voter_node_cut.patch, ``fails = "lvs"``), fault entry in signoff/rutile.toml
+     - covered once the fault's run is recorded
+   * - L2
+     - The separation fault, found again by the limits pass. It is the case of R5.
+     - as R5
+     - As R5.
+     - as R5
+     - open, not built yet
+   * - L3
+     - Contour packing never overlaps, so a packer with its preorder rule reversed builds a mirrored band that is still legal, and a build that stops on a deck error is no catch.
+     - high
+     - The root is at the origin, every node lies at x of 0 or more, and the row frame is drawn from 0 to the packed width with no translation. A reversed rule then puts devices at negative x, outside the frame, its well and its implants. Faults build with ``rutile build --no-decks``.
+     - the ``preorder_reversed`` fault (tests/faults/preorder_reversed.patch, ``fails = "drc"``), fault entry in signoff/rutile.toml
+     - covered once the fault's run is recorded
+   * - L4
+     - A bisection of setup and hold over the kit's range takes about 640 runs for rut_tmrdff_1 at one corner, which is 44 CPU-min.
+     - high
+     - Constraint tables of four data slews by two clock slews, each search started from its neighbour's value, and a secant on clock-to-Q push-out with at most four runs.
+     - the per-stage CPU table printed by .ci/run (characterisation stage)
+     - open, not built yet
+   * - L5
+     - ``rutile char`` and ``rutile verilog`` wrote into the committed folders during ``make check``, so the rebuilt check compared a fresh build with itself.
+     - medium
+     - Every command writes only under build/. ``make views`` copies to lef/, lib/ and verilog/, and CI never runs it. It copies LEF so far.
+     - a test in which a stale committed Liberty file fails ``signoff run --only rebuilt``
+     - open, not built yet
+   * - B1
+     - The budget table gave 107 to 142 CPU-min against a limit of 100. It left out install, pytest and xschem, and it ran the kit decks and the routed check twice.
+     - high
+     - Each budget line is runs times a measured unit cost. ``make check`` runs neither the kit decks of ``rutile build`` nor a second sign-off.
+     - the Makefile's ``check`` target and the per-stage table printed by .ci/run
+     - covered
+   * - B2
+     - Characterising the four TMR flip-flops at two corners with an 8-step bisection takes 7,290 runs, 134 to 180 CPU-min instead of 40.
+     - high
+     - As L4, which gives about 3,000 runs and 57 CPU-min.
+     - the per-stage table and the run count in the characterisation report
+     - open, not built yet
+   * - B3
+     - Patches to the packer and the routing cost touch every cell, and the voter is nested in four flip-flops, so fault runs that rebuild the library cost about 100 CPU-min.
+     - high
+     - Each fault regenerates one cell, and the separation fault uses a test template, which gives about 12 CPU-min.
+     - the per-stage table (sign-off stage)
+     - open, not built yet
+   * - B4
+     - Sign-off needs about 70 CPU-min, mostly logic and arcs (23), SEU by bisection (31) and toggle (9).
+     - high
+     - The SEU and toggle searches start from a good guess and take at most five runs.
+     - the per-stage table (sign-off stage)
+     - open, not built yet
+   * - B5
+     - A full region check with separation takes 78 ms on a TMR-sized cell, so 5 CPU-min of routing allows only about 3,800 candidates.
+     - medium
+     - The router checks a window around each mutated wire and the whole cell once per generation. Each template states population times generations.
+     - the candidate count and CPU time in build/cells/CELL/report.md
+     - covered
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification found three more cases. Nothing was simulated for them, because none of the parts they concern is built yet. Each rule below is written into the reason of the pending row of the part it concerns, in signoff/pending, so it is met when that part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 20 10
+
+   * - case
+     - failing case
+     - rule for the part
+     - pending row
+     - status
+   * - 1
+     - The filter's Liberty function is a buffer's, so buffer removal in setup repair may delete it and hold repair may insert it as a delay cell. The routed block then passes without its filter.
+     - rut_filt_1 and rut_filt_2 are dont_touch and dont_use in Liberty, their instances are dont_touch in the block flow, and the block fails when an instantiated rutile cell is missing from its final netlist.
+     - release:cell:rut_filt_1, release:cell:rut_filt_2
+     - not built yet
+   * - 2
+     - High pulses are blocked up to the chain's rising delay and low pulses up to its falling delay. A bench that only pulses A up from 0 may report the wider of the two and pass while a narrower low pulse reaches Y.
+     - The filter bench applies high pulses from A = 0 and low pulses from A = 1, and reports the smaller suppressed width and the larger passed width.
+     - rutile:spec:suppress_rut_filt_1, pass_rut_filt_1, suppress_rut_filt_2, pass_rut_filt_2
+     - not built yet
+   * - 3
+     - rut_tmrdff_2 nesting the 1x voter has the output stage of rut_tmrdff_1, yet it passes its rows at the same load and its Liberty load range is doubled.
+     - rut_tmrdff_2 nests the rut_maj3_2 template, and its Q transition at twice the load is compared with that of rut_tmrdff_1 at the normal load.
+     - release:cell:rut_tmrdff_2
+     - not built yet

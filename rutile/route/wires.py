@@ -1,0 +1,201 @@
+"""Terminals and two-pin wires"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+SUPPLIES = {"VDD": "p", "VSS": "n"}
+
+
+@dataclass(frozen=True)
+class Box:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def clamp(self, x: int, y: int) -> tuple[int, int]:
+        return min(max(x, self.x0), self.x1), min(max(y, self.y0), self.y1)
+
+    def distance(self, other: "Box") -> int:
+        dx = max(0, other.x0 - self.x1, self.x0 - other.x1)
+        dy = max(0, other.y0 - self.y1, self.y0 - other.y1)
+        return dx + dy
+
+    @property
+    def centre(self) -> tuple[int, int]:
+        return (self.x0 + self.x1) // 2, (self.y0 + self.y1) // 2
+
+
+@dataclass
+class Terminal:
+    """A place a wire can end: a diffusion column, a gate, a rail or a pin."""
+
+    key: str
+    net: str
+    kind: str                     # diff, gate, rail, pin
+    band: str = ""
+    x: int = 0                    # column or gate centre
+    active: tuple = (0, 0)        # active span in y (diff, gate)
+    areas: dict = field(default_factory=dict)   # layer -> Box of legal end points
+    names: tuple = ()             # device terminals it stands for (MN2.d, MN3.s)
+
+    def area(self, layer: str) -> Box:
+        if layer not in self.areas:
+            raise KeyError(f"terminal {self.key} takes no {layer} wire")
+        return self.areas[layer]
+
+
+@dataclass
+class Wire:
+    net: str
+    layer: str
+    start: str                    # terminal keys
+    end: str
+    points: list                  # inner points, nm
+    width: int
+    template: bool = False
+
+
+@dataclass
+class Plan:
+    """Everything the router and the GDS writer need about a placed cell."""
+
+    cell: str
+    width: int
+    height: int
+    terminals: dict               # key -> Terminal
+    by_name: dict                 # device terminal name -> key
+    actives: list                 # (band, x0, y0, x1, y1)
+    gates: list                   # (key, net, x, y0, y1, length)
+    ports: list
+    net_classes: dict
+    plain_columns: list = field(default_factory=list)   # shared columns without contact
+
+    def net_terminals(self, net: str) -> list:
+        return [t for t in self.terminals.values() if t.net == net]
+
+
+def build_plan(placement, netlist, template, rules, frame, site: int, pins=()) -> Plan:
+    """Terminals, actives and gates of a placed cell, in absolute nm."""
+    width = placement.sites * site
+    height = frame.height
+    terminals, by_name, actives, gates = {}, {}, [], []
+
+    # channel range for gate contacts
+    chan_lo = frame.n_top + rules.gate_cont_active + rules.cont // 2
+    chan_hi = frame.p_bottom - rules.gate_cont_active - rules.cont // 2
+    plain = {(a, b) for a, b, net, contacted in placement.shared if not contacted}
+    plain_columns = []
+
+    for device_name, module in placement.modules.items():
+        device = netlist.devices[device_name]
+        x0 = placement.x[device_name]
+        level = placement.level[device_name]
+        if module.band == "n":
+            top = frame.n_top - level
+            span = (top - module.height, top)
+        else:
+            bottom = frame.p_bottom + level
+            span = (bottom, bottom + module.height)
+        actives.append((module.band, x0 + rules.margin, span[0], x0 + module.width - rules.margin, span[1]))
+
+        # gates
+        for index, gx in enumerate(module.gates):
+            key = f"{device_name}.g{index}" if module.fingers > 1 else f"{device_name}.g"
+            x = x0 + gx
+            gates.append((key, device.g, x, span[0], span[1], module.gate_length))
+            terminals[key] = Terminal(
+                key=key, net=device.g, kind="gate", band=module.band, x=x, active=span,
+                areas={"Metal1": Box(x - 150, chan_lo, x + 150, chan_hi),
+                       "GatPoly": Box(x, 0, x, height)},
+                names=(key,))
+            by_name[key] = key
+
+        # diffusion columns
+        last = len(module.columns) - 1
+        for index, cx in enumerate(module.columns):
+            net = module.column_nets[index]
+            side = "s" if (index % 2 == 0) != module.flip else "d"
+            name = f"{device_name}.{side}"
+            left_pair = index == 0 and any(b == device_name for a, b in plain)
+            right_pair = index == last and any(a == device_name for a, b in plain)
+            x = x0 + cx
+            if left_pair or right_pair:
+                plain_columns.append((module.band, x, net))
+                by_name.setdefault(name, None)
+                continue
+            key = f"{module.band}{x}"
+            lo = span[0] + rules.cont_active + rules.cont // 2
+            hi = span[1] - rules.cont_active - rules.cont // 2
+            if key in terminals:
+                terminal = terminals[key]
+                if terminal.net != net:
+                    raise ValueError(f"column {key} holds {terminal.net} and {net}")
+                terminal.names = terminal.names + (name,)
+            else:
+                terminals[key] = Terminal(key=key, net=net, kind="diff", band=module.band, x=x,
+                                          active=span, areas={"Metal1": Box(x, lo, x, hi)}, names=(name,))
+            by_name[name] = key
+
+    # rails
+    for net, band in SUPPLIES.items():
+        y = 0 if net == "VSS" else height
+        terminals[net] = Terminal(key=net, net=net, kind="rail", areas={"Metal1": Box(0, y, width, y)}, names=(net,))
+        by_name[net] = net
+
+    # pins
+    grid = rules.grid
+    for pin in pins:
+        x = int(round(pin.x * width / grid)) * grid
+        y = int(round(pin.y * height / grid)) * grid
+        key = f"pin.{pin.net}"
+        terminals[key] = Terminal(key=key, net=pin.net, kind="pin",
+                                  areas={"Metal1": Box(x - 300, y - 300, x + 300, y + 300)}, names=(key,))
+        terminals[key].x = x
+        by_name[key] = key
+
+    classes = {net: template.net_class(net) for net in netlist.nets}
+    return Plan(cell=placement.cell, width=width, height=height, terminals=terminals, by_name=by_name,
+                actives=actives, gates=gates, ports=list(netlist.ports), net_classes=classes,
+                plain_columns=plain_columns)
+
+
+def spanning_wires(plan: Plan, net: str, preferred: set) -> list:
+    """Two-pin wires of a net from a minimum spanning tree over its terminals.
+
+    A pair named by a template path costs nothing, so the tree takes it, and
+    every supply column goes straight to its rail.
+    """
+    terms = plan.net_terminals(net)
+    if len(terms) < 2:
+        return []
+
+    def cost(a: Terminal, b: Terminal) -> int:
+        if frozenset((a.key, b.key)) in preferred:
+            return 0
+        if net in SUPPLIES and (a.kind == "rail" or b.kind == "rail"):
+            return 0
+        if net in SUPPLIES:
+            return 10 ** 9
+        layer_a = "Metal1" if "Metal1" in a.areas else next(iter(a.areas))
+        layer_b = "Metal1" if "Metal1" in b.areas else next(iter(b.areas))
+        return a.area(layer_a).distance(b.area(layer_b))
+
+    # Prim over the terminals
+    inside = {terms[0].key}
+    edges = []
+    by_key = {t.key: t for t in terms}
+    while len(inside) < len(terms):
+        best = None
+        for a in inside:
+            for b in by_key:
+                if b in inside:
+                    continue
+                c = cost(by_key[a], by_key[b])
+                if best is None or (c, a, b) < best:
+                    best = (c, a, b)
+        _, a, b = best
+        inside.add(b)
+        edges.append((a, b))
+    return edges

@@ -1,0 +1,247 @@
+"""Template reader"""
+
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from rutile.netlist import NetlistError, Subckt, read_subckt
+
+SECTIONS = {"cell", "schematic", "seed", "genetic", "routing", "device", "tree",
+            "group", "pin", "net", "path", "instance"}
+LAYERS = {"Metal1", "GatPoly", "Metal2"}
+NET_CLASSES = {"sensitive", "immune", "generating"}
+GROUP_KINDS = {"symmetry", "matching"}
+
+
+class TemplateError(Exception):
+    """A template can't be read or disagrees with its schematic."""
+
+
+@dataclass
+class DeviceSpec:
+    name: str
+    fingers: list
+    flips: list
+
+
+@dataclass
+class PinSpec:
+    net: str
+    x: float
+    y: float
+
+
+@dataclass
+class NetSpec:
+    name: str
+    kind: str = "immune"
+    copy: int | None = None
+
+
+@dataclass
+class PathSpec:
+    net: str
+    layer: str
+    points: list
+    start: str | None = None
+    end: str | None = None
+    width: float | None = None
+
+
+@dataclass
+class GroupSpec:
+    kind: str
+    devices: list
+
+
+@dataclass
+class InstanceSpec:
+    name: str
+    template: str
+
+
+@dataclass
+class Template:
+    path: Path
+    cell: str
+    schematic: str
+    seed: int
+    genetic: dict
+    routing: dict
+    devices: dict
+    tree: dict                  # node -> {"above": name | None, "right": name | None}
+    root: str
+    groups: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
+    nets: dict = field(default_factory=dict)
+    paths: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+    netlist: Subckt | None = None
+
+    def net_class(self, net: str) -> str:
+        spec = self.nets.get(net)
+        return spec.kind if spec else "immune"
+
+
+def _fail(path, message):
+    raise TemplateError(f"{path}: {message}")
+
+
+def _counts(path, table, name):
+    if not isinstance(table, dict):
+        _fail(path, f"[{name}] must be a table")
+    for key, number in table.items():
+        if not isinstance(number, int) or isinstance(number, bool) or number < 1:
+            _fail(path, f"[{name}] {key} must be a whole count of 1 or more, not {number!r}")
+    return dict(table)
+
+
+def _fraction(path, where, number):
+    if not isinstance(number, (int, float)) or not 0.0 <= number <= 1.0:
+        _fail(path, f"{where}: {number!r} is not a fraction of the cell")
+    return float(number)
+
+
+def default_netlist(template_path: Path, cell: str) -> Path:
+    root = template_path.resolve().parent.parent
+    return root / "build" / "schem" / f"{cell}.spice"
+
+
+def read(path: str | Path, netlist: Subckt | str | Path | None = None) -> Template:
+    """Read a template and hold it against the schematic's netlist."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise TemplateError(f"missing template {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TemplateError(f"{path}: garbled TOML: {error}") from None
+
+    unknown = sorted(set(data) - SECTIONS)
+    if unknown:
+        _fail(path, f"unknown section {', '.join(unknown)}")
+    for key in ("cell", "schematic", "seed", "device", "tree"):
+        if key not in data:
+            _fail(path, f"missing '{key}'")
+    cell = data["cell"]
+    if not isinstance(data["seed"], int):
+        _fail(path, "seed must be a whole number")
+
+    # schematic netlist
+    if netlist is None:
+        netlist = default_netlist(path, cell)
+    if not isinstance(netlist, Subckt):
+        try:
+            netlist = read_subckt(netlist, cell)
+        except NetlistError as error:
+            raise TemplateError(f"{path}: {error} (run 'rutile schem {cell}' first)") from None
+
+    # devices
+    devices = {}
+    for entry in data["device"]:
+        name = entry.get("name")
+        if name is None:
+            _fail(path, "a [[device]] has no name")
+        if name in devices:
+            _fail(path, f"device {name} is listed twice")
+        if name not in netlist.devices:
+            _fail(path, f"device {name} is not in the schematic of {cell}")
+        fingers = entry.get("fingers", [1])
+        flips = entry.get("flip", [False, True])
+        if not fingers or any(not isinstance(f, int) or f < 1 for f in fingers):
+            _fail(path, f"device {name}: fingers must be a list of counts")
+        if not flips or any(not isinstance(f, bool) for f in flips):
+            _fail(path, f"device {name}: flip must be a list of true and false")
+        extra = set(entry) - {"name", "fingers", "flip"}
+        if extra:
+            _fail(path, f"device {name}: unknown key {', '.join(sorted(extra))}")
+        devices[name] = DeviceSpec(name, list(fingers), list(flips))
+    missing = sorted(set(netlist.devices) - set(devices))
+    if missing:
+        _fail(path, f"schematic device {', '.join(missing)} is not in the template")
+
+    # nested templates
+    instances = []
+    for entry in data.get("instance", []):
+        if "name" not in entry or "template" not in entry:
+            _fail(path, "an [[instance]] needs a name and a template")
+        instances.append(InstanceSpec(entry["name"], entry["template"]))
+    nodes = set(devices) | {i.name for i in instances}
+
+    # tree
+    tree_data = dict(data["tree"])
+    root = tree_data.pop("root", None)
+    tree = {}
+    for node, links in tree_data.items():
+        if node not in nodes:
+            _fail(path, f"tree node {node} is neither a device nor an instance")
+        if not isinstance(links, dict) or set(links) - {"above", "right"}:
+            _fail(path, f"tree node {node} takes only 'above' and 'right'")
+        for side, child in links.items():
+            if child not in nodes:
+                _fail(path, f"tree node {node}: {side} names unknown node {child}")
+        tree[node] = {"above": links.get("above"), "right": links.get("right")}
+    children = [c for links in tree.values() for c in links.values() if c]
+    if len(children) != len(set(children)):
+        _fail(path, "a tree node has two parents")
+    tops = sorted(nodes - set(children))
+    if root is None:
+        if len(tops) != 1:
+            _fail(path, f"the tree needs one root, found {', '.join(tops) or 'none'}")
+        root = tops[0]
+    elif tops != [root]:
+        _fail(path, f"tree root {root} does not reach every node (unreached or loose: {', '.join(t for t in tops if t != root)})")
+    for node in nodes:
+        tree.setdefault(node, {"above": None, "right": None})
+
+    # groups, pins, nets, paths
+    groups = []
+    for entry in data.get("group", []):
+        kind = entry.get("kind")
+        if kind not in GROUP_KINDS:
+            _fail(path, f"group kind {kind!r} is not one of {', '.join(sorted(GROUP_KINDS))}")
+        members = entry.get("devices", [])
+        for member in members:
+            if member not in devices:
+                _fail(path, f"group names unknown device {member}")
+        groups.append(GroupSpec(kind, list(members)))
+
+    nets = netlist.nets
+    pins = []
+    for entry in data.get("pin", []):
+        net = entry.get("net")
+        if net not in netlist.ports:
+            _fail(path, f"pin {net!r} is not a port of {cell}")
+        pins.append(PinSpec(net, _fraction(path, f"pin {net} x", entry.get("x")),
+                            _fraction(path, f"pin {net} y", entry.get("y"))))
+
+    net_specs = {}
+    for entry in data.get("net", []):
+        name = entry.get("name")
+        if name not in nets:
+            _fail(path, f"net {name!r} is not in the schematic")
+        kind = entry.get("class", "immune")
+        if kind not in NET_CLASSES:
+            _fail(path, f"net {name}: class {kind!r} is not one of {', '.join(sorted(NET_CLASSES))}")
+        net_specs[name] = NetSpec(name, kind, entry.get("copy"))
+
+    paths = []
+    for number, entry in enumerate(data.get("path", []), 1):
+        net, layer = entry.get("net"), entry.get("layer")
+        if net not in nets:
+            _fail(path, f"path {number}: net {net!r} is not in the schematic")
+        if layer not in LAYERS:
+            _fail(path, f"path {number}: layer {layer!r} is not one of {', '.join(sorted(LAYERS))}")
+        points = entry.get("points", [])
+        if len(points) < 2:
+            _fail(path, f"path {number}: needs two points or more")
+        points = [(_fraction(path, f"path {number}", p[0]), _fraction(path, f"path {number}", p[1])) for p in points]
+        paths.append(PathSpec(net, layer, points, entry.get("from"), entry.get("to"), entry.get("width")))
+
+    return Template(path=path, cell=cell, schematic=data["schematic"], seed=data["seed"],
+                    genetic=_counts(path, data.get("genetic", {}), "genetic"),
+                    routing=_counts(path, data.get("routing", {}), "routing"),
+                    devices=devices, tree=tree, root=root, groups=groups, pins=pins,
+                    nets=net_specs, paths=paths, instances=instances, netlist=netlist)

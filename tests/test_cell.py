@@ -1,0 +1,84 @@
+"""rut_maj3_1 generated end to end"""
+
+import shutil
+import tomllib
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from lefread import read_lef
+from rutile.build import generate
+from rutile.layout import NET_PROPERTY
+from rutile.tech import load
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "rut_maj3_1"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    root = tmp_path_factory.mktemp("cell")
+    for folder in ("templates", "xschem"):
+        shutil.copytree(ROOT / folder, root / folder)
+    print(f"generating {CELL} under {root}")
+    figures = generate(CELL, root=root)
+    layout = kdb.Layout()
+    layout.read(str(figures["gds"]))
+    return figures, layout, layout.cell(CELL), read_lef(Path(figures["lef"]).read_text())
+
+
+def spec_limit(name):
+    limits = tomllib.loads((ROOT / "signoff" / "rutile.limits.toml").read_text())
+    return next(row for row in limits["spec"] if row["name"] == name)["max"]
+
+
+def boundary(layout, cell):
+    tech = load()
+    return kdb.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("boundary")))).bbox()
+
+
+def test_router_leaves_nothing(built):
+    figures, *_ = built
+    print(f"router: {dict(figures['violations'])} violations, {figures['open_count']} opens")
+    assert not figures["violations"] and figures["open_count"] == 0
+
+
+def test_area_within_the_specification(built):
+    """Own check of the specification's area row, taken at the row boundary.
+
+    It stands in for sign-off's spec row, which measures the drawn bounding
+    box with the well and rail overhangs that every row cell carries.
+    """
+    _, layout, cell, _ = built
+    box = boundary(layout, cell)
+    area = box.width() * box.height() / 1e6
+    limit = spec_limit("area_rut_maj3_1")
+    print(f"area {area:.3f} um2 in {box.width() // 480} sites, limit {limit} um2")
+    assert box.left == 0 and box.bottom == 0 and box.width() % 480 == 0
+    assert area <= limit
+
+
+def test_lef_size_pins_and_obstructions(built):
+    figures, layout, cell, macro = built
+    print("LEF against GDS: size, pins, obstructions")
+    box = boundary(layout, cell)
+    assert macro["SIZE"] == (box.width(), box.height())
+    assert macro["SITE"] == "CoreSite" and macro["CLASS"] == "CORE"
+    tech = load()
+    metal = layout.layer(*tech.layer("metal1"))
+    by_net = {}
+    for shape in cell.shapes(metal).each():
+        by_net.setdefault(shape.property(NET_PROPERTY), kdb.Region()).insert(shape.polygon)
+    ports = ["A", "B", "C", "Y", "VDD", "VSS"]
+    assert list(macro["pins"]) == ports
+    for port in ports:
+        lef = kdb.Region([kdb.Box(*r) for r in macro["pins"][port]["layers"]["Metal1"]])
+        assert (lef ^ by_net[port]).is_empty(), f"pin {port} differs from its Metal1"
+    inner = kdb.Region()
+    for net, region in by_net.items():
+        if net not in ports:
+            inner += region
+    obs = kdb.Region([kdb.Box(*r) for r in macro["obs"].get("Metal1", [])])
+    assert (obs ^ inner).is_empty()
+    assert macro["pins"]["A"]["DIRECTION"] == "INPUT" and macro["pins"]["Y"]["DIRECTION"] == "OUTPUT"

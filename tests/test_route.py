@@ -1,0 +1,109 @@
+"""Wires, adaptation and routing mutations"""
+
+from pathlib import Path
+
+import pytest
+
+from rutile import tech as techmod
+from rutile.modules import Frame, Rules
+from rutile.netlist import parse
+from rutile.place import place
+from rutile.route import initial_routes
+from rutile.route.adapt import Route, adapt
+from rutile.route.cost import Limits
+from rutile.route.optimise import Router
+from rutile.route.wires import build_plan, spanning_wires
+from rutile.template import read
+
+ROOT = Path(__file__).resolve().parent.parent
+TECH = techmod.load()
+RULES, FRAME, LIMITS = Rules.from_tech(TECH), Frame.from_tech(TECH), Limits.from_tech(TECH)
+
+
+@pytest.fixture(scope="module")
+def cell():
+    netlist = parse((ROOT / "tests" / "cases" / "rut_maj3_1.spice").read_text())["rut_maj3_1"]
+    template = read(ROOT / "templates" / "rut_maj3_1.toml", netlist)
+    placement = place(template, TECH)
+    plan = build_plan(placement, netlist, template, RULES, FRAME, TECH.row.site, template.pins)
+    return template, plan
+
+
+def test_shared_column_is_one_terminal(cell):
+    print("MN2.d and MN3.s share one diffusion column")
+    _, plan = cell
+    assert plan.by_name["MN2.d"] == plan.by_name["MN3.s"]
+    assert plan.terminals[plan.by_name["MN2.d"]].net == "n1"
+
+
+def test_plain_column_has_no_terminal(cell):
+    print("n2, shared without a contact, needs no wire")
+    _, plan = cell
+    assert plan.net_terminals("n2") == []
+    assert spanning_wires(plan, "n2", set()) == []
+
+
+def test_supply_columns_go_to_the_rail(cell):
+    print("every VSS column gets its own wire to the rail")
+    _, plan = cell
+    edges = spanning_wires(plan, "VSS", set())
+    assert edges and all("VSS" in edge for edge in edges)
+
+
+def test_template_path_is_scaled_and_moved(cell):
+    print("a template path lands on the placed pins")
+    _, plan = cell
+    start, end = plan.terminals[plan.by_name["MN1.d"]], plan.terminals[plan.by_name["MN2.d"]]
+    route = adapt(plan, "n1", "Metal1", start, end, 160, [(0.0, 0.34), (0.5, 0.34)], 5)
+    points = route.points()
+    assert points[0][0] == start.x and points[-1][0] == end.x
+    assert start.areas["Metal1"].y0 <= points[0][1] <= start.areas["Metal1"].y1
+    assert route.template
+
+
+def test_points_are_rectilinear():
+    print("moved ends keep every segment horizontal or vertical")
+    route = Route("n", "Metal1", "a", "b", [[500, 400], [900, 400]], ["v", "h", "v"], 160,
+                  head=(480, 100), tail=(930, 800))
+    points = route.points()
+    assert points[0] == (480, 100) and points[-1] == (930, 800)
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        assert x0 == x1 or y0 == y1
+    assert points[1] == (480, 400) and points[2] == (930, 400)
+
+
+def test_mutations_keep_ends_on_their_pins(cell):
+    print("slides, moves and translations never leave a pin area")
+    template, plan = cell
+    routes = initial_routes(plan, template, TECH, 5)
+    router = Router(plan, RULES, TECH.row, LIMITS, 5, seed=3)
+    for _ in range(300):
+        route = routes[router.random.randrange(len(routes))]
+        router.mutate(route)
+        head_area = plan.terminals[route.start].area(route.layer)
+        tail_area = plan.terminals[route.end].area(route.layer)
+        assert head_area.clamp(*route.head) == tuple(route.head)
+        assert tail_area.clamp(*route.tail) == tuple(route.tail)
+
+
+def test_router_is_deterministic(cell):
+    print("one seed, one routing")
+    template, plan = cell
+    results = []
+    for _ in range(2):
+        routes = initial_routes(plan, template, TECH, 5)
+        router = Router(plan, RULES, TECH.row, LIMITS, 5, seed=11)
+        best = router.run(routes, 6, 4).best
+        results.append([(r.head, r.tail, r.shift, dict(r.tags)) for r in best.routes])
+    assert results[0] == results[1]
+
+
+def test_template_routing_is_clean(cell):
+    print("the rut_maj3_1 template routes with no router violation or open")
+    template, plan = cell
+    routes = initial_routes(plan, template, TECH, 5)
+    router = Router(plan, RULES, TECH.row, LIMITS, 5, template.seed)
+    result = router.run(routes, template.routing["population"], template.routing["generations"])
+    print(f"  {result.candidates} candidates, {result.cpu_seconds:.2f} s CPU")
+    assert result.best.score.clean, [m.rule for m in result.best.score.violations]
+    assert result.window_checks > result.full_checks

@@ -1,0 +1,99 @@
+"""Template reader"""
+
+from pathlib import Path
+
+import pytest
+
+from rutile.netlist import parse
+from rutile.template import TemplateError, read
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "templates" / "rut_maj3_1.toml"
+NETLIST = parse((ROOT / "tests" / "cases" / "rut_maj3_1.spice").read_text())["rut_maj3_1"]
+
+
+def variant(tmp_path, old, new):
+    text = TEMPLATE.read_text()
+    assert old in text, f"fixture text {old!r} is not in the template"
+    path = tmp_path / "rut_maj3_1.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_reads_every_section():
+    print("reading the rut_maj3_1 template against its netlist")
+    template = read(TEMPLATE, NETLIST)
+    assert template.cell == "rut_maj3_1" and template.seed == 7
+    assert set(template.devices) == set(NETLIST.devices)
+    assert template.root == "MN1"
+    assert template.tree["MN1"] == {"above": "MP1", "right": "MN2"}
+    assert {p.net for p in template.pins} == {"A", "B", "C"}
+    assert template.net_class("yb") == "sensitive"
+    assert any(p.layer == "GatPoly" for p in template.paths)
+    assert template.genetic["population"] > 0 and template.routing["generations"] > 0
+
+
+def test_unknown_section_fails(tmp_path):
+    print("an unknown section must fail")
+    path = variant(tmp_path, "[genetic]", "[placement]\nx = 1\n\n[genetic]")
+    with pytest.raises(TemplateError, match="unknown section placement"):
+        read(path, NETLIST)
+
+
+def test_device_missing_from_schematic_fails(tmp_path):
+    print("a template device the schematic lacks must fail")
+    path = variant(tmp_path, '[[device]]\nname = "MN1"', '[[device]]\nname = "MN9"\n[[device]]\nname = "MN1"')
+    with pytest.raises(TemplateError, match="MN9 is not in the schematic"):
+        read(path, NETLIST)
+
+
+def test_schematic_device_missing_from_template_fails(tmp_path):
+    print("a schematic device the template lacks must fail")
+    path = variant(tmp_path, '[[device]]\nname = "MP6"\n', "")
+    with pytest.raises(TemplateError, match="schematic device MP6 is not in the template"):
+        read(path, NETLIST)
+
+
+def test_garbled_toml_fails(tmp_path):
+    print("garbled TOML must fail")
+    path = variant(tmp_path, "seed = 7", "seed = = 7")
+    with pytest.raises(TemplateError, match="garbled TOML"):
+        read(path, NETLIST)
+
+
+def test_missing_template_fails(tmp_path):
+    print("a missing template must fail")
+    with pytest.raises(TemplateError, match="missing template"):
+        read(tmp_path / "absent.toml", NETLIST)
+
+
+def test_missing_netlist_fails(tmp_path):
+    print("a template whose schematic was never exported must fail")
+    with pytest.raises(TemplateError, match="rutile schem"):
+        read(TEMPLATE, tmp_path / "absent.spice")
+
+
+def test_tree_with_two_roots_fails(tmp_path):
+    print("a tree that leaves a node unreached must fail")
+    path = variant(tmp_path, 'MN5 = { right = "MN6" }\n', "")
+    with pytest.raises(TemplateError, match="one root"):
+        read(path, NETLIST)
+
+
+def test_path_on_unknown_layer_fails(tmp_path):
+    print("a path on a layer the generator does not route must fail")
+    path = variant(tmp_path, 'layer = "GatPoly"', 'layer = "Metal5"')
+    with pytest.raises(TemplateError, match="Metal5"):
+        read(path, NETLIST)
+
+
+def test_fraction_out_of_cell_fails(tmp_path):
+    print("a pin outside the cell must fail")
+    text = TEMPLATE.read_text()
+    start = text.index("[[pin]]")
+    line = text.index("x = ", start)
+    end = text.index("\n", line)
+    path = tmp_path / "rut_maj3_1.toml"
+    path.write_text(text[:line] + "x = 1.5" + text[end:])
+    with pytest.raises(TemplateError, match="not a fraction"):
+        read(path, NETLIST)

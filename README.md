@@ -1,0 +1,90 @@
+# rutile
+
+rutile is a library of radiation-tolerant standard cells for the IHP SG13G2 process. Every cell shares the row height, site, rails and well ties of sg13g2_stdcell, so you can place rutile cells in the same rows as the kit's own cells. No layout is drawn by hand. Each cell has an xschem schematic and a technology-free template that holds only relations, and the generator turns the two into GDS and LEF in the LAYGEN style: a B*-tree placement with a genetic choice of transistor modules, then an evolutionary router. Rule values are read from the kit's rule table at run time, and every cell is signed off with the kit's own DRC and LVS decks.
+
+## Cells
+
+| cell | function | ports | status |
+| --- | --- | --- | --- |
+| rut_maj3_1 | Y = majority(A, B, C) | A B C Y | built |
+| rut_gg_1 | guard gate, Y = !A while A = B, high impedance otherwise | A B Y | planned |
+| rut_filt_1 | transient filter, drops pulses on A shorter than its delay | A Y | planned |
+| rut_tmrdff_1 | triple-redundant D flip-flop, Q is the vote of three copies | CLK D Q | planned |
+| rut_maj3_2, rut_maj3_4 | majority, 2x and 4x drive | A B C Y | planned |
+| rut_tmrdffr_1 | rut_tmrdff_1 with asynchronous reset (active low) | CLK D RESET_B Q | planned |
+| rut_tmrdff_2 | rut_tmrdff_1 with 2x drive | CLK D Q | planned |
+| rut_tmrsdff_1 | scan flip-flop, captures SI when SE is high | CLK D SE SI Q | planned |
+| rut_filt_2 | transient filter, 2x drive | A Y | planned |
+
+Every cell also has VDD and VSS.
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| Python 3.11 | the generator and its tests |
+| xschem | schematic export |
+| KLayout | GDS writing and the kit's DRC and LVS decks |
+| Magic, Netgen | extraction and LVS in sign-off |
+| ngspice | simulation |
+| IHP SG13G2 PDK | installed as $PDK_ROOT/ihp-sg13g2 |
+| `signoff` | the sign-off command |
+
+xschem needs the folder ~/.xschem. Create it once with `mkdir -p ~/.xschem` if it does not exist.
+
+## Building the library
+
+Run this from the repository's root:
+
+```
+make library
+```
+
+It creates the virtual environment .venv, installs the package with its test extras, exports every schematic and generates every cell. Set `PYTHON` if `python3` is not Python 3.11 on your machine (for example `make library PYTHON=python3.11`). Every file a command writes goes under build/:
+
+| output | path |
+| --- | --- |
+| schematic netlist | build/schem/CELL.spice |
+| placement | build/place/CELL/ |
+| layout | build/gds/CELL.gds |
+| abstract | build/lef/CELL.lef |
+| cell report (width, candidates, CPU time) | build/cells/CELL/report.md |
+
+`make clean` removes build/.
+
+## Checking the library
+
+```
+make check
+```
+
+It runs the unit tests, exports every schematic, regenerates every cell from source and then runs the project's sign-off, `signoff run signoff/rutile.toml`. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
+
+Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are not met yet are listed in signoff/pending. A run in which everything that failed is on that list ends with SIGNOFF OPEN. That lets `make check` pass, but the library is not signed off until the verdict is SIGNOFF PASS.
+
+## Working on a cell
+
+| command | what it does |
+| --- | --- |
+| `.venv/bin/rutile schem CELL` | exports the schematic to build/schem/CELL.spice |
+| `.venv/bin/rutile place TEMPLATE --seed N` | places a template's devices and writes a report and a picture to build/place/CELL/ |
+| `.venv/bin/rutile build CELL` | generates the cell and runs the kit's DRC and LVS decks on it |
+| `.venv/bin/rutile build --no-decks CELL` | generates the cell only |
+
+`rutile build` with the decks is your quick loop while you edit a template. It prints the verdict of the kit's decks and exits non-zero when a deck reports an error. `make check` generates cells with `--no-decks`, because sign-off runs the decks once.
+
+The committed views in lef/ are copied from build/ by `make views`. Run it after `make library` when you mean to commit new LEF. CI never runs it, so sign-off compares the views you committed with the ones CI has just built.
+
+## Repository layout
+
+| path | contents |
+| --- | --- |
+| rutile/ | the Python package (placement, routing, layout and LEF writers, command line) |
+| xschem/ | cell schematics and symbols |
+| templates/ | cell templates, templates/CELL.toml |
+| lef/ | committed LEF views, written by `make views` |
+| signoff/ | sign-off configuration, locked limits and the list of open items |
+| tests/ | pytest tests, with own inputs in cases/, files from elsewhere in fixtures/ and deliberate faults in faults/ |
+| tools/ | CI helpers |
+| doc/ | the design review table |
+| .ci/run | the CI script |
