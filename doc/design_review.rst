@@ -34,7 +34,7 @@ The design review of the architecture found fifteen ways in which the plan could
    * - R4
      - With the kit's xschemrc, ``xschem -n -s -q`` comments out the ``.subckt`` and ``.ends`` lines and writes into the working folder, which leaves LVS and extraction without a cell or a port order.
      - medium
-     - ``rutile schem`` adds ``--tcl 'set top_is_subckt 1'`` and ``-o build/schem``.
+     - ``rutile schem`` adds ``--tcl 'set top_is_subckt 1'`` and ``-o build/schem``. xschem keeps only the last ``--tcl`` option, so every setting goes into that one.
      - tests/test_schem.py, which exports rut_maj3_1 and reads a ``.subckt`` with the symbol's port order
      - covered
    * - R5
@@ -47,8 +47,8 @@ The design review of the architecture found fifteen ways in which the plan could
      - The template holds no connectivity, so a path removed from it is either routed again (LVS stays clean) or stops the build, which sign-off does not count as a catch.
      - high
      - The patch goes into the layout writer and leaves out one wire of the voter's inner net in rut_maj3_1.
-     - the ``voter_node_cut`` fault (tests/faults/voter_node_cut.patch, ``fails = "lvs"``), fault entry in signoff/rutile.toml
-     - covered once the fault's run is recorded
+     - the ``voter_node_cut`` fault (tests/faults/voter_node_cut.patch, ``fails = "lvs"``) in signoff/rutile.toml. In the sign-off run of the first cell's landing, lvs caught it: yb came out as two layout nets.
+     - covered
    * - L2
      - The separation fault, found again by the limits pass. It is the case of R5.
      - as R5
@@ -59,8 +59,8 @@ The design review of the architecture found fifteen ways in which the plan could
      - Contour packing never overlaps, so a packer with its preorder rule reversed builds a mirrored band that is still legal, and a build that stops on a deck error is no catch.
      - high
      - The root is at the origin, every node lies at x of 0 or more, and the row frame is drawn from 0 to the packed width with no translation. A reversed rule then puts devices at negative x, outside the frame, its well and its implants. Faults build with ``rutile build --no-decks``.
-     - the ``preorder_reversed`` fault (tests/faults/preorder_reversed.patch, ``fails = "drc"``), fault entry in signoff/rutile.toml
-     - covered once the fault's run is recorded
+     - the ``preorder_reversed`` fault (tests/faults/preorder_reversed.patch, ``fails = "drc"``) in signoff/rutile.toml. In the sign-off run of the first cell's landing, drc caught it with NW.d at x = -0.395 um, outside the frame.
+     - covered
    * - L4
      - A bisection of setup and hold over the kit's range takes about 640 runs for rut_tmrdff_1 at one corner, which is 44 CPU-min.
      - high

@@ -6,7 +6,7 @@ from rutile.modules import Rules, build_module, overlap
 from rutile.netlist import Device
 from rutile.tech import load
 
-# rule values by hand, in um
+# rule values of the hand calculation, in um
 CONT_ACTIVE = 0.07         # Cnt_c
 CONT = 0.16                # Cnt_a
 CONT_GATE = 0.11           # Cnt_f

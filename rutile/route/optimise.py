@@ -217,7 +217,7 @@ class Router:
             result.candidates += len(children)
             pool = sorted(pool + children, key=lambda c: c.total)[:population]
 
-            # whole-cell check of the leader once per generation
+            # whole-cell check of the best candidate once per generation
             pool[0] = self.full(pool[0].routes)
             pool.sort(key=lambda c: c.total)
             leader = pool[0]

@@ -86,5 +86,5 @@ The committed views in lef/ are copied from build/ by `make views`. Run it after
 | signoff/ | sign-off configuration, locked limits and the list of open items |
 | tests/ | pytest tests, with own inputs in cases/, files from elsewhere in fixtures/ and deliberate faults in faults/ |
 | tools/ | CI helpers |
-| doc/ | the design review table |
+| doc/ | how to write a template (doc/templates.md) and the design review table |
 | .ci/run | the CI script |
