@@ -69,12 +69,8 @@ def frame_shapes(geometry: Geometry, plan, rules, row):
     for net, y in (("VSS", 0), ("VDD", height)):
         geometry.add("metal1", kdb.Box(0, y - half_rail, width, y + half_rail), net)
         geometry.add("activ", kdb.Box(0, y - half_tie, width, y + half_tie), net)
-        x = row.tie_cont_offset
-        while x + rules.cont <= width - row.tie_cont_offset + rules.cont:
-            if x + rules.cont > width:
-                break
+        for x in range(row.tie_cont_offset, width - row.tie_cont_offset + 1, row.tie_cont_pitch):
             geometry.add("cont", kdb.Box(x, y - rules.cont // 2, x + rules.cont, y + rules.cont // 2), net)
-            x += row.tie_cont_pitch
 
 
 def assemble(plan, routes, rules, row) -> Geometry:

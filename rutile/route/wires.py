@@ -150,9 +150,8 @@ def build_plan(placement, netlist, template, rules, frame, site: int, pins=()) -
         x = int(round(pin.x * width / grid)) * grid
         y = int(round(pin.y * height / grid)) * grid
         key = f"pin.{pin.net}"
-        terminals[key] = Terminal(key=key, net=pin.net, kind="pin",
+        terminals[key] = Terminal(key=key, net=pin.net, kind="pin", x=x,
                                   areas={"Metal1": Box(x - 300, y - 300, x + 300, y + 300)}, names=(key,))
-        terminals[key].x = x
         by_name[key] = key
 
     classes = {net: template.net_class(net) for net in netlist.nets}

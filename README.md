@@ -1,6 +1,6 @@
 # rutile
 
-rutile is a library of radiation-tolerant standard cells for the IHP SG13G2 process. Every cell shares the row height, site, rails and well ties of sg13g2_stdcell, so you can place rutile cells in the same rows as the kit's own cells. No layout is drawn by hand. Each cell has an xschem schematic and a technology-free template that holds only relations, and the generator turns the two into GDS and LEF in the LAYGEN style: a B*-tree placement with a genetic choice of transistor modules, then an evolutionary router. Rule values are read from the kit's rule table at run time, and every cell is signed off with the kit's own DRC and LVS decks.
+rutile is a library of radiation-tolerant standard cells for the IHP SG13G2 process. Every cell shares the row height, site, rails and well ties of sg13g2_stdcell, so you can place rutile cells in the same rows as the kit's own cells. No layout is drawn by hand. Each cell has an xschem schematic and a technology-free template that holds only relations, and the generator turns the two into GDS and LEF in the LAYGEN style: a B*-tree placement with a genetic choice of transistor modules, then an evolutionary router. Rule values are read from the kit's rule table at run time. Each cell is checked in sign-off with the kit's KLayout DRC deck and with LVS, and `rutile build` runs the kit's KLayout DRC and LVS decks as a quick loop.
 
 ## Cells
 
