@@ -24,6 +24,18 @@ class Route:
     template: bool = False
     tags: dict = field(default_factory=dict)
 
+    def key(self, end: str) -> str:
+        return self.start if end == "head" else self.end
+
+    def point(self, end: str) -> tuple:
+        return self.head if end == "head" else self.tail
+
+    def place(self, end: str, point: tuple):
+        if end == "head":
+            self.head = point
+        else:
+            self.tail = point
+
     def copy(self) -> "Route":
         return Route(self.net, self.layer, self.start, self.end, list(self.inner), list(self.orient),
                      self.width, self.head, self.tail, self.shift, self.template, dict(self.tags))

@@ -185,9 +185,12 @@ def separation(geometry, classes: dict, distance: int, copies: dict | None = Non
     return total
 
 
-def score(geometry, routes, limits: Limits, classes: dict, copies: dict | None = None) -> Score:
-    """The whole cell's cost."""
-    return Score(violations=violations(geometry, limits), opens=len(geometry.opens),
+def score(geometry, routes, limits: Limits, classes: dict, copies: dict | None = None,
+          markers: list | None = None) -> Score:
+    """The cell's cost; rule markers are checked on the whole cell unless given."""
+    if markers is None:
+        markers = violations(geometry, limits)
+    return Score(violations=markers, opens=len(geometry.opens),
                  shortfall=geometry.contact_shortfall,
                  length=sum(route.length() for route in routes),
                  separation=separation(geometry, classes, 2 * limits.m1_space, copies))

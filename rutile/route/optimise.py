@@ -64,17 +64,16 @@ class Router:
         geometry = self.geometry(routes)
         kept = [m for m in parent.score.violations if not m.box.touches(window)]
         fresh = cost.violations(geometry, self.limits, window)
-        score = cost.Score(violations=kept + fresh, opens=len(geometry.opens), shortfall=geometry.contact_shortfall,
-                           length=sum(r.length() for r in routes),
-                           separation=cost.separation(geometry, self.plan.net_classes, 2 * self.limits.m1_space,
-                                                      self.copies))
-        return Candidate(routes, score)
+        return Candidate(routes, cost.score(geometry, routes, self.limits, self.plan.net_classes, self.copies,
+                                            kept + fresh))
 
     # mutations
+    def _padded(self, route, key: str) -> bool:
+        return self.plan.terminals[key].kind in ("gate", "pin") and route.layer == "Metal1"
+
     def _slide(self, route, end: str, far: bool):
-        key = route.start if end == "head" else route.end
-        area = self.plan.terminals[key].area(route.layer)
-        x, y = route.head if end == "head" else route.tail
+        area = self.plan.terminals[route.key(end)].area(route.layer)
+        x, y = route.point(end)
         if far:
             x = self.random.randrange(area.x0, area.x1 + 1) if area.x1 > area.x0 else area.x0
             y = self.random.randrange(area.y0, area.y1 + 1) if area.y1 > area.y0 else area.y0
@@ -88,11 +87,7 @@ class Router:
                 x += steps
             else:
                 y += steps
-        point = area.clamp(x, y)
-        if end == "head":
-            route.head = point
-        else:
-            route.tail = point
+        route.place(end, area.clamp(x, y))
 
     def _snap(self, value):
         return int(round(value / self.step)) * self.step
@@ -105,8 +100,8 @@ class Router:
                 break
         if kind == "slide":
             end = self.random.choice(("head", "tail"))
-            key = route.start if end == "head" else route.end
-            padded = self.plan.terminals[key].kind in ("gate", "pin") and route.layer == "Metal1"
+            key = route.key(end)
+            padded = self._padded(route, key)
             if padded and self.random.random() < 0.5:
                 route.tags[key] = self.random.randrange(len(PAD_SHAPES))
             if not padded or self.random.random() < 0.7:
@@ -123,14 +118,9 @@ class Router:
             if not route.inner:
                 # a straight wire moves as a whole: both ends slide together
                 for end in ("head", "tail"):
-                    key = route.start if end == "head" else route.end
-                    area = self.plan.terminals[key].area(route.layer)
-                    x, y = route.head if end == "head" else route.tail
-                    moved = area.clamp(x + route.shift[0] - dx, y + route.shift[1] - dy)
-                    if end == "head":
-                        route.head = moved
-                    else:
-                        route.tail = moved
+                    area = self.plan.terminals[route.key(end)].area(route.layer)
+                    x, y = route.point(end)
+                    route.place(end, area.clamp(x + route.shift[0] - dx, y + route.shift[1] - dy))
                 route.shift = (0, 0)
 
     def local(self, parent: Candidate) -> Candidate:
@@ -148,8 +138,8 @@ class Router:
         index = self.random.choice(near or range(len(parent.routes)))
         end = self.random.choice(("head", "tail"))
         route = parent.routes[index]
-        key = route.start if end == "head" else route.end
-        padded = self.plan.terminals[key].kind in ("gate", "pin") and route.layer == "Metal1"
+        key = route.key(end)
+        padded = self._padded(route, key)
         area = self.plan.terminals[key].area(route.layer)
         axes = [axis for axis, span in (("x", area.x1 - area.x0), ("y", area.y1 - area.y0)) if span > 0]
         axis = self.random.choice(axes) if axes else None
@@ -162,16 +152,12 @@ class Router:
                 target = child[index]
                 if shape is not None:
                     target.tags[key] = shape
-                x, y = target.head if end == "head" else target.tail
+                x, y = target.point(end)
                 if axis == "x":
                     x += offset * self.step
                 elif axis == "y":
                     y += offset * self.step
-                point = area.clamp(x, y)
-                if end == "head":
-                    target.head = point
-                else:
-                    target.tail = point
+                target.place(end, area.clamp(x, y))
                 candidate = self.windowed(parent, child, [index])
                 if best is None or candidate.total < best.total:
                     best = candidate
@@ -196,7 +182,7 @@ class Router:
             index = self.random.randrange(len(child))
             self.mutate(child[index])
             pool.append(self.windowed(first, child, [index]))
-        result = Result(best=min(pool, key=lambda c: c.total), candidates=population)
+        result = Result(best=min(pool, key=lambda c: c.total))
 
         for generation in range(generations):
             children = []
@@ -214,7 +200,6 @@ class Router:
                 for index in changed:
                     self.mutate(child[index])
                 children.append(self.windowed(parent, child, changed))
-            result.candidates += len(children)
             pool = sorted(pool + children, key=lambda c: c.total)[:population]
 
             # whole-cell check of the best candidate once per generation
@@ -224,6 +209,7 @@ class Router:
             result.history.append((generation, round(leader.total, 1), len(leader.score.violations), leader.score.opens))
 
         result.best = self.full(pool[0].routes)
+        # every candidate costs one check, whole-cell or windowed
         result.full_checks, result.window_checks = self.full_checks, self.window_checks
         result.candidates = self.full_checks + self.window_checks
         result.cpu_seconds = time.process_time() - started
