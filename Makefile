@@ -16,12 +16,16 @@ INSTALLED = $(VENV)/installed
 library: $(INSTALLED)
 	$(RUTILE) schem $(CELLS)
 	$(RUTILE) build --no-decks $(CELLS)
+	$(RUTILE) char $(CELLS) --corner typ,slow
+	$(RUTILE) verilog
 
 # Cells are generated without the kit decks because sign-off runs DRC and LVS once.
 check: $(INSTALLED)
 	$(STAGE) pytest -- $(PYTEST) -n auto -p no:cacheprovider
 	$(STAGE) schem -- $(RUTILE) schem $(CELLS)
 	$(STAGE) cells -- $(RUTILE) build --no-decks $(CELLS)
+	$(STAGE) char -- $(RUTILE) char $(CELLS) --corner typ,slow
+	$(STAGE) verilog -- $(RUTILE) verilog
 	$(STAGE) signoff -- signoff run signoff/rutile.toml
 
 $(INSTALLED): pyproject.toml
@@ -29,10 +33,13 @@ $(INSTALLED): pyproject.toml
 	touch $@
 
 # CI never runs this target, so the rebuilt check compares the committed views with a fresh build.
-# Liberty (lib/) and Verilog (verilog/) are copied here too once rutile char and rutile verilog write them.
-views:
-	mkdir -p lef
+# The models are written again after the copy, because rutile verilog reads the committed Liberty.
+views: $(INSTALLED)
+	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	$(RUTILE) verilog
+	cp build/verilog/*.v verilog/
 
 clean:
 	rm -rf build

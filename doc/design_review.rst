@@ -70,9 +70,9 @@ The design review of the architecture found fifteen ways in which the plan could
    * - L5
      - ``rutile char`` and ``rutile verilog`` wrote into the committed folders during ``make check``, so the rebuilt check compared a fresh build with itself.
      - medium
-     - Every command writes only under build/. ``make views`` copies to lef/, lib/ and verilog/, and CI never runs it. It copies LEF so far.
-     - a test in which a stale committed Liberty file fails ``signoff run --only rebuilt``
-     - open, not built yet
+     - Every command but ``rutile datasheet`` writes only under build/. ``make views`` copies LEF, Liberty and Verilog to lef/, lib/ and verilog/, and CI never runs it. signoff/rutile.toml has a ``[[rebuilt]]`` entry for each of the three.
+     - tests/test_verilog.py (``rutile verilog`` in a copy writes build/verilog and leaves lib/ and verilog/ as they were) and the three ``[[rebuilt]]`` entries, which sign-off judges in ``make check``. The plan's test of a stale Liberty file against ``signoff run --only rebuilt`` was not written, because the project does not test sign-off's own checks.
+     - covered
    * - B1
      - The budget table gave 107 to 142 CPU-min against a limit of 100. It left out install, pytest and xschem, and it ran the kit decks and the routed check twice.
      - high

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import sys
+from pathlib import Path
 
 
 def _schem(args):
@@ -25,6 +26,46 @@ def _build(args):
     return 1 if failed else 0
 
 
+def _char(args):
+    from rutile.build import ROOT
+    from rutile.char.characterise import characterise
+    characterise(args.cells, args.corner, ROOT)
+
+
+def _verilog(args):
+    from rutile.build import ROOT
+    from rutile.char.decks import corners, pick
+    from rutile.verilog import write_models
+    if args.liberty:
+        liberty = args.liberty
+    else:
+        typ = pick(corners(ROOT / "signoff" / "rutile.limits.toml"), "typ")[0]
+        liberty = ROOT / "lib" / f"rutile_{typ.name}.lib"
+    source = liberty.relative_to(ROOT) if liberty.is_relative_to(ROOT) else liberty
+    for path in write_models(liberty, ROOT / "build" / "verilog", str(source), args.cells or None):
+        print(f"verilog: wrote {path}")
+
+
+def _datasheet(args):
+    import os
+    from rutile.build import ROOT
+    from rutile.cells import cell as read_cell
+    from rutile.char.decks import corners
+    from rutile.datasheet import render
+    from rutile.tech import load
+    tech = load()
+    libraries = [ROOT / "lib" / f"rutile_{corner.name}.lib"
+                 for corner in corners(ROOT / "signoff" / "rutile.limits.toml")]
+    folder = ROOT / "doc" / "datasheets"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in args.cells:
+        page = render(read_cell(ROOT / "cells.toml", name), libraries, ROOT,
+                      Path(os.environ.get("PDK_ROOT", "/opt/pdk")), tech.row.height / 1000, tech.row.site / 1000)
+        path = folder / f"{name}.md"
+        path.write_text(page)
+        print(f"datasheet: wrote {path}")
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="rutile", description="radiation-tolerant cells for IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -43,6 +84,20 @@ def main(argv=None) -> int:
     build.add_argument("--no-decks", action="store_true", help="generate only")
     build.add_argument("--seed", type=int, default=None)
     build.set_defaults(run=_build)
+
+    char = commands.add_parser("char", help="characterise cells into build/lib/")
+    char.add_argument("cells", nargs="+")
+    char.add_argument("--corner", default="typ,slow", help="corners by name or first word (default typ,slow)")
+    char.set_defaults(run=_char)
+
+    verilog = commands.add_parser("verilog", help="write Verilog models from the committed typ Liberty")
+    verilog.add_argument("cells", nargs="*", help="cells to write (default: every cell of the Liberty file)")
+    verilog.add_argument("--liberty", type=Path, default=None, help="Liberty file (default: lib/rutile_typ_*.lib)")
+    verilog.set_defaults(run=_verilog)
+
+    datasheet = commands.add_parser("datasheet", help="write doc/datasheets/CELL.md from the committed Liberty")
+    datasheet.add_argument("cells", nargs="+")
+    datasheet.set_defaults(run=_datasheet)
 
     args = parser.parse_args(argv)
     try:

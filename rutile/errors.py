@@ -1,5 +1,11 @@
 """Errors shown without a trace"""
 
+from rutile.cells import CellError
+from rutile.char.characterise import CharError
+from rutile.char.decks import DeckError
+from rutile.char.logic import LogicError
+from rutile.char.runs import RunError
+from rutile.libread import LibertyError
 from rutile.netlist import NetlistError
 from rutile.tech import TechError
 from rutile.template import TemplateError
@@ -9,4 +15,5 @@ class BuildError(Exception):
     """A step of a cell build failed."""
 
 
-KNOWN = (NetlistError, TechError, TemplateError, BuildError)
+KNOWN = (NetlistError, TechError, TemplateError, BuildError, CellError, CharError, DeckError, LogicError, RunError,
+         LibertyError)

@@ -1,0 +1,1 @@
+"""Characterisation: ngspice decks, runs, measurements and Liberty"""

@@ -1,0 +1,257 @@
+"""ngspice decks for characterisation"""
+
+from __future__ import annotations
+
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from rutile.char.measure import Thresholds
+
+KIT = "ihp-sg13g2"
+
+# input ramps start here; the DC state before it is the operating point
+START = 50e-12
+
+# Each half of a run holds the ramp, then this long plus a time per farad of
+# load before the next ramp, so that the output settles within its share.
+SETTLE_BASE = 1.5e-9
+SETTLE_PER_FARAD = 2.5e4
+
+# Largest and smallest time step. Between them the step is a share of the
+# ramp plus the load's time constant through a nominal output resistance.
+STEP_MAX = 50e-12
+STEP_MIN = 1e-12
+STEP_SHARE = 0.03
+STEP_OHMS = 5e3
+
+# the charge integrator's capacitance: 100 fC of supply charge reads as 1 V
+CHARGE_FARAD = 100e-15
+
+OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17"
+
+
+class DeckError(Exception):
+    """A corner or an index can't be found."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+    @property
+    def short(self) -> str:
+        return self.name.split("_", 1)[0]
+
+
+def corners(limits: Path) -> list[Corner]:
+    """The specification's corners."""
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except FileNotFoundError:
+        raise DeckError(f"missing specification {limits}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DeckError(f"{limits}: garbled TOML: {error}") from None
+    found = []
+    for entry in data.get("corner", []):
+        try:
+            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                entry.get("res", "typ"), entry.get("cap", "typ")))
+        except KeyError as error:
+            raise DeckError(f"{limits}: a [[corner]] has no {error.args[0]}") from None
+    if not found:
+        raise DeckError(f"{limits}: no [[corner]]")
+    return found
+
+
+def pick(available: list[Corner], wanted: str) -> list[Corner]:
+    """Corners by full name or by the word before the first underscore."""
+    chosen = []
+    for word in [w.strip() for w in wanted.split(",") if w.strip()]:
+        match = [c for c in available if word in (c.name, c.short)]
+        if len(match) != 1:
+            names = ", ".join(c.name for c in available)
+            raise DeckError(f"corner {word!r} names {len(match)} of the specification's corners ({names})")
+        chosen.append(match[0])
+    if not chosen:
+        raise DeckError("no corner given")
+    return chosen
+
+
+def kit_indices(pdk_root: Path, corner: Corner) -> tuple[list, list]:
+    """Slew and load indices (ns, pF) of the kit's 7 by 7 delay template at this corner."""
+    path = pdk_root / KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{corner.name}.lib"
+    if not path.is_file():
+        raise DeckError(f"no kit Liberty for corner {corner.name}: {path}")
+    text = path.read_text()
+    match = re.search(r"lu_table_template\s*\(\s*TIMING_DELAY_7x7ds1\s*\)\s*\{(.*?)\}", text, re.S)
+    if not match:
+        raise DeckError(f"{path}: no TIMING_DELAY_7x7ds1 template")
+    indices = []
+    for key in ("index_1", "index_2"):
+        found = re.search(rf'{key}\s*\(\s*"([^"]*)"\s*\)', match.group(1))
+        if not found:
+            raise DeckError(f"{path}: TIMING_DELAY_7x7ds1 has no {key}")
+        indices.append([float(word) for word in found.group(1).split(",")])
+    if len(indices[0]) != 7 or len(indices[1]) != 7:
+        raise DeckError(f"{path}: TIMING_DELAY_7x7ds1 is not 7 by 7")
+    return indices[0], indices[1]
+
+
+def ramp(slew: float, thresholds: Thresholds) -> float:
+    """Full time of a straight ramp whose threshold-to-threshold time is the slew."""
+    return slew / (thresholds.slew_high - thresholds.slew_low)
+
+
+def hold(ramp_s: float, load_f: float, drive: int) -> float:
+    return ramp_s + SETTLE_BASE + load_f / drive * SETTLE_PER_FARAD
+
+
+def stop(ramp_s: float, hold_s: float) -> float:
+    return START + 2 * (ramp_s + hold_s)
+
+
+def header(title: str, corner: Corner, pdk_root: Path, netlist: Path) -> list[str]:
+    models = pdk_root / KIT / "libs.tech" / "ngspice" / "models"
+    return [
+        f"* {title}",
+        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+        f".lib {models}/cornerMOShv.lib mos_{corner.process}",
+        f".lib {models}/cornerRES.lib res_{corner.res}",
+        f".lib {models}/cornerCAP.lib cap_{corner.cap}",
+        f".temp {corner.temp:g}",
+        f".include {netlist}",
+        OPTIONS,
+    ]
+
+
+def fixture(cell: str, ports: list, inputs: list, outputs: list, corner: Corner, levels: dict,
+            integrator: bool = True) -> list[str]:
+    """The cell, its supplies, a two-edge source on every input and a load on every output.
+
+    levels gives each input's (low, high) pair: equal for a steady input. The
+    charge integrator has no DC path, so an operating-point deck leaves it out.
+    """
+    params = [f"vdd={corner.vdd:g}", "ramp=100p", "hold=1n", "cload=1f"]
+    for pin in inputs:
+        low, high = levels[pin]
+        params += [f"lo_{pin}={low:g}", f"hi_{pin}={high:g}"]
+    lines = [f".param {' '.join(params)}", f"xdut {' '.join(ports)} {cell}",
+             "vvdd VDD 0 {vdd}", "vvss VSS 0 0"]
+    edge1, edge2 = f"{START:g}", f"{START:g}+ramp+hold"
+    for pin in inputs:
+        lines.append(f"v{pin} {pin} 0 pwl(0 {{lo_{pin}}} {edge1} {{lo_{pin}}} {{{edge1}+ramp}} {{hi_{pin}}} "
+                     f"{{{edge2}}} {{hi_{pin}}} {{{edge2}+ramp}} {{lo_{pin}}})")
+    for pin in outputs:
+        lines.append(f"cload_{pin} {pin} 0 {{cload}}")
+
+    # The supply's charge is integrated on a capacitor by the simulator itself,
+    # because a sum over the written current samples does not conserve charge
+    # under its integration rule and misses the internal energy at large loads.
+    if integrator:
+        lines += ["fcharge charge 0 vvdd 1", f"ccharge charge 0 {CHARGE_FARAD:g}", ".ic v(charge)=0"]
+    return lines
+
+
+def _transient(drive: int, vectors: list[str], indent: str) -> list[str]:
+    body = [
+        f"let hold = $ramp + {SETTLE_BASE:g} + $load / {drive} * {SETTLE_PER_FARAD:g}",
+        f"let tmax = ($ramp + $load / {drive} * {STEP_OHMS:g}) * {STEP_SHARE:g}",
+        f"if tmax > {STEP_MAX:g}",
+        f"  let tmax = {STEP_MAX:g}",
+        "end",
+        f"if tmax < {STEP_MIN:g}",
+        f"  let tmax = {STEP_MIN:g}",
+        "end",
+        f"let tstop = {START:g} + 2 * ($ramp + hold)",
+        "alterparam ramp = $ramp",
+        "alterparam cload = $load",
+        "alterparam hold = $&hold",
+        "reset",
+        f"tran {STEP_MIN:g} $&tstop 0 $&tmax",
+        f"wrdata point{{$point}}.txt {' '.join(vectors)}",
+        "let next = $point + 1",
+        'set point = "$&next"',
+        "destroy all",
+    ]
+    return [indent + line for line in body]
+
+
+def _variable(pin: str) -> str:
+    # ngspice loses control variables whose names hold capitals
+    return f"level_{pin.lower()}"
+
+
+def _control(lines: list[str]) -> list[str]:
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set point = 0",
+            *lines, "quit", ".endc", ".end"]
+
+
+def vectors(inputs: list, outputs: list) -> list[str]:
+    """Columns that every transient writes, after time."""
+    return ([f"v({p})" for p in inputs] + [f"v({p})" for p in outputs] + ["i(vvdd)", "v(charge)"]
+            + [f"i(v{p})" for p in inputs])
+
+
+def table_deck(title: str, cell: str, ports: list, inputs: list, outputs: list, corner: Corner,
+               pdk_root: Path, netlist: Path, levels: dict, ramps: list, loads: list, drive: int) -> str:
+    """One run over a whole table: every ramp by every load, in a loop."""
+    control = [f"foreach ramp {' '.join(f'{r:.6g}' for r in ramps)}",
+               f"  foreach load {' '.join(f'{c:.6g}' for c in loads)}",
+               *_transient(drive, vectors(inputs, outputs), "    "),
+               "  end", "end"]
+    lines = header(title, corner, pdk_root, netlist) + fixture(cell, ports, inputs, outputs, corner, levels)
+    return "\n".join(lines + _control(control)) + "\n"
+
+
+def sides_deck(title: str, cell: str, ports: list, inputs: list, outputs: list, corner: Corner,
+               pdk_root: Path, netlist: Path, pin: str, ramp_s: float, load: float, drive: int) -> str:
+    """One run that toggles the pin at one ramp and load in every state of the other inputs.
+
+    The loop nests the other inputs in their order, low before high.
+    """
+    others = [p for p in inputs if p != pin]
+    levels = {p: (0.0, 0.0) for p in others}
+    levels[pin] = (0.0, corner.vdd)
+    control = [f"set ramp = {ramp_s:.6g}", f"set load = {load:.6g}"]
+    indent = ""
+    for other in others:
+        control += [f"{indent}foreach {_variable(other)} 0 {corner.vdd:g}",
+                    f"{indent}  alterparam lo_{other} = ${_variable(other)}",
+                    f"{indent}  alterparam hi_{other} = ${_variable(other)}"]
+        indent += "  "
+    control += _transient(drive, vectors(inputs, outputs), indent)
+    for _ in others:
+        indent = indent[:-2]
+        control.append(f"{indent}end")
+    lines = header(title, corner, pdk_root, netlist) + fixture(cell, ports, inputs, outputs, corner, levels)
+    return "\n".join(lines + _control(control)) + "\n"
+
+
+def leakage_deck(title: str, cell: str, ports: list, inputs: list, outputs: list, corner: Corner,
+                 pdk_root: Path, netlist: Path) -> str:
+    """An operating point in every input state, printed as 'leakage LEVELS... POWER'."""
+    levels = {p: (0.0, 0.0) for p in inputs}
+    control = []
+    indent = ""
+    for pin in inputs:
+        control += [f"{indent}foreach {_variable(pin)} 0 {corner.vdd:g}",
+                    f"{indent}  alterparam lo_{pin} = ${_variable(pin)}",
+                    f"{indent}  alterparam hi_{pin} = ${_variable(pin)}"]
+        indent += "  "
+    # every source's power, the inputs' too, because a high input feeds gate and junction leakage
+    power = " + ".join([f"{corner.vdd:g} * i(vvdd)"] + [f"${_variable(p)} * i(v{p})" for p in inputs])
+    control += [f"{indent}reset", f"{indent}op", f"{indent}let power = -({power})",
+                f"{indent}echo leakage {' '.join(f'${_variable(p)}' for p in inputs)} $&power",
+                f"{indent}destroy all"]
+    for _ in inputs:
+        indent = indent[:-2]
+        control.append(f"{indent}end")
+    lines = header(title, corner, pdk_root, netlist) + fixture(cell, ports, inputs, outputs, corner, levels, False)
+    return "\n".join(lines + _control(control)) + "\n"

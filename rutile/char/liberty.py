@@ -1,0 +1,144 @@
+"""Liberty writer"""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+from rutile.char.logic import condition
+
+# Liberty units: ns, pF, pJ (pF times V squared), pW
+NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
+
+DELAY_TEMPLATE = "delay_7x7"
+POWER_TEMPLATE = "energy_7x7"
+
+
+def number(value: float) -> str:
+    if not np.isfinite(value):
+        raise ValueError(f"not a finite figure: {value}")
+    return f"{value:.6g}"
+
+
+def _index(values) -> str:
+    return '"' + ", ".join(number(v) for v in values) + '"'
+
+
+def _table(kind: str, template: str, slews_ns, loads_pf, values, scale: float, indent: str) -> list[str]:
+    rows = [f'{indent}    "' + ", ".join(number(v / scale) for v in row) + '"' for row in values]
+    return [f"{indent}{kind} ({template}) {{",
+            f"{indent}  index_1 ({_index(slews_ns)});",
+            f"{indent}  index_2 ({_index(loads_pf)});",
+            f"{indent}  values ( \\",
+            *[row + (", \\" if n < len(rows) - 1 else " \\") for n, row in enumerate(rows)],
+            f"{indent}  );",
+            f"{indent}}}"]
+
+
+def header(name: str, corner, thresholds, slews_ns, loads_pf, source: str) -> list[str]:
+    delay, low, high = (round(100 * thresholds.delay), round(100 * thresholds.slew_low),
+                        round(100 * thresholds.slew_high))
+    return [
+        f"/* {name}: written by rutile char from {source} at {corner.process}, "
+        f"{corner.vdd:g} V, {corner.temp:g} C. Do not edit. */",
+        "",
+        f"library ({name}) {{",
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,pf);",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        "  default_fanout_load : 1;",
+        f"  default_max_transition : {number(max(slews_ns))};",
+        f"  input_threshold_pct_fall : {delay};",
+        f"  input_threshold_pct_rise : {delay};",
+        f"  output_threshold_pct_fall : {delay};",
+        f"  output_threshold_pct_rise : {delay};",
+        "  slew_derate_from_library : 1;",
+        f"  slew_lower_threshold_pct_fall : {low};",
+        f"  slew_lower_threshold_pct_rise : {low};",
+        f"  slew_upper_threshold_pct_fall : {high};",
+        f"  slew_upper_threshold_pct_rise : {high};",
+        "  nom_process : 1;",
+        f"  nom_temperature : {corner.temp:g};",
+        f"  nom_voltage : {corner.vdd:g};",
+        f"  operating_conditions ({name}) {{",
+        "    process : 1;",
+        f"    temperature : {corner.temp:g};",
+        f"    voltage : {corner.vdd:g};",
+        "  }",
+        f"  default_operating_conditions : {name};",
+        f"  lu_table_template ({DELAY_TEMPLATE}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({_index(slews_ns)});",
+        f"    index_2 ({_index(loads_pf)});",
+        "  }",
+        f"  power_lut_template ({POWER_TEMPLATE}) {{",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({_index(slews_ns)});",
+        f"    index_2 ({_index(loads_pf)});",
+        "  }",
+    ]
+
+
+def cell_group(result, slews_ns) -> list[str]:
+    """One cell: area, leakage by state, input pins and output pins with their arcs."""
+    cell = result.cell
+    loads_pf = [load / PF for load in result.loads]
+    lines = [f"  cell ({cell.name}) {{",
+             f"    area : {number(result.area_um2)};",
+             f"    cell_leakage_power : {number(np.mean([power for _, power in result.leakage]) / PW)};"]
+    for state, power in result.leakage:
+        lines += ["    leakage_power () {", f"      value : {number(power / PW)};",
+                  f'      when : "{condition(state)}";', "    }"]
+
+    for pin in result.inputs:
+        cap = result.capacitance[pin]
+        lines += [f"    pin ({pin}) {{",
+                  "      direction : input;",
+                  f"      max_transition : {number(max(slews_ns))};",
+                  f"      capacitance : {number(cap.mean / PF)};",
+                  f"      rise_capacitance : {number(cap.rise / PF)};",
+                  f"      rise_capacitance_range ({number(cap.rise_low / PF)}, {number(cap.rise_high / PF)});",
+                  f"      fall_capacitance : {number(cap.fall / PF)};",
+                  f"      fall_capacitance_range ({number(cap.fall_low / PF)}, {number(cap.fall_high / PF)});",
+                  "    }"]
+
+    for output, function in cell.functions.items():
+        lines += [f"    pin ({output}) {{",
+                  "      direction : output;",
+                  f'      function : "{function.text}";',
+                  f"      min_capacitance : {number(min(loads_pf))};",
+                  f"      max_capacitance : {number(max(loads_pf))};"]
+        for arc in [a for a in result.arcs if a.output == output]:
+            lines += ["      timing () {",
+                      f'        related_pin : "{arc.pin}";',
+                      f"        timing_sense : {arc.sense};",
+                      "        timing_type : combinational;"]
+            for kind, values in (("cell_rise", arc.cell_rise), ("rise_transition", arc.rise_transition),
+                                 ("cell_fall", arc.cell_fall), ("fall_transition", arc.fall_transition)):
+                lines += _table(kind, DELAY_TEMPLATE, slews_ns, loads_pf, values, NS, "        ")
+            lines.append("      }")
+        for arc in [a for a in result.arcs if a.output == output]:
+            lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
+            for kind, values in (("rise_power", arc.rise_energy), ("fall_power", arc.fall_energy)):
+                lines += _table(kind, POWER_TEMPLATE, slews_ns, loads_pf, values, PJ, "        ")
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def write_library(path: Path, name: str, corner, thresholds, slews_ns, loads_pf, results, source: str) -> Path:
+    lines = header(name, corner, thresholds, slews_ns, loads_pf, source)
+    for result in results:
+        lines += cell_group(result, slews_ns)
+    lines.append("}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path

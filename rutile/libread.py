@@ -1,0 +1,119 @@
+"""Liberty reader for the views that follow from it"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+
+class LibertyError(Exception):
+    """A Liberty file can't be read or lacks what a view needs."""
+
+
+def text(value) -> str:
+    """A Liberty attribute as plain text, without its quotes."""
+    return str(getattr(value, "value", value)).strip().strip('"')
+
+
+@dataclass
+class Timing:
+    pin: str
+    sense: str
+    tables: dict            # cell_rise, cell_fall, rise_transition, fall_transition -> array (ns)
+    slews: list             # ns
+    loads: list             # pF
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    function: str = ""
+    capacitance: float | None = None
+    timings: list = field(default_factory=list)
+
+
+@dataclass
+class LibCell:
+    name: str
+    area: float
+    leakage: float
+    leakage_states: dict
+    pins: dict
+
+    @property
+    def inputs(self) -> list:
+        return [p for p in self.pins.values() if p.direction == "input"]
+
+    @property
+    def outputs(self) -> list:
+        return [p for p in self.pins.values() if p.direction == "output"]
+
+
+@dataclass
+class Library:
+    path: Path
+    name: str
+    voltage: float
+    temperature: float
+    cells: dict
+
+
+def _array(group, kind: str, where: str):
+    table = group.get_group(kind)
+    if table is None:
+        raise LibertyError(f"{where} has no {kind}")
+    values = np.array(table.get_array("values"), dtype=float)
+    slews = [float(v) for v in table.get_array("index_1").flatten()]
+    loads = [float(v) for v in table.get_array("index_2").flatten()]
+    if values.shape != (len(slews), len(loads)):
+        raise LibertyError(f"{where}: {kind} is {values.shape}, not {len(slews)} by {len(loads)}")
+    return values, slews, loads
+
+
+def read_library(path: Path) -> Library:
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"missing Liberty {path}")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:  # noqa: BLE001 - the parser raises lark's own errors
+        raise LibertyError(f"{path}: garbled Liberty: {str(error).splitlines()[0]}") from None
+
+    cells = {}
+    for group in library.get_groups("cell"):
+        name = text(group.args[0])
+        where = f"{path.name}: cell {name}"
+        if group.get("area") is None:
+            raise LibertyError(f"{where} has no area")
+        states = {text(g["when"]): float(g["value"]) for g in group.get_groups("leakage_power")}
+        pins = {}
+        for pin_group in group.get_groups("pin"):
+            pin = Pin(text(pin_group.args[0]), text(pin_group["direction"]))
+            if pin_group.get("function") is not None:
+                pin.function = text(pin_group["function"])
+            if pin_group.get("capacitance") is not None:
+                pin.capacitance = float(pin_group["capacitance"])
+            for timing in pin_group.get_groups("timing"):
+                related = text(timing["related_pin"])
+                tables, slews, loads = {}, None, None
+                for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    tables[kind], slews, loads = _array(timing, kind, f"{where} {pin.name} from {related}")
+                pin.timings.append(Timing(related, text(timing.get("timing_sense", "")), tables, slews, loads))
+            pins[pin.name] = pin
+        if not any(p.direction == "output" for p in pins.values()):
+            raise LibertyError(f"{where} has no output pin")
+        cells[name] = LibCell(name, float(group["area"]), float(group.get("cell_leakage_power", "nan")),
+                              states, pins)
+    if not cells:
+        raise LibertyError(f"{path}: no cell")
+    try:
+        voltage = float(library["nom_voltage"])
+        temperature = float(library["nom_temperature"])
+    except (KeyError, TypeError):
+        raise LibertyError(f"{path}: no nom_voltage or nom_temperature") from None
+    return Library(path, text(library.args[0]), voltage, temperature, cells)

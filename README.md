@@ -6,7 +6,7 @@ rutile is a library of radiation-tolerant standard cells for the IHP SG13G2 proc
 
 | cell | function | ports | status |
 | --- | --- | --- | --- |
-| rut_maj3_1 | Y = majority(A, B, C) | A B C Y | built |
+| rut_maj3_1 | Y = majority(A, B, C) | A B C Y | built and characterised ([datasheet](doc/datasheets/rut_maj3_1.md)) |
 | rut_gg_1 | guard gate, Y = !A while A = B, high impedance otherwise | A B Y | planned |
 | rut_filt_1 | transient filter, drops pulses on A shorter than its delay | A Y | planned |
 | rut_tmrdff_1 | triple-redundant D flip-flop, Q is the vote of three copies | CLK D Q | planned |
@@ -26,7 +26,8 @@ Every cell also has VDD and VSS.
 | xschem | schematic export |
 | KLayout | GDS writing and the kit's DRC and LVS decks |
 | Magic, Netgen | extraction and LVS in sign-off |
-| ngspice | simulation |
+| ngspice | characterisation |
+| Icarus Verilog | the model tests |
 | IHP SG13G2 PDK | installed as $PDK_ROOT/ihp-sg13g2 |
 | `signoff` | the sign-off command |
 
@@ -40,7 +41,7 @@ Run this from the repository's root:
 make library
 ```
 
-It creates the virtual environment .venv, installs the package with its test extras, exports every schematic and generates every cell. Set `PYTHON` if `python3` is not Python 3.11 on your machine (for example `make library PYTHON=python3.11`). Every file a command writes goes under build/:
+It creates the virtual environment .venv, installs the package with its test extras, exports every schematic, generates and characterises every cell and writes the Verilog models. Set `PYTHON` if `python3` is not Python 3.11 on your machine (for example `make library PYTHON=python3.11`). Every file a command writes goes under build/:
 
 | output | path |
 | --- | --- |
@@ -49,6 +50,10 @@ It creates the virtual environment .venv, installs the package with its test ext
 | layout | build/gds/CELL.gds |
 | abstract | build/lef/CELL.lef |
 | cell report (width, candidates, CPU time) | build/cells/CELL/report.md |
+| extracted netlist, from `signoff extract` | build/extracted/CELL.spice |
+| Liberty at each corner | build/lib/rutile_CORNER.lib |
+| characterisation report (runs, CPU time) | build/char/report.md |
+| Verilog model | build/verilog/CELL.v |
 
 `make clean` removes build/.
 
@@ -58,7 +63,7 @@ It creates the virtual environment .venv, installs the package with its test ext
 make check
 ```
 
-It runs the unit tests, exports every schematic, regenerates every cell from source and then runs the project's sign-off, `signoff run signoff/rutile.toml`. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
+It runs the unit and model tests, exports every schematic, regenerates and characterises every cell, writes the Verilog models from the committed Liberty and then runs the project's sign-off, `signoff run signoff/rutile.toml`. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are not met yet are listed in signoff/pending. A run in which everything that failed is on that list ends with SIGNOFF OPEN. That lets `make check` pass, but the library is not signed off until the verdict is SIGNOFF PASS.
 
@@ -70,21 +75,25 @@ Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are
 | `.venv/bin/rutile place TEMPLATE --seed N` | places a template's devices and writes a report and a picture to build/place/CELL/ |
 | `.venv/bin/rutile build CELL` | generates the cell and runs the kit's DRC and LVS decks on it |
 | `.venv/bin/rutile build --no-decks CELL` | generates the cell only |
+| `.venv/bin/rutile char CELL --corner typ,slow` | characterises the cell into build/lib/ (see doc/characterisation.md) |
+| `.venv/bin/rutile verilog` | writes build/verilog/CELL.v from the committed typ Liberty |
+| `.venv/bin/rutile datasheet CELL` | writes doc/datasheets/CELL.md from the committed Liberty |
 
 `rutile build` with the decks is your quick loop while you edit a template. It prints the verdict of the kit's decks and exits non-zero when a deck reports an error. `make check` generates cells with `--no-decks`, because sign-off runs the decks once.
 
-The committed views in lef/ are copied from build/ by `make views`. Run it after `make library` when you mean to commit new LEF. CI never runs it, so sign-off compares the views you committed with the ones CI has just built.
+The committed views in lef/, lib/ and verilog/ are copied from build/ by `make views`, which also writes the models again from the Liberty it has just copied. Run it after `make library` when you mean to commit new views, and then write the datasheets again. CI never runs it, so sign-off compares the views you committed with the ones CI has just built, and a test compares each committed datasheet with one written from the committed Liberty.
 
 ## Repository layout
 
 | path | contents |
 | --- | --- |
-| rutile/ | the Python package (placement, routing, layout and LEF writers, command line) |
+| rutile/ | the Python package (placement, routing, layout and LEF writers, characterisation, Verilog and datasheet writers, command line) |
 | xschem/ | cell schematics and symbols |
 | templates/ | cell templates, templates/CELL.toml |
-| lef/ | committed LEF views, written by `make views` |
+| cells.toml | each cell's function, drive and the kit netlists its datasheet compares it with |
+| lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, written by `make views` |
 | signoff/ | sign-off configuration, locked limits and the list of open items |
 | tests/ | pytest tests, with own inputs in cases/, files from elsewhere in fixtures/ and deliberate faults in faults/ |
 | tools/ | CI helpers |
-| doc/ | how to write a template (doc/templates.md) and the design review table |
+| doc/ | how to write a template (doc/templates.md), how cells are characterised (doc/characterisation.md), the datasheets and the design review table |
 | .ci/run | the CI script |

@@ -1,0 +1,82 @@
+# Characterising a cell
+
+`rutile char` turns a generated cell into Liberty at the specification's corners. It simulates the netlist that `signoff extract` writes from the layout, because sign-off simulates that same netlist again when it checks the arcs. `rutile verilog` then writes the cell's Verilog model from the committed Liberty, and `rutile datasheet` writes its datasheet page.
+
+## Running it
+
+Build the cell first, then run:
+
+```
+.venv/bin/rutile char rut_maj3_1 --corner typ,slow
+make views
+.venv/bin/rutile datasheet rut_maj3_1
+```
+
+A corner is named by its full name in signoff/rutile.limits.toml or by its first word (`typ`, `slow`). `make views` copies the new Liberty to lib/, writes the models from it and copies them to verilog/. The datasheet reads the committed Liberty, so write it after `make views`.
+
+| output | path |
+| --- | --- |
+| Liberty, one file a corner | build/lib/rutile_CORNER.lib |
+| Verilog model | build/verilog/CELL.v |
+| run count and CPU time | build/char/report.md |
+| run folders (deck.sp, ngspice.log, one point file a transient) | build/char/runs/CORNER/CELL/RUN/ |
+| datasheet | doc/datasheets/CELL.md |
+
+A run that ngspice fails, does not finish or leaves without a full waveform stops the command with the run's name, and no Liberty is written. Look in its folder for the deck and the log.
+
+## The cell table
+
+cells.toml holds what the schematic does not say about a cell.
+
+| key | meaning |
+| --- | --- |
+| `description` | a few words for the datasheet |
+| `drive` | drive strength, which multiplies the load index |
+| `function` | each output's function in Liberty syntax (`!`, `&`, `\|`, `^`, parentheses) |
+| `[[kit]]` | kit netlists of the same function for the datasheet's area table, smallest first, each with `netlist` and `cells` |
+
+The cell's inputs are the extracted subcircuit's ports less VDD, VSS and the outputs. They must be exactly the pins that the functions read.
+
+## Runs
+
+Every run is one ngspice process with one thread in a folder of its own, with the kit's .spiceinit, the kit's MOS, resistor and capacitor models for the corner's process, and the corner's supply and temperature. A pool of one worker a core runs them. One run covers a whole table: its control section loops over the slews and loads and writes each transient to a point file.
+
+| run | count per cell and corner | what it does |
+| --- | --- | --- |
+| arc | one per input and side state in which that input switches an output | 7 slews by 7 loads, the input rising and then falling in each transient |
+| capacitance | one per input | every state of the other inputs, at the second slew (96.6 ps) and the first load |
+| leakage | one | an operating point in every input state |
+
+The slews and loads are the indices of the kit's TIMING_DELAY_7x7ds1 template at the same corner, read from the kit's Liberty. The loads are multiplied by the cell's drive.
+
+## Measurements
+
+| figure | how it is taken |
+| --- | --- |
+| delay | from 50% of the input to 50% of the output. The input is a straight ramp whose 20% to 80% time is the table's slew, so the whole ramp lasts the slew over 0.6 |
+| transition | from 20% to 80% of the output swing |
+| side state | each delay and transition entry is the largest over the side states in which the input switches the output |
+| internal energy | supply energy over the edge, less the static power times the window and, on a rising output, less the load capacitance times VDD times the output's swing. It is the mean over the side states |
+| capacitance | charge that the input's source delivers over the edge, over VDD. Rise and fall capacitance are each the mean over every state of the other inputs, and the capacitance is the mean of both |
+| leakage | power that every source gives at the operating point, the inputs included, in each input state. The cell's leakage is the mean over the states |
+
+Each edge has a window that holds the ramp and then 1.5 ns plus 25 ns per pF of load (divided by the drive) before the next edge. The output must be within 2% of its rail at the end of the window, and every steady input must stay within 1% of its level, or the run fails.
+
+The supply's charge is integrated by the simulator on a capacitor that a current-controlled source feeds with the supply current. A sum over the written current samples does not conserve charge under ngspice's integration rule. In a run of tests/test_char_hand.py that summed the samples, ideal_inv gave 12.4 fJ instead of 14.4 fJ at a 0.3 pF load, and an error of 2 fJ is most of rut_maj3_1's internal rise energy of about 3 fJ.
+
+The time step is at most 3% of the ramp plus the load's time constant through 5 kohm, and lies between 1 ps and 50 ps, with `reltol=1e-4`. In a run of `rutile char rut_maj3_1 --corner typ` with `reltol=1e-3`, transitions moved by up to 9% from the run with `1e-4`.
+
+## Checks of the measurements
+
+tests/test_char_hand.py runs the characteriser on three small test cells in tests/cases/ and compares its figures with hand calculations and with a second simulation.
+
+| figure | test cell | compared with |
+| --- | --- | --- |
+| delay, transition | rc_line, 3 kohm into the load | the ramp response of an RC at all 49 entries (within 1% or 0.5 ps); at the fastest ramp and largest load, 0.69 RC, ln 4 RC from 20% to 80% and 2.2 RC from 10% to 90% |
+| capacitance | rc_line | the first load, 1 fF |
+| leakage | rc_line | VDD squared over its 1 Gohm |
+| internal energy | ideal_inv, controlled conductances and a 10 fF inner capacitor | C VDD squared, 14.4 fJ, at all 49 entries on the rising output, and 0 on the falling one |
+| capacitance | ideal_inv | its 3 fF input capacitor |
+| leakage | kit_inv, two kit transistors | the end of a 20 ns transient in each state (within 1%) |
+
+tests/test_measure.py tests the measurement code on written waveforms: a threshold just missed, an output just short of settling, side states in both orders, and cut, garbled and missing simulator output.
