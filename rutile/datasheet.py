@@ -77,8 +77,8 @@ def render(cell: Cell, libraries: list[Path], root: Path, pdk_root: Path, row_he
         lines.append(f"| {name} | input | " + " | ".join(caps) + " |")
     for name in outputs:
         lines.append(f"| {name} | output | " + " | ".join("" for _ in corners) + " |")
-    lines += [f"| VDD | supply | " + " | ".join("" for _ in corners) + " |",
-              f"| VSS | ground | " + " | ".join("" for _ in corners) + " |"]
+    lines += ["| VDD | supply | " + " | ".join("" for _ in corners) + " |",
+              "| VSS | ground | " + " | ".join("" for _ in corners) + " |"]
 
     # area against the kit
     width = first.area / row_height_um

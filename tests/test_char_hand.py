@@ -9,7 +9,7 @@ import pytest
 
 from rutile.cells import Cell
 from rutile.char import decks
-from rutile.char.characterise import THRESHOLDS, collect, plan
+from rutile.char.characterise import collect, plan
 from rutile.char.logic import Function
 from rutile.char.measure import Thresholds, edge, read_wrdata
 from rutile.char.runs import Run, RunError, execute, run_all

@@ -7,13 +7,12 @@ from pathlib import Path
 
 import pytest
 
+from rutile.char.characterise import THRESHOLDS
+from rutile.char.liberty import write_library
 from rutile.cli import main
 from rutile.libread import LibertyError, read_library
 from rutile.verilog import write_models
 from test_liberty import CORNER, LOADS, SLEWS, result
-
-from rutile.char.characterise import THRESHOLDS
-from rutile.char.liberty import write_library
 
 ROOT = Path(__file__).resolve().parent.parent
 TYP = ROOT / "lib" / "rutile_typ_1p20V_25C.lib"

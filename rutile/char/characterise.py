@@ -18,6 +18,7 @@ from rutile.char.liberty import write_library
 from rutile.char.logic import sense, sensitising, states
 from rutile.char.measure import MeasureError, Thresholds, check_levels, edge, input_charge, read_wrdata, slowest
 from rutile.char.runs import Progress, Run, RunError, run_all, workers
+from rutile.schem import subckt_ports
 
 THRESHOLDS = Thresholds()
 SUPPLIES = ("VDD", "VSS")
@@ -101,19 +102,6 @@ def extract(root: Path, cells: list[str]) -> dict:
     return netlists
 
 
-def subckt_ports(path: Path, name: str) -> list[str]:
-    lines = path.read_text().splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            for follow in lines[index + 1:]:
-                if not follow.startswith("+"):
-                    break
-                words += follow[1:].split()
-            return [word for word in words[2:] if "=" not in word]
-    raise CharError(f"{path}: no .subckt {name}")
-
-
 def lef_area(path: Path, name: str) -> float:
     if not path.is_file():
         raise CharError(f"missing LEF {path} (run 'rutile build' first)")
@@ -146,7 +134,9 @@ class Job:
 
 
 def plan(cell: Cell, corner: decks.Corner, netlist: Path, area: float, pdk_root: Path, folder: Path) -> Job:
-    ports = subckt_ports(netlist, cell.name)
+    ports = subckt_ports(netlist.read_text(), cell.name)
+    if ports is None:
+        raise CharError(f"{netlist}: no .subckt {cell.name}")
     inputs = [p for p in ports if p not in SUPPLIES and p not in cell.functions]
     used = set().union(*(set(f.pins) for f in cell.functions.values()))
     if set(inputs) != used or any(output not in ports for output in cell.functions) \

@@ -188,6 +188,21 @@ def _variable(pin: str) -> str:
     return f"level_{pin.lower()}"
 
 
+def _over_states(pins: list, vdd: float, body: list[str]) -> list[str]:
+    """Nested loops that hold each pin low and then high around the body, the first pin outermost."""
+    lines, indent = [], ""
+    for pin in pins:
+        lines += [f"{indent}foreach {_variable(pin)} 0 {vdd:g}",
+                  f"{indent}  alterparam lo_{pin} = ${_variable(pin)}",
+                  f"{indent}  alterparam hi_{pin} = ${_variable(pin)}"]
+        indent += "  "
+    lines += [indent + line for line in body]
+    for _ in pins:
+        indent = indent[:-2]
+        lines.append(f"{indent}end")
+    return lines
+
+
 def _control(lines: list[str]) -> list[str]:
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set point = 0",
             *lines, "quit", ".endc", ".end"]
@@ -220,16 +235,7 @@ def sides_deck(title: str, cell: str, ports: list, inputs: list, outputs: list, 
     levels = {p: (0.0, 0.0) for p in others}
     levels[pin] = (0.0, corner.vdd)
     control = [f"set ramp = {ramp_s:.6g}", f"set load = {load:.6g}"]
-    indent = ""
-    for other in others:
-        control += [f"{indent}foreach {_variable(other)} 0 {corner.vdd:g}",
-                    f"{indent}  alterparam lo_{other} = ${_variable(other)}",
-                    f"{indent}  alterparam hi_{other} = ${_variable(other)}"]
-        indent += "  "
-    control += _transient(drive, vectors(inputs, outputs), indent)
-    for _ in others:
-        indent = indent[:-2]
-        control.append(f"{indent}end")
+    control += _over_states(others, corner.vdd, _transient(drive, vectors(inputs, outputs), ""))
     lines = header(title, corner, pdk_root, netlist) + fixture(cell, ports, inputs, outputs, corner, levels)
     return "\n".join(lines + _control(control)) + "\n"
 
@@ -238,20 +244,10 @@ def leakage_deck(title: str, cell: str, ports: list, inputs: list, outputs: list
                  pdk_root: Path, netlist: Path) -> str:
     """An operating point in every input state, printed as 'leakage LEVELS... POWER'."""
     levels = {p: (0.0, 0.0) for p in inputs}
-    control = []
-    indent = ""
-    for pin in inputs:
-        control += [f"{indent}foreach {_variable(pin)} 0 {corner.vdd:g}",
-                    f"{indent}  alterparam lo_{pin} = ${_variable(pin)}",
-                    f"{indent}  alterparam hi_{pin} = ${_variable(pin)}"]
-        indent += "  "
     # every source's power, the inputs' too, because a high input feeds gate and junction leakage
     power = " + ".join([f"{corner.vdd:g} * i(vvdd)"] + [f"${_variable(p)} * i(v{p})" for p in inputs])
-    control += [f"{indent}reset", f"{indent}op", f"{indent}let power = -({power})",
-                f"{indent}echo leakage {' '.join(f'${_variable(p)}' for p in inputs)} $&power",
-                f"{indent}destroy all"]
-    for _ in inputs:
-        indent = indent[:-2]
-        control.append(f"{indent}end")
+    body = ["reset", "op", f"let power = -({power})",
+            f"echo leakage {' '.join(f'${_variable(p)}' for p in inputs)} $&power", "destroy all"]
+    control = _over_states(inputs, corner.vdd, body)
     lines = header(title, corner, pdk_root, netlist) + fixture(cell, ports, inputs, outputs, corner, levels, False)
     return "\n".join(lines + _control(control)) + "\n"
