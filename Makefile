@@ -1,7 +1,7 @@
 # rutile library
 
 PYTHON ?= python3
-CELLS = rut_maj3_1
+CELLS = rut_maj3_1 rut_gg_1 rut_filt_1
 
 VENV = .venv
 RUTILE = $(VENV)/bin/rutile
@@ -26,6 +26,7 @@ check: $(INSTALLED)
 	$(STAGE) cells -- $(RUTILE) build --no-decks $(CELLS)
 	$(STAGE) char -- $(RUTILE) char $(CELLS) --corner typ,slow
 	$(STAGE) verilog -- $(RUTILE) verilog
+	$(STAGE) datasheets -- $(RUTILE) datasheet --check $(CELLS)
 	$(STAGE) signoff -- signoff run signoff/rutile.toml
 
 $(INSTALLED): pyproject.toml

@@ -107,7 +107,7 @@ The design review of the architecture found fifteen ways in which the plan could
 Second review of the plan
 -------------------------
 
-A second reading of the plan and the specification found three more cases. Nothing was simulated for them, because none of the parts they concern is built yet. Each rule below is written into the reason of the pending row of the part it concerns, in signoff/pending, so it is met when that part is built.
+A second reading of the plan and the specification found three more cases. Each rule below is written into the reason of the pending row of the part it concerns, in signoff/pending, so it is met when that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -122,12 +122,12 @@ A second reading of the plan and the specification found three more cases. Nothi
      - The filter's Liberty function is a buffer's, so buffer removal in setup repair may delete it and hold repair may insert it as a delay cell. The routed block then passes without its filter.
      - rut_filt_1 and rut_filt_2 are dont_touch and dont_use in Liberty, their instances are dont_touch in the block flow, and the block fails when an instantiated rutile cell is missing from its final netlist.
      - release:cell:rut_filt_1, release:cell:rut_filt_2
-     - not built yet
+     - rut_filt_1's Liberty marks it dont_touch and dont_use (``dont_use = true`` in cells.toml). The block part is open, as there is no block yet
    * - 2
      - High pulses are blocked up to the chain's rising delay and low pulses up to its falling delay. A bench that only pulses A up from 0 may report the wider of the two and pass while a narrower low pulse reaches Y.
      - The filter bench applies high pulses from A = 0 and low pulses from A = 1, and reports the smaller suppressed width and the larger passed width.
      - rutile:spec:suppress_rut_filt_1, pass_rut_filt_1, suppress_rut_filt_2, pass_rut_filt_2
-     - not built yet
+     - covered for rut_filt_1 by benches/filter.py, whose choice of the two polarities tests/test_filter.py tests in both orders. In the sign-off run of this change the low pulses set the larger passed width at typ and the high pulses at slow. rut_filt_2 is not built yet
    * - 3
      - rut_tmrdff_2 nesting the 1x voter has the output stage of rut_tmrdff_1, yet it passes its rows at the same load and its Liberty load range is doubled.
      - rut_tmrdff_2 nests the rut_maj3_2 template, and its Q transition at twice the load is compared with that of rut_tmrdff_1 at the normal load.

@@ -8,7 +8,8 @@ from pathlib import Path
 
 from rutile.char.logic import Function, LogicError
 
-KEYS = {"description", "drive", "function", "kit"}
+KEYS = {"description", "drive", "function", "three_state", "dont_use", "nodes", "kit"}
+NODES = {"guard", "feedback", "delayed"}
 
 
 class CellError(Exception):
@@ -28,6 +29,9 @@ class Cell:
     drive: int
     functions: dict                 # output -> Function
     kit: list = field(default_factory=list)
+    three_state: dict = field(default_factory=dict)   # output -> Function, true while it floats
+    dont_use: bool = False
+    nodes: dict = field(default_factory=dict)         # a filter's inner nodes by role
 
     @property
     def outputs(self) -> list:
@@ -62,12 +66,26 @@ def read_cells(path: Path) -> dict:
                 parsed[output] = Function(text)
             except LogicError as error:
                 raise CellError(f"{path}: {name}: function of {output}: {error}") from None
+        three_state = {}
+        for output, text in entry.get("three_state", {}).items():
+            if output not in parsed:
+                raise CellError(f"{path}: {name}: three_state names {output}, which has no function")
+            try:
+                three_state[output] = Function(text)
+            except LogicError as error:
+                raise CellError(f"{path}: {name}: three_state of {output}: {error}") from None
+        dont_use = entry.get("dont_use", False)
+        if not isinstance(dont_use, bool):
+            raise CellError(f"{path}: {name}: dont_use must be true or false")
+        nodes = entry.get("nodes", {})
+        if nodes and set(nodes) != NODES:
+            raise CellError(f"{path}: {name}: nodes must name {', '.join(sorted(NODES))}")
         kit = []
         for item in entry.get("kit", []):
             if set(item) != {"netlist", "cells"} or not item["cells"]:
                 raise CellError(f"{path}: {name}: a [[kit]] entry needs a netlist and its cells")
             kit.append(KitNetlist(item["netlist"], list(item["cells"])))
-        cells[name] = Cell(name, entry.get("description", ""), drive, parsed, kit)
+        cells[name] = Cell(name, entry.get("description", ""), drive, parsed, kit, three_state, dont_use, dict(nodes))
     return cells
 
 

@@ -47,23 +47,32 @@ def _verilog(args):
 
 
 def _datasheet(args):
+    import difflib
     import os
     from rutile.build import ROOT
-    from rutile.cells import cell as read_cell
-    from rutile.char.decks import corners
-    from rutile.datasheet import render
-    from rutile.tech import load
-    tech = load()
-    libraries = [ROOT / "lib" / f"rutile_{corner.name}.lib"
-                 for corner in corners(ROOT / "signoff" / "rutile.limits.toml")]
+    from rutile.datasheet import pages
     folder = ROOT / "doc" / "datasheets"
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in args.cells:
-        page = render(read_cell(ROOT / "cells.toml", name), libraries, ROOT,
-                      Path(os.environ.get("PDK_ROOT", "/opt/pdk")), tech.row.height / 1000, tech.row.site / 1000)
+    stale = []
+    for name, page in pages(args.cells, ROOT, Path(os.environ.get("PDK_ROOT", "/opt/pdk"))).items():
         path = folder / f"{name}.md"
-        path.write_text(page)
-        print(f"datasheet: wrote {path}")
+        if args.check:
+            committed = path.read_text() if path.is_file() else ""
+            if committed != page:
+                stale.append(name)
+                diff = difflib.unified_diff(committed.splitlines(), page.splitlines(), str(path), "written now",
+                                            lineterm="", n=0)
+                print("\n".join(list(diff)[:40]))
+            else:
+                print(f"datasheet: {path} is current")
+        else:
+            folder.mkdir(parents=True, exist_ok=True)
+            path.write_text(page)
+            print(f"datasheet: wrote {path}")
+    if stale:
+        print(f"datasheet: {', '.join(stale)} differ from the committed pages; run 'rutile datasheet' "
+              "and commit them", file=sys.stderr)
+        return 1
+    return 0
 
 
 def main(argv=None) -> int:
@@ -97,6 +106,7 @@ def main(argv=None) -> int:
 
     datasheet = commands.add_parser("datasheet", help="write doc/datasheets/CELL.md from the committed Liberty")
     datasheet.add_argument("cells", nargs="+")
+    datasheet.add_argument("--check", action="store_true", help="compare with the committed pages, write nothing")
     datasheet.set_defaults(run=_datasheet)
 
     args = parser.parse_args(argv)

@@ -38,9 +38,18 @@ def _ps(value_ns: float) -> str:
     return f"{value_ns * 1000:.1f}"
 
 
+KINDS = {"combinational": "", "three_state_enable": "enable, rise Z to 1, fall Z to 0",
+         "three_state_disable": "disable, rise 0 to Z, fall 1 to Z"}
+
+
 def render(cell: Cell, libraries: list[Path], root: Path, pdk_root: Path, row_height_um: float,
-           site_um: float) -> str:
-    """The page, from the committed Liberty files of every corner."""
+           site_um: float, studies: dict | None = None) -> str:
+    """The page, from the committed Liberty files of every corner and the studies' figures.
+
+    studies may hold "filter" (corner name to the filter bench's figures) and
+    "keeper" (the keeper check's margins and its corner's name).
+    """
+    studies = studies or {}
     read = [read_library(path) for path in libraries]
     views = []
     for library in read:
@@ -56,16 +65,22 @@ def render(cell: Cell, libraries: list[Path], root: Path, pdk_root: Path, row_he
 
     lines = [f"# {cell.name}", "",
              f"{cell.name} is a {cell.description}, with the row height, site and rails of sg13g2_stdcell. "
-             f"Every figure on this page is read from {sources}, which `rutile char {cell.name} --corner typ,slow` "
-             "wrote from ngspice runs on the netlist that `signoff extract` draws from the layout. "
-             f"`rutile datasheet {cell.name}` wrote this page from them.", ""]
+             f"The capacitance, timing and leakage figures on this page are read from {sources}, which "
+             f"`rutile char {cell.name} --corner typ,slow` wrote from ngspice runs on the netlist that "
+             f"`signoff extract` draws from the layout. `rutile datasheet {cell.name}` wrote this page from them"
+             + (", and ran the studies whose figures close the page." if studies else "."), ""]
 
     # function
     lines += ["## Function", ""]
-    lines += [f"{output} = {pin.function}" for output in outputs for pin in [first.pins[output]]]
+    for output in outputs:
+        pin = first.pins[output]
+        lines.append(f"{output} = {pin.function}" + (f", and {output} floats while {pin.three_state}"
+                                                      if pin.three_state else ""))
     lines += ["", "| " + " | ".join(inputs + outputs) + " |", "|" + " --- |" * (len(inputs) + len(outputs))]
     for state in states(inputs):
-        values = [str(state[p]) for p in inputs] + [str(cell.functions[o](state)) for o in outputs]
+        values = [str(state[p]) for p in inputs]
+        values += ["Z" if o in cell.three_state and cell.three_state[o](state) else str(cell.functions[o](state))
+                   for o in outputs]
         lines.append("| " + " | ".join(values) + " |")
 
     # ports
@@ -76,15 +91,17 @@ def render(cell: Cell, libraries: list[Path], root: Path, pdk_root: Path, row_he
         caps = [_ff(view.pins[name].capacitance) for _, view in views]
         lines.append(f"| {name} | input | " + " | ".join(caps) + " |")
     for name in outputs:
-        lines.append(f"| {name} | output | " + " | ".join("" for _ in corners) + " |")
+        caps = [_ff(view.pins[name].capacitance) if view.pins[name].capacitance is not None else ""
+                for _, view in views]
+        kind = "three-state output, capacitance with the driver off" if first.pins[name].three_state else "output"
+        lines.append(f"| {name} | {kind} | " + " | ".join(caps) + " |")
     lines += ["| VDD | supply | " + " | ".join("" for _ in corners) + " |",
               "| VSS | ground | " + " | ".join("" for _ in corners) + " |"]
 
     # area against the kit
     width = first.area / row_height_um
     lines += ["", "## Area", "",
-              "The first kit netlist is the smallest that the kit's cells give for this function. "
-              "The cells of a kit netlist are placed side by side in one row.", "",
+              "Each kit netlist gives the same function from the kit's cells, placed side by side in one row.", "",
               "| layout | sites | width (um) | area (um2) |", "| --- | --- | --- | --- |",
               f"| {cell.name} | {round(width / site_um)} | {width:.2f} | {first.area:.2f} |"]
     totals = []
@@ -95,7 +112,7 @@ def render(cell: Cell, libraries: list[Path], root: Path, pdk_root: Path, row_he
         lines.append(f"| {kit.netlist}: {', '.join(kit.cells)} | {round(total / site_um)} | {total:.2f} | "
                      f"{total * row_height_um:.2f} |")
     if totals:
-        lines += ["", f"{cell.name} takes {width / min(totals):.0%} of the width of the smallest kit netlist."]
+        lines += ["", f"{cell.name} takes {width / min(totals):.0%} of the width of the narrowest kit netlist listed."]
 
     # timing
     timing = views[0][1].pins[outputs[0]].timings[0]
@@ -110,7 +127,12 @@ def render(cell: Cell, libraries: list[Path], root: Path, pdk_root: Path, row_he
             for arc in view.pins[name].timings:
                 cells = [arc.tables[k][SLEW_INDEX, LOAD_INDEX]
                          for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
-                lines.append(f"| {corner} | {arc.pin} to {name} | " + " | ".join(_ps(v) for v in cells) + " |")
+                kind = f" ({KINDS[arc.kind]})" if KINDS.get(arc.kind) else ""
+                lines.append(f"| {corner} | {arc.pin} to {name}{kind} | " + " | ".join(_ps(v) for v in cells) + " |")
+    if any(arc.kind == "three_state_disable" for pin in first.outputs for arc in pin.timings):
+        lines += ["", "A disable arc is timed while a source holds the output 10% of the supply off its driven "
+                  "rail. Its delay runs to the fall of the driver's current to 20% of its steady value, and its "
+                  "transition is that current's fall from 80% to 20%."]
 
     # leakage
     lines += ["", "## Leakage", "",
@@ -120,4 +142,89 @@ def render(cell: Cell, libraries: list[Path], root: Path, pdk_root: Path, row_he
     for when in first.leakage_states:
         lines.append(f"| {when} | " + " | ".join(f"{view.leakage_states[when]:.1f}" for _, view in views) + " |")
     lines.append("| mean | " + " | ".join(f"{view.leakage:.1f}" for _, view in views) + " |")
+
+    if "filter" in studies:
+        lines += _filter(cell, studies["filter"])
+    if "keeper" in studies:
+        lines += _keeper(*studies["keeper"])
     return "\n".join(lines) + "\n"
+
+
+def _filter(cell: Cell, figures: dict) -> list[str]:
+    from rutile.studies.filter import LOAD, SLEW
+    lines = ["", "## Filtering", "",
+             f"The filter bench of sign-off pulses A up from 0 (high) and down from 1 (low), with edges of "
+             f"{_ps(SLEW * 1e9)} ps between 20% and 80% and a load of {_ff(LOAD * 1e12)} fF on Y. A pulse is "
+             "suppressed when Y stays within 10% of its rail, and passed when Y reaches within 10% of the other "
+             "rail. Widths are taken between the 50% points of the pulse. The figures below come from the same "
+             f"bench, run by `rutile datasheet {cell.name}` on the netlist of `signoff extract`.", "",
+             "| corner | widest suppressed, high (ps) | widest suppressed, low (ps) | narrowest passed, high (ps) "
+             "| narrowest passed, low (ps) |", "| --- | --- | --- | --- | --- |"]
+    for corner, found in figures.items():
+        widths = {(s.polarity, s.kind): s.width for s in found.searches}
+        lines.append(f"| {corner} | " + " | ".join(f"{widths[(p, k)] * 1e12:.1f}" for k in ("suppressed", "passed")
+                                                    for p in ("high", "low")) + " |")
+    lines += ["", "Y follows a pulse only when it is wider than the passed width. Between the two widths Y "
+              "moves part of the way, and a heavier load on Y widens that band."]
+    return lines
+
+
+def _keeper(margins, corner: str) -> list[str]:
+    return ["", "## Keeper", "",
+            f"The keeper check runs at {corner} on the netlist of `signoff extract`, flattened so that inner "
+            "nodes can be held. The output inverter switches when the guard node g crosses "
+            f"{margins.threshold * 1000:.0f} mV.", "",
+            "| case | g (mV) | margin (mV) |", "| --- | --- | --- |",
+            f"| guard gate pulls g low, keeper input held low | {margins.overdrive_low * 1000:.1f} | "
+            f"{(margins.threshold - margins.overdrive_low) * 1000:.0f} below the switching point |",
+            f"| guard gate pulls g high, keeper input held high | {margins.overdrive_high * 1000:.1f} | "
+            f"{(margins.overdrive_high - margins.threshold) * 1000:.0f} above the switching point |",
+            f"| guard gate off, keeper holds g high | {margins.hold_high * 1000:.1f} | "
+            f"{(margins.vdd - margins.hold_high) * 1000:.2f} from VDD |",
+            f"| guard gate off, keeper holds g low | {margins.hold_low * 1000:.2f} | "
+            f"{margins.hold_low * 1000:.2f} from VSS |"]
+
+
+def studies_for(cell: Cell, root: Path, pdk_root: Path, corners: list) -> dict:
+    """Run a filter's bench at every corner and its keeper check at the slow one."""
+    if not cell.nodes:
+        return {}
+    from rutile.char.characterise import subckt_ports
+    from rutile.char.decks import header
+    from rutile.studies import filter as bench
+    from rutile.studies.keeper import Nodes, check
+
+    netlist = root / "build" / "extracted" / f"{cell.name}.spice"
+    if not netlist.is_file():
+        raise LibertyError(f"missing {netlist} (run 'rutile char {cell.name}' first)")
+    ports = subckt_ports(netlist.read_text(), cell.name)
+    found = {"filter": {}}
+    for corner in corners:
+        lines = [line for line in header("", corner, pdk_root, netlist)[1:] if not line.startswith(".include")]
+        folder = root / "build" / "datasheet" / cell.name / corner.name
+        found["filter"][corner.name] = bench.run(cell.name, ports, "\n".join(lines), netlist, corner.vdd,
+                                                 folder / "filter", pdk_root, guard=cell.nodes["guard"])
+    slow = [corner for corner in corners if corner.process == "ss"]
+    if len(slow) != 1:
+        raise LibertyError("the keeper check needs exactly one slow (ss) corner")
+    margins = check(cell.name, netlist, slow[0], Nodes(**cell.nodes), root / "build" / "datasheet" / cell.name /
+                    "keeper", pdk_root)
+    found["keeper"] = (margins, slow[0].name)
+    return found
+
+
+def pages(names: list[str], root: Path, pdk_root: Path) -> dict:
+    """Every named cell's page, from the committed Liberty and fresh study runs."""
+    from rutile.cells import cell as read_cell
+    from rutile.char.decks import corners as read_corners
+    from rutile.tech import load
+
+    tech = load()
+    corners = read_corners(root / "signoff" / "rutile.limits.toml")
+    libraries = [root / "lib" / f"rutile_{corner.name}.lib" for corner in corners]
+    written = {}
+    for name in names:
+        cell = read_cell(root / "cells.toml", name)
+        written[name] = render(cell, libraries, root, pdk_root, tech.row.height / 1000, tech.row.site / 1000,
+                               studies_for(cell, root, pdk_root, corners))
+    return written

@@ -22,6 +22,7 @@ class Geometry:
     opens: list = field(default_factory=list)
     contact_shortfall: int = 0       # contacts a column could hold but lacks
     gate_areas: list = field(default_factory=list)     # intended poly over active
+    width: int = 0                   # cell width, for the edge check; 0 skips it
 
     def add(self, layer: str, box: kdb.Box, net: str | None):
         self.shapes[layer].append((box, net))
@@ -75,7 +76,7 @@ def frame_shapes(geometry: Geometry, plan, rules, row):
 
 def assemble(plan, routes, rules, row) -> Geometry:
     """Every drawn shape of a placed and routed cell."""
-    geometry = Geometry()
+    geometry = Geometry(width=plan.width)
     frame_shapes(geometry, plan, rules, row)
     half_cont = rules.cont // 2
 
@@ -217,5 +218,10 @@ def label_point(plan, port: str, region: kdb.Region) -> kdb.Point:
         point = kdb.Point(*pin.areas["Metal1"].centre)
         if region.interacting(kdb.Region(kdb.Box(point, point).enlarged(1, 1))).count():
             return point
-    box = next(region.each()).bbox()
-    return box.center()
+    centre = next(region.each()).bbox().center()
+    if region.interacting(kdb.Region(kdb.Box(centre, centre).enlarged(1, 1))).count():
+        return centre
+
+    # take the largest piece of a bent wire, whose box centre can lie off the metal
+    pieces = region.decompose_trapezoids_to_region()
+    return max(pieces.each(), key=lambda piece: piece.area()).bbox().center()

@@ -24,6 +24,7 @@ class Timing:
     tables: dict            # cell_rise, cell_fall, rise_transition, fall_transition -> array (ns)
     slews: list             # ns
     loads: list             # pF
+    kind: str = "combinational"
 
 
 @dataclass
@@ -31,6 +32,7 @@ class Pin:
     name: str
     direction: str
     function: str = ""
+    three_state: str = ""
     capacitance: float | None = None
     timings: list = field(default_factory=list)
 
@@ -96,6 +98,8 @@ def read_library(path: Path) -> Library:
             pin = Pin(text(pin_group.args[0]), text(pin_group["direction"]))
             if pin_group.get("function") is not None:
                 pin.function = text(pin_group["function"])
+            if pin_group.get("three_state") is not None:
+                pin.three_state = text(pin_group["three_state"])
             if pin_group.get("capacitance") is not None:
                 pin.capacitance = float(pin_group["capacitance"])
             for timing in pin_group.get_groups("timing"):
@@ -103,7 +107,8 @@ def read_library(path: Path) -> Library:
                 tables, slews, loads = {}, None, None
                 for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     tables[kind], slews, loads = _array(timing, kind, f"{where} {pin.name} from {related}")
-                pin.timings.append(Timing(related, text(timing.get("timing_sense", "")), tables, slews, loads))
+                kind = text(timing.get("timing_type", "combinational"))
+                pin.timings.append(Timing(related, text(timing.get("timing_sense", "")), tables, slews, loads, kind))
             pins[pin.name] = pin
         if not any(p.direction == "output" for p in pins.values()):
             raise LibertyError(f"{where} has no output pin")

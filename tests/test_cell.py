@@ -16,15 +16,19 @@ ROOT = Path(__file__).resolve().parent.parent
 CELL = "rut_maj3_1"
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    root = tmp_path_factory.mktemp("cell")
+def generate_in(root, name):
     for folder in ("templates", "xschem"):
         shutil.copytree(ROOT / folder, root / folder)
-    print(f"generating {CELL} under {root}")
-    figures = generate(CELL, root=root)
+    print(f"generating {name} under {root}")
+    figures = generate(name, root=root)
     layout = kdb.Layout()
     layout.read(str(figures["gds"]))
+    return figures, layout
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    figures, layout = generate_in(tmp_path_factory.mktemp("cell"), CELL)
     return figures, layout, layout.cell(CELL), read_lef(Path(figures["lef"]).read_text())
 
 
@@ -44,16 +48,17 @@ def test_router_leaves_nothing(built):
     assert not figures["violations"] and figures["open_count"] == 0
 
 
-def test_area_within_the_specification(built):
+@pytest.mark.parametrize("name", ["rut_maj3_1", "rut_filt_1"])
+def test_area_within_the_specification(tmp_path, name):
     """Own check of the specification's area row, taken at the row boundary.
 
     It stands in for sign-off's spec row, which measures the drawn bounding
     box with the well and rail overhangs that every row cell carries.
     """
-    _, layout, cell, _ = built
-    box = boundary(layout, cell)
+    _, layout = generate_in(tmp_path, name)
+    box = boundary(layout, layout.cell(name))
     area = box.width() * box.height() / 1e6
-    limit = spec_limit("area_rut_maj3_1")
+    limit = spec_limit(f"area_{name}")
     print(f"area {area:.3f} um2 in {box.width() // 480} sites, limit {limit} um2")
     assert box.left == 0 and box.bottom == 0 and box.width() % 480 == 0
     assert area <= limit

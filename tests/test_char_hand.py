@@ -174,3 +174,52 @@ def test_failed_run_names_its_deck(tmp_path):
     lines += ["xdut A Y VDD VSS no_such_cell", "vvdd VDD 0 1.2", ".control", "op", "quit", ".endc", ".end"]
     with pytest.raises(RunError, match="broken_deck"):
         execute(Run("broken_deck", tmp_path / "broken", "\n".join(lines) + "\n"), PDK_ROOT)
+
+
+@pytest.fixture(scope="module")
+def ideal_gg(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ideal_gg")
+    cell = Cell("ideal_gg", "test case", 1, {"Y": Function("!A")}, three_state={"Y": Function("(A&!B)|(!A&B)")})
+    job = plan(cell, typical(), CASES / "ideal_gg.spice", 1.0, PDK_ROOT, folder)
+    print(f"ideal_gg: {len(job.runs)} runs")
+    run_all(job.runs, PDK_ROOT)
+    return job, collect(job)
+
+
+def test_enable_is_an_rc_from_the_other_rail(ideal_gg):
+    print("an enabled output starts at the other rail and charges through 1 kohm: 0.69 RC and ln 4 RC")
+    job, result = ideal_gg
+    arcs = {(arc.pin, arc.kind): arc for arc in result.arcs}
+    enable = arcs[("A", "three_state_enable")]
+    assert enable.sense == "non_unate"
+    for j, load in enumerate(job.loads):
+        tau = 1e3 * (load + 10e-15)
+        for delay, slew in ((enable.cell_rise[0, j], enable.rise_transition[0, j]),
+                            (enable.cell_fall[0, j], enable.fall_transition[0, j])):
+            print(f"  load {load * 1e15:.1f} fF: delay {delay * 1e12:.2f} ps, 0.69 RC {0.693 * tau * 1e12:.2f} ps")
+            assert delay == pytest.approx(math.log(2) * tau, rel=0.02, abs=1e-12)
+            assert slew == pytest.approx(math.log(4) * tau, rel=0.02, abs=1e-12)
+    print("  the supply charges C1 besides the load on Z to 1: 14.4 fJ")
+    assert np.allclose(enable.rise_energy, 10e-15 * job.corner.vdd ** 2, rtol=0.02, atol=0)
+
+
+def test_disable_is_where_the_driver_lets_go(ideal_gg):
+    print("the pull-up's current falls to 20% at A = 0.6 V + 50 mV ln 4, and from 80% in 2 x 50 mV ln 4 of ramp")
+    job, result = ideal_gg
+    disable = {(arc.pin, arc.kind): arc for arc in result.arcs}[("A", "three_state_disable")]
+    for i, ramp_s in enumerate(job.ramps):
+        rate = job.corner.vdd / ramp_s
+        delay = (0.6 + 0.05 * math.log(4) - job.corner.vdd / 2) / rate
+        slew = 2 * 0.05 * math.log(4) / rate
+        print(f"  ramp {ramp_s * 1e12:.0f} ps: 1 to Z {disable.cell_fall[i, 3] * 1e12:.2f} ps "
+              f"(hand {delay * 1e12:.2f}), 0 to Z {disable.cell_rise[i, 3] * 1e12:.2f} ps")
+        for values, expected in ((disable.cell_fall, delay), (disable.cell_rise, delay),
+                                 (disable.fall_transition, slew), (disable.rise_transition, slew)):
+            assert np.allclose(values[i], expected, rtol=0.02, atol=0.2e-12)
+
+
+def test_floating_output_capacitance(ideal_gg):
+    print("with the driver off, Y is C1 = 10 fF")
+    _, result = ideal_gg
+    cap = result.output_capacitance["Y"]
+    assert cap.rise == pytest.approx(10e-15, rel=0.01) and cap.fall == pytest.approx(10e-15, rel=0.01)

@@ -143,3 +143,16 @@ def test_separation_weights_classes():
     plain = two_boxes("metal1", 200, "x", "y", width=160, height=2000)
     classes = {"x": "sensitive", "y": "generating"}
     assert cost.separation(plain, classes, 360) > cost.separation(plain, {}, 360) > 0
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_metal1_keeps_half_a_space_from_the_cell_edge(side):
+    keep = LIMITS.m1_space // 2
+    print(f"signal Metal1 {keep - 5} and {keep} nm from the {side} edge of a 1440 nm cell, under a full-width rail")
+    for gap, fails in ((keep - 5, True), (keep, False)):
+        geometry = Geometry(width=1440)
+        geometry.add("metal1", kdb.Box(0, -220, 1440, 220), "VSS")
+        left = gap if side == "left" else 1440 - gap - 200
+        geometry.add("metal1", kdb.Box(left, 1000, left + 200, 2000), "Y")
+        assert ("M1.b" in rules_of(geometry)) == fails
+        assert not [m for m in cost.violations(geometry, LIMITS) if m.rule == "M1.b edge" and m.box.bottom < 500]

@@ -21,12 +21,6 @@ def page(libraries=LIBRARIES):
                   tech.row.height / 1000, tech.row.site / 1000)
 
 
-def test_committed_datasheet_is_current():
-    print("doc/datasheets/rut_maj3_1.md against a page written now from the committed Liberty")
-    assert page() == (ROOT / "doc" / "datasheets" / "rut_maj3_1.md").read_text(), \
-        "run 'rutile datasheet rut_maj3_1' and commit the page"
-
-
 def test_kit_netlist_widths():
     print("o21ai_1 and two nand2_1: 2.40 + 2 x 1.92 = 6.24 um, 13 sites")
     widths = kit_widths(PDK_ROOT, ["sg13g2_o21ai_1", "sg13g2_nand2_1"])

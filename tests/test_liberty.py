@@ -28,7 +28,8 @@ def result():
                 grid(10 * n + 5) * 1e-3, grid(10 * n + 6) * 1e-3) for n, pin in enumerate(["A", "B"])]
     caps = {"A": PinCap([2e-15, 2.2e-15], [1.8e-15, 2.0e-15]), "B": PinCap([3e-15], [3e-15])}
     leakage = [(state, (n + 1) * 1e-11) for n, state in enumerate(states(["A", "B"]))]
-    return Result(cell, CORNER, 7.2576, ["A", "B"], [c * 1e-12 for c in LOADS], arcs, caps, leakage)
+    return Result(cell, CORNER, 7.2576, ["A", "B"], [c * 1e-12 for c in LOADS], arcs, capacitance=caps,
+                  leakage=leakage)
 
 
 def test_tables_units_and_orientation(tmp_path):

@@ -57,3 +57,18 @@ def test_missing_pin_value_fails():
     print("evaluate without a value for C")
     with pytest.raises(LogicError, match="C"):
         Function(MAJORITY)({"A": 1, "B": 0})
+
+
+def test_guard_gate_events():
+    print("the guard gate: every edge of A enables or disables Y, never switches it while enabled")
+    from rutile.char.logic import three_state_events
+    function, disabled = Function("!A"), Function("(A&!B)|(!A&B)")
+    events = three_state_events(function, disabled, "A", ["A", "B"])
+    found = {(e.side["B"], e.input_rises, e.kind, e.output_rises) for e in events}
+    assert found == {
+        (0, True, "three_state_disable", False),     # A rises with B low: 1 to Z
+        (0, False, "three_state_enable", True),      # A falls with B low: Z to 1
+        (1, True, "three_state_enable", False),      # A rises with B high: Z to 0
+        (1, False, "three_state_disable", True),     # A falls with B high: 0 to Z
+    }
+    assert sensitising(function, "A", ["A", "B"]) == [{"B": 0}, {"B": 1}]

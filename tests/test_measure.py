@@ -156,3 +156,27 @@ def test_bad_leakage_lines_fail(case):
     print(f"a {case} leakage log")
     with pytest.raises(MeasureError):
         read_leakage("\n".join(lines), ["A", "B"], VDD)
+
+
+def release_wave(floor=0.0):
+    """A rises from 1 to 2 ns; the forced node's driver current of 10 uA falls to `floor` of it from 1.5 to 2.5 ns."""
+    time = np.linspace(0, 5e-9, 5001)
+    a = np.clip((time - 1e-9) / 1e-9, 0, 1) * VDD
+    share = 1 - np.clip((time - 1.5e-9) / 1e-9, 0, 1) * (1 - floor)
+    return {"time": time, "v(a)": a, "i(vforce_y)": -10e-6 * share}
+
+
+def test_release_of_a_forced_driver():
+    print("the current falls to 20% at 2.3 ns and from 80% to 20% in 0.6 ns; A is at 50% at 1.5 ns")
+    from rutile.char.measure import release
+    found = release(release_wave(), "a", "y", VDD, (1e-9, 5e-9), True, Thresholds())
+    assert found.delay == pytest.approx(0.8e-9, rel=1e-6)
+    assert found.slew == pytest.approx(0.6e-9, rel=1e-6)
+
+
+def test_release_that_stops_short_fails():
+    print("a driver that keeps 21% of its current has not let go; at 19% it has")
+    from rutile.char.measure import release
+    with pytest.raises(MeasureError, match="still gives"):
+        release(release_wave(floor=0.21), "a", "y", VDD, (1e-9, 5e-9), True, Thresholds())
+    release(release_wave(floor=0.19), "a", "y", VDD, (1e-9, 5e-9), True, Thresholds())

@@ -107,3 +107,19 @@ def test_template_routing_is_clean(cell):
     print(f"  {result.candidates} candidates, {result.cpu_seconds:.2f} s CPU")
     assert result.best.score.clean, [m.rule for m in result.best.score.violations]
     assert result.window_checks > result.full_checks
+
+
+def test_long_gates_are_joined_at_their_length():
+    print("A's gate column is drawn at l = 0.5u once MN1 and MP1 are long, its link to MN4 stays at poly width")
+    text = (ROOT / "tests" / "cases" / "rut_maj3_1.spice").read_text()
+    for device in ("XMN1", "XMP1"):
+        line = next(line for line in text.splitlines() if line.startswith(device))
+        text = text.replace(line, line.replace("l=0.13u", "l=0.5u"))
+    netlist = parse(text)["rut_maj3_1"]
+    template = read(ROOT / "templates" / "rut_maj3_1.toml", netlist)
+    plan = build_plan(place(template, TECH), netlist, template, RULES, FRAME, TECH.row.site, template.pins)
+    widths = {frozenset((r.start, r.end)): r.width for r in initial_routes(plan, template, TECH, 5)
+              if r.layer == "GatPoly"}
+    assert widths[frozenset(("MN1.g", "MP1.g"))] == 500
+    assert widths[frozenset(("MN1.g", "MN4.g"))] == LIMITS.poly_width
+    assert widths[frozenset(("MN2.g", "MP2.g"))] == LIMITS.poly_width

@@ -7,8 +7,10 @@ from pathlib import Path
 
 import pytest
 
+from rutile.cells import read_cells
 from rutile.char.characterise import THRESHOLDS
 from rutile.char.liberty import write_library
+from rutile.char.logic import states
 from rutile.cli import main
 from rutile.libread import LibertyError, read_library
 from rutile.verilog import write_models
@@ -71,29 +73,36 @@ def icarus(tmp_path, model: Path, body: str) -> list[str]:
     return run.stdout.splitlines()
 
 
-def test_majority_model_against_truth_table(tmp_path):
-    print("Icarus runs verilog/rut_maj3_1.v through all eight input vectors")
-    body = """
-  reg A, B, C;
-  wire Y;
-  integer n;
-  rut_maj3_1 dut (.A(A), .B(B), .C(C), .Y(Y));
-  initial begin
-    for (n = 0; n < 8; n = n + 1) begin
-      {A, B, C} = n;
-      #5 $display("vector %0d%0d%0d %b", A, B, C, Y);
-    end
-    $finish;
-  end"""
-    lines = [line for line in icarus(tmp_path, ROOT / "verilog" / "rut_maj3_1.v", body)
-             if line.startswith("vector")]
-    assert len(lines) == 8
-    for line in lines:
-        _, bits, output = line.split()
-        a, b, c = (int(bit) for bit in bits)
-        expected = int(a + b + c >= 2)
-        print(f"  {bits} -> {output} (truth table {expected})")
-        assert output == str(expected)
+CELLS = read_cells(ROOT / "cells.toml")
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_model_against_truth_table(tmp_path, name):
+    print(f"Icarus runs verilog/{name}.v through every input vector")
+    cell = CELLS[name]
+    inputs = [pin.name for pin in read_library(TYP).cells[name].inputs]
+    outputs = cell.outputs
+    body = "\n".join([
+        f"  reg {', '.join(inputs)};",
+        f"  wire {', '.join(outputs)};",
+        "  integer n;",
+        f"  {name} dut ({', '.join(f'.{p}({p})' for p in inputs + outputs)});",
+        "  initial begin",
+        f"    for (n = 0; n < {2 ** len(inputs)}; n = n + 1) begin",
+        f"      {{{', '.join(inputs)}}} = n;",
+        f"      #5 $display(\"vector %b %b\", {{{', '.join(inputs)}}}, {{{', '.join(outputs)}}});",
+        "    end",
+        "    $finish;",
+        "  end"])
+    lines = [line for line in icarus(tmp_path, ROOT / "verilog" / f"{name}.v", body) if line.startswith("vector")]
+    assert len(lines) == 2 ** len(inputs)
+    for line, state in zip(lines, states(inputs)):
+        _, bits, printed = line.split()
+        expected = "".join("z" if output in cell.three_state and cell.three_state[output](state)
+                           else str(cell.functions[output](state)) for output in outputs)
+        print(f"  {bits} -> {printed} (truth table {expected})")
+        assert bits == "".join(str(state[p]) for p in inputs)
+        assert printed == expected
 
 
 def test_majority_model_delay_is_the_liberty_entry(tmp_path):

@@ -15,8 +15,9 @@ import numpy as np
 from rutile.cells import Cell, cell as read_cell
 from rutile.char import decks
 from rutile.char.liberty import write_library
-from rutile.char.logic import sense, sensitising, states
-from rutile.char.measure import MeasureError, Thresholds, check_levels, edge, input_charge, read_wrdata, slowest
+from rutile.char.logic import sense, sensitising, states, three_state_events
+from rutile.char.measure import (MeasureError, Thresholds, check_levels, edge, input_charge, read_wrdata,
+                                 release, slowest)
 from rutile.char.runs import Progress, Run, RunError, run_all, workers
 from rutile.schem import subckt_ports
 
@@ -26,6 +27,10 @@ EXTRACT_TIMEOUT_S = 600
 
 # the capacitance runs take the second slew and the first load of the index
 CAP_SLEW, CAP_LOAD = 1, 0
+
+# A disabled output's driver is timed while a source holds the output this
+# share of the supply off the driven rail, so that the driver gives current.
+FORCE_SHARE = 0.1
 
 
 class CharError(Exception):
@@ -41,8 +46,9 @@ class Arc:
     cell_fall: np.ndarray
     rise_transition: np.ndarray
     fall_transition: np.ndarray
-    rise_energy: np.ndarray
-    fall_energy: np.ndarray
+    rise_energy: np.ndarray | None
+    fall_energy: np.ndarray | None
+    kind: str = "combinational"
 
 
 @dataclass
@@ -77,6 +83,7 @@ class Result:
     loads: list                         # F, scaled by drive
     arcs: list = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)
+    output_capacitance: dict = field(default_factory=dict)     # three-state outputs, driver off
     leakage: list = field(default_factory=list)   # (state, W)
 
 
@@ -138,7 +145,7 @@ def plan(cell: Cell, corner: decks.Corner, netlist: Path, area: float, pdk_root:
     if ports is None:
         raise CharError(f"{netlist}: no .subckt {cell.name}")
     inputs = [p for p in ports if p not in SUPPLIES and p not in cell.functions]
-    used = set().union(*(set(f.pins) for f in cell.functions.values()))
+    used = set().union(*(set(f.pins) for f in [*cell.functions.values(), *cell.three_state.values()]))
     if set(inputs) != used or any(output not in ports for output in cell.functions) \
             or not set(SUPPLIES) <= set(ports):
         raise CharError(f"{cell.name}: ports {' '.join(ports)} do not fit the functions "
@@ -150,10 +157,13 @@ def plan(cell: Cell, corner: decks.Corner, netlist: Path, area: float, pdk_root:
     title = f"{cell.name} at {corner.name}"
     common = (cell.name, ports, inputs, job.outputs, corner, pdk_root, netlist)
 
-    # one table a pin and sensitising side state
+    # one table a pin and sensitising side state, between enabled states
     for pin in inputs:
         for output, function in cell.functions.items():
+            disabled = cell.three_state.get(output)
             for side in sensitising(function, pin, inputs):
+                if disabled and (disabled({**side, pin: 0}) or disabled({**side, pin: 1})):
+                    continue
                 levels = {p: (side[p] * corner.vdd,) * 2 for p in side}
                 levels[pin] = (0.0, corner.vdd)
                 name = f"{corner.short}.{cell.name}.arc_{pin}_{output}_{_label(side)}"
@@ -162,12 +172,38 @@ def plan(cell: Cell, corner: decks.Corner, netlist: Path, area: float, pdk_root:
                 job.runs.append(Run(name, folder / name, deck, meta={"kind": "arc", "pin": pin,
                                                                       "output": output, "side": side}))
 
+            # one single-edge table an edge that enables or disables a three-state output
+            if disabled is None:
+                continue
+            for event in three_state_events(function, disabled, pin, inputs):
+                levels = {p: (event.side[p] * corner.vdd,) * 2 for p in event.side}
+                levels[pin] = (0.0, corner.vdd) if event.input_rises else (corner.vdd, 0.0)
+                edge_word = "rise" if event.input_rises else "fall"
+                if event.kind == "three_state_enable":
+                    extra = {"preset": {output: 0.0 if event.output_rises else corner.vdd}}
+                else:
+                    held = FORCE_SHARE if event.output_rises else 1 - FORCE_SHARE
+                    extra = {"force": {output: held * corner.vdd}}
+                name = f"{corner.short}.{cell.name}.{event.kind.split('_')[-1]}_{pin}{edge_word}_{output}_{_label(event.side)}"
+                deck = decks.table_deck(f"{title}: {pin} {edge_word} {event.kind} {output} with {_label(event.side)}",
+                                        *common, levels, ramps, loads, cell.drive, edges=1, **extra)
+                job.runs.append(Run(name, folder / name, deck, meta={"kind": "event", "event": event,
+                                                                      "output": output}))
+
     # one capacitance run a pin, over every side state
     for pin in inputs:
         name = f"{corner.short}.{cell.name}.cap_{pin}"
         deck = decks.sides_deck(f"{title}: capacitance of {pin}", *common, pin,
                                 ramps[CAP_SLEW], loads[CAP_LOAD], cell.drive)
         job.runs.append(Run(name, folder / name, deck, meta={"kind": "cap", "pin": pin}))
+
+    # a three-state output's capacitance, driven from outside in every input state
+    for output in cell.three_state:
+        name = f"{corner.short}.{cell.name}.cap_{output}"
+        deck = decks.sides_deck(f"{title}: capacitance of {output} with the driver off", cell.name, ports,
+                                inputs + [output], [], corner, pdk_root, netlist, output,
+                                ramps[CAP_SLEW], loads[CAP_LOAD], cell.drive)
+        job.runs.append(Run(name, folder / name, deck, meta={"kind": "floating", "pin": output}))
 
     # one leakage run over every input state
     name = f"{corner.short}.{cell.name}.leakage"
@@ -198,42 +234,85 @@ def read_point(run: Run, job: Job, index: int, ramp_s: float, load: float, pin: 
     return up, down
 
 
+def _arc_tables(run: Run, job: Job, shape: tuple) -> dict:
+    pin, output, side = run.meta["pin"], run.meta["output"], run.meta["side"]
+    tables = {key: np.zeros(shape) for key in ("rise", "fall", "rise_slew", "fall_slew", "rise_energy",
+                                                 "fall_energy")}
+    for i, ramp_s in enumerate(job.ramps):
+        for j, load in enumerate(job.loads):
+            up, down = read_point(run, job, i * len(job.loads) + j, ramp_s, load, pin, output, side)
+            rising, falling = (up, down) if job.cell.functions[output]({**side, pin: 1}) else (down, up)
+            tables["rise"][i, j], tables["rise_slew"][i, j] = rising.delay, rising.slew
+            tables["fall"][i, j], tables["fall_slew"][i, j] = falling.delay, falling.slew
+            tables["rise_energy"][i, j], tables["fall_energy"][i, j] = rising.energy, falling.energy
+    return tables
+
+
+def _event_tables(run: Run, job: Job, shape: tuple) -> dict:
+    """Delay, transition and, for an enable, energy of one single-edge table."""
+    event, output = run.meta["event"], run.meta["output"]
+    forced = (output,) if event.kind == "three_state_disable" else ()
+    columns = decks.vectors(job.inputs, job.outputs, forced)
+    tables = {key: np.zeros(shape) for key in ("delay", "slew", "energy")}
+    for i, ramp_s in enumerate(job.ramps):
+        for j, load in enumerate(job.loads):
+            hold = decks.hold(ramp_s, load, job.cell.drive)
+            wave = read_wrdata(run.folder / f"point{i * len(job.loads) + j}.txt", columns,
+                               decks.stop(ramp_s, hold, edges=1))
+            window = (decks.START, float(wave["time"][-1]))
+            check_levels(wave, event.side, job.corner.vdd)
+            if forced:
+                found = release(wave, event.pin, output, job.corner.vdd, window, event.input_rises, THRESHOLDS)
+            else:
+                found = edge(wave, event.pin, output, "vvdd", job.corner.vdd, window, event.input_rises,
+                             event.output_rises, load, THRESHOLDS, decks.CHARGE_FARAD)
+            tables["delay"][i, j], tables["slew"][i, j], tables["energy"][i, j] = found.delay, found.slew, found.energy
+    return tables
+
+
+def _charges(run: Run, job: Job, pin: str, others: list, inputs: list, outputs: list, wanted) -> PinCap:
+    """Charge over swing of a pin driven by its own source, in the side states that `wanted` keeps."""
+    cap = PinCap([], [])
+    ramp_s, load = job.ramps[CAP_SLEW], job.loads[CAP_LOAD]
+    for index, side in enumerate(states(others)):
+        if not wanted(side):
+            continue
+        first, second = _halves(ramp_s, load, job.cell.drive)
+        wave = read_wrdata(run.folder / f"point{index}.txt", decks.vectors(inputs, outputs), second[1])
+        second = (second[0], float(wave["time"][-1]))
+        check_levels(wave, side, job.corner.vdd)
+        cap.rises.append(input_charge(wave, pin, first, True) / job.corner.vdd)
+        cap.falls.append(input_charge(wave, pin, second, False) / job.corner.vdd)
+    if not cap.rises:
+        raise MeasureError(f"no side state in which to measure {pin}")
+    if min(cap.rises + cap.falls) <= 0:
+        raise MeasureError(f"{pin} took no charge")
+    return cap
+
+
 def collect(job: Job) -> Result:
     """Turn a job's finished runs into tables, capacitances and leakage."""
     result = Result(job.cell, job.corner, job.area_um2, job.inputs, job.loads)
     shape = (len(job.ramps), len(job.loads))
-    by_arc = {}
+    by_arc, by_event = {}, {}
     for run in job.runs:
         try:
             kind = run.meta["kind"]
             if kind == "arc":
-                pin, output, side = run.meta["pin"], run.meta["output"], run.meta["side"]
-                tables = {key: np.zeros(shape) for key in ("rise", "fall", "rise_slew", "fall_slew",
-                                                             "rise_energy", "fall_energy")}
-                for i, ramp_s in enumerate(job.ramps):
-                    for j, load in enumerate(job.loads):
-                        up, down = read_point(run, job, i * len(job.loads) + j, ramp_s, load, pin, output, side)
-                        rising, falling = (up, down) if job.cell.functions[output]({**side, pin: 1}) else (down, up)
-                        tables["rise"][i, j], tables["rise_slew"][i, j] = rising.delay, rising.slew
-                        tables["fall"][i, j], tables["fall_slew"][i, j] = falling.delay, falling.slew
-                        tables["rise_energy"][i, j], tables["fall_energy"][i, j] = rising.energy, falling.energy
-                by_arc.setdefault((pin, output), []).append(tables)
+                by_arc.setdefault((run.meta["pin"], run.meta["output"]), []).append(_arc_tables(run, job, shape))
+            elif kind == "event":
+                event = run.meta["event"]
+                key = (event.pin, run.meta["output"], event.kind)
+                by_event.setdefault(key, []).append((event, _event_tables(run, job, shape)))
             elif kind == "cap":
                 pin = run.meta["pin"]
                 others = [p for p in job.inputs if p != pin]
-                cap = PinCap([], [])
-                ramp_s, load = job.ramps[CAP_SLEW], job.loads[CAP_LOAD]
-                for index, side in enumerate(states(others)):
-                    first, second = _halves(ramp_s, load, job.cell.drive)
-                    wave = read_wrdata(run.folder / f"point{index}.txt", decks.vectors(job.inputs, job.outputs),
-                                       second[1])
-                    second = (second[0], float(wave["time"][-1]))
-                    check_levels(wave, side, job.corner.vdd)
-                    cap.rises.append(input_charge(wave, pin, first, True) / job.corner.vdd)
-                    cap.falls.append(input_charge(wave, pin, second, False) / job.corner.vdd)
-                if min(cap.rises + cap.falls) <= 0:
-                    raise MeasureError(f"{pin} took no charge")
-                result.capacitance[pin] = cap
+                result.capacitance[pin] = _charges(run, job, pin, others, job.inputs, job.outputs, lambda side: True)
+            elif kind == "floating":
+                pin = run.meta["pin"]
+                disabled = job.cell.three_state[pin]
+                result.output_capacitance[pin] = _charges(run, job, pin, job.inputs, job.inputs + [pin], [],
+                                                          lambda side: bool(disabled(side)))
             else:
                 result.leakage = read_leakage(run.log, job.inputs, job.corner.vdd)
         except MeasureError as error:
@@ -246,7 +325,26 @@ def collect(job: Job) -> Result:
             slowest([t["rise"] for t in tables]), slowest([t["fall"] for t in tables]),
             slowest([t["rise_slew"] for t in tables]), slowest([t["fall_slew"] for t in tables]),
             np.mean([t["rise_energy"] for t in tables], axis=0), np.mean([t["fall_energy"] for t in tables], axis=0)))
-    result.arcs.sort(key=lambda arc: (job.outputs.index(arc.output), job.inputs.index(arc.pin)))
+
+    # enable and disable arcs: the output's rise (Z to 1, or 0 to Z) and fall from every edge that gives it
+    for (pin, output, kind), found in by_event.items():
+        rises = [t for event, t in found if event.output_rises]
+        falls = [t for event, t in found if not event.output_rises]
+        if not rises or not falls:
+            raise RunError(f"{job.cell.name}: {kind} from {pin} to {output} has no "
+                           f"{'rising' if not rises else 'falling'} edge")
+        # the sense of an enable or disable arc follows the input edges that cause it
+        edges = {event.input_rises for event, _ in found}
+        arc_sense = "non_unate" if len(edges) == 2 else ("positive_unate" if edges == {True} else "negative_unate")
+        energy = kind == "three_state_enable"
+        result.arcs.append(Arc(
+            pin, output, arc_sense,
+            slowest([t["delay"] for t in rises]), slowest([t["delay"] for t in falls]),
+            slowest([t["slew"] for t in rises]), slowest([t["slew"] for t in falls]),
+            np.mean([t["energy"] for t in rises], axis=0) if energy else None,
+            np.mean([t["energy"] for t in falls], axis=0) if energy else None, kind))
+    order = ["combinational", "three_state_enable", "three_state_disable"]
+    result.arcs.sort(key=lambda arc: (job.outputs.index(arc.output), order.index(arc.kind), job.inputs.index(arc.pin)))
     return result
 
 

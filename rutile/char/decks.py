@@ -17,13 +17,14 @@ START = 50e-12
 # Each half of a run holds the ramp, then this long plus a time per farad of
 # load before the next ramp, so that the output settles within its share.
 SETTLE_BASE = 1.5e-9
-SETTLE_PER_FARAD = 2.5e4
+SETTLE_PER_FARAD = 6e4
 
 # Largest and smallest time step. Between them the step is a share of the
 # ramp plus the load's time constant through a nominal output resistance.
 STEP_MAX = 50e-12
 STEP_MIN = 1e-12
 STEP_SHARE = 0.03
+STEP_SHARE_FORCED = 0.01
 STEP_OHMS = 5e3
 
 # the charge integrator's capacitance: 100 fC of supply charge reads as 1 V
@@ -113,8 +114,8 @@ def hold(ramp_s: float, load_f: float, drive: int) -> float:
     return ramp_s + SETTLE_BASE + load_f / drive * SETTLE_PER_FARAD
 
 
-def stop(ramp_s: float, hold_s: float) -> float:
-    return START + 2 * (ramp_s + hold_s)
+def stop(ramp_s: float, hold_s: float, edges: int = 2) -> float:
+    return START + edges * (ramp_s + hold_s)
 
 
 def header(title: str, corner: Corner, pdk_root: Path, netlist: Path) -> list[str]:
@@ -159,17 +160,19 @@ def fixture(cell: str, ports: list, inputs: list, outputs: list, corner: Corner,
     return lines
 
 
-def _transient(drive: int, vectors: list[str], indent: str) -> list[str]:
+def _transient(drive: int, vectors: list[str], indent: str, edges: int = 2, forced: bool = False) -> list[str]:
+    # A forced output has no time constant of its own, so the ramp alone sets the step.
+    ohms, share = (0, STEP_SHARE_FORCED) if forced else (STEP_OHMS, STEP_SHARE)
     body = [
         f"let hold = $ramp + {SETTLE_BASE:g} + $load / {drive} * {SETTLE_PER_FARAD:g}",
-        f"let tmax = ($ramp + $load / {drive} * {STEP_OHMS:g}) * {STEP_SHARE:g}",
+        f"let tmax = ($ramp + $load / {drive} * {ohms:g}) * {share:g}",
         f"if tmax > {STEP_MAX:g}",
         f"  let tmax = {STEP_MAX:g}",
         "end",
         f"if tmax < {STEP_MIN:g}",
         f"  let tmax = {STEP_MIN:g}",
         "end",
-        f"let tstop = {START:g} + 2 * ($ramp + hold)",
+        f"let tstop = {START:g} + {edges} * ($ramp + hold)",
         "alterparam ramp = $ramp",
         "alterparam cload = $load",
         "alterparam hold = $&hold",
@@ -208,20 +211,30 @@ def _control(lines: list[str]) -> list[str]:
             *lines, "quit", ".endc", ".end"]
 
 
-def vectors(inputs: list, outputs: list) -> list[str]:
+def vectors(inputs: list, outputs: list, forced: tuple = ()) -> list[str]:
     """Columns that every transient writes, after time."""
     return ([f"v({p})" for p in inputs] + [f"v({p})" for p in outputs] + ["i(vvdd)", "v(charge)"]
-            + [f"i(v{p})" for p in inputs])
+            + [f"i(v{p})" for p in inputs] + [f"i(vforce_{p})" for p in forced])
 
 
 def table_deck(title: str, cell: str, ports: list, inputs: list, outputs: list, corner: Corner,
-               pdk_root: Path, netlist: Path, levels: dict, ramps: list, loads: list, drive: int) -> str:
-    """One run over a whole table: every ramp by every load, in a loop."""
+               pdk_root: Path, netlist: Path, levels: dict, ramps: list, loads: list, drive: int,
+               edges: int = 2, preset: dict | None = None, force: dict | None = None) -> str:
+    """One run over a whole table: every ramp by every load, in a loop.
+
+    With one edge the transient stops before the input returns. preset holds
+    floating nodes at a level through the operating point, which is how a
+    three-state output starts at the other rail before it is enabled. force
+    holds a node at a level with a source, whose current the run writes.
+    """
+    force = force or {}
     control = [f"foreach ramp {' '.join(f'{r:.6g}' for r in ramps)}",
                f"  foreach load {' '.join(f'{c:.6g}' for c in loads)}",
-               *_transient(drive, vectors(inputs, outputs), "    "),
+               *_transient(drive, vectors(inputs, outputs, tuple(force)), "    ", edges, bool(force)),
                "  end", "end"]
     lines = header(title, corner, pdk_root, netlist) + fixture(cell, ports, inputs, outputs, corner, levels)
+    lines += [f".ic v({node})={level:g}" for node, level in (preset or {}).items()]
+    lines += [f"vforce_{node} {node} 0 {level:g}" for node, level in force.items()]
     return "\n".join(lines + _control(control)) + "\n"
 
 

@@ -86,27 +86,33 @@ def header(name: str, corner, thresholds, slews_ns, loads_pf, source: str) -> li
     ]
 
 
+def _capacitance(cap) -> list[str]:
+    return [f"      capacitance : {number(cap.mean / PF)};",
+            f"      rise_capacitance : {number(cap.rise / PF)};",
+            f"      rise_capacitance_range ({number(cap.rise_low / PF)}, {number(cap.rise_high / PF)});",
+            f"      fall_capacitance : {number(cap.fall / PF)};",
+            f"      fall_capacitance_range ({number(cap.fall_low / PF)}, {number(cap.fall_high / PF)});"]
+
+
 def cell_group(result, slews_ns) -> list[str]:
     """One cell: area, leakage by state, input pins and output pins with their arcs."""
     cell = result.cell
     loads_pf = [load / PF for load in result.loads]
     lines = [f"  cell ({cell.name}) {{",
-             f"    area : {number(result.area_um2)};",
+             f"    area : {number(result.area_um2)};"]
+    if cell.dont_use:
+        lines += ["    dont_touch : true;", "    dont_use : true;"]
+    lines += [
              f"    cell_leakage_power : {number(np.mean([power for _, power in result.leakage]) / PW)};"]
     for state, power in result.leakage:
         lines += ["    leakage_power () {", f"      value : {number(power / PW)};",
                   f'      when : "{condition(state)}";', "    }"]
 
     for pin in result.inputs:
-        cap = result.capacitance[pin]
         lines += [f"    pin ({pin}) {{",
                   "      direction : input;",
                   f"      max_transition : {number(max(slews_ns))};",
-                  f"      capacitance : {number(cap.mean / PF)};",
-                  f"      rise_capacitance : {number(cap.rise / PF)};",
-                  f"      rise_capacitance_range ({number(cap.rise_low / PF)}, {number(cap.rise_high / PF)});",
-                  f"      fall_capacitance : {number(cap.fall / PF)};",
-                  f"      fall_capacitance_range ({number(cap.fall_low / PF)}, {number(cap.fall_high / PF)});",
+                  *_capacitance(result.capacitance[pin]),
                   "    }"]
 
     for output, function in cell.functions.items():
@@ -115,16 +121,19 @@ def cell_group(result, slews_ns) -> list[str]:
                   f'      function : "{function.text}";',
                   f"      min_capacitance : {number(min(loads_pf))};",
                   f"      max_capacitance : {number(max(loads_pf))};"]
+        if output in cell.three_state:
+            lines += [f'      three_state : "{cell.three_state[output].text}";',
+                      *_capacitance(result.output_capacitance[output])]
         for arc in [a for a in result.arcs if a.output == output]:
             lines += ["      timing () {",
                       f'        related_pin : "{arc.pin}";',
                       f"        timing_sense : {arc.sense};",
-                      "        timing_type : combinational;"]
+                      f"        timing_type : {arc.kind};"]
             for kind, values in (("cell_rise", arc.cell_rise), ("rise_transition", arc.rise_transition),
                                  ("cell_fall", arc.cell_fall), ("fall_transition", arc.fall_transition)):
                 lines += _table(kind, DELAY_TEMPLATE, slews_ns, loads_pf, values, NS, "        ")
             lines.append("      }")
-        for arc in [a for a in result.arcs if a.output == output]:
+        for arc in [a for a in result.arcs if a.output == output and a.rise_energy is not None]:
             lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
             for kind, values in (("rise_power", arc.rise_energy), ("fall_power", arc.fall_energy)):
                 lines += _table(kind, POWER_TEMPLATE, slews_ns, loads_pf, values, PJ, "        ")

@@ -167,3 +167,36 @@ def sense(function: Function, pin: str, inputs: list) -> str:
     if falls and not rises:
         return "negative_unate"
     return "non_unate"
+
+
+@dataclass(frozen=True)
+class Event:
+    """One edge of one input in one side state, and what it does to a three-state output."""
+
+    pin: str
+    side: dict
+    input_rises: bool
+    kind: str                   # three_state_enable or three_state_disable
+    output_rises: bool          # enable: the output's edge; disable: True for 0 to Z, False for 1 to Z
+
+    def __hash__(self):
+        return hash((self.pin, tuple(self.side.items()), self.input_rises, self.kind))
+
+
+def three_state_events(function: Function, disabled: Function, pin: str, inputs: list) -> list[Event]:
+    """Every edge of the pin that enables or disables the output.
+
+    An edge between two enabled states that changes the output is a plain
+    arc and is left to the combinational tables.
+    """
+    others = [name for name in inputs if name != pin]
+    found = []
+    for side in states(others):
+        for rises in (True, False):
+            before, after = {**side, pin: 0 if rises else 1}, {**side, pin: 1 if rises else 0}
+            off_before, off_after = disabled(before), disabled(after)
+            if off_before and not off_after:
+                found.append(Event(pin, side, rises, "three_state_enable", bool(function(after))))
+            elif off_after and not off_before:
+                found.append(Event(pin, side, rises, "three_state_disable", not function(before)))
+    return found

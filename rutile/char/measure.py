@@ -155,6 +155,31 @@ def input_charge(wave: dict, pin: str, window: tuple, rises: bool) -> float:
     return charge if rises else -charge
 
 
+def release(wave: dict, pin: str, node: str, vdd: float, window: tuple, input_rises: bool,
+            thresholds: Thresholds) -> Edge:
+    """Disable delay and transition of a driver that holds a forced node.
+
+    The node is held off its driven rail by a source, so the driver pushes a
+    steady current into it. The delay runs from the input's threshold to the
+    current's fall through the lower slew threshold's share of its steady
+    value, where the driver has let go, and the transition is the current's
+    fall between the two slew thresholds' shares.
+    """
+    start, stop = window
+    time = wave["time"]
+    current = np.abs(wave[f"i(vforce_{node})".lower()])
+    steady = value_at(time, current, start)
+    if steady <= 0:
+        raise MeasureError(f"no current from the driver of {node} before the edge")
+    final = value_at(time, current, stop)
+    if final > thresholds.slew_low * steady:
+        raise MeasureError(f"the driver of {node} still gives {final / steady:.0%} of its current at the end")
+    t_in = crossing(time, wave[f"v({pin})".lower()], thresholds.delay * vdd, input_rises, start)
+    t_high = crossing(time, current, thresholds.slew_high * steady, False, start)
+    t_low = crossing(time, current, thresholds.slew_low * steady, False, t_high)
+    return Edge(t_low - t_in, t_low - t_high, 0.0, 0.0)
+
+
 def check_levels(wave: dict, levels: dict, vdd: float, tolerance: float = 0.01):
     """Every steady input must sit at its level all through the run."""
     for pin, level in levels.items():

@@ -44,6 +44,7 @@ def initial_routes(plan: Plan, template, tech, step: int) -> list:
             raise RouteError(f"path of {spec.net} starts and ends on {start}")
         paths.setdefault(spec.net, []).append((start, end, spec))
 
+    lengths = {key: length for key, _, _, _, _, length in plan.gates}
     routes = []
     nets = sorted({t.net for t in plan.terminals.values()})
     for net in nets:
@@ -59,6 +60,11 @@ def initial_routes(plan: Plan, template, tech, step: int) -> list:
                 start, end, fractions, spec = match
                 layer = spec.layer
                 width = int(round(spec.width * 1000)) if spec.width else tech.nm(WIDTHS[layer])
+
+                # Draw a link between two long gates at the shorter gate length. A
+                # narrower link leaves notches under poly spacing beside a gate contact.
+                if layer == "GatPoly" and not spec.width and start in lengths and end in lengths:
+                    width = max(width, min(lengths[start], lengths[end]))
             else:
                 start, end, fractions, layer = a, b, None, "Metal1"
                 width = tech.nm(WIDTHS[layer])

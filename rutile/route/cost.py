@@ -128,6 +128,23 @@ def violations(geometry, limits: Limits, window: kdb.Box | None = None) -> list:
                                                     None, limits.m1_wide_run), markers, limits.m1_wide_space)
     _shorts("M1 short", geometry, "metal1", grown, markers)
 
+    # Metal1 at the cell edges
+    # Keep everything but the rails half a space inside the boundary, because
+    # the router can't see the neighbour that the row will put there.
+    if geometry.width:
+        keep, width = limits.m1_space // 2, geometry.width
+        rails = kdb.Region([box for box, _ in geometry.shapes.get("metal1", ())
+                            if box.left <= 0 and box.right >= width])
+        signal = metal - rails
+        if not signal.is_empty():
+            bounds = signal.bbox()
+            low, high = min(bounds.left, 0), max(bounds.right, width)
+            strips = kdb.Region([kdb.Box(low, bounds.bottom, keep, bounds.top),
+                                 kdb.Box(width - keep, bounds.bottom, high, bounds.top)])
+            for polygon in (signal & strips).each():
+                box = polygon.bbox()
+                markers.append(Marker("M1.b edge", box, max(keep - box.left, box.right - width + keep)))
+
     # GatPoly
     _edge_markers("Gat.a", poly.width_check(limits.poly_width), markers, limits.poly_width)
     _edge_markers("Gat.b", poly.space_check(limits.poly_space), markers, limits.poly_space)

@@ -1,0 +1,1 @@
+"""Studies: benches that the specification rows read"""

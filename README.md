@@ -7,8 +7,8 @@ rutile is a library of radiation-tolerant standard cells for the IHP SG13G2 proc
 | cell | function | ports | status |
 | --- | --- | --- | --- |
 | rut_maj3_1 | Y = majority(A, B, C) | A B C Y | built and characterised ([datasheet](doc/datasheets/rut_maj3_1.md)) |
-| rut_gg_1 | guard gate, Y = !A while A = B, high impedance otherwise | A B Y | planned |
-| rut_filt_1 | transient filter, drops pulses on A shorter than its delay | A Y | planned |
+| rut_gg_1 | guard gate, Y = !A while A = B, high impedance otherwise | A B Y | built and characterised ([datasheet](doc/datasheets/rut_gg_1.md)) |
+| rut_filt_1 | transient filter, drops pulses on A shorter than its delay | A Y | built and characterised ([datasheet](doc/datasheets/rut_filt_1.md)) |
 | rut_tmrdff_1 | triple-redundant D flip-flop, Q is the vote of three copies | CLK D Q | planned |
 | rut_maj3_2, rut_maj3_4 | majority, 2x and 4x drive | A B C Y | planned |
 | rut_tmrdffr_1 | rut_tmrdff_1 with asynchronous reset (active low) | CLK D RESET_B Q | planned |
@@ -63,7 +63,7 @@ It creates the virtual environment .venv, installs the package with its test ext
 make check
 ```
 
-It runs the unit and model tests, exports every schematic, regenerates and characterises every cell, writes the Verilog models from the committed Liberty and then runs the project's sign-off, `signoff run signoff/rutile.toml`. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
+It runs the unit and model tests, exports every schematic, regenerates and characterises every cell, writes the Verilog models from the committed Liberty, checks that every committed datasheet is current and then runs the project's sign-off, `signoff run signoff/rutile.toml`. Sign-off runs the filter bench, benches/filter.py, for the specification's filter rows. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are not met yet are listed in signoff/pending. A run in which everything that failed is on that list ends with SIGNOFF OPEN. That lets `make check` pass, but the library is not signed off until the verdict is SIGNOFF PASS.
 
@@ -77,11 +77,12 @@ Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are
 | `.venv/bin/rutile build --no-decks CELL` | generates the cell only |
 | `.venv/bin/rutile char CELL --corner typ,slow` | characterises the cell into build/lib/ (see doc/characterisation.md) |
 | `.venv/bin/rutile verilog` | writes build/verilog/CELL.v from the committed typ Liberty |
-| `.venv/bin/rutile datasheet CELL` | writes doc/datasheets/CELL.md from the committed Liberty |
+| `.venv/bin/rutile datasheet CELL` | writes doc/datasheets/CELL.md from the committed Liberty, and for a filter runs its bench and keeper check |
+| `.venv/bin/rutile datasheet --check CELL` | compares the committed page with one written now, and writes nothing |
 
 `rutile build` with the decks is your quick loop while you edit a template. It prints the verdict of the kit's decks and exits non-zero when a deck reports an error. `make check` generates cells with `--no-decks`, because sign-off runs the decks once.
 
-The committed views in lef/, lib/ and verilog/ are copied from build/ by `make views`, which also writes the models again from the Liberty it has just copied. Run it after `make library` when you mean to commit new views, and then write the datasheets again. CI never runs it, so sign-off compares the views you committed with the ones CI has just built, and a test compares each committed datasheet with one written from the committed Liberty.
+The committed views in lef/, lib/ and verilog/ are copied from build/ by `make views`, which also writes the models again from the Liberty it has just copied. Run it after `make library` when you mean to commit new views, and then write the datasheets again. CI never runs it, so sign-off compares the views you committed with the ones CI has just built, and `make check` compares each committed datasheet with one written from the committed Liberty.
 
 ## Repository layout
 
@@ -93,6 +94,7 @@ The committed views in lef/, lib/ and verilog/ are copied from build/ by `make v
 | cells.toml | each cell's function, drive and the kit netlists its datasheet compares it with |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, written by `make views` |
 | signoff/ | sign-off configuration, locked limits and the list of open items |
+| benches/ | sign-off benches (the filter bench) |
 | tests/ | pytest tests, with own inputs in cases/, files from elsewhere in fixtures/ and deliberate faults in faults/ |
 | tools/ | CI helpers |
 | doc/ | how to write a template (doc/templates.md), how cells are characterised (doc/characterisation.md), the datasheets and the design review table |

@@ -33,9 +33,12 @@ cells.toml holds what the schematic does not say about a cell.
 | `description` | a few words for the datasheet |
 | `drive` | drive strength, which multiplies the load index |
 | `function` | each output's function in Liberty syntax (`!`, `&`, `\|`, `^`, parentheses) |
-| `[[kit]]` | kit netlists of the same function for the datasheet's area table, smallest first, each with `netlist` and `cells` |
+| `three_state` | for a three-state output, the condition under which it floats |
+| `dont_use` | true for a cell that synthesis must neither remove nor insert; Liberty marks it dont_touch and dont_use |
+| `nodes` | a filter's inner nodes for its bench and keeper check: `guard` (the guard gate's output), `feedback` (the keeper's input) and `delayed` (the chain's output) |
+| `[[kit]]` | kit netlists of the same function for the datasheet's area table, narrowest first, each with `netlist` and `cells` |
 
-The cell's inputs are the extracted subcircuit's ports less VDD, VSS and the outputs. They must be exactly the pins that the functions read.
+The cell's inputs are the extracted subcircuit's ports less VDD, VSS and the outputs. They must be exactly the pins that the functions and three-state conditions read.
 
 ## Runs
 
@@ -45,6 +48,8 @@ Every run is one ngspice process with one thread in a folder of its own, with th
 | --- | --- | --- |
 | arc | one per input and side state in which that input switches an output | 7 slews by 7 loads, the input rising and then falling in each transient |
 | capacitance | one per input | every state of the other inputs, at the second slew (96.6 ps) and the first load |
+| enable or disable | one per input edge that enables or disables a three-state output | 7 slews by 7 loads, one edge |
+| output capacitance | one per three-state output | the output driven from outside in every state that disables it |
 | leakage | one | an operating point in every input state |
 
 The slews and loads are the indices of the kit's TIMING_DELAY_7x7ds1 template at the same corner, read from the kit's Liberty. The loads are multiplied by the cell's drive.
@@ -60,7 +65,19 @@ The slews and loads are the indices of the kit's TIMING_DELAY_7x7ds1 template at
 | capacitance | charge that the input's source delivers over the edge, over VDD. Rise and fall capacitance are each the mean over every state of the other inputs, and the capacitance is the mean of both |
 | leakage | power that every source gives at the operating point, the inputs included, in each input state. The cell's leakage is the mean over the states |
 
-Each edge has a window that holds the ramp and then 1.5 ns plus 25 ns per pF of load (divided by the drive) before the next edge. The output must be within 2% of its rail at the end of the window, and every steady input must stay within 1% of its level, or the run fails.
+A three-state output has no plain arc where every edge of an input enables or disables it, as in the guard gate.
+
+| figure | how it is taken |
+| --- | --- |
+| enable delay and transition | as a plain arc, with the floating output held at the other rail through the operating point. Rise is Z to 1 and fall is Z to 0 |
+| disable delay | a source holds the output 10% of the supply off its driven rail, so the driver gives a steady current into it. The delay runs from 50% of the input to the fall of that current to 20% of its steady value. Rise is 0 to Z and fall is 1 to Z. The tables do not depend on the load |
+| disable transition | the fall of the driver's current from 80% to 20% of its steady value |
+| sense | positive or negative when only rising or only falling input edges enable (or disable) the output, non_unate when both do |
+| output capacitance | charge over swing of the output, driven by its own source, in every state that disables it |
+
+Sign-off simulates the enable arcs again but not the disable arcs, so the disable tables rest on the hand check below.
+
+Each edge has a window that holds the ramp and then 1.5 ns plus 60 ns per pF of load (divided by the drive) before the next edge. The output must be within 2% of its rail at the end of the window, and every steady input must stay within 1% of its level, or the run fails.
 
 The supply's charge is integrated by the simulator on a capacitor that a current-controlled source feeds with the supply current. A sum over the written current samples does not conserve charge under ngspice's integration rule. In a run of tests/test_char_hand.py that summed the samples, ideal_inv gave 12.4 fJ instead of 14.4 fJ at a 0.3 pF load, and an error of 2 fJ is most of rut_maj3_1's internal rise energy of about 3 fJ.
 
@@ -77,6 +94,23 @@ tests/test_char_hand.py runs the characteriser on three small test cells in test
 | leakage | rc_line | VDD squared over its 1 Gohm |
 | internal energy | ideal_inv, controlled conductances and a 10 fF inner capacitor | C VDD squared, 14.4 fJ, at all 49 entries on the rising output, and 0 on the falling one |
 | capacitance | ideal_inv | its 3 fF input capacitor |
+| enable delay, transition and energy | ideal_gg, a guard gate of controlled conductances | 0.69 RC and ln 4 RC through 1 kohm from the other rail, C VDD squared for its 10 fF |
+| disable delay and transition | ideal_gg | the input's time from 50% to the level at which the conductance falls to 20%, and from 80% to 20% |
+| output capacitance | ideal_gg | its 10 fF output capacitor |
 | leakage | kit_inv, two kit transistors | the end of a 20 ns transient in each state (within 1%) |
 
 tests/test_measure.py tests the measurement code on written waveforms: a threshold just missed, an output just short of settling, side states in both orders, and cut, garbled and missing simulator output.
+
+## Filter bench and keeper check
+
+The filter bench, benches/filter.py, is a sign-off bench that the rows suppress_rut_filt_1 and pass_rut_filt_1 read. It runs on the extracted netlist at every corner. A step on A gives the delay to the guard node g, which is the guess. Then four bisections of eight halvings each, started from half and one and a half guesses, find the widest high and low pulses that Y ignores and the narrowest that Y follows. A pulse is suppressed while Y stays within 10% of its rail, and passed when Y reaches within 10% of the other rail. Pulses have 96.6 ps edges (20% to 80%), and Y drives 23.4 fF. The bench reports the smaller suppressed width and the larger passed width, and it fails when a bracket does not hold its threshold. tests/test_filter.py compares the suppressed widths with the delay of the chain alone.
+
+The Liberty arc from A to Y of a filter is taken from the same table runs as any other arc, whose edges are held for at least 1.5 ns, far longer than the filter's delay.
+
+The keeper check runs when `rutile datasheet` writes a filter's page. It places the extracted netlist at the top level, so that inner nodes can be held, and takes five operating points at the slow corner:
+
+| case | what is held | what must hold |
+| --- | --- | --- |
+| switching point | g swept | the output inverter's switching point on g |
+| overdrive, both senses | A, and the keeper's input against the guard gate | g lies past the switching point |
+| hold, both senses | A, and the chain's output against A, so that the guard gate floats | g stays within 10% of its rail |

@@ -1,6 +1,6 @@
 # rut_maj3_1
 
-rut_maj3_1 is a three-input majority gate, with the row height, site and rails of sg13g2_stdcell. Every figure on this page is read from lib/rutile_typ_1p20V_25C.lib and lib/rutile_slow_1p08V_125C.lib, which `rutile char rut_maj3_1 --corner typ,slow` wrote from ngspice runs on the netlist that `signoff extract` draws from the layout. `rutile datasheet rut_maj3_1` wrote this page from them.
+rut_maj3_1 is a three-input majority gate, with the row height, site and rails of sg13g2_stdcell. The capacitance, timing and leakage figures on this page are read from lib/rutile_typ_1p20V_25C.lib and lib/rutile_slow_1p08V_125C.lib, which `rutile char rut_maj3_1 --corner typ,slow` wrote from ngspice runs on the netlist that `signoff extract` draws from the layout. `rutile datasheet rut_maj3_1` wrote this page from them.
 
 ## Function
 
@@ -30,7 +30,7 @@ Y = (A&B)|(A&C)|(B&C)
 
 ## Area
 
-The first kit netlist is the smallest that the kit's cells give for this function. The cells of a kit netlist are placed side by side in one row.
+Each kit netlist gives the same function from the kit's cells, placed side by side in one row.
 
 | layout | sites | width (um) | area (um2) |
 | --- | --- | --- | --- |
@@ -38,7 +38,7 @@ The first kit netlist is the smallest that the kit's cells give for this functio
 | nand2(nand2(A, B), o21ai(A, B, C)): sg13g2_o21ai_1, sg13g2_nand2_1, sg13g2_nand2_1 | 13 | 6.24 | 23.59 |
 | nand3(nand2(A, B), nand2(A, C), nand2(B, C)): sg13g2_nand2_1, sg13g2_nand2_1, sg13g2_nand2_1, sg13g2_nand3_1 | 17 | 8.16 | 30.84 |
 
-rut_maj3_1 takes 62% of the width of the smallest kit netlist.
+rut_maj3_1 takes 62% of the width of the narrowest kit netlist listed.
 
 ## Timing
 
@@ -46,12 +46,12 @@ Delays are taken from 50% of the input to 50% of the output, and transitions fro
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | A to Y | 174.9 | 182.1 | 115.7 | 87.4 |
-| typ_1p20V_25C | B to Y | 173.5 | 178.5 | 115.7 | 86.2 |
-| typ_1p20V_25C | C to Y | 166.9 | 170.9 | 115.4 | 87.6 |
+| typ_1p20V_25C | A to Y | 174.9 | 182.1 | 115.7 | 87.3 |
+| typ_1p20V_25C | B to Y | 173.5 | 178.6 | 115.7 | 86.2 |
+| typ_1p20V_25C | C to Y | 166.9 | 170.9 | 115.4 | 87.5 |
 | slow_1p08V_125C | A to Y | 258.7 | 272.9 | 179.4 | 142.7 |
-| slow_1p08V_125C | B to Y | 258.9 | 271.2 | 179.4 | 141.4 |
-| slow_1p08V_125C | C to Y | 245.8 | 254.9 | 178.7 | 142.9 |
+| slow_1p08V_125C | B to Y | 258.9 | 271.3 | 179.4 | 141.4 |
+| slow_1p08V_125C | C to Y | 245.8 | 255.1 | 178.7 | 142.9 |
 
 ## Leakage
 
