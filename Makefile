@@ -11,7 +11,7 @@ STAGE = $(PYTHON) tools/stage.py
 # The stamp is touched only after pip succeeds, so a failed install is retried on the next run.
 INSTALLED = $(VENV)/installed
 
-.PHONY: library check views clean
+.PHONY: library check views seeds clean
 
 library: $(INSTALLED)
 	$(RUTILE) schem $(CELLS)
@@ -41,6 +41,12 @@ views: $(INSTALLED)
 	cp build/lib/*.lib lib/
 	$(RUTILE) verilog
 	cp build/verilog/*.v verilog/
+
+# A score of the router, not a gate: builds a template for a list of seeds without the decks.
+CELL ?= rut_maj3_1
+SEEDS ?= 1-24
+seeds: $(INSTALLED)
+	$(VENV)/bin/python tools/seeds.py $(CELL) --seeds $(SEEDS)
 
 clean:
 	rm -rf build

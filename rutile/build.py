@@ -21,8 +21,6 @@ from rutile.route.wires import build_plan
 from rutile.tech import load
 from rutile.template import read
 
-ROOT = Path(__file__).resolve().parent.parent
-
 # routing grid: slides and translations move in these steps
 STEP_NM = 5
 
@@ -102,18 +100,30 @@ def run_decks(cell: str, gds: Path, schematic: Path, folder: Path, tech) -> bool
     return drc_clean and lvs_clean
 
 
-def generate(cell: str, seed: int | None = None, root: Path = ROOT) -> dict:
+def current_netlist(cell: str, root: Path, template_path: Path) -> Path:
+    """The netlist of the schematic that the template names, exported again when it is older."""
+    from rutile.schem import export
+    from rutile.template import schematic_of
+
+    sheet = root / schematic_of(template_path)
+    if not sheet.is_file():
+        raise BuildError(f"{template_path.relative_to(root)} names the schematic {sheet.relative_to(root)}, "
+                         "which is missing")
+    netlist = root / "build" / "schem" / f"{cell}.spice"
+    sources = [sheet] + [path for path in [sheet.with_suffix(".sym")] if path.is_file()]
+    if not netlist.is_file() or max(path.stat().st_mtime for path in sources) > netlist.stat().st_mtime:
+        export(cell, root, sheet)
+    return netlist
+
+
+def generate(cell: str, seed: int | None, root: Path) -> dict:
     """Place, route and draw one cell; return its figures."""
     from rutile.place import place
 
     tech = load()
     rules, frame, limits = Rules.from_tech(tech), Frame.from_tech(tech), Limits.from_tech(tech)
     template_path = root / "templates" / f"{cell}.toml"
-    schematic = root / "build" / "schem" / f"{cell}.spice"
-    sheet = root / "xschem" / f"{cell}.sch"
-    if not schematic.exists() or (sheet.exists() and sheet.stat().st_mtime > schematic.stat().st_mtime):
-        from rutile.schem import export
-        export(cell, root)
+    schematic = current_netlist(cell, root, template_path)
     template = read(template_path, schematic)
 
     # placement
@@ -181,7 +191,7 @@ def write_report(figures: dict, path: Path, tech):
     path.write_text("\n".join(lines) + "\n")
 
 
-def build(cell: str, decks: bool = True, seed: int | None = None, root: Path = ROOT) -> int:
+def build(cell: str, root: Path, decks: bool = True, seed: int | None = None) -> int:
     """Generate a cell and, unless told not to, run the kit's decks on it."""
     started = time.perf_counter()
     figures = generate(cell, seed, root)

@@ -20,6 +20,7 @@ class CellError(Exception):
 class KitNetlist:
     netlist: str
     cells: list
+    instances: list = field(default_factory=list)     # {cell, pins}, for the simulated comparison
 
 
 @dataclass
@@ -82,9 +83,12 @@ def read_cells(path: Path) -> dict:
             raise CellError(f"{path}: {name}: nodes must name {', '.join(sorted(NODES))}")
         kit = []
         for item in entry.get("kit", []):
-            if set(item) != {"netlist", "cells"} or not item["cells"]:
+            if not {"netlist", "cells"} <= set(item) <= {"netlist", "cells", "instances"} or not item["cells"]:
                 raise CellError(f"{path}: {name}: a [[kit]] entry needs a netlist and its cells")
-            kit.append(KitNetlist(item["netlist"], list(item["cells"])))
+            instances = item.get("instances", [])
+            if instances and sorted(i.get("cell", "") for i in instances) != sorted(item["cells"]):
+                raise CellError(f"{path}: {name}: the instances of {item['netlist']} are not its cells")
+            kit.append(KitNetlist(item["netlist"], list(item["cells"]), list(instances)))
         cells[name] = Cell(name, entry.get("description", ""), drive, parsed, kit, three_state, dont_use, dict(nodes))
     return cells
 

@@ -7,53 +7,50 @@ import sys
 from pathlib import Path
 
 
-def _schem(args):
+def _schem(args, root):
     from rutile.schem import export
     for cell in args.cells:
-        print(f"schem: {cell} -> {export(cell)}")
+        print(f"schem: {cell} -> {export(cell, root)}")
 
 
-def _place(args):
+def _place(args, root):
     from rutile.place import command
-    command(args.template, seed=args.seed)
+    command(args.template, root, seed=args.seed)
 
 
-def _build(args):
+def _build(args, root):
     from rutile.build import build
     failed = 0
     for cell in args.cells:
-        failed += build(cell, decks=not args.no_decks, seed=args.seed)
+        failed += build(cell, root, decks=not args.no_decks, seed=args.seed)
     return 1 if failed else 0
 
 
-def _char(args):
-    from rutile.build import ROOT
+def _char(args, root):
     from rutile.char.characterise import characterise
-    characterise(args.cells, args.corner, ROOT)
+    characterise(args.cells, args.corner, root)
 
 
-def _verilog(args):
-    from rutile.build import ROOT
+def _verilog(args, root):
     from rutile.char.decks import corners, pick
     from rutile.verilog import write_models
     if args.liberty:
         liberty = args.liberty
     else:
-        typ = pick(corners(ROOT / "signoff" / "rutile.limits.toml"), "typ")[0]
-        liberty = ROOT / "lib" / f"rutile_{typ.name}.lib"
-    source = liberty.relative_to(ROOT) if liberty.is_relative_to(ROOT) else liberty
-    for path in write_models(liberty, ROOT / "build" / "verilog", str(source), args.cells or None):
+        typ = pick(corners(root / "signoff" / "rutile.limits.toml"), "typ")[0]
+        liberty = root / "lib" / f"rutile_{typ.name}.lib"
+    source = liberty.relative_to(root) if liberty.is_relative_to(root) else liberty
+    for path in write_models(liberty, root / "build" / "verilog", str(source), args.cells or None):
         print(f"verilog: wrote {path}")
 
 
-def _datasheet(args):
+def _datasheet(args, root):
     import difflib
     import os
-    from rutile.build import ROOT
     from rutile.datasheet import pages
-    folder = ROOT / "doc" / "datasheets"
+    folder = root / "doc" / "datasheets"
     stale = []
-    for name, page in pages(args.cells, ROOT, Path(os.environ.get("PDK_ROOT", "/opt/pdk"))).items():
+    for name, page in pages(args.cells, root, Path(os.environ.get("PDK_ROOT", "/opt/pdk"))).items():
         path = folder / f"{name}.md"
         if args.check:
             committed = path.read_text() if path.is_file() else ""
@@ -111,7 +108,8 @@ def main(argv=None) -> int:
 
     args = parser.parse_args(argv)
     try:
-        return args.run(args) or 0
+        from rutile.project import project_root
+        return args.run(args, project_root()) or 0
     except Exception as error:  # noqa: BLE001
         from rutile.errors import KNOWN
         if isinstance(error, KNOWN):

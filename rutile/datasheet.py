@@ -143,11 +143,31 @@ def render(cell: Cell, libraries: list[Path], root: Path, pdk_root: Path, row_he
         lines.append(f"| {when} | " + " | ".join(f"{view.leakage_states[when]:.1f}" for _, view in views) + " |")
     lines.append("| mean | " + " | ".join(f"{view.leakage:.1f}" for _, view in views) + " |")
 
+    if "kit" in studies:
+        lines += _kit(cell, *studies["kit"])
     if "filter" in studies:
         lines += _filter(cell, studies["filter"])
     if "keeper" in studies:
         lines += _keeper(*studies["keeper"])
     return "\n".join(lines) + "\n"
+
+
+def _kit(cell: Cell, kit, figures: dict) -> list[str]:
+    from rutile.studies.kit import LOAD, SLEW
+    lines = ["", "## Against the kit netlist", "",
+             f"`rutile datasheet {cell.name}` runs {cell.name} and the kit netlist {kit.netlist} side by side in "
+             "one ngspice run a corner, on the netlists of `signoff extract`. Both see the same inputs, with "
+             f"{_ps(SLEW * 1e9)} ps edges between 20% and 80%, and drive {_ff(LOAD * 1e12)} fF. Each input switches "
+             "up and down in every state of the other inputs in which it moves the output. An output cycle is "
+             "one rise and one fall, and its energy includes the load's. Leakage is drawn from VDD alone, the mean "
+             "over every input state.", "",
+             "| corner | netlist | worst delay (ps) | mean delay (ps) | energy an output cycle (fJ) | leakage (pW) |",
+             "| --- | --- | --- | --- | --- | --- |"]
+    for corner, sides in figures.items():
+        for name, side in ((cell.name, sides["rutile"]), ("kit netlist", sides["kit"])):
+            lines.append(f"| {corner} | {name} | {side.worst_delay * 1e12:.1f} | {side.mean_delay * 1e12:.1f} | "
+                         f"{side.energy * 1e15:.2f} | {side.leakage * 1e12:.1f} |")
+    return lines
 
 
 def _filter(cell: Cell, figures: dict) -> list[str]:
@@ -186,19 +206,35 @@ def _keeper(margins, corner: str) -> list[str]:
 
 
 def studies_for(cell: Cell, root: Path, pdk_root: Path, corners: list) -> dict:
-    """Run a filter's bench at every corner and its keeper check at the slow one."""
-    if not cell.nodes:
-        return {}
-    from rutile.char.characterise import subckt_ports
-    from rutile.char.decks import header
-    from rutile.studies import filter as bench
-    from rutile.studies.keeper import Nodes, check
+    """Run the comparison with a simulated kit netlist, and a filter's bench and keeper check."""
+    from rutile.char.characterise import extract, subckt_ports
 
+    simulated = [kit for kit in cell.kit if kit.instances]
+    if not cell.nodes and not simulated:
+        return {}
     netlist = root / "build" / "extracted" / f"{cell.name}.spice"
     if not netlist.is_file():
         raise LibertyError(f"missing {netlist} (run 'rutile char {cell.name}' first)")
     ports = subckt_ports(netlist.read_text(), cell.name)
-    found = {"filter": {}}
+    found = {}
+
+    # the kit netlist beside the cell, one run a corner
+    if simulated:
+        from rutile.studies.kit import compare
+        kit = simulated[0]
+        kit_netlists = extract(root, sorted(set(kit.cells)))
+        found["kit"] = (kit, {corner.name: compare(cell, ports, netlist, kit_netlists, kit.instances, corner,
+                                                   root / "build" / "datasheet" / cell.name / corner.name / "kit",
+                                                   pdk_root)
+                              for corner in corners})
+    if not cell.nodes:
+        return found
+
+    from rutile.char.decks import header
+    from rutile.studies import filter as bench
+    from rutile.studies.keeper import Nodes, check
+
+    found["filter"] = {}
     for corner in corners:
         lines = [line for line in header("", corner, pdk_root, netlist)[1:] if not line.startswith(".include")]
         folder = root / "build" / "datasheet" / cell.name / corner.name

@@ -7,6 +7,9 @@ from rutile.char.logic import LogicError
 from rutile.char.runs import RunError
 from rutile.libread import LibertyError
 from rutile.netlist import NetlistError
+from rutile.project import ProjectError
+from rutile.studies.filter import FilterError
+from rutile.studies.keeper import KeeperError
 from rutile.tech import TechError
 from rutile.template import TemplateError
 
@@ -16,4 +19,4 @@ class BuildError(Exception):
 
 
 KNOWN = (NetlistError, TechError, TemplateError, BuildError, CellError, CharError, DeckError, LogicError, RunError,
-         LibertyError)
+         LibertyError, ProjectError, FilterError, KeeperError)

@@ -8,7 +8,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
 TIMEOUT = 120
 
@@ -43,14 +42,13 @@ def _tail(text: str, count: int = 10) -> str:
     return "\n".join(lines[-count:])
 
 
-def export(cell: str, root: Path | None = None) -> Path:
-    """Write build/schem/CELL.spice from xschem/CELL.sch and return its path."""
+def export(cell: str, root: Path, sheet: Path | None = None) -> Path:
+    """Write build/schem/CELL.spice from the cell's schematic (xschem/CELL.sch unless given) and return its path."""
     from rutile.errors import BuildError
 
-    root = Path(root) if root is not None else ROOT
-    root = root.resolve()
-    sheet = root / "xschem" / f"{cell}.sch"
-    symbol = root / "xschem" / f"{cell}.sym"
+    root = Path(root).resolve()
+    sheet = Path(sheet) if sheet is not None else root / "xschem" / f"{cell}.sch"
+    symbol = sheet.with_suffix(".sym")
     folder = root / "build" / "schem"
     output = folder / f"{cell}.spice"
 

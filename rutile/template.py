@@ -104,20 +104,51 @@ def _fraction(path, where, number):
     return float(number)
 
 
+def _cycle(parents: dict, start: str) -> str:
+    """The loop of parents that a node without a way to the root sits on, as text."""
+    seen, node = [], start
+    while node not in seen:
+        seen.append(node)
+        node = parents[node][0]
+    loop = seen[seen.index(node):]
+    return " names ".join(loop[::-1] + [loop[-1]]) if len(loop) > 1 else f"{node} names itself"
+
+
 def default_netlist(template_path: Path, cell: str) -> Path:
     root = template_path.resolve().parent.parent
     return root / "build" / "schem" / f"{cell}.spice"
 
 
-def read(path: str | Path, netlist: Subckt | str | Path | None = None) -> Template:
-    """Read a template and hold it against the schematic's netlist."""
-    path = Path(path)
+def _load(path: Path) -> dict:
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise TemplateError(f"missing template {path}") from None
     except tomllib.TOMLDecodeError as error:
         raise TemplateError(f"{path}: garbled TOML: {error}") from None
+
+
+def _key(path: str | Path, key: str) -> str:
+    path = Path(path)
+    value = _load(path).get(key)
+    if not isinstance(value, str) or not value:
+        _fail(path, f"missing '{key}'")
+    return value
+
+
+def schematic_of(path: str | Path) -> str:
+    """The schematic that a template names, relative to the project."""
+    return _key(path, "schematic")
+
+
+def cell_of(path: str | Path) -> str:
+    return _key(path, "cell")
+
+
+def read(path: str | Path, netlist: Subckt | str | Path | None = None) -> Template:
+    """Read a template and hold it against the schematic's netlist."""
+    path = Path(path)
+    data = _load(path)
 
     unknown = sorted(set(data) - SECTIONS)
     if unknown:
@@ -183,18 +214,40 @@ def read(path: str | Path, netlist: Subckt | str | Path | None = None) -> Templa
             if child not in nodes:
                 _fail(path, f"tree node {node}: {side} names unknown node {child}")
         tree[node] = {"above": links.get("above"), "right": links.get("right")}
-    children = [c for links in tree.values() for c in links.values() if c]
-    if len(children) != len(set(children)):
-        _fail(path, "a tree node has two parents")
-    tops = sorted(nodes - set(children))
+    parents = {}
+    for node, links in tree.items():
+        for child in links.values():
+            if child:
+                parents.setdefault(child, []).append(node)
+    for child, named_by in sorted(parents.items()):
+        if len(named_by) > 1:
+            _fail(path, f"tree node {child} has two parents, {' and '.join(sorted(named_by))}")
+    tops = sorted(nodes - set(parents))
     if root is None:
+        if not tops:
+            _fail(path, f"the tree has no root, because every node is a child: {_cycle(parents, sorted(nodes)[0])}")
         if len(tops) != 1:
-            _fail(path, f"the tree needs one root, found {', '.join(tops) or 'none'}")
+            _fail(path, f"the tree needs one root, found {', '.join(tops)}")
         root = tops[0]
+    elif root not in nodes:
+        _fail(path, f"tree root {root} is neither a device nor an instance")
+    elif root in parents:
+        _fail(path, f"tree root {root} is the child of {parents[root][0]}")
     elif tops != [root]:
-        _fail(path, f"tree root {root} does not reach every node (unreached or loose: {', '.join(t for t in tops if t != root)})")
+        _fail(path, f"tree root {root} does not reach {', '.join(t for t in tops if t != root)}, which no node names")
     for node in nodes:
         tree.setdefault(node, {"above": None, "right": None})
+
+    # every node must hang from the root; a node left over sits on a cycle
+    reached, stack = set(), [root]
+    while stack:
+        node = stack.pop()
+        if node not in reached:
+            reached.add(node)
+            stack += [child for child in tree[node].values() if child]
+    lost = sorted(nodes - reached)
+    if lost:
+        _fail(path, f"tree nodes {', '.join(lost)} do not hang from the root {root}: {_cycle(parents, lost[0])}")
 
     # groups, pins, nets, paths
     groups = []

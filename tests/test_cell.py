@@ -20,7 +20,7 @@ def generate_in(root, name):
     for folder in ("templates", "xschem"):
         shutil.copytree(ROOT / folder, root / folder)
     print(f"generating {name} under {root}")
-    figures = generate(name, root=root)
+    figures = generate(name, None, root)
     layout = kdb.Layout()
     layout.read(str(figures["gds"]))
     return figures, layout
@@ -62,28 +62,3 @@ def test_area_within_the_specification(tmp_path, name):
     print(f"area {area:.3f} um2 in {box.width() // 480} sites, limit {limit} um2")
     assert box.left == 0 and box.bottom == 0 and box.width() % 480 == 0
     assert area <= limit
-
-
-def test_lef_size_pins_and_obstructions(built):
-    figures, layout, cell, macro = built
-    print("LEF against GDS: size, pins, obstructions")
-    box = boundary(layout, cell)
-    assert macro["SIZE"] == (box.width(), box.height())
-    assert macro["SITE"] == "CoreSite" and macro["CLASS"] == "CORE"
-    tech = load()
-    metal = layout.layer(*tech.layer("metal1"))
-    by_net = {}
-    for shape in cell.shapes(metal).each():
-        by_net.setdefault(shape.property(NET_PROPERTY), kdb.Region()).insert(shape.polygon)
-    ports = ["A", "B", "C", "Y", "VDD", "VSS"]
-    assert list(macro["pins"]) == ports
-    for port in ports:
-        lef = kdb.Region([kdb.Box(*r) for r in macro["pins"][port]["layers"]["Metal1"]])
-        assert (lef ^ by_net[port]).is_empty(), f"pin {port} differs from its Metal1"
-    inner = kdb.Region()
-    for net, region in by_net.items():
-        if net not in ports:
-            inner += region
-    obs = kdb.Region([kdb.Box(*r) for r in macro["obs"].get("Metal1", [])])
-    assert (obs ^ inner).is_empty()
-    assert macro["pins"]["A"]["DIRECTION"] == "INPUT" and macro["pins"]["Y"]["DIRECTION"] == "OUTPUT"

@@ -137,9 +137,10 @@ def test_missing_genetic_counts(tmp_path, netlist, tech):
 def test_command_writes_outputs(tmp_path):
     (tmp_path / "templates").mkdir()
     (tmp_path / "build" / "schem").mkdir(parents=True)
+    shutil.copytree(TEMPLATE.parent.parent / "xschem", tmp_path / "xschem")
     shutil.copy(TEMPLATE, tmp_path / "templates")
     shutil.copy(NETLIST, tmp_path / "build" / "schem")
-    placement = command(tmp_path / "templates" / TEMPLATE.name)
+    placement = command(tmp_path / "templates" / TEMPLATE.name, tmp_path)
 
     folder = tmp_path / "build" / "place" / "rut_maj3_1"
     data = json.loads((folder / "placement.json").read_text())

@@ -123,3 +123,30 @@ def test_long_gates_are_joined_at_their_length():
     assert widths[frozenset(("MN1.g", "MP1.g"))] == 500
     assert widths[frozenset(("MN1.g", "MN4.g"))] == LIMITS.poly_width
     assert widths[frozenset(("MN2.g", "MP2.g"))] == LIMITS.poly_width
+
+
+def test_mutations_go_mostly_to_wires_at_a_violation(cell):
+    print("with one violation on one wire, most picks go to the wires in or next to it")
+    import klayout.db as kdb
+    from rutile.layout import segment_boxes
+    from rutile.route.cost import Marker, Score
+    from rutile.route.optimise import NEAR_RATE, Candidate
+
+    template, plan = cell
+    routes = initial_routes(plan, template, TECH, 5)
+    router = Router(plan, RULES, TECH.row, LIMITS, 5, 3)
+    target = next(i for i, r in enumerate(routes) if r.net == "yb" and r.layer == "Metal1")
+    box = next(iter(segment_boxes(routes[target].points(), routes[target].width)))
+    violated = Candidate(routes, Score(violations=[Marker("M1.b", kdb.Box(box.left, box.bottom, box.left + 10,
+                                                                           box.bottom + 10), 10)]))
+    near = set(router.near(violated, LIMITS.m1_space))
+    assert target in near and len(near) < len(routes)
+    picks = [router.pick(violated) for _ in range(400)]
+    share = sum(pick in near for pick in picks) / len(picks)
+    print(f"  {len(near)} of {len(routes)} wires near the violation take {share:.0%} of the picks")
+    assert share >= NEAR_RATE - 0.05
+
+    print("with no violation, the picks spread over every wire")
+    clean = Candidate(routes, Score())
+    picks = [router.pick(clean) for _ in range(400)]
+    assert sum(pick in near for pick in picks) / len(picks) < NEAR_RATE - 0.2

@@ -50,10 +50,10 @@ def test_missing_cell_fails(tmp_path):
 
 def test_command_writes_only_under_build(tmp_path, monkeypatch):
     print("rutile verilog in a copy: the model lands in build/verilog, lib/ and verilog/ stay as they were")
-    for folder in ("lib", "verilog", "signoff"):
+    for folder in ("lib", "verilog", "signoff", "templates", "xschem"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     before = {p: p.read_bytes() for p in list((tmp_path / "lib").iterdir()) + list((tmp_path / "verilog").iterdir())}
-    monkeypatch.setattr("rutile.build.ROOT", tmp_path)
+    monkeypatch.chdir(tmp_path)
     assert main(["verilog"]) == 0
     assert (tmp_path / "build" / "verilog" / "rut_maj3_1.v").is_file()
     after = {p: p.read_bytes() for p in list((tmp_path / "lib").iterdir()) + list((tmp_path / "verilog").iterdir())}

@@ -12,9 +12,9 @@ module rut_maj3_1 (A, B, C, Y);
   buf (Y, Y_function);
 
   specify
-    (A => Y) = (0.174876, 0.182072);
-    (B => Y) = (0.173483, 0.178564);
-    (C => Y) = (0.166864, 0.170863);
+    (A => Y) = (0.174943, 0.182161);
+    (B => Y) = (0.173551, 0.17865);
+    (C => Y) = (0.166954, 0.170948);
   endspecify
 endmodule
 `endcelldefine

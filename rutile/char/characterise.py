@@ -93,7 +93,7 @@ def extract(root: Path, cells: list[str]) -> dict:
     if signoff is None:
         raise CharError("signoff is not on PATH, so the cells can't be extracted")
     command = [signoff, "extract", "signoff/rutile.toml", *cells]
-    print(f"char: {' '.join(command[1:])}", flush=True)
+    print(f"extract: {' '.join(command[2:])}", flush=True)
     try:
         result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=EXTRACT_TIMEOUT_S)
     except subprocess.TimeoutExpired:
@@ -234,7 +234,7 @@ def read_point(run: Run, job: Job, index: int, ramp_s: float, load: float, pin: 
     return up, down
 
 
-def _arc_tables(run: Run, job: Job, shape: tuple) -> dict:
+def arc_tables(run: Run, job: Job, shape: tuple) -> dict:
     pin, output, side = run.meta["pin"], run.meta["output"], run.meta["side"]
     tables = {key: np.zeros(shape) for key in ("rise", "fall", "rise_slew", "fall_slew", "rise_energy",
                                                  "fall_energy")}
@@ -299,7 +299,7 @@ def collect(job: Job) -> Result:
         try:
             kind = run.meta["kind"]
             if kind == "arc":
-                by_arc.setdefault((run.meta["pin"], run.meta["output"]), []).append(_arc_tables(run, job, shape))
+                by_arc.setdefault((run.meta["pin"], run.meta["output"]), []).append(arc_tables(run, job, shape))
             elif kind == "event":
                 event = run.meta["event"]
                 key = (event.pin, run.meta["output"], event.kind)

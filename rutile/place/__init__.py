@@ -10,7 +10,7 @@ from rutile.modules import Frame, Rules
 from rutile.place.bstar import band_span
 from rutile.place.genetic import Problem, needs_contact, optimise
 from rutile.tech import Tech, load
-from rutile.template import Template, TemplateError, read
+from rutile.template import Template, TemplateError, cell_of, read
 
 __all__ = ["Placement", "place", "command", "needs_contact"]
 
@@ -53,15 +53,20 @@ def place(template: Template, tech: Tech, seed: int | None = None) -> Placement:
                      cpu_seconds=search.cpu_seconds, operations=packing.operations)
 
 
-def command(template_path, seed: int | None = None) -> Placement:
-    """Place a template and write its placement, report and picture."""
+def command(template_path, root: Path, seed: int | None = None) -> Placement:
+    """Place a template and write its placement, report and picture under the project's build/."""
+    from rutile.build import current_netlist
+
     template_path = Path(template_path)
-    template = read(template_path)
+    if not template_path.is_file():
+        raise TemplateError(f"missing template {template_path}")
+    cell = cell_of(template_path)
+    template = read(template_path, current_netlist(cell, root, template_path.resolve()))
     tech = load()
     placement = place(template, tech, seed)
     used_seed = template.seed if seed is None else seed
 
-    folder = template_path.resolve().parent.parent / "build" / "place" / template.cell
+    folder = root / "build" / "place" / template.cell
     folder.mkdir(parents=True, exist_ok=True)
     write_json(placement, used_seed, folder / "placement.json")
     write_report(placement, tech, used_seed, folder / "report.md")

@@ -13,6 +13,9 @@ from rutile.route import cost
 
 MUTATIONS = (("slide", 0.60), ("translate", 0.35), ("move", 0.05))
 
+# share of mutations that go to a wire in or next to a violation, while there is one
+NEAR_RATE = 0.8
+
 
 @dataclass
 class Candidate:
@@ -123,6 +126,24 @@ class Router:
                     route.place(end, area.clamp(x + route.shift[0] - dx, y + route.shift[1] - dy))
                 route.shift = (0, 0)
 
+    def near(self, parent: Candidate, margin: int = 0) -> list:
+        """Wires that lie in a violation of the parent, or within the margin of one."""
+        marks = [m.box.enlarged(margin, margin) for m in parent.score.violations]
+        found = []
+        for index, route in enumerate(parent.routes):
+            boxes = segment_boxes(route.points(), route.width)
+            if any(mark.touches(box) for mark in marks for box in boxes):
+                found.append(index)
+        return found
+
+    def pick(self, parent: Candidate) -> int:
+        """The wire to mutate: mostly one at a violation while the parent has any."""
+        if parent.score.violations and self.random.random() < NEAR_RATE:
+            near = self.near(parent, self.limits.m1_space)
+            if near:
+                return self.random.choice(near)
+        return self.random.randrange(len(parent.routes))
+
     def local(self, parent: Candidate) -> Candidate:
         """Local search on one end of a wire near a violation.
 
@@ -130,12 +151,7 @@ class Router:
         that end and the best child is kept, much as the local optimiser of
         LAYGEN (section V) improves one net at a time.
         """
-        near = []
-        for index, route in enumerate(parent.routes):
-            boxes = segment_boxes(route.points(), route.width)
-            if any(m.box.touches(box) for m in parent.score.violations for box in boxes):
-                near.append(index)
-        index = self.random.choice(near or range(len(parent.routes)))
+        index = self.random.choice(self.near(parent) or range(len(parent.routes)))
         end = self.random.choice(("head", "tail"))
         route = parent.routes[index]
         key = route.key(end)
@@ -196,7 +212,7 @@ class Router:
                     children.append(self.full(self.crossover(parent, other)))
                     continue
                 child = [r.copy() for r in parent.routes]
-                changed = sorted({self.random.randrange(len(child)) for _ in range(self.random.randint(1, 2))})
+                changed = sorted({self.pick(parent) for _ in range(self.random.randint(1, 2))})
                 for index in changed:
                     self.mutate(child[index])
                 children.append(self.windowed(parent, child, changed))

@@ -31,11 +31,9 @@ Every cell also has VDD and VSS.
 | IHP SG13G2 PDK | installed as $PDK_ROOT/ihp-sg13g2 |
 | `signoff` | the sign-off command |
 
-xschem needs the folder ~/.xschem. Create it once with `mkdir -p ~/.xschem` if it does not exist.
-
 ## Building the library
 
-Run this from the repository's root:
+Run this from the repository's root. Every rutile command takes the project from the current folder, which must hold templates/ and xschem/.
 
 ```
 make library
@@ -77,8 +75,9 @@ Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are
 | `.venv/bin/rutile build --no-decks CELL` | generates the cell only |
 | `.venv/bin/rutile char CELL --corner typ,slow` | characterises the cell into build/lib/ (see doc/characterisation.md) |
 | `.venv/bin/rutile verilog` | writes build/verilog/CELL.v from the committed typ Liberty |
-| `.venv/bin/rutile datasheet CELL` | writes doc/datasheets/CELL.md from the committed Liberty, and for a filter runs its bench and keeper check |
+| `.venv/bin/rutile datasheet CELL` | writes doc/datasheets/CELL.md from the committed Liberty, and runs the studies that the page reports (the comparison with a kit netlist, a filter's bench and keeper check) |
 | `.venv/bin/rutile datasheet --check CELL` | compares the committed page with one written now, and writes nothing |
+| `make seeds CELL=CELL SEEDS=1-24` | builds a template for each seed without the decks, in copies under build/seeds/, and prints the width, router violations and opens of each and the clean count |
 
 `rutile build` with the decks is your quick loop while you edit a template. It prints the verdict of the kit's decks and exits non-zero when a deck reports an error. `make check` generates cells with `--no-decks`, because sign-off runs the decks once.
 

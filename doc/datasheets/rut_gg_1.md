@@ -17,9 +17,9 @@ Y = !A, and Y floats while (A&!B)|(!A&B)
 
 | port | direction | capacitance at typ_1p20V_25C (fF) | capacitance at slow_1p08V_125C (fF) |
 | --- | --- | --- | --- |
-| A | input | 2.21 | 2.11 |
-| B | input | 1.99 | 1.98 |
-| Y | three-state output, capacitance with the driver off | 2.45 | 2.48 |
+| A | input | 2.20 | 2.10 |
+| B | input | 1.96 | 1.96 |
+| Y | three-state output, capacitance with the driver off | 2.44 | 2.48 |
 | VDD | supply |  |  |
 | VSS | ground |  |  |
 
@@ -40,14 +40,14 @@ Delays are taken from 50% of the input to 50% of the output, and transitions fro
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | A to Y (enable, rise Z to 1, fall Z to 0) | 202.2 | 148.4 | 225.5 | 140.6 |
-| typ_1p20V_25C | B to Y (enable, rise Z to 1, fall Z to 0) | 211.3 | 153.7 | 225.5 | 140.6 |
+| typ_1p20V_25C | A to Y (enable, rise Z to 1, fall Z to 0) | 202.2 | 148.4 | 225.4 | 140.5 |
+| typ_1p20V_25C | B to Y (enable, rise Z to 1, fall Z to 0) | 211.1 | 153.6 | 225.4 | 140.6 |
 | typ_1p20V_25C | A to Y (disable, rise 0 to Z, fall 1 to Z) | 1.2 | 15.1 | 47.0 | 48.5 |
-| typ_1p20V_25C | B to Y (disable, rise 0 to Z, fall 1 to Z) | 6.2 | 34.7 | 47.1 | 57.5 |
-| slow_1p08V_125C | A to Y (enable, rise Z to 1, fall Z to 0) | 303.3 | 224.8 | 350.4 | 232.1 |
-| slow_1p08V_125C | B to Y (enable, rise Z to 1, fall Z to 0) | 313.2 | 230.3 | 350.4 | 232.1 |
+| typ_1p20V_25C | B to Y (disable, rise 0 to Z, fall 1 to Z) | 6.1 | 33.8 | 47.0 | 56.7 |
+| slow_1p08V_125C | A to Y (enable, rise Z to 1, fall Z to 0) | 303.2 | 224.8 | 350.2 | 232.0 |
+| slow_1p08V_125C | B to Y (enable, rise Z to 1, fall Z to 0) | 312.9 | 230.1 | 350.3 | 232.1 |
 | slow_1p08V_125C | A to Y (disable, rise 0 to Z, fall 1 to Z) | 0.8 | 19.0 | 47.5 | 52.3 |
-| slow_1p08V_125C | B to Y (disable, rise 0 to Z, fall 1 to Z) | 14.1 | 80.5 | 53.0 | 99.8 |
+| slow_1p08V_125C | B to Y (disable, rise 0 to Z, fall 1 to Z) | 13.5 | 80.5 | 52.6 | 100.1 |
 
 A disable arc is timed while a source holds the output 10% of the supply off its driven rail. Its delay runs to the fall of the driver's current to 20% of its steady value, and its transition is that current's fall from 80% to 20%.
 

@@ -1,6 +1,6 @@
 # rut_maj3_1
 
-rut_maj3_1 is a three-input majority gate, with the row height, site and rails of sg13g2_stdcell. The capacitance, timing and leakage figures on this page are read from lib/rutile_typ_1p20V_25C.lib and lib/rutile_slow_1p08V_125C.lib, which `rutile char rut_maj3_1 --corner typ,slow` wrote from ngspice runs on the netlist that `signoff extract` draws from the layout. `rutile datasheet rut_maj3_1` wrote this page from them.
+rut_maj3_1 is a three-input majority gate, with the row height, site and rails of sg13g2_stdcell. The capacitance, timing and leakage figures on this page are read from lib/rutile_typ_1p20V_25C.lib and lib/rutile_slow_1p08V_125C.lib, which `rutile char rut_maj3_1 --corner typ,slow` wrote from ngspice runs on the netlist that `signoff extract` draws from the layout. `rutile datasheet rut_maj3_1` wrote this page from them, and ran the studies whose figures close the page.
 
 ## Function
 
@@ -46,12 +46,12 @@ Delays are taken from 50% of the input to 50% of the output, and transitions fro
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | A to Y | 174.9 | 182.1 | 115.7 | 87.3 |
-| typ_1p20V_25C | B to Y | 173.5 | 178.6 | 115.7 | 86.2 |
-| typ_1p20V_25C | C to Y | 166.9 | 170.9 | 115.4 | 87.5 |
-| slow_1p08V_125C | A to Y | 258.7 | 272.9 | 179.4 | 142.7 |
-| slow_1p08V_125C | B to Y | 258.9 | 271.3 | 179.4 | 141.4 |
-| slow_1p08V_125C | C to Y | 245.8 | 255.1 | 178.7 | 142.9 |
+| typ_1p20V_25C | A to Y | 174.9 | 182.2 | 115.6 | 87.5 |
+| typ_1p20V_25C | B to Y | 173.6 | 178.7 | 115.7 | 86.2 |
+| typ_1p20V_25C | C to Y | 167.0 | 170.9 | 115.4 | 87.7 |
+| slow_1p08V_125C | A to Y | 258.8 | 273.0 | 179.5 | 142.7 |
+| slow_1p08V_125C | B to Y | 259.0 | 271.4 | 179.5 | 141.5 |
+| slow_1p08V_125C | C to Y | 245.9 | 255.2 | 178.7 | 143.0 |
 
 ## Leakage
 
@@ -68,3 +68,14 @@ Leakage is the power that every source gives in a steady state, inputs included.
 | A&B&!C | 221.8 | 1256.9 |
 | A&B&C | 183.7 | 625.9 |
 | mean | 196.9 | 821.8 |
+
+## Against the kit netlist
+
+`rutile datasheet rut_maj3_1` runs rut_maj3_1 and the kit netlist nand2(nand2(A, B), o21ai(A, B, C)) side by side in one ngspice run a corner, on the netlists of `signoff extract`. Both see the same inputs, with 96.6 ps edges between 20% and 80%, and drive 23.40 fF. Each input switches up and down in every state of the other inputs in which it moves the output. An output cycle is one rise and one fall, and its energy includes the load's. Leakage is drawn from VDD alone, the mean over every input state.
+
+| corner | netlist | worst delay (ps) | mean delay (ps) | energy an output cycle (fJ) | leakage (pW) |
+| --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | rut_maj3_1 | 182.1 | 173.4 | 49.98 | 144.7 |
+| typ_1p20V_25C | kit netlist | 243.1 | 185.3 | 52.58 | 220.7 |
+| slow_1p08V_125C | rut_maj3_1 | 273.0 | 259.3 | 40.59 | 812.8 |
+| slow_1p08V_125C | kit netlist | 374.3 | 279.7 | 42.66 | 1314.2 |
