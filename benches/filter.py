@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from rutile.cells import cell as read_cell
-from rutile.char.characterise import subckt_ports
+from rutile.schem import subckt_ports
 from rutile.studies.filter import run
 
 ROOT = Path(__file__).resolve().parent.parent

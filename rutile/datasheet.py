@@ -2,11 +2,11 @@
 
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
 from rutile.cells import Cell
 from rutile.char.logic import states
+from rutile.lef import macro_size
 from rutile.libread import LibertyError, read_library
 
 KIT_LEF = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
@@ -23,10 +23,10 @@ def kit_widths(pdk_root: Path, names: list[str]) -> dict:
     text = path.read_text()
     widths = {}
     for name in set(names):
-        match = re.search(rf"MACRO\s+{re.escape(name)}\s.*?SIZE\s+([\d.]+)\s+BY", text, re.S)
-        if not match:
+        size = macro_size(text, name)
+        if size is None:
             raise LibertyError(f"{path}: no cell {name}")
-        widths[name] = float(match.group(1))
+        widths[name] = size[0]
     return widths
 
 
@@ -207,7 +207,8 @@ def _keeper(margins, corner: str) -> list[str]:
 
 def studies_for(cell: Cell, root: Path, pdk_root: Path, corners: list) -> dict:
     """Run the comparison with a simulated kit netlist, and a filter's bench and keeper check."""
-    from rutile.char.characterise import extract, subckt_ports
+    from rutile.char.characterise import extract
+    from rutile.schem import subckt_ports
 
     simulated = [kit for kit in cell.kit if kit.instances]
     if not cell.nodes and not simulated:
@@ -230,13 +231,13 @@ def studies_for(cell: Cell, root: Path, pdk_root: Path, corners: list) -> dict:
     if not cell.nodes:
         return found
 
-    from rutile.char.decks import header
+    from rutile.char.decks import OPTIONS, models
     from rutile.studies import filter as bench
     from rutile.studies.keeper import Nodes, check
 
     found["filter"] = {}
     for corner in corners:
-        lines = [line for line in header("", corner, pdk_root, netlist)[1:] if not line.startswith(".include")]
+        lines = [*models(corner, pdk_root), OPTIONS]
         folder = root / "build" / "datasheet" / cell.name / corner.name
         found["filter"][corner.name] = bench.run(cell.name, ports, "\n".join(lines), netlist, corner.vdd,
                                                  folder / "filter", pdk_root, guard=cell.nodes["guard"])

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import re
 from collections.abc import Mapping
 from pathlib import Path
 
@@ -123,6 +124,13 @@ def _source_name(gds_path: Path) -> str:
     if gds_path.is_absolute() and gds_path.is_relative_to(cwd):
         return gds_path.relative_to(cwd).as_posix()
     return gds_path.as_posix()
+
+
+def macro_size(text: str, name: str) -> tuple[float, float] | None:
+    """Width and height in um of one MACRO of a LEF text, or None where it has no SIZE."""
+    macro = re.search(rf"MACRO\s+{re.escape(name)}\s(.*?)END\s+{re.escape(name)}\b", text, re.S)
+    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", macro.group(1)) if macro else None
+    return (float(size.group(1)), float(size.group(2))) if size else None
 
 
 def write_lef(gds_path, cell, ports, out_path, tech=None) -> Path:

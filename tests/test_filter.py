@@ -88,7 +88,7 @@ def step_delays(netlist: Path, folder: Path, corner, devices: tuple | None, node
         probe = f"xdut.{node}"
     ramp = SLEW / 0.6
     falls = node != "ad"
-    deck = decks.header(f"{CELL} step to {node}", corner, PDK_ROOT, netlist)[:-1] + [decks.OPTIONS]
+    deck = decks.header(f"{CELL} step to {node}", corner, PDK_ROOT, netlist)
     deck += [f"vvdd VDD 0 {corner.vdd:g}", "vvss VSS 0 0",
              f"va A 0 pwl(0 0 1n 0 {1e-9 + ramp:g} {corner.vdd:g} 6n {corner.vdd:g} {6e-9 + ramp:g} 0)", *lines,
              ".control", "set num_threads=1", "tran 1p 12n 0 2p",
@@ -107,8 +107,7 @@ def test_suppressed_width_against_a_second_simulation(tmp_path):
     shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
     netlist = export(CELL, tmp_path)
     corner = decks.pick(decks.corners(ROOT / "signoff" / "rutile.limits.toml"), "typ")[0]
-    header = "\n".join(line for line in decks.header("", corner, PDK_ROOT, netlist)[1:-1]
-                       if not line.startswith(".include"))
+    header = "\n".join(decks.models(corner, PDK_ROOT))
     nodes = read_cell(ROOT / "cells.toml", CELL).nodes
     figures = run(CELL, subckt_ports(netlist.read_text(), CELL), header, netlist, corner.vdd, tmp_path / "bench",
                   PDK_ROOT, nodes["guard"])

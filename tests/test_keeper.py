@@ -71,7 +71,7 @@ def test_figures_against_transients(tmp_path):
     found = check(CELL, netlist, corner, nodes, tmp_path / "check", PDK_ROOT)
     vdd = corner.vdd
     body = flatten(netlist.read_text(), CELL)
-    lines = [line for line in decks.header("transients", corner, PDK_ROOT, netlist) if not line.startswith(".include")]
+    lines = ["* transients", *decks.models(corner, PDK_ROOT), decks.OPTIONS]
     lines += [*body, f"vvdd VDD 0 {vdd:g}", "vvss VSS 0 0", "va A 0 0",
               f"vguard {nodes.guard} 0 pwl(0 0 100n {vdd:g})",
               ".control", "set num_threads=1", "tran 10p 100n",
@@ -82,7 +82,7 @@ def test_figures_against_transients(tmp_path):
     print(f"  switching point: operating points {found.threshold:.4f} V, 100 ns ramp {swept:.4f} V")
     assert swept == pytest.approx(found.threshold, abs=0.003)
 
-    lines = [line for line in decks.header("hold", corner, PDK_ROOT, netlist) if not line.startswith(".include")]
+    lines = ["* hold", *decks.models(corner, PDK_ROOT), decks.OPTIONS]
     lines += [*body, f"vvdd VDD 0 {vdd:g}", "vvss VSS 0 0", f"va A 0 pwl(0 0 1n 0 1.1n {vdd:g})",
               f"vdelayed {nodes.delayed} 0 0",
               ".control", "set num_threads=1", "tran 10p 200n", f"meas tran held find v({nodes.guard}) at=200n",

@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import os
-import re
 import shutil
 import subprocess
 import time
@@ -19,6 +18,7 @@ from rutile.char.logic import sense, sensitising, states, three_state_events
 from rutile.char.measure import (MeasureError, Thresholds, check_levels, edge, input_charge, read_wrdata,
                                  release, slowest)
 from rutile.char.runs import Progress, Run, RunError, run_all, workers
+from rutile.lef import macro_size
 from rutile.schem import subckt_ports
 
 THRESHOLDS = Thresholds()
@@ -112,12 +112,10 @@ def extract(root: Path, cells: list[str]) -> dict:
 def lef_area(path: Path, name: str) -> float:
     if not path.is_file():
         raise CharError(f"missing LEF {path} (run 'rutile build' first)")
-    text = path.read_text()
-    macro = re.search(rf"MACRO\s+{re.escape(name)}\b(.*?)END\s+{re.escape(name)}\b", text, re.S)
-    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", macro.group(1)) if macro else None
-    if not size:
+    size = macro_size(path.read_text(), name)
+    if size is None:
         raise CharError(f"{path}: no SIZE for {name}")
-    return float(size.group(1)) * float(size.group(2))
+    return size[0] * size[1]
 
 
 def _label(side: dict) -> str:

@@ -118,18 +118,20 @@ def stop(ramp_s: float, hold_s: float, edges: int = 2) -> float:
     return START + edges * (ramp_s + hold_s)
 
 
-def header(title: str, corner: Corner, pdk_root: Path, netlist: Path) -> list[str]:
-    models = pdk_root / KIT / "libs.tech" / "ngspice" / "models"
+def models(corner: Corner, pdk_root: Path) -> list[str]:
+    """The kit's model libraries for the corner, and its temperature."""
+    folder = pdk_root / KIT / "libs.tech" / "ngspice" / "models"
     return [
-        f"* {title}",
-        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
-        f".lib {models}/cornerMOShv.lib mos_{corner.process}",
-        f".lib {models}/cornerRES.lib res_{corner.res}",
-        f".lib {models}/cornerCAP.lib cap_{corner.cap}",
+        f".lib {folder}/cornerMOSlv.lib mos_{corner.process}",
+        f".lib {folder}/cornerMOShv.lib mos_{corner.process}",
+        f".lib {folder}/cornerRES.lib res_{corner.res}",
+        f".lib {folder}/cornerCAP.lib cap_{corner.cap}",
         f".temp {corner.temp:g}",
-        f".include {netlist}",
-        OPTIONS,
     ]
+
+
+def header(title: str, corner: Corner, pdk_root: Path, netlist: Path) -> list[str]:
+    return [f"* {title}", *models(corner, pdk_root), f".include {netlist}", OPTIONS]
 
 
 def fixture(cell: str, ports: list, inputs: list, outputs: list, corner: Corner, levels: dict,

@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from rutile.char.decks import Corner, header
+from rutile.char.decks import Corner, models
 from rutile.char.runs import Run, run_all
 
 OPTIONS = ".option reltol=1e-4 abstol=1e-13 vntol=1e-7"
@@ -97,9 +97,8 @@ def _op(node: str) -> list[str]:
 
 def deck(name: str, cell: str, body: list, corner: Corner, pdk_root: Path, sources: list, nodesets: list,
          control: list) -> str:
-    lines = [line for line in header(f"{cell} keeper check: {name}", corner, pdk_root, Path("-"))
-             if not line.startswith(".include")]
-    lines += [OPTIONS, f"* {cell}, flattened", *body, f"vvdd VDD 0 {corner.vdd:g}", "vvss VSS 0 0",
+    lines = [f"* {cell} keeper check: {name}", *models(corner, pdk_root), OPTIONS]
+    lines += [f"* {cell}, flattened", *body, f"vvdd VDD 0 {corner.vdd:g}", "vvss VSS 0 0",
               *sources, *nodesets, ".control", "set num_threads=1", *control, f"echo figure {name} $&figure",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

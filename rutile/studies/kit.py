@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rutile.char.decks import OPTIONS, Corner, header
+from rutile.char.decks import OPTIONS, Corner, models
 from rutile.char.logic import sensitising, states
 from rutile.char.measure import MeasureError, crossing, integral, read_wrdata, value_at
 from rutile.char.runs import Run, execute
@@ -63,8 +63,7 @@ def _pwl(pin: str, steps: list, vdd: float) -> str:
 
 def deck(cell: str, ports: list, kit_lines: list, netlists: list, inputs: list, steps: list, corner: Corner,
          pdk_root: Path) -> str:
-    lines = [line for line in header(f"{cell} against its kit netlist", corner, pdk_root, Path("-"))
-             if not line.startswith(".include")]
+    lines = [f"* {cell} against its kit netlist", *models(corner, pdk_root)]
     lines += [f".include {path}" for path in dict.fromkeys(netlists)] + [OPTIONS]
     lines += [f"vddr VDDR 0 {corner.vdd:g}", f"vddk VDDK 0 {corner.vdd:g}", "vvss VSS 0 0",
               *[_pwl(pin, steps, corner.vdd) for pin in inputs],
