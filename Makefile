@@ -1,6 +1,7 @@
 # rutile library
 
 PYTHON ?= python3
+CORES ?= $(shell nproc)
 CELLS = rut_maj3_1 rut_gg_1 rut_filt_1
 
 VENV = .venv
@@ -27,7 +28,7 @@ check: $(INSTALLED)
 	$(STAGE) char -- $(RUTILE) char $(CELLS) --corner typ,slow
 	$(STAGE) verilog -- $(RUTILE) verilog
 	$(STAGE) datasheets -- $(RUTILE) datasheet --check $(CELLS)
-	$(STAGE) signoff -- signoff run signoff/rutile.toml
+	$(STAGE) signoff -- signoff run -j $(CORES) signoff/rutile.toml
 
 $(INSTALLED): pyproject.toml
 	$(STAGE) install -- sh -c '$(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install --disable-pip-version-check -e ".[test]"'

@@ -133,3 +133,49 @@ A second reading of the plan and the specification found three more cases. Each 
      - rut_tmrdff_2 nests the rut_maj3_2 template, and its Q transition at twice the load is compared with that of rut_tmrdff_1 at the normal load.
      - release:cell:rut_tmrdff_2
      - not built yet
+
+Flip-flop layout, second round
+------------------------------
+
+The review of the flip-flop's layout plan found five more cases. The generator's part of each fix is built with nested templates and Metal2, and the parts that need the flip-flop's own templates stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - F1
+     - The block's power grid puts a Metal2 pad 0.145 um into the row wherever a TopMetal1 stripe crosses it, so flip-flop Metal2 near the top or bottom edge shorts to it or breaks Mn.b. The abutment check has no power grid.
+     - high
+     - Metal2 keeps 0.355 um (the pad's reach plus Mn.b) from the top and bottom edges and half of Mn.b from the sides. The router counts a shape past the keep-out as a violation.
+     - tests/test_nest.py: a Metal2 wire at the keep-out and 5 nm past it on each edge, and every Metal2 shape of the nesting test cell rut_vote3_test. A flip-flop under a TopMetal1 stripe in the routed block is still to come.
+     - generator covered, block open
+   * - F2
+     - With the voter between copies, too few Metal2 tracks cross its output column, and Metal2 over whole-column pins blocks the landings of D and CLK.
+     - high
+     - Each signal port has one access pad in LEF with no Metal2 over it, and its other Metal1 pieces go under OBS. The parent counts the nets over each instance at the densest point against the eight tracks between the keep-outs and stops before routing when they do not fit. The voter sits at the right end of the flip-flop's template.
+     - tests/test_nest.py: the scan flip-flop's six nets over copy 3 fit, eight fit exactly and nine stop with the instance and nets named, and no Metal2 lies over an access pad of rut_vote3_test. tests/test_lef.py: Metal2 5 nm clear of a pin and 5 nm over it.
+     - generator covered, flip-flop template open
+   * - F3
+     - The spacing figure is set by placement. Copies with output edges facing keep critical pads 0.72 um apart, against the specification's 2.0 um, and copy orientation was a free gene.
+     - high
+     - Copy orientation is fixed in the template (``orientation`` is a required key of every instance), no diffusion column is shared across an instance edge, and the parent placer holds the specification's spacing as a hard constraint.
+     - tests/test_nest.py for the shared column and the fixed orientation. The placer's spacing constraint and the spacing study come with rut_tmrdff_1.
+     - open
+   * - F4
+     - A gate contact outside the band puts its Metal1 pad 0.105 um below the VDD rail, and a copy routed without the row frame scores that pad as clean.
+     - medium
+     - Nested templates are routed inside their own row frame, whose rails and ties are fixed shapes for the router. Split-gate columns get modules of their own.
+     - tests/test_nest.py: a gate pad 0.105 um under the VDD rail of a nested rut_maj3_1 is an M1.b violation with the frame and none without it. The split-gate modules come with rut_tmrdff_1.
+     - nesting covered, modules open
+   * - F5
+     - The whole-cell check and the separation term took longer than planned, and with generation on one core CI would take about 50 minutes.
+     - medium
+     - A mutated candidate's separation is computed again only for the net pairs that hold a changed net, against the nets whose shapes come near it. ``rutile build`` generates cells in a worker pool, one process a cell, and sign-off runs with ``-j`` set to the machine's cores.
+     - the per-stage table printed by .ci/run and the candidate count and CPU time in each cell's report. Measured on this machine (8 cores) with the stage timer on the three library cells: the cells stage took 12.5 s wall and 12.8 CPU-s one cell after another, and 4.5 s wall and 12.3 CPU-s in the pool. Sign-off took 32.3 s wall and 113.5 CPU-s with its default cores, and 29.9 s wall and 100.3 CPU-s with ``-j 8``. On rut_vote3_test a whole-cell separation pass takes 3.5 ms and one net's pairs 0.8 ms.
+     - covered

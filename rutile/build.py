@@ -9,6 +9,7 @@ import subprocess
 import sys
 import time
 from collections import Counter
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from rutile.errors import BuildError
@@ -19,7 +20,7 @@ from rutile.route.cost import Limits
 from rutile.route.optimise import Router
 from rutile.route.wires import build_plan
 from rutile.tech import load
-from rutile.template import read
+from rutile.template import cell_of, nesting, read, template_path
 
 # routing grid: slides and translations move in these steps
 STEP_NM = 5
@@ -116,35 +117,156 @@ def current_netlist(cell: str, root: Path, template_path: Path) -> Path:
     return netlist
 
 
-def generate(cell: str, seed: int | None, root: Path) -> dict:
-    """Place, route and draw one cell; return its figures."""
+@dataclass
+class Laid:
+    """A template placed and routed."""
+
+    template: object
+    placement: object
+    plan: object
+    result: object
+    seed: int
+    nested: dict = field(default_factory=dict)      # (template, seed) -> Nested
+
+
+def lay_out(template_path: Path, seed: int | None, root: Path, tech) -> Laid:
+    """Place and route one template, after its nested templates."""
     from rutile.place import place
 
-    tech = load()
     rules, frame, limits = Rules.from_tech(tech), Frame.from_tech(tech), Limits.from_tech(tech)
-    template_path = root / "templates" / f"{cell}.toml"
-    schematic = current_netlist(cell, root, template_path)
-    template = read(template_path, schematic)
+    cell = cell_of(template_path)
+    template = read(template_path, current_netlist(cell, root, template_path))
+    used_seed = template.seed if seed is None else seed
+
+    layouts, nested = nested_layouts(template, root, tech)
 
     # placement
-    placement = place(template, tech, seed)
+    placement = place(template, tech, used_seed, nested)
     print(f"build: {cell} placed in {placement.sites} sites, {placement.candidates} candidates, "
           f"{placement.cpu_seconds:.2f} s CPU")
 
     # routing
     plan = build_plan(placement, template.netlist, template, rules, frame, tech.row.site, template.pins)
+    if template.instances:
+        check_tracks(plan, limits)
     routes = initial_routes(plan, template, tech, STEP_NM)
     counts = template.routing
     for key in ("population", "generations"):
         if key not in counts:
             raise BuildError(f"{template_path}: [routing] has no {key}")
-    copies = {name: spec.copy for name, spec in template.nets.items()}
-    router = Router(plan, rules, tech.row, limits, STEP_NM, template.seed if seed is None else seed, copies)
+    router = Router(plan, rules, tech.row, limits, STEP_NM, used_seed, plan.copies)
     result = router.run(routes, counts["population"], counts["generations"])
     best = result.best
     print(f"build: {cell} routed, {result.candidates} candidates ({result.window_checks} window and "
           f"{result.full_checks} whole-cell checks), {result.cpu_seconds:.2f} s CPU, "
           f"{len(best.score.violations)} violations, {best.score.opens} opens")
+    return Laid(template, placement, plan, result, used_seed, layouts)
+
+
+def nested_layouts(template, root: Path, tech) -> tuple[dict, dict]:
+    """The layouts of a template's instances, one for each nested template and seed."""
+    layouts, nested = {}, {}
+    for spec in template.instances:
+        key = (spec.template, spec.seed)
+        if key not in layouts:
+            layouts[key] = nested_layout(spec.template, spec.seed, root, tech)
+            figures = layouts[key].figures
+            print(f"build: {template.cell}: nested {spec.template} seed {spec.seed}, {figures['sites']} sites, "
+                  f"{figures['candidates']} candidates, {figures['cpu_s']:.2f} s CPU")
+        nested[spec.name] = layouts[key]
+    return layouts, nested
+
+
+def nested_layout(cell: str, seed: int, root: Path, tech):
+    """A template laid out on its own, as its parent takes it."""
+    from rutile.layout import assemble
+    from rutile.nest import Nested
+
+    laid = lay_out(template_path(root, cell), seed, root, tech)
+    plan, best, result = laid.plan, laid.result.best, laid.result
+    if best.score.violations or best.score.opens:
+        rules = sorted({m.rule.split()[0] for m in best.score.violations})
+        raise BuildError(f"nested {cell} with seed {seed} keeps {len(best.score.violations)} violations "
+                         f"({', '.join(rules) or 'none'}) and {best.score.opens} opens; a parent can't mend them")
+    geometry = assemble(plan, best.routes, Rules.from_tech(tech), tech.row, frame=False)
+    shapes = [(layer, box, net) for layer, boxes in geometry.shapes.items() for box, net in boxes]
+    pads = {}
+    for route in best.routes:
+        points = route.points()
+        for key, point in ((route.start, points[0]), (route.end, points[-1])):
+            if plan.terminals[key].kind == "pin":
+                pads.setdefault(plan.terminals[key].net, point)
+    inner = sum(f.figures["candidates"] for f in laid.nested.values())
+    figures = {"sites": plan.width // tech.row.site, "candidates": laid.placement.candidates + result.candidates + inner,
+               "cpu_s": laid.placement.cpu_seconds + result.cpu_seconds
+               + sum(f.figures["cpu_s"] for f in laid.nested.values())}
+    return Nested(cell=cell, seed=seed, width=plan.width, shapes=shapes, gate_areas=list(geometry.gate_areas),
+                  ports=list(laid.template.netlist.ports), pads=pads, classes=dict(plan.net_classes),
+                  critical=laid.template.critical, copies=dict(plan.copies), figures=figures)
+
+
+def track_count(height: int, limits) -> int:
+    """Metal2 tracks across a cell between the top and bottom keep-outs."""
+    room = height - 2 * limits.m2_keep - limits.m2_width
+    return room // (limits.m2_width + limits.m2_space) + 1 if room >= 0 else 0
+
+
+def crossings(spans: dict, nets: dict) -> dict:
+    """The most nets that share one point over each instance in Metal2.
+
+    A net is over an instance from the instance's edge to its farthest
+    terminal inside, or across the whole span when it goes on past, as long
+    as one terminal lies outside. Spans and terminal extents are (left,
+    right) in nm.
+    """
+    found = {}
+    for name, (left, right) in spans.items():
+        reach = {}
+        for net, extents in sorted(nets.items()):
+            if not any(e[1] <= left or e[0] >= right for e in extents):
+                continue
+            low, high = max(left, min(e[0] for e in extents)), min(right, max(e[1] for e in extents))
+            if low < high or (low == high and left < low < right):
+                reach[net] = (low, high)
+
+        # take the densest point, which lies at the start of some net's stretch
+        best = []
+        for x in sorted({low for low, _ in reach.values()} | {high for _, high in reach.values()}):
+            here = [net for net, (low, high) in reach.items() if low <= x <= high]
+            if len(here) > len(best):
+                best = here
+        found[name] = best
+    return found
+
+
+def check_tracks(plan, limits):
+    """Stop before routing where the nets over an instance outnumber the Metal2 tracks."""
+    from rutile.route.wires import SUPPLIES
+
+    spans = {name: (here.x, here.x + here.nested.width) for name, here in plan.instances.items()}
+    nets = {}
+    for terminal in plan.terminals.values():
+        if terminal.net in SUPPLIES:
+            continue
+        area = next(iter(terminal.areas.values()))
+        nets.setdefault(terminal.net, []).append((area.x0, area.x1))
+    tracks = track_count(plan.height, limits)
+    full = [f"{len(over)} nets run over instance {name} ({', '.join(over)})"
+            for name, over in crossings(spans, nets).items() if len(over) > tracks]
+    if full:
+        raise BuildError(f"{plan.cell}: {'; '.join(full)}, but only {tracks} Metal2 tracks fit between "
+                         "the keep-outs")
+
+
+def generate(cell: str, seed: int | None, root: Path) -> dict:
+    """Place, route and draw one cell; return its figures."""
+    tech = load()
+    rules = Rules.from_tech(tech)
+    path = template_path(root, cell)
+    nesting(path)
+    laid = lay_out(path, seed, root, tech)
+    template, placement, plan, result = laid.template, laid.placement, laid.plan, laid.result
+    best = result.best
 
     # views
     from rutile.layout import write_gds
@@ -160,7 +282,8 @@ def generate(cell: str, seed: int | None, root: Path) -> dict:
         "violations": Counter(m.rule.split()[0] for m in best.score.violations),
         "open_count": best.score.opens, "length_um": best.score.length / 1000,
         "separation": best.score.separation, "history": result.history, "gds": gds, "lef": lef,
-        "shared": placement.shared, "seed": template.seed if seed is None else seed,
+        "shared": placement.shared, "seed": laid.seed,
+        "nested": [(name, seed, n.figures) for (name, seed), n in laid.nested.items()],
     }
     write_report(figures, root / "build" / "cells" / cell / "report.md", tech)
     return figures
@@ -180,6 +303,9 @@ def write_report(figures: dict, path: Path, tech):
         ("router opens", str(figures["open_count"])),
         ("wire length", f"{figures['length_um']:.2f} um"),
     ]
+    for name, seed, nested in figures.get("nested", []):
+        rows.append((f"nested {name}, seed {seed}", f"{nested['sites']} sites, {nested['candidates']} candidates, "
+                                                     f"{nested['cpu_s']:.2f} s CPU"))
     lines = [f"# {figures['cell']} build report", "",
              "Written by `rutile build`. The router's own rule checks are listed here; the kit's DRC and LVS",
              "decks and sign-off judge the layout.", "",

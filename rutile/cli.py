@@ -3,8 +3,14 @@
 from __future__ import annotations
 
 import argparse
+import io
+import os
 import sys
+import traceback
+from concurrent.futures import ProcessPoolExecutor
+from contextlib import redirect_stderr, redirect_stdout
 from pathlib import Path
+from typing import NamedTuple
 
 
 def _schem(args, root):
@@ -18,12 +24,83 @@ def _place(args, root):
     command(args.template, root, seed=args.seed)
 
 
+class Outcome(NamedTuple):
+    cell: str
+    code: int
+    out: str
+    err: str
+    error: str | None = None
+    crashed: bool = False
+
+
+def build_one(build, cell: str, root: Path, decks: bool, seed: int | None) -> Outcome:
+    """One cell's build in a pool worker, with its printing held back for the parent."""
+    from rutile.errors import KNOWN
+    out, err = io.StringIO(), io.StringIO()
+    code, error, crashed = 0, None, False
+    with redirect_stdout(out), redirect_stderr(err):
+        try:
+            code = build(cell, root, decks=decks, seed=seed) or 0
+        except KNOWN as known:
+            error = str(known)
+        except Exception:  # noqa: BLE001
+            traceback.print_exc()
+            crashed = True
+    return Outcome(cell, code, out.getvalue(), err.getvalue(), error, crashed)
+
+
+def build_cells(cells: list[str], root: Path, build, decks: bool = True, seed: int | None = None) -> int:
+    """Build cells in a pool, one process a cell, and print each cell's output whole in the given order.
+
+    Returns 0 when every cell is clean, 1 when a cell is not clean in the decks, 2 when a cell
+    stopped with a known error and 3 when a build crashed.
+    """
+    # Flush before the pool forks, because a worker flushes its copy of any
+    # pending text when it exits and the log would show that text twice.
+    sys.stdout.flush()
+    sys.stderr.flush()
+
+    # run a worker a cell
+    outcomes = []
+    with ProcessPoolExecutor(max_workers=min(len(cells), os.cpu_count() or 1)) as pool:
+        futures = [pool.submit(build_one, build, cell, root, decks, seed) for cell in cells]
+        for cell, future in zip(cells, futures):
+            try:
+                outcome = future.result()
+            except Exception as error:  # noqa: BLE001
+                outcome = Outcome(cell, 0, "", f"{type(error).__name__}: {error}\n", crashed=True)
+
+            # print the block
+            sys.stdout.write(outcome.out)
+            sys.stdout.flush()
+            sys.stderr.write(outcome.err)
+            sys.stderr.flush()
+            outcomes.append(outcome)
+
+    # name the failed cells
+    for outcome in outcomes:
+        if outcome.error is not None:
+            print(f"rutile build: {outcome.cell}: {outcome.error}", file=sys.stderr)
+        elif outcome.crashed:
+            print(f"rutile build: {outcome.cell}: the build crashed (see its output above)", file=sys.stderr)
+
+    # report the worst cell
+    if any(outcome.crashed for outcome in outcomes):
+        return 3
+    if any(outcome.error is not None for outcome in outcomes):
+        return 2
+    return 1 if any(outcome.code for outcome in outcomes) else 0
+
+
 def _build(args, root):
     from rutile.build import build
-    failed = 0
-    for cell in args.cells:
-        failed += build(cell, root, decks=not args.no_decks, seed=args.seed)
-    return 1 if failed else 0
+    decks = not args.no_decks
+
+    # Drop repeated names, because two workers on one cell would write the same files.
+    cells = list(dict.fromkeys(args.cells))
+    if len(cells) == 1:
+        return build(cells[0], root, decks=decks, seed=args.seed)
+    return build_cells(cells, root, build, decks, args.seed)
 
 
 def _char(args, root):

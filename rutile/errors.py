@@ -6,8 +6,10 @@ from rutile.char.decks import DeckError
 from rutile.char.logic import LogicError
 from rutile.char.runs import RunError
 from rutile.libread import LibertyError
+from rutile.nest import NestError
 from rutile.netlist import NetlistError
 from rutile.project import ProjectError
+from rutile.route import RouteError
 from rutile.studies.filter import FilterError
 from rutile.studies.keeper import KeeperError
 from rutile.tech import TechError
@@ -19,4 +21,5 @@ class BuildError(Exception):
 
 
 KNOWN = (NetlistError, TechError, TemplateError, BuildError, CellError, CharError, DeckError, LogicError, RunError,
-         LibertyError, ProjectError, FilterError, KeeperError)
+         LibertyError, ProjectError, FilterError, KeeperError, NestError,
+         RouteError)

@@ -8,10 +8,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-# GDS property attribute that carries a shape's net name
+# GDS property attributes: a shape's net name, and the copy of a critical net
 NET_PROPERTY = 1
+COPY_PROPERTY = 2
 
-CHECKED = ("activ", "gatpoly", "cont", "metal1")
+DRAWN = ("activ", "gatpoly", "cont", "metal1", "via1", "metal2")
+ROUTE_LAYERS = {"Metal1": "metal1", "GatPoly": "gatpoly", "Metal2": "metal2"}
 
 
 @dataclass
@@ -22,7 +24,9 @@ class Geometry:
     opens: list = field(default_factory=list)
     contact_shortfall: int = 0       # contacts a column could hold but lacks
     gate_areas: list = field(default_factory=list)     # intended poly over active
-    width: int = 0                   # cell width, for the edge check; 0 skips it
+    width: int = 0                   # cell width and height, for the edge checks; 0 skips them
+    height: int = 0
+    pin_pads: list = field(default_factory=list)       # (kdb.Box, net) at each template pin
 
     def add(self, layer: str, box: kdb.Box, net: str | None):
         self.shapes[layer].append((box, net))
@@ -74,11 +78,17 @@ def frame_shapes(geometry: Geometry, plan, rules, row):
             geometry.add("cont", kdb.Box(x, y - rules.cont // 2, x + rules.cont, y + rules.cont // 2), net)
 
 
-def assemble(plan, routes, rules, row) -> Geometry:
-    """Every drawn shape of a placed and routed cell."""
-    geometry = Geometry(width=plan.width)
-    frame_shapes(geometry, plan, rules, row)
+def assemble(plan, routes, rules, row, frame: bool = True) -> Geometry:
+    """Every drawn shape of a placed and routed cell, with or without its row frame."""
+    geometry = Geometry(width=plan.width, height=plan.height)
+    if frame:
+        frame_shapes(geometry, plan, rules, row)
     half_cont = rules.cont // 2
+
+    # nested layouts
+    for layer, box, net in plan.fixed:
+        geometry.add(layer, box, net)
+    geometry.gate_areas += plan.fixed_gates
 
     # actives
     for band, x0, y0, x1, y1 in plan.actives:
@@ -88,11 +98,15 @@ def assemble(plan, routes, rules, row) -> Geometry:
     gate_reach = defaultdict(list)
     for route in routes:
         points = route.points()
-        layer = "metal1" if route.layer == "Metal1" else "gatpoly" if route.layer == "GatPoly" else "metal2"
+        layer = ROUTE_LAYERS[route.layer]
         for box in segment_boxes(points, route.width):
             geometry.add(layer, box, route.net)
         for key, point in ((route.start, points[0]), (route.end, points[-1])):
             terminal = plan.terminals[key]
+            if layer == "metal2":
+                for via_layer, box in via_stack(rules, *point):
+                    geometry.add(via_layer, box, route.net)
+                continue
             if terminal.kind == "gate":
                 gate_reach[key].append((route.layer, point))
                 if route.layer == "Metal1":
@@ -102,7 +116,9 @@ def assemble(plan, routes, rules, row) -> Geometry:
                     geometry.add("gatpoly", kdb.Box(x - pad, y - pad, x + pad, y + pad), route.net)
                     geometry.add("metal1", pad_box(rules, x, y, route.tags.get(key, 0)), route.net)
             elif terminal.kind == "pin":
-                geometry.add("metal1", pad_box(rules, *point, route.tags.get(key, 0)), route.net)
+                pad = pad_box(rules, *point, route.tags.get(key, 0))
+                geometry.add("metal1", pad, route.net)
+                geometry.pin_pads.append((pad, route.net))
 
     # gates, stretched to every point that reaches them
     for key, net, x, y0, y1, length in plan.gates:
@@ -142,6 +158,19 @@ def assemble(plan, routes, rules, row) -> Geometry:
     return geometry
 
 
+def via_stack(rules, x: int, y: int) -> list:
+    """Via1 with its Metal1 landing and Metal2 pad.
+
+    The Metal1 landing carries its endcap up and down, the Metal2 pad
+    sideways, which meets both enclosure rules on one pair of sides each.
+    """
+    half = rules.via1 // 2
+    via = kdb.Box(x - half, y - half, x + half, y + half)
+    return [("via1", via),
+            ("metal1", via.enlarged(rules.m1_via1, rules.m1_via1_end)),
+            ("metal2", via.enlarged(rules.m2_via1_end, rules.m2_via1))]
+
+
 # pad shapes: how far the pad reaches past the contact sideways, in units of
 # the Metal1 endcap; the pad grows in height to keep the area rule
 PAD_SHAPES = (1.0, 0.6, 0.4, 0.2)
@@ -173,13 +202,18 @@ def write_gds(plan, routes, rules, tech, path: str | Path) -> Path:
         number, datatype = tech.layer(name)
         return layout.layer(number, datatype)
 
-    # drawn shapes with their nets
-    for name in ("activ", "gatpoly", "cont", "metal1", "metal2"):
+    # drawn shapes with their nets, and the copy of each critical net
+    for name in DRAWN:
+        boxes = geometry.shapes.get(name, ())
+        if not boxes:
+            continue
         target = top.shapes(layer(name))
-        for box, net in geometry.shapes.get(name, ()):
+        for box, net in boxes:
             shape = target.insert(box)
             if net is not None:
                 shape.set_property(NET_PROPERTY, net)
+                if net in plan.copies:
+                    shape.set_property(COPY_PROPERTY, plan.copies[net])
 
     # wells, implants and boundary
     width, height = plan.width, plan.height
@@ -196,6 +230,7 @@ def write_gds(plan, routes, rules, tech, path: str | Path) -> Path:
         region = geometry.region("metal1", port).merged()
         if region.is_empty():
             continue
+        region = access_pad(plan, port, region)
         for polygon in region.each():
             shape = pins.insert(polygon)
             shape.set_property(NET_PROPERTY, port)
@@ -208,6 +243,29 @@ def write_gds(plan, routes, rules, tech, path: str | Path) -> Path:
     options.format = "GDS2"
     layout.write(str(path), options)
     return path
+
+
+def access_pad(plan, port: str, region: kdb.Region) -> kdb.Region:
+    """The piece of a port's Metal1 that the block router reaches.
+
+    A port in one piece is its own access pad. A port whose Metal1 lies in
+    several pieces, joined through Metal2, takes the piece at its template
+    pin, and its other pieces go under OBS in LEF.
+    """
+    if region.count() == 1 or port in ("VDD", "VSS"):
+        return region
+    from rutile.errors import BuildError
+
+    pin = plan.terminals.get(f"pin.{port}")
+    if pin is None:
+        raise BuildError(f"{plan.cell}: port {port} has Metal1 in {region.count()} pieces and no [[pin]] "
+                         "to choose its access pad")
+    area = pin.areas["Metal1"]
+    chosen = region.interacting(kdb.Region(kdb.Box(area.x0, area.y0, area.x1, area.y1)))
+    if chosen.count() != 1:
+        raise BuildError(f"{plan.cell}: the [[pin]] of {port} touches {chosen.count()} of its Metal1 pieces, "
+                         "so its access pad is not one piece")
+    return chosen
 
 
 def label_point(plan, port: str, region: kdb.Region) -> kdb.Point:

@@ -148,14 +148,24 @@ def write_lef(gds_path, cell, ports, out_path, tech=None) -> Path:
     layout, top = _read_cell(gds_path, cell)
     width, height = _boundary(layout, top, tech, gds_path)
 
-    # collect routing metal by net
+    # collect routing metal by net, and each port's access pad from the pin shapes
     metal = {name: _nets_on(layout, top, tech.layer(name), lef_name)
              for name, lef_name in ROUTING_LAYERS.items()}
-    metal1 = metal["metal1"]
-    port_names = {name for name, _, _ in port_list}
+    pads = _nets_on(layout, top, tech.layer("metal1_pin"), "Metal1 pin")
     for name, _, _ in port_list:
-        if name not in metal1 or metal1[name].is_empty():
+        if name not in metal["metal1"] or metal["metal1"][name].is_empty():
             _fail(f"port {name} of {cell} has no Metal1 shape")
+        if name not in pads or pads[name].is_empty():
+            _fail(f"port {name} of {cell} has no Metal1 pin shape")
+    wiring = db.Region()
+    for region in metal["metal2"].values():
+        wiring += region
+    for name, _, use in port_list:
+        if use in ABUTMENT_USES:
+            continue
+        covered = pads[name] & wiring
+        if not covered.is_empty():
+            _fail(f"Metal2 lies over the access pad of {name} in {cell} at {covered.bbox()}")
 
     # macro header
     lines = [
@@ -179,17 +189,15 @@ def write_lef(gds_path, cell, ports, out_path, tech=None) -> Path:
         if use in ABUTMENT_USES:
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
-        lines += _rect_lines(_rectangles(metal1[name], f"Metal1 of net {name}"), "        ")
+        lines += _rect_lines(_rectangles(pads[name], f"Metal1 pin of net {name}"), "        ")
         lines += ["    END", f"  END {name}"]
 
-    # obstructions from inner Metal1 and every Metal2
+    # obstructions from all other Metal1 and every Metal2
     inner = db.Region()
-    for net, region in metal1.items():
-        if net not in port_names:
-            inner += region
-    wiring = db.Region()
-    for region in metal["metal2"].values():
-        wiring += region
+    for region in metal["metal1"].values():
+        inner += region
+    for name, _, _ in port_list:
+        inner -= pads[name]
     obstructions = []
     for lef_name, region in (("Metal1", inner), ("Metal2", wiring)):
         if not region.is_empty():

@@ -31,6 +31,15 @@ class Rules:
     m1_space: int
     m1_endcap: int
     m1_area: int           # nm2
+    via1: int
+    via1_space: int
+    m1_via1: int           # Metal1 enclosure of Via1, and on the endcap sides
+    m1_via1_end: int
+    m2_width: int
+    m2_space: int
+    m2_via1: int           # Metal2 enclosure of Via1, and on the endcap sides
+    m2_via1_end: int
+    m2_area: int           # nm2
 
     @classmethod
     def from_tech(cls, tech: Tech) -> "Rules":
@@ -58,6 +67,15 @@ class Rules:
             m1_space=tech.nm("m1_space"),
             m1_endcap=tech.nm("m1_cont_endcap"),
             m1_area=int(round(tech.um("m1_area") * 1e6)),
+            via1=tech.nm("via1_size"),
+            via1_space=tech.nm("via1_space"),
+            m1_via1=tech.nm("m1_via1_enclosure"),
+            m1_via1_end=tech.nm("m1_via1_endcap"),
+            m2_width=tech.nm("m2_width"),
+            m2_space=tech.nm("m2_space"),
+            m2_via1=tech.nm("m2_via1_enclosure"),
+            m2_via1_end=tech.nm("m2_via1_endcap"),
+            m2_area=int(round(tech.um("m2_area") * 1e6)),
         )
 
 

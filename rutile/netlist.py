@@ -115,7 +115,7 @@ def parse(text: str, source: str = "netlist") -> dict:
                     raise NetlistError(f"{source}: device {name} appears twice")
                 current.devices[name] = device
             elif head[0] == "x":
-                current.instances[words[0][1:]] = (model, plain[:-1])
+                current.instances[words[0]] = (model, plain[:-1])
             else:
                 raise NetlistError(f"{source}: unknown model {model} on {words[0]}")
     return cells

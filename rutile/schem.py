@@ -47,7 +47,7 @@ def export(cell: str, root: Path, sheet: Path | None = None) -> Path:
     from rutile.errors import BuildError
 
     root = Path(root).resolve()
-    sheet = Path(sheet) if sheet is not None else root / "xschem" / f"{cell}.sch"
+    sheet = Path(sheet).resolve() if sheet is not None else root / "xschem" / f"{cell}.sch"
     symbol = sheet.with_suffix(".sym")
     folder = root / "build" / "schem"
     output = folder / f"{cell}.spice"
@@ -77,6 +77,10 @@ def export(cell: str, root: Path, sheet: Path | None = None) -> Path:
     # machine, so both variables are set here. PWD is pointed at build/ to keep
     # the rc file's default netlist folder out of the source tree.
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root), PWD=str(folder))
+
+    # xschem looks for a bare symbol name on the library path and in its working
+    # folder, never beside the schematic, so the schematic's folder goes on the path.
+    environment["XSCHEM_USER_LIBRARY_PATH"] = str(sheet.parent)
 
     # xschem keeps only the last --tcl option, so both settings share one.
     command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),

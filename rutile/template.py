@@ -13,6 +13,7 @@ SECTIONS = {"cell", "schematic", "seed", "genetic", "routing", "device", "tree",
 LAYERS = {"Metal1", "GatPoly", "Metal2"}
 NET_CLASSES = {"sensitive", "immune", "generating"}
 GROUP_KINDS = {"symmetry", "matching"}
+ORIENTATIONS = {"R0", "MY"}
 
 
 class TemplateError(Exception):
@@ -38,6 +39,7 @@ class NetSpec:
     name: str
     kind: str = "immune"
     copy: int | None = None
+    critical: bool = False
 
 
 @dataclass
@@ -60,6 +62,9 @@ class GroupSpec:
 class InstanceSpec:
     name: str
     template: str
+    seed: int
+    orientation: str = "R0"
+    copy: int | None = None
 
 
 @dataclass
@@ -83,6 +88,11 @@ class Template:
     def net_class(self, net: str) -> str:
         spec = self.nets.get(net)
         return spec.kind if spec else "immune"
+
+    @property
+    def critical(self) -> set:
+        """Nets marked critical, or given a copy of their own."""
+        return {name for name, spec in self.nets.items() if spec.critical or spec.copy is not None}
 
 
 def _fail(path, message):
@@ -112,6 +122,37 @@ def _cycle(parents: dict, start: str) -> str:
         node = parents[node][0]
     loop = seen[seen.index(node):]
     return " names ".join(loop[::-1] + [loop[-1]]) if len(loop) > 1 else f"{node} names itself"
+
+
+def template_path(project: Path, cell: str) -> Path:
+    return Path(project) / "templates" / f"{cell}.toml"
+
+
+def nesting(path: str | Path, trail: tuple = ()) -> list:
+    """Templates that a template nests, deepest first, each once.
+
+    A template that nests itself, directly or through others, stops here.
+    """
+    path = Path(path).resolve()
+    data = _load(path)
+    cell = data.get("cell", path.stem)
+    trail = trail + (cell,)
+    found = []
+    for entry in data.get("instance", []):
+        name = entry.get("template") if isinstance(entry, dict) else None
+        if not isinstance(name, str):
+            _fail(path, "an [[instance]] needs a template")
+        if name in trail:
+            loop = " nests ".join(trail[trail.index(name):] + (name,))
+            _fail(path, f"template {name} nests itself: {loop}")
+        nested = template_path(path.parent.parent, name)
+        if not nested.is_file():
+            _fail(path, f"[[instance]] {entry.get('name', '?')} names the unknown template {name} "
+                        f"(no {nested})")
+        for deeper in nesting(nested, trail) + [nested]:
+            if deeper not in found:
+                found.append(deeper)
+    return found
 
 
 def default_netlist(template_path: Path, cell: str) -> Path:
@@ -153,9 +194,11 @@ def read(path: str | Path, netlist: Subckt | str | Path | None = None) -> Templa
     unknown = sorted(set(data) - SECTIONS)
     if unknown:
         _fail(path, f"unknown section {', '.join(unknown)}")
-    for key in ("cell", "schematic", "seed", "device", "tree"):
+    for key in ("cell", "schematic", "seed", "tree"):
         if key not in data:
             _fail(path, f"missing '{key}'")
+    if "device" not in data and "instance" not in data:
+        _fail(path, "missing 'device' (a template needs devices or instances)")
     cell = data["cell"]
     if not isinstance(data["seed"], int):
         _fail(path, "seed must be a whole number")
@@ -171,7 +214,7 @@ def read(path: str | Path, netlist: Subckt | str | Path | None = None) -> Templa
 
     # devices
     devices = {}
-    for entry in data["device"]:
+    for entry in data.get("device", []):
         name = entry.get("name")
         if name is None:
             _fail(path, "a [[device]] has no name")
@@ -196,9 +239,38 @@ def read(path: str | Path, netlist: Subckt | str | Path | None = None) -> Templa
     # nested templates
     instances = []
     for entry in data.get("instance", []):
-        if "name" not in entry or "template" not in entry:
+        name = entry.get("name")
+        if not name or "template" not in entry:
             _fail(path, "an [[instance]] needs a name and a template")
-        instances.append(InstanceSpec(entry["name"], entry["template"]))
+        extra = set(entry) - {"name", "template", "seed", "orientation", "copy"}
+        if extra:
+            _fail(path, f"instance {name}: unknown key {', '.join(sorted(extra))}")
+        if "seed" not in entry:
+            _fail(path, f"instance {name} has no seed")
+        if not isinstance(entry["seed"], int) or isinstance(entry["seed"], bool):
+            _fail(path, f"instance {name}: seed must be a whole number")
+        orientation = entry.get("orientation")
+        if orientation not in ORIENTATIONS:
+            _fail(path, f"instance {name}: orientation must be one of {', '.join(sorted(ORIENTATIONS))}, "
+                        f"not {orientation!r}")
+        copy = entry.get("copy")
+        if copy is not None and (not isinstance(copy, int) or isinstance(copy, bool) or copy < 1):
+            _fail(path, f"instance {name}: copy must be a count of 1 or more")
+        if entry["template"] == cell:
+            _fail(path, f"instance {name}: template {cell} nests itself")
+        if not template_path(path.resolve().parent.parent, entry["template"]).is_file():
+            _fail(path, f"instance {name} names the unknown template {entry['template']}")
+        if name in devices or any(i.name == name for i in instances):
+            _fail(path, f"instance {name} is listed twice or shares a device's name")
+        placed = netlist.instances.get(name)
+        if placed is None:
+            _fail(path, f"instance {name} is not in the schematic of {cell}")
+        if placed[0] != entry["template"]:
+            _fail(path, f"instance {name} is a {placed[0]} in the schematic, not a {entry['template']}")
+        instances.append(InstanceSpec(name, entry["template"], entry["seed"], orientation, copy))
+    unplaced = sorted(set(netlist.instances) - {i.name for i in instances})
+    if unplaced:
+        _fail(path, f"schematic instance {', '.join(unplaced)} is not in the template")
     nodes = set(devices) | {i.name for i in instances}
 
     # tree
@@ -278,7 +350,10 @@ def read(path: str | Path, netlist: Subckt | str | Path | None = None) -> Templa
         kind = entry.get("class", "immune")
         if kind not in NET_CLASSES:
             _fail(path, f"net {name}: class {kind!r} is not one of {', '.join(sorted(NET_CLASSES))}")
-        net_specs[name] = NetSpec(name, kind, entry.get("copy"))
+        critical = entry.get("critical", False)
+        if not isinstance(critical, bool):
+            _fail(path, f"net {name}: critical must be true or false")
+        net_specs[name] = NetSpec(name, kind, entry.get("copy"), critical)
 
     paths = []
     for number, entry in enumerate(data.get("path", []), 1):

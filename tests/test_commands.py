@@ -2,11 +2,13 @@
 
 import os
 import shutil
+import time
 from pathlib import Path
 
 import pytest
 
 from rutile.cli import main
+from rutile.errors import BuildError
 from rutile.schem import export
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -113,3 +115,71 @@ def test_schem_creates_the_xschem_folder(copy, monkeypatch):
     monkeypatch.setenv("HOME", str(home))
     assert export(CELL, copy).is_file()
     assert (home / ".xschem").is_dir()
+
+
+def fake_build(cell, root, decks=True, seed=None):
+    """Stands in for rutile.build.build in the pool; the cell name picks what it does."""
+    print(f"fake: {cell} start")
+
+    # hold the slow cell until the fast one has finished
+    if cell == "rut_slow_1":
+        marker = root / "rut_fast_1.done"
+        deadline = time.monotonic() + 30
+        while not marker.exists() and time.monotonic() < deadline:
+            time.sleep(0.05)
+        print(f"fake: {cell} saw rut_fast_1 finish" if marker.exists() else f"fake: {cell} gave up waiting")
+    elif cell == "rut_fast_1":
+        (root / "rut_fast_1.done").touch()
+    elif cell == "rut_bad_1":
+        raise BuildError("no route for net Y")
+    elif cell == "rut_crash_1":
+        raise KeyError("MN7")
+    elif cell == "rut_dead_1":
+        os._exit(9)
+
+    print(f"fake: {cell} end")
+    return 1 if cell == "rut_dirty_1" else 0
+
+
+@pytest.fixture
+def pool(copy, monkeypatch):
+    """The project copy, with the fake build in place of the real one."""
+    monkeypatch.setattr("rutile.build.build", fake_build)
+    return copy
+
+
+def test_pool_prints_blocks_in_the_given_order(pool, capsys):
+    print("build rut_slow_1 and rut_fast_1; the second finishes first, but the first is printed first")
+    code, text = run(capsys, "build", "--no-decks", "rut_slow_1", "rut_fast_1")
+    assert code == 0
+    assert "gave up" not in text
+    lines = [line for line in text.splitlines() if line.startswith("fake: ")]
+    assert lines == ["fake: rut_slow_1 start", "fake: rut_slow_1 saw rut_fast_1 finish", "fake: rut_slow_1 end",
+                     "fake: rut_fast_1 start", "fake: rut_fast_1 end"]
+
+
+def test_pool_known_error_names_the_cell(pool, capsys):
+    print("rut_bad_1 stops with a build error; rut_fast_1 still builds and prints")
+    code, text = run(capsys, "build", "--no-decks", "rut_bad_1", "rut_fast_1")
+    assert code == 2
+    assert "rutile build: rut_bad_1: no route for net Y" in text
+    assert "fake: rut_bad_1 start" in text and "fake: rut_fast_1 end" in text
+    assert "Traceback" not in text
+
+
+@pytest.mark.parametrize("cell", ["rut_crash_1", "rut_dead_1"])
+def test_pool_crash_fails_the_command(pool, capsys, cell):
+    print(f"{cell} crashes in its worker; the command must fail and name it")
+    code, text = run(capsys, "build", "--no-decks", "rut_fast_1", cell)
+    assert code == 3
+    assert f"rutile build: {cell}: the build crashed" in text
+
+    # A worker that dies breaks the whole pool, so only a raised crash leaves the other cell's output.
+    if cell == "rut_crash_1":
+        assert "fake: rut_fast_1 end" in text and "KeyError: 'MN7'" in text
+
+
+def test_pool_not_clean_stays_code_one(pool, capsys):
+    print("rut_dirty_1 is not clean in the decks: exit 1, as for a single cell")
+    code, text = run(capsys, "build", "--no-decks", "rut_fast_1", "rut_dirty_1")
+    assert code == 1 and "fake: rut_dirty_1 end" in text

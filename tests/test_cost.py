@@ -156,3 +156,22 @@ def test_metal1_keeps_half_a_space_from_the_cell_edge(side):
         geometry.add("metal1", kdb.Box(left, 1000, left + 200, 2000), "Y")
         assert ("M1.b" in rules_of(geometry)) == fails
         assert not [m for m in cost.violations(geometry, LIMITS) if m.rule == "M1.b edge" and m.box.bottom < 500]
+
+
+def test_separation_of_changed_nets_matches_the_whole_cell():
+    import random
+
+    print("pairs found for one net at a time against a whole-cell pass, on 30 random wires")
+    rng = random.Random(5)
+    geometry = Geometry()
+    for index in range(30):
+        x, y = rng.randrange(0, 4000, 5), rng.randrange(0, 3000, 5)
+        layer = "metal1" if index % 3 else "metal2"
+        geometry.add(layer, kdb.Box(x, y, x + rng.choice((160, 600)), y + rng.choice((200, 900))), f"n{index % 9}")
+    classes, copies = {"n1": "sensitive", "n2": "generating"}, {"n3": 1, "n4": 2}
+    whole = cost.pair_penalties(geometry, classes, 360, copies)
+    assert whole
+    for net in [f"n{index}" for index in range(9)]:
+        some = cost.pair_penalties(geometry, classes, 360, copies, {net})
+        assert some == {key: value for key, value in whole.items() if net in key[1:]}
+    assert cost.total(whole) == cost.separation(geometry, classes, 360, copies)

@@ -25,10 +25,10 @@ METAL1 = {
     "Y": [(1370, 610, 1600, 3175), (1100, 1500, 1600, 1730)],
     "x": [(800, 700, 1030, 3000), (800, 2770, 1200, 3000)],
 }
-# net -> Metal2 paths (points, width) in nm
+# net -> Metal2 paths (points, width) in nm, clear of the signal pins
 METAL2 = {
-    "x": [([(915, 2885), (1485, 2885)], 200)],
-    "Y": [([(1485, 1000), (1485, 2400)], 200)],
+    "x": [([(915, 2885), (1165, 2885)], 200)],
+    "Y": [([(1760, 1000), (1760, 2400)], 200)],
 }
 
 
@@ -37,7 +37,7 @@ def tech():
     return load()
 
 
-def make_cell(tech, path, name=CELL, boundary=True, metal1=None, extra=None):
+def make_cell(tech, path, name=CELL, boundary=True, metal1=None, extra=None, pins=None, metal2=None):
     """Draw a synthetic cell in the generator's conventions"""
     layout = db.Layout()
     layout.dbu = 0.001
@@ -56,7 +56,7 @@ def make_cell(tech, path, name=CELL, boundary=True, metal1=None, extra=None):
         for box in boxes:
             shape = cell.shapes(layer["metal1"]).insert(db.Box(*box))
             shape.set_property(NET_PROPERTY, net)
-            if net in port_names:
+            if net in port_names and (pins is None or box in pins.get(net, ())):
                 cell.shapes(layer["metal1_pin"]).insert(db.Box(*box)).set_property(NET_PROPERTY, net)
         if net in port_names:
             left, bottom, right, top = boxes[0]
@@ -64,7 +64,7 @@ def make_cell(tech, path, name=CELL, boundary=True, metal1=None, extra=None):
             cell.shapes(layer["metal1_text"]).insert(label)
 
     # draw Metal2 wires
-    for net, paths in METAL2.items():
+    for net, paths in (metal2 or METAL2).items():
         for points, width in paths:
             wire = db.Path([db.Point(*point) for point in points], width, width // 2, width // 2)
             cell.shapes(layer["metal2"]).insert(wire).set_property(NET_PROPERTY, net)
@@ -201,3 +201,42 @@ def test_shape_without_net(tech, tmp_path, layer_name):
     gds = make_cell(tech, tmp_path / "cell.gds", extra=(layer_name, (1700, 1000, 1800, 1400)))
     with pytest.raises(BuildError, match=re.escape("has no net property")):
         write_lef(gds, CELL, PORTS, tmp_path / "cell.lef", tech=tech)
+
+
+def test_second_piece_of_a_port_is_an_obstruction(tech, tmp_path):
+    print("Y in two pieces, only the first drawn as its pin")
+    piece = (1650, 2600, 1850, 3100)
+    metal1 = dict(METAL1, Y=METAL1["Y"] + [piece])
+    pins = {net: boxes for net, boxes in METAL1.items()}
+    gds = make_cell(tech, tmp_path / "pieces.gds", metal1=metal1, pins=pins)
+    macro = read_lef(write_lef(gds, CELL, PORTS, tmp_path / "pieces.lef", tech=tech).read_text())
+    assert_same(macro["pins"]["Y"]["layers"]["Metal1"], region_of(METAL1["Y"]), "pin Y")
+    assert_same(macro["obs"]["Metal1"], region_of(METAL1["x"] + [piece]), "Metal1 OBS")
+
+
+def test_port_without_pin_shape(tech, tmp_path):
+    print("a port whose Metal1 has no pin shape")
+    pins = {net: boxes for net, boxes in METAL1.items() if net != "A"}
+    gds = make_cell(tech, tmp_path / "nopin.gds", pins=pins)
+    with pytest.raises(BuildError, match="port A .*no Metal1 pin"):
+        write_lef(gds, CELL, PORTS, tmp_path / "nopin.lef", tech=tech)
+
+
+@pytest.mark.parametrize("gap,fails", [(5, False), (-5, True)])
+def test_metal2_beside_and_over_an_access_pad(tech, tmp_path, gap, fails):
+    print(f"Metal2 ending {gap} nm short of the Y pin")
+    right = 1370 - gap
+    metal2 = {"x": [([(915, 2885), (right - 100, 2885)], 200)]}
+    gds = make_cell(tech, tmp_path / "over.gds", metal2=metal2)
+    if fails:
+        with pytest.raises(BuildError, match="Metal2 lies over the access pad of Y"):
+            write_lef(gds, CELL, PORTS, tmp_path / "over.lef", tech=tech)
+    else:
+        write_lef(gds, CELL, PORTS, tmp_path / "over.lef", tech=tech)
+
+
+def test_metal2_over_a_power_pin_is_allowed(tech, tmp_path):
+    print("Metal2 across the VDD drop, which the block never reaches from Metal2")
+    metal2 = {"x": [([(300, 2600), (700, 2600)], 200)]}
+    gds = make_cell(tech, tmp_path / "power.gds", metal2=metal2)
+    write_lef(gds, CELL, PORTS, tmp_path / "power.lef", tech=tech)

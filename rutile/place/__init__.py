@@ -3,11 +3,11 @@
 from __future__ import annotations
 
 import json
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from rutile.modules import Frame, Rules
-from rutile.place.bstar import band_span
+from rutile.place.bstar import Block, band_span
 from rutile.place.genetic import Problem, needs_contact, optimise
 from rutile.tech import Tech, load
 from rutile.template import Template, TemplateError, cell_of, read
@@ -29,19 +29,28 @@ class Placement:
     candidates: int
     cpu_seconds: float
     operations: int    # contour operations of the best packing
+    nested: dict = field(default_factory=dict)     # instance -> Nested layout
 
 
-def place(template: Template, tech: Tech, seed: int | None = None) -> Placement:
-    """Choose a module per device and pack the template's tree."""
-    if template.instances:
-        names = ", ".join(i.name for i in template.instances)
-        raise TemplateError(f"{template.path}: placement takes devices only, not the instances {names}")
+def place(template: Template, tech: Tech, seed: int | None = None, nested: dict | None = None) -> Placement:
+    """Choose a module per device and pack the template's tree.
+
+    Each nested instance is one node of the tree, as wide as its own
+    layout and spanning both bands.
+    """
+    nested = nested or {}
+    missing = [i.name for i in template.instances if i.name not in nested]
+    if missing:
+        raise TemplateError(f"{template.path}: instance {', '.join(missing)} has no nested layout")
     counts = template.genetic
     missing = [key for key in ("population", "generations") if key not in counts]
     if missing:
         raise TemplateError(f"{template.path}: [genetic] has no {' or '.join(missing)}")
 
-    problem = Problem(template, Rules.from_tech(tech), Frame.from_tech(tech))
+    frame = Frame.from_tech(tech)
+    room = max(frame.band_room("n"), frame.band_room("p"))
+    blocks = {i.name: Block("np", nested[i.name].width, room) for i in template.instances}
+    problem = Problem(template, Rules.from_tech(tech), frame, blocks)
     search = optimise(problem, counts["population"], counts["generations"],
                       template.seed if seed is None else seed)
     best = search.best
@@ -50,7 +59,8 @@ def place(template: Template, tech: Tech, seed: int | None = None) -> Placement:
     return Placement(cell=template.cell, modules=best.modules, x=packing.x, level=packing.level,
                      order=packing.order, width=packing.width, sites=-(-packing.width // site),
                      shared=best.shared, history=search.history, candidates=search.candidates,
-                     cpu_seconds=search.cpu_seconds, operations=packing.operations)
+                     cpu_seconds=search.cpu_seconds, operations=packing.operations,
+                     nested={i.name: nested[i.name] for i in template.instances})
 
 
 def command(template_path, root: Path, seed: int | None = None) -> Placement:
@@ -63,7 +73,14 @@ def command(template_path, root: Path, seed: int | None = None) -> Placement:
     cell = cell_of(template_path)
     template = read(template_path, current_netlist(cell, root, template_path.resolve()))
     tech = load()
-    placement = place(template, tech, seed)
+    nested = {}
+    if template.instances:
+        from rutile.build import nested_layouts
+        from rutile.template import nesting
+
+        nesting(template_path)
+        _, nested = nested_layouts(template, root, tech)
+    placement = place(template, tech, seed, nested)
     used_seed = template.seed if seed is None else seed
 
     folder = root / "build" / "place" / template.cell
@@ -127,6 +144,10 @@ def write_report(placement: Placement, tech: Tech, seed: int, path: Path):
         "| --- | --- | --- | --- | --- |",
     ]
     for name in placement.order:
+        if name in placement.nested:
+            lines.append(f"| {name} | {placement.nested[name].cell} (nested) | np | {placement.x[name] / 1000:.3f} | "
+                         f"{placement.level[name] / 1000:.3f} |")
+            continue
         module = placement.modules[name]
         lines.append(f"| {name} | {module.name} | {module.band} | {placement.x[name] / 1000:.3f} | "
                      f"{placement.level[name] / 1000:.3f} |")
@@ -166,6 +187,13 @@ def draw(placement: Placement, tech: Tech, path: Path):
     # draw modules, actives and gates
     colours = {"n": "tab:green", "p": "tab:orange"}
     for name in placement.order:
+        if name in placement.nested:
+            x, width = placement.x[name], placement.nested[name].width
+            axes.add_patch(Rectangle((x * scale, 0), width * scale, row.height * scale, fill=False,
+                                     edgecolor="tab:blue", linestyle="--"))
+            axes.text((x + width / 2) * scale, row.height * scale / 2, f"{name}\n{placement.nested[name].cell}",
+                      ha="center", va="center", fontsize=7)
+            continue
         module = placement.modules[name]
         x, level = placement.x[name], placement.level[name]
         bottom, top = band_span(frame, module.band, level, module.height)

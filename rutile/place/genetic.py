@@ -65,8 +65,9 @@ class Search:
 class Problem:
     """The devices of a template, their modules and the rules to pack them."""
 
-    def __init__(self, template: Template, rules: Rules, frame: Frame):
+    def __init__(self, template: Template, rules: Rules, frame: Frame, blocks: dict | None = None):
         self.template, self.rules, self.frame = template, rules, frame
+        self.blocks = blocks or {}
         self.netlist = template.netlist
         self.names = list(template.devices)
 
@@ -106,8 +107,9 @@ class Problem:
                                         f"{self.names[member]} must list the same fingers and flips")
             self.choices.append(len(keys))
 
-        # collect right edges that may share a column
-        self.edges = [(node, links["right"]) for node, links in template.tree.items() if links.get("right")]
+        # collect right edges that may share a column; nested instances share none
+        self.edges = [(node, links["right"]) for node, links in template.tree.items()
+                      if links.get("right") and node not in self.blocks and links["right"] not in self.blocks]
         self.supplies = {device.b for device in self.netlist.devices.values()}
         self._contacts = {}
 
@@ -161,7 +163,7 @@ class Problem:
             contacted = self.contacted(first.right_net, left, right)
             joints[(left, right)] = overlap(self.rules, first, second, contacted)
             nets[(left, right)] = (first.right_net, contacted)
-        packing = pack(self.template.tree, self.template.root, modules, joints)
+        packing = pack(self.template.tree, self.template.root, {**modules, **self.blocks}, joints)
         shared = [(left, right, *nets[(left, right)]) for left, right in packing.shared]
         return Arrangement(genes, modules, packing, shared, self.fitness(modules, packing))
 
@@ -185,6 +187,10 @@ class Problem:
                 terminals.setdefault(module.gate_net, []).append((x + gate, y))
             for net, column in zip(module.column_nets, module.columns):
                 terminals.setdefault(net, []).append((x + column, y))
+
+        # find nested instances lifted off the band floors
+        for name in self.blocks:
+            overflow += packing.level[name]
 
         # sum gate misalignment across the bands
         misalignment = 0

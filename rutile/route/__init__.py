@@ -42,6 +42,10 @@ def initial_routes(plan: Plan, template, tech, step: int) -> list:
         end = _terminal_key(plan, spec.net, spec.end, spec.points[-1], spec.layer)
         if start == end:
             raise RouteError(f"path of {spec.net} starts and ends on {start}")
+        for key in (start, end):
+            if spec.layer not in plan.terminals[key].areas:
+                raise RouteError(f"path of {spec.net}: terminal {key} takes no {spec.layer} wire "
+                                 f"(it takes {', '.join(plan.terminals[key].areas)})")
         paths.setdefault(spec.net, []).append((start, end, spec))
 
     lengths = {key: length for key, _, _, _, _, length in plan.gates}

@@ -11,6 +11,9 @@ import klayout.db as kdb
 WEIGHTS = {"violation": 1000.0, "deficit": 10.0, "open": 3000.0, "short": 10000.0, "length": 0.01,
            "separation": 0.05, "contacts": 20.0}
 
+# layers whose nets are kept apart
+SEPARATED = ("metal1", "metal2")
+
 # separation weight by net class pair
 CLASS_WEIGHTS = {
     frozenset(("sensitive", "generating")): 10.0,
@@ -37,10 +40,18 @@ class Limits:
     cont_gate: int
     gate_cont_active: int
     active_space: int
+    m2_width: int
+    m2_space: int
+    m2_area: int
+    via1_space: int
+    m2_keep: int              # Metal2 to the top and bottom cell edges
 
     @classmethod
     def from_tech(cls, tech) -> "Limits":
         return cls(
+            m2_width=tech.nm("m2_width"), m2_space=tech.nm("m2_space"),
+            m2_area=int(round(tech.um("m2_area") * 1e6)), via1_space=tech.nm("via1_space"),
+            m2_keep=tech.row.m2_grid_pad + tech.nm("m2_space"),
             m1_width=tech.nm("m1_width"), m1_space=tech.nm("m1_space"),
             m1_area=int(round(tech.um("m1_area") * 1e6)),
             m1_wide_space=tech.nm("m1_wide_space"), m1_wide_width=tech.nm("m1_wide_width"),
@@ -54,7 +65,8 @@ class Limits:
     @property
     def reach(self) -> int:
         """Farthest distance any check looks."""
-        return max(self.m1_wide_space, self.active_space, self.poly_space, self.m1_space) + 2 * self.m1_space
+        return max(self.m1_wide_space, self.active_space, self.poly_space, self.m1_space, self.m2_space,
+                   self.via1_space) + 2 * self.m1_space
 
 
 @dataclass
@@ -72,6 +84,7 @@ class Score:
     length: int = 0
     separation: float = 0.0
     shortfall: int = 0
+    pairs: dict = field(default_factory=dict)     # (layer, net, net) -> separation penalty
 
     @property
     def total(self) -> float:
@@ -145,6 +158,20 @@ def violations(geometry, limits: Limits, window: kdb.Box | None = None) -> list:
                 box = polygon.bbox()
                 markers.append(Marker("M1.b edge", box, max(keep - box.left, box.right - width + keep)))
 
+    # Metal2 and Via1
+    metal2 = geometry.region("metal2", window=grown).merged()
+    if not metal2.is_empty():
+        vias = geometry.region("via1", window=grown).merged()
+        _edge_markers("Mn.a", metal2.width_check(limits.m2_width), markers, limits.m2_width)
+        _edge_markers("Mn.b", metal2.space_check(limits.m2_space), markers, limits.m2_space)
+        for polygon in metal2.each():
+            if polygon.area() < limits.m2_area:
+                markers.append(Marker("Mn.d", polygon.bbox()))
+        _edge_markers("V1.b", vias.space_check(limits.via1_space), markers, limits.via1_space)
+        _shorts("M2 short", geometry, "metal2", grown, markers)
+        _metal2_edges(geometry, metal2, limits, markers)
+        _metal2_over_pins(geometry, metal2, markers)
+
     # GatPoly
     _edge_markers("Gat.a", poly.width_check(limits.poly_width), markers, limits.poly_width)
     _edge_markers("Gat.b", poly.space_check(limits.poly_space), markers, limits.poly_space)
@@ -174,40 +201,116 @@ def violations(geometry, limits: Limits, window: kdb.Box | None = None) -> list:
     return markers
 
 
+def _metal2_edges(geometry, metal2, limits: Limits, markers: list):
+    """Metal2 clear of the power grid's via pads and of the neighbours.
+
+    The block's power grid puts a Metal2 pad on the rails wherever a
+    TopMetal1 stripe crosses the row, so Metal2 keeps its distance from the
+    top and bottom edges. At the left and right edges half a space is enough.
+    """
+    if not geometry.width or not geometry.height:
+        return
+    bounds = metal2.bbox()
+    keep, side = limits.m2_keep, limits.m2_space // 2
+    width, height = geometry.width, geometry.height
+    low, high = min(bounds.left, 0), max(bounds.right, width)
+    bottom, top = min(bounds.bottom, 0), max(bounds.top, height)
+    strips = [(kdb.Box(low, bottom, high, keep), lambda b: keep - b.bottom),
+              (kdb.Box(low, height - keep, high, top), lambda b: b.top - height + keep),
+              (kdb.Box(low, bottom, side, top), lambda b: side - b.left),
+              (kdb.Box(width - side, bottom, high, top), lambda b: b.right - width + side)]
+    for strip, depth in strips:
+        for polygon in (metal2 & kdb.Region(strip)).each():
+            box = polygon.bbox()
+            markers.append(Marker("Mn.b edge", box, max(0, depth(box))))
+
+
+def _metal2_over_pins(geometry, metal2, markers: list):
+    for box, net in geometry.pin_pads:
+        pad = geometry.region("metal1", net).merged().interacting(kdb.Region(box))
+        for polygon in (metal2 & pad).each():
+            markers.append(Marker(f"M2 over pin {net}", polygon.bbox()))
+
+
+def _pair_weight(first: str, second: str, classes: dict, copies: dict) -> float:
+    weight = CLASS_WEIGHTS.get(frozenset((classes.get(first, "immune"), classes.get(second, "immune"))), 1.0)
+    if copies.get(first) is not None and copies.get(second) is not None and copies[first] != copies[second]:
+        weight = max(weight, 20.0)
+    return weight
+
+
+def pair_penalties(geometry, classes: dict, distance: int, copies: dict | None = None,
+                   nets: set | None = None, nearest: dict | None = None) -> dict:
+    """Separation penalty of every pair of nets closer than a distance.
+
+    With nets given, only the pairs that hold one of them are computed, and
+    only against nets whose shapes come within the distance. Each pair's
+    figure is the same as in a whole-cell pass.
+    """
+    copies = copies or {}
+    found = {}
+    for layer in SEPARATED:
+        names = sorted(n for n in geometry.nets(layer) if n not in ("VDD", "VSS"))
+        if nets is None:
+            wanted = list(combinations(names, 2))
+            regions = {net: geometry.region(layer, net).merged() for net in names}
+        else:
+            bounds = {}
+            for box, owner in geometry.shapes.get(layer, ()):
+                if owner in ("VDD", "VSS") or owner is None:
+                    continue
+                bounds[owner] = bounds[owner] + box if owner in bounds else box
+            wanted = set()
+            for net in nets & set(names):
+                near = bounds[net].enlarged(distance, distance)
+                wanted |= {tuple(sorted((net, other))) for other in names
+                           if other != net and bounds[other].touches(near)}
+            wanted = sorted(wanted)
+            regions = {net: geometry.region(layer, net).merged() for net in {n for pair in wanted for n in pair}}
+        for first, second in wanted:
+            weight = _pair_weight(first, second, classes, copies)
+            penalty, closest = 0.0, None
+            for edges in regions[first].separation_check(regions[second], distance).each():
+                penalty += weight * (distance - edges.distance())
+                closest = edges.distance() if closest is None else min(closest, edges.distance())
+            if closest is not None:
+                found[(layer, first, second)] = penalty
+                if nearest is not None:
+                    nearest[(layer, first, second)] = closest
+    return found
+
+
 def separation(geometry, classes: dict, distance: int, copies: dict | None = None, pairs: list | None = None) -> float:
-    """Penalty for Metal1 of different nets closer than a distance, by net class.
+    """Penalty for metal of different nets closer than a distance, by net class.
 
     With a list given, each net pair's closest approach and penalty go in it,
     closest first.
     """
-    copies = copies or {}
-    nets = sorted(n for n in geometry.nets("metal1") if n not in ("VDD", "VSS"))
-    regions = {net: geometry.region("metal1", net).merged() for net in nets}
-    total = 0.0
-    for first, second in combinations(nets, 2):
-        pair = frozenset((classes.get(first, "immune"), classes.get(second, "immune")))
-        weight = CLASS_WEIGHTS.get(pair, 1.0)
-        if copies.get(first) is not None and copies.get(second) is not None and copies[first] != copies[second]:
-            weight = max(weight, 20.0)
-        found = regions[first].separation_check(regions[second], distance)
-        penalty, nearest = 0.0, None
-        for pair_edges in found.each():
-            penalty += weight * (distance - pair_edges.distance())
-            nearest = pair_edges.distance() if nearest is None else min(nearest, pair_edges.distance())
-        total += penalty
-        if pairs is not None and nearest is not None:
-            pairs.append((first, second, nearest, penalty))
+    nearest = {}
+    found = pair_penalties(geometry, classes, distance, copies, nearest=nearest)
     if pairs is not None:
-        pairs.sort(key=lambda entry: entry[2])
-    return total
+        entries = [(first, second, nearest[(layer, first, second)], penalty)
+                   for (layer, first, second), penalty in found.items()]
+        pairs += sorted(entries, key=lambda entry: entry[2])
+    return total(found)
+
+
+def total(found: dict) -> float:
+    return sum(found[key] for key in sorted(found))
 
 
 def score(geometry, routes, limits: Limits, classes: dict, copies: dict | None = None,
-          markers: list | None = None) -> Score:
-    """The cell's cost; rule markers are checked on the whole cell unless given."""
+          markers: list | None = None, pairs: dict | None = None) -> Score:
+    """The cell's cost; rule markers and separation pairs are found on the whole cell unless given."""
     if markers is None:
         markers = violations(geometry, limits)
+    if pairs is None:
+        pairs = pair_penalties(geometry, classes, separation_distance(limits), copies)
     return Score(violations=markers, opens=len(geometry.opens),
                  shortfall=geometry.contact_shortfall,
                  length=sum(route.length() for route in routes),
-                 separation=separation(geometry, classes, 2 * limits.m1_space, copies))
+                 separation=total(pairs), pairs=pairs)
+
+
+def separation_distance(limits: Limits) -> int:
+    return 2 * limits.m1_space

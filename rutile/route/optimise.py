@@ -67,8 +67,14 @@ class Router:
         geometry = self.geometry(routes)
         kept = [m for m in parent.score.violations if not m.box.touches(window)]
         fresh = cost.violations(geometry, self.limits, window)
+
+        # separation of the pairs that hold a changed net
+        nets = {routes[index].net for index in changed}
+        pairs = {key: penalty for key, penalty in parent.score.pairs.items() if not nets & set(key[1:])}
+        pairs.update(cost.pair_penalties(geometry, self.plan.net_classes, cost.separation_distance(self.limits),
+                                         self.copies, nets))
         return Candidate(routes, cost.score(geometry, routes, self.limits, self.plan.net_classes, self.copies,
-                                            kept + fresh))
+                                            kept + fresh, pairs))
 
     # mutations
     def _padded(self, route, key: str) -> bool:

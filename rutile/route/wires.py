@@ -71,6 +71,10 @@ class Plan:
     ports: list
     net_classes: dict
     plain_columns: list = field(default_factory=list)   # shared columns without contact
+    fixed: list = field(default_factory=list)           # (layer, kdb.Box, net) of nested layouts
+    fixed_gates: list = field(default_factory=list)     # kdb.Box
+    instances: dict = field(default_factory=dict)       # name -> nest.Placed
+    copies: dict = field(default_factory=dict)          # critical net -> copy
 
     def net_terminals(self, net: str) -> list:
         return [t for t in self.terminals.values() if t.net == net]
@@ -155,9 +159,35 @@ def build_plan(placement, netlist, template, rules, frame, site: int, pins=()) -
         by_name[key] = key
 
     classes = {net: template.net_class(net) for net in netlist.nets}
+    copies = {name: spec.copy for name, spec in template.nets.items() if spec.copy is not None}
+
+    # nested layouts: fixed shapes, and a terminal on each signal port
+    from rutile.nest import placed as place_nested
+    fixed, fixed_gates, instances = [], [], {}
+    landing = rules.via1 + 2 * rules.m1_via1_end
+    for spec in template.instances:
+        cell, pins = netlist.instances[spec.name]
+        here = place_nested(spec.name, placement.nested[spec.name], placement.x[spec.name], spec.orientation,
+                            pins, spec.copy)
+        instances[spec.name] = here
+        fixed += here.shapes()
+        fixed_gates += here.gate_areas()
+        copies.update(here.copies())
+        for net, kind in here.nested.classes.items():
+            classes.setdefault(here.net(net), kind)
+        for port, net in here.nets.items():
+            if port in SUPPLIES:
+                continue
+            key = f"{spec.name}.{port}"
+            area = here.area(port, landing)
+            terminals[key] = Terminal(key=key, net=net, kind="port", x=area.centre[0],
+                                      areas={"Metal1": area, "Metal2": area}, names=(key,))
+            by_name[key] = key
+
     return Plan(cell=placement.cell, width=width, height=height, terminals=terminals, by_name=by_name,
                 actives=actives, gates=gates, ports=list(netlist.ports), net_classes=classes,
-                plain_columns=plain_columns)
+                plain_columns=plain_columns, fixed=fixed, fixed_gates=fixed_gates, instances=instances,
+                copies=copies)
 
 
 def spanning_wires(plan: Plan, net: str, preferred: set) -> list:

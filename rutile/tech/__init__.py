@@ -43,6 +43,7 @@ class Row:
     psd_band_bottom: int
     psd_band_top: int
     psd_overhang: int
+    m2_grid_pad: int
     sources: dict = field(default_factory=dict, compare=False)
 
 

@@ -61,7 +61,7 @@ It creates the virtual environment .venv, installs the package with its test ext
 make check
 ```
 
-It runs the unit and model tests, exports every schematic, regenerates and characterises every cell, writes the Verilog models from the committed Liberty, checks that every committed datasheet is current and then runs the project's sign-off, `signoff run signoff/rutile.toml`. Sign-off runs the filter bench, benches/filter.py, for the specification's filter rows. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
+It runs the unit and model tests, exports every schematic, regenerates and characterises every cell, writes the Verilog models from the committed Liberty, checks that every committed datasheet is current and then runs the project's sign-off, `signoff run signoff/rutile.toml`. Sign-off runs the filter bench, benches/filter.py, for the specification's filter rows. Sign-off runs on every core that `nproc` reports, and you can set fewer with `make check CORES=4`. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are not met yet are listed in signoff/pending. A run in which everything that failed is on that list ends with SIGNOFF OPEN. That lets `make check` pass, but the library is not signed off until the verdict is SIGNOFF PASS.
 
@@ -80,6 +80,15 @@ Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are
 | `make seeds CELL=CELL SEEDS=1-24` | builds a template for each seed without the decks, in copies under build/seeds/, and prints the width, router violations and opens of each and the clean count |
 
 `rutile build` with the decks is your quick loop while you edit a template. It prints the verdict of the kit's decks and exits non-zero when a deck reports an error. `make check` generates cells with `--no-decks`, because sign-off runs the decks once.
+
+When you give `rutile build` more than one cell, each cell is built in its own process, as many at once as there are cores. The output of each cell is held back and printed whole, in the order you named the cells. A cell that stops with an error does not stop the others, and the failed cells are named again at the end. The exit status is the worst of the cells:
+
+| status | meaning |
+| --- | --- |
+| 0 | every cell was generated and, with the decks, is clean |
+| 1 | a cell is not clean in the kit's decks |
+| 2 | a cell stopped with an error, such as a missing schematic or a template fault |
+| 3 | a build crashed, and its traceback is printed with its output |
 
 The committed views in lef/, lib/ and verilog/ are copied from build/ by `make views`, which also writes the models again from the Liberty it has just copied. Run it after `make library` when you mean to commit new views, and then write the datasheets again. CI never runs it, so sign-off compares the views you committed with the ones CI has just built, and `make check` compares each committed datasheet with one written from the committed Liberty.
 

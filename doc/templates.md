@@ -9,15 +9,15 @@ A template, templates/CELL.toml, tells the generator how a designer would lay th
 | `cell`, `schematic`, `seed` | the cell name, its xschem schematic and the seed of every random choice |
 | `[genetic]` | `population` and `generations` of the module search |
 | `[routing]` | `population` and `generations` of the routing search |
-| `[[device]]` | a schematic transistor by name, with `fingers` (list of counts, default `[1]`) and `flip` (list, default `[false, true]`) |
+| `[[device]]` | a schematic transistor by name, with `fingers` (list of counts, default `[1]`) and `flip` (list, default `[false, true]`); a template of instances alone needs none |
 | `[tree]` | for each node, `above` and `right`; the root is the node no other names |
 | `[[group]]` | `kind` (`matching` or `symmetry`) and `devices`, which then take the same module |
 | `[[pin]]` | `net`, `x`, `y`: where an input's Metal1 pad should sit, as fractions of the cell |
-| `[[net]]` | `name`, `class` (`sensitive`, `immune`, `generating`) and, for a critical node, its `copy` |
-| `[[path]]` | `net`, `layer` (`Metal1` or `GatPoly`), `from`, `to` and `points`, in fractions of the cell, and an optional `width` in um |
-| `[[instance]]` | a nested template; read, but not placed yet |
+| `[[net]]` | `name`, `class` (`sensitive`, `immune`, `generating`), `critical = true` for a storage node, or the `copy` it belongs to |
+| `[[path]]` | `net`, `layer` (`Metal1`, `GatPoly` or `Metal2`), `from`, `to` and `points`, in fractions of the cell, and an optional `width` in um |
+| `[[instance]]` | a nested template: `name` as in the schematic, `template`, `seed`, `orientation` (`R0` or `MY`) and an optional `copy` |
 
-Every schematic transistor must be in the template and every template device in the schematic. An unknown section, a garbled file or a name that the schematic lacks stops the reader with the file and the reason.
+Every schematic transistor and subcircuit instance must be in the template, and every template device and instance in the schematic. An unknown section, a garbled file or a name that the schematic lacks stops the reader with the file and the reason.
 
 ## Placement
 
@@ -40,11 +40,44 @@ The router then moves wire ends along their pins, changes the shape of gate-cont
 
 Note that the gate-contact channel between the bands holds one row of pads. An input that drives two gates far apart is best joined in GatPoly under the NMOS band or over the PMOS band, where the other gates' end caps leave room (rut_maj3_1 does so for A and B).
 
+## Nested templates
+
+An `[[instance]]` puts another template into the cell as one node of the tree. The nested template is placed and routed on its own first, with the instance's seed, inside a row frame of its own width. Its rails, ties and well edges are fixed shapes for its router, so a gate pad that comes too close to a rail is a violation there, just as in the parent. The parent then takes the nested layout as it is, without its frame, at the `orientation` you give (`MY` mirrors it left to right). Instances of one template with one seed share one layout.
+
+In the parent, an instance spans both bands and shares no diffusion column with its neighbours. Its nets are renamed as `signoff extract` names them: a port takes the parent's net, and an inner net takes the instance name as a prefix (`yb` of x1 becomes `x1_yb`). When the instance has a `copy`, every net that its template marks `critical` carries that copy number in GDS property 2.
+
+The parent's wires land on the nested ports. A port with a `[[pin]]` in the nested template is reached at its pad. Any other port is reached along its largest Metal1 shape, such as an output column. Name a port terminal as `x1.Y` in a path.
+
+The build stops with the template and the reason when an instance has no seed, names a template that does not exist, or nests its own template, directly or through another.
+
+## Metal2
+
+The Metal1 channel between the bands holds one row of gate-contact pads, so a net that has to pass a nested instance runs in Metal2. Give it a `[[path]]` with `layer = "Metal2"` between two nested ports. Each end gets a Via1 with its Metal1 landing and Metal2 pad, sized from the kit's V1 and Vn enclosure rules. The router checks Mn.a, Mn.b, Mn.d and V1.b from the kit's table and moves Metal2 wires as it moves Metal1 ones.
+
+Metal2 keeps 0.355 um from the top and bottom edges. The block's power grid drops a via stack on the rails wherever a TopMetal1 stripe crosses the row, and its Metal2 pad reaches 0.145 um into the row, so the keep-out is that reach plus Mn.b. At the left and right edges Metal2 keeps half of Mn.b. Metal2 may not lie over a pin's access pad.
+
+Before it routes, the parent counts the nets that run over each instance in Metal2 at the densest point and compares them with the tracks between the keep-outs. With a 0.41 um pitch the row holds eight tracks. A template that needs more stops with the instance and the nets named.
+
+## Pins in LEF
+
+Each signal port has one access pad, which is the PIN in LEF and the Metal1 pin shape in GDS. A port whose Metal1 is one piece, as in every cell without Metal2, is its own access pad. A port whose Metal1 lies in several pieces takes the piece at its `[[pin]]`, and the other pieces go under OBS with every Metal2 shape.
+
 ## Output
 
 | file | contents |
 | --- | --- |
-| build/gds/CELL.gds | the layout, every shape with its net in GDS property 1 |
+| build/gds/CELL.gds | the layout, every shape with its net in GDS property 1 and, for a critical net, its copy in property 2 |
 | build/lef/CELL.lef | the abstract |
-| build/cells/CELL/report.md | width, candidates, CPU time and the router's cost by generation |
+| build/cells/CELL/report.md | width, candidates, CPU time and the router's cost by generation, with a row for each nested layout |
 | build/place/CELL/ | placement.json, report.md and placement.png from `rutile place` |
+
+## The nesting test cell
+
+tests/cases/ holds rut_vote3_test, three rut_maj3_1 voters in a row. The first voter's output crosses the second voter in Metal2 to reach the third. pytest builds it without the decks (tests/test_nest.py). To run the kit's decks on it, build it in a scratch copy of the project:
+
+```
+mkdir -p /tmp/vote3 && cp -r templates xschem /tmp/vote3/
+cp tests/cases/rut_vote3_test.sch tests/cases/rut_vote3_test.sym /tmp/vote3/xschem/
+cp tests/cases/rut_vote3_test.toml /tmp/vote3/templates/
+cd /tmp/vote3 && rutile build rut_vote3_test
+```
