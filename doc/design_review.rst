@@ -177,5 +177,5 @@ The review of the flip-flop's layout plan found five more cases. The generator's
      - The whole-cell check and the separation term took longer than planned, and with generation on one core CI would take about 50 minutes.
      - medium
      - A mutated candidate's separation is computed again only for the net pairs that hold a changed net, against the nets whose shapes come near it. ``rutile build`` generates cells in a worker pool, one process a cell, and sign-off runs with ``-j`` set to the machine's cores.
-     - the per-stage table printed by .ci/run and the candidate count and CPU time in each cell's report. Measured on this machine (8 cores) with the stage timer on the three library cells: the cells stage took 12.5 s wall and 12.8 CPU-s one cell after another, and 4.5 s wall and 12.3 CPU-s in the pool. Sign-off took 32.3 s wall and 113.5 CPU-s with its default cores, and 29.9 s wall and 100.3 CPU-s with ``-j 8``. On rut_vote3_test a whole-cell separation pass takes 3.5 ms and one net's pairs 0.8 ms.
+     - the per-stage table printed by .ci/run and the candidate count and CPU time in each cell's report. The stage timer (tools/stage.py) was run on an 8-core machine on the three library cells, first on a clone of the commit before the pool and then with the pool. The cells stage took 12.5 s wall and 12.8 CPU-s one cell after another, and 4.5 s wall and 12.3 CPU-s in the pool. Sign-off took 32.3 s wall and 113.5 CPU-s without ``-j`` and 29.9 s wall and 100.3 CPU-s with ``-j 8``. In a timing script on rut_vote3_test, a whole-cell separation pass took 3.5 ms and one net's pairs 0.8 ms on average.
      - covered
