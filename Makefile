@@ -4,6 +4,9 @@ PYTHON ?= python3
 CORES ?= $(shell nproc)
 CELLS = rut_maj3_1 rut_gg_1 rut_filt_1
 
+# drawn and signed off in layout, not characterised yet
+DRAWN = rut_tmrdff_1
+
 VENV = .venv
 RUTILE = $(VENV)/bin/rutile
 PYTEST = $(VENV)/bin/pytest
@@ -15,16 +18,16 @@ INSTALLED = $(VENV)/installed
 .PHONY: library check views seeds clean
 
 library: $(INSTALLED)
-	$(RUTILE) schem $(CELLS)
-	$(RUTILE) build --no-decks $(CELLS)
+	$(RUTILE) schem $(CELLS) $(DRAWN)
+	$(RUTILE) build --no-decks $(CELLS) $(DRAWN)
 	$(RUTILE) char $(CELLS) --corner typ,slow
 	$(RUTILE) verilog
 
 # Cells are generated without the kit decks because sign-off runs DRC and LVS once.
 check: $(INSTALLED)
 	$(STAGE) pytest -- $(PYTEST) -n auto -p no:cacheprovider
-	$(STAGE) schem -- $(RUTILE) schem $(CELLS)
-	$(STAGE) cells -- $(RUTILE) build --no-decks $(CELLS)
+	$(STAGE) schem -- $(RUTILE) schem $(CELLS) $(DRAWN)
+	$(STAGE) cells -- $(RUTILE) build --no-decks $(CELLS) $(DRAWN)
 	$(STAGE) char -- $(RUTILE) char $(CELLS) --corner typ,slow
 	$(STAGE) verilog -- $(RUTILE) verilog
 	$(STAGE) datasheets -- $(RUTILE) datasheet --check $(CELLS)

@@ -137,7 +137,7 @@ A second reading of the plan and the specification found three more cases. Each 
 Flip-flop layout, second round
 ------------------------------
 
-The review of the flip-flop's layout plan found five more cases. The generator's part of each fix is built with nested templates and Metal2, and the parts that need the flip-flop's own templates stay open.
+The review of the flip-flop's layout plan found five more cases. The generator's part of each fix came with nested templates and Metal2, and the flip-flop's part with rut_tmrdff_1's own templates. The block and the spacing study are still to come.
 
 .. list-table::
    :header-rows: 1
@@ -158,21 +158,21 @@ The review of the flip-flop's layout plan found five more cases. The generator's
    * - F2
      - With the voter between copies, too few Metal2 tracks cross its output column, and Metal2 over whole-column pins blocks the landings of D and CLK.
      - high
-     - Each signal port has one access pad in LEF with no Metal2 over it, and its other Metal1 pieces go under OBS. The parent counts the nets over each instance at the densest point against the eight tracks between the keep-outs and stops before routing when they do not fit. The voter sits at the right end of the flip-flop's template.
-     - tests/test_nest.py: the scan flip-flop's six nets over copy 3 fit, eight fit exactly and nine stop with the instance and nets named, and no Metal2 lies over an access pad of rut_vote3_test. tests/test_lef.py: Metal2 5 nm clear of a pin and 5 nm over it.
-     - generator covered, flip-flop template open
+     - Each signal port has one access pad in LEF with no Metal2 over it, and the rest of its Metal1 goes under OBS. The parent counts the nets over each instance at the point of most demand, adds the tracks that the instance's own Metal2 takes there, and stops before routing when they outnumber the eight tracks between the keep-outs. The voter sits at the right end of rut_tmrdff_1.
+     - tests/test_nest.py: the scan flip-flop's six nets over copy 3 fit, eight fit exactly, nine stop with the instance and nets named, and two copy lanes taking four tracks stop five nets. tests/test_lef.py: Metal2 5 nm clear of a pin and 5 nm over it. tests/test_flop.py: no Metal2 over the access pads of rut_tmrdff_1's CLK, D and Q. Over copy 2 of rut_tmrdff_1, CLK, D and z1 take the three tracks that the copy's own Metal2 leaves.
+     - covered
    * - F3
      - The spacing figure is set by placement. Copies with output edges facing keep critical pads 0.72 um apart, against the specification's 2.0 um, and copy orientation was a free gene.
      - high
-     - Copy orientation is fixed in the template (``orientation`` is a required key of every instance), no diffusion column is shared across an instance edge, and the parent placer holds the specification's spacing as a hard constraint.
-     - tests/test_nest.py for the shared column and the fixed orientation. The placer's spacing constraint and the spacing study come with rut_tmrdff_1.
-     - open
+     - Copy orientation is fixed in the template (``orientation`` is a required key of every instance), no diffusion column is shared across an instance edge, and the parent placer computes the least distance between critical shapes of different copies from the nested layouts and never keeps a placement under the specification's spacing.
+     - tests/test_nest.py for the shared column and the fixed orientation. tests/test_place_spacing.py: output edges facing are rejected at 0.200 um, the intended order is kept, and 1.995 um is rejected while 2.000 um is kept. rut_tmrdff_1's placer figure is 3.770 um, between x1_s2 and x2_m1 (``rutile build rut_tmrdff_1``). The spacing study, which sign-off runs as a bench, comes next.
+     - placer covered, study open
    * - F4
      - A gate contact outside the band puts its Metal1 pad 0.105 um below the VDD rail, and a copy routed without the row frame scores that pad as clean.
      - medium
-     - Nested templates are routed inside their own row frame, whose rails and ties are fixed shapes for the router. Split-gate columns get modules of their own.
-     - tests/test_nest.py: a gate pad 0.105 um under the VDD rail of a nested rut_maj3_1 is an M1.b violation with the frame and none without it. The split-gate modules come with rut_tmrdff_1.
-     - nesting covered, modules open
+     - Nested templates are routed inside their own row frame, whose rails and ties are fixed shapes for the router. Split-gate columns take a module of their own: a narrow device against its rail with its diffusion columns set back 0.39 um from the gate, so that the NMOS and PMOS contacts of one column stack in the wide channel beside Metal1 that crosses it, and a GatPoly jog joins one gate to its neighbour's.
+     - tests/test_nest.py: a gate pad 0.105 um under the VDD rail of a nested rut_maj3_1 is an M1.b violation with the frame and none without it. tests/test_split.py: two split columns with a poly jog route clean inside their frame and pass the kit's DRC and LVS decks; without the setback they leave M1.b violations and against the channel they leave shorts.
+     - covered
    * - F5
      - The whole-cell check and the separation term took longer than planned, and with generation on one core CI would take about 50 minutes.
      - medium

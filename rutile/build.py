@@ -211,6 +211,18 @@ def track_count(height: int, limits) -> int:
     return room // (limits.m2_width + limits.m2_space) + 1 if room >= 0 else 0
 
 
+def _stretches(left: int, right: int, nets: dict) -> dict:
+    """Where each net with a terminal outside the span runs over it."""
+    reach = {}
+    for net, extents in sorted(nets.items()):
+        if not any(e[1] <= left or e[0] >= right for e in extents):
+            continue
+        low, high = max(left, min(e[0] for e in extents)), min(right, max(e[1] for e in extents))
+        if low < high or (low == high and left < low < right):
+            reach[net] = (low, high)
+    return reach
+
+
 def crossings(spans: dict, nets: dict) -> dict:
     """The most nets that share one point over each instance in Metal2.
 
@@ -221,13 +233,7 @@ def crossings(spans: dict, nets: dict) -> dict:
     """
     found = {}
     for name, (left, right) in spans.items():
-        reach = {}
-        for net, extents in sorted(nets.items()):
-            if not any(e[1] <= left or e[0] >= right for e in extents):
-                continue
-            low, high = max(left, min(e[0] for e in extents)), min(right, max(e[1] for e in extents))
-            if low < high or (low == high and left < low < right):
-                reach[net] = (low, high)
+        reach = _stretches(left, right, nets)
 
         # take the densest point, which lies at the start of some net's stretch
         best = []
@@ -239,11 +245,28 @@ def crossings(spans: dict, nets: dict) -> dict:
     return found
 
 
+def blocked_tracks(boxes: list, x: int, height: int, limits) -> int:
+    """Tracks that an instance's own Metal2 takes at one point.
+
+    A track is taken when a Metal2 shape that spans x comes within Mn.b of
+    the track's wire.
+    """
+    reach = limits.m2_width // 2 + limits.m2_space
+    pitch = limits.m2_width + limits.m2_space
+    taken = 0
+    for index in range(track_count(height, limits)):
+        centre = limits.m2_keep + limits.m2_width // 2 + index * pitch
+        if any(box.left <= x <= box.right and box.bottom < centre + reach and box.top > centre - reach
+               for box in boxes):
+            taken += 1
+    return taken
+
+
 def check_tracks(plan, limits):
-    """Stop before routing where the nets over an instance outnumber the Metal2 tracks."""
+    """Stop before routing where the nets over an instance, with the instance's own Metal2,
+    outnumber the Metal2 tracks."""
     from rutile.route.wires import SUPPLIES
 
-    spans = {name: (here.x, here.x + here.nested.width) for name, here in plan.instances.items()}
     nets = {}
     for terminal in plan.terminals.values():
         if terminal.net in SUPPLIES:
@@ -251,8 +274,26 @@ def check_tracks(plan, limits):
         area = next(iter(terminal.areas.values()))
         nets.setdefault(terminal.net, []).append((area.x0, area.x1))
     tracks = track_count(plan.height, limits)
-    full = [f"{len(over)} nets run over instance {name} ({', '.join(over)})"
-            for name, over in crossings(spans, nets).items() if len(over) > tracks]
+    fixed = [box for layer, box, _ in getattr(plan, "fixed", ()) if layer == "metal2"]
+    full = []
+    for name, here in plan.instances.items():
+        left, right = here.x, here.x + here.nested.width
+        reach = _stretches(left, right, nets)
+        boxes = [box for box in fixed if box.right >= left and box.left <= right]
+
+        # find the point of most demand: parent nets there plus the tracks the instance takes
+        points = {low for low, _ in reach.values()} | {high for _, high in reach.values()}
+        points |= {min(max(edge, left), right) for box in boxes for edge in (box.left, box.right)}
+        worst = None
+        for x in sorted(points):
+            over = [net for net, (low, high) in reach.items() if low <= x <= high]
+            taken = blocked_tracks(boxes, x, plan.height, limits)
+            if worst is None or len(over) + taken > len(worst[0]) + worst[1]:
+                worst = (over, taken)
+        if worst and len(worst[0]) + worst[1] > tracks:
+            over, taken = worst
+            own = f", where its own Metal2 takes {taken}" if taken else ""
+            full.append(f"{len(over)} nets run over instance {name} ({', '.join(over)}){own}")
     if full:
         raise BuildError(f"{plan.cell}: {'; '.join(full)}, but only {tracks} Metal2 tracks fit between "
                          "the keep-outs")
@@ -284,6 +325,7 @@ def generate(cell: str, seed: int | None, root: Path) -> dict:
         "separation": best.score.separation, "history": result.history, "gds": gds, "lef": lef,
         "shared": placement.shared, "seed": laid.seed,
         "nested": [(name, seed, n.figures) for (name, seed), n in laid.nested.items()],
+        "spacing": placement.spacing,
     }
     write_report(figures, root / "build" / "cells" / cell / "report.md", tech)
     return figures
@@ -306,6 +348,11 @@ def write_report(figures: dict, path: Path, tech):
     for name, seed, nested in figures.get("nested", []):
         rows.append((f"nested {name}, seed {seed}", f"{nested['sites']} sites, {nested['candidates']} candidates, "
                                                      f"{nested['cpu_s']:.2f} s CPU"))
+    spacing = figures.get("spacing")
+    if spacing is not None:
+        rows.append(("copy spacing", f"{spacing.value:.3f} um (limit {spacing.limit} um), {spacing.nearest.first} "
+                                     f"copy {spacing.nearest.first_copy} to {spacing.nearest.second} copy "
+                                     f"{spacing.nearest.second_copy}"))
     lines = [f"# {figures['cell']} build report", "",
              "Written by `rutile build`. The router's own rule checks are listed here; the kit's DRC and LVS",
              "decks and sign-off judge the layout.", "",

@@ -8,6 +8,7 @@ from rutile.char.runs import RunError
 from rutile.libread import LibertyError
 from rutile.nest import NestError
 from rutile.netlist import NetlistError
+from rutile.place.spacing import PlaceError
 from rutile.project import ProjectError
 from rutile.route import RouteError
 from rutile.studies.filter import FilterError
@@ -22,4 +23,4 @@ class BuildError(Exception):
 
 KNOWN = (NetlistError, TechError, TemplateError, BuildError, CellError, CharError, DeckError, LogicError, RunError,
          LibertyError, ProjectError, FilterError, KeeperError, NestError,
-         RouteError)
+         RouteError, PlaceError)

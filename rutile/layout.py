@@ -96,6 +96,7 @@ def assemble(plan, routes, rules, row, frame: bool = True) -> Geometry:
 
     # route bodies and the points where they land
     gate_reach = defaultdict(list)
+    stacked = {}
     for route in routes:
         points = route.points()
         layer = ROUTE_LAYERS[route.layer]
@@ -103,13 +104,29 @@ def assemble(plan, routes, rules, row, frame: bool = True) -> Geometry:
             geometry.add(layer, box, route.net)
         for key, point in ((route.start, points[0]), (route.end, points[-1])):
             terminal = plan.terminals[key]
+
+            # A Metal2 end and another end close by on one gate share one contact, because two
+            # contacts or vias that overlap have the wrong size
+            if terminal.kind == "gate" and layer in ("metal1", "metal2"):
+                for earlier, earlier_layer in stacked.get(key, ()):
+                    if "metal2" not in (layer, earlier_layer):
+                        continue
+                    both = layer == earlier_layer
+                    reach = rules.via1 + rules.via1_space if both else rules.cont + rules.cont_space
+                    if max(abs(earlier[0] - point[0]), abs(earlier[1] - point[1])) < reach:
+                        for box in segment_boxes([point, earlier], route.width):
+                            geometry.add(layer, box, route.net)
+                        point = earlier
+                        break
+                stacked.setdefault(key, []).append((point, layer))
             if layer == "metal2":
                 for via_layer, box in via_stack(rules, *point):
                     geometry.add(via_layer, box, route.net)
-                continue
+                if terminal.kind != "gate":
+                    continue
             if terminal.kind == "gate":
                 gate_reach[key].append((route.layer, point))
-                if route.layer == "Metal1":
+                if route.layer in ("Metal1", "Metal2"):
                     x, y = point
                     geometry.add("cont", kdb.Box(x - half_cont, y - half_cont, x + half_cont, y + half_cont), route.net)
                     pad = half_cont + rules.cont_poly
@@ -226,11 +243,12 @@ def write_gds(plan, routes, rules, tech, path: str | Path) -> Path:
     # pins and labels on Metal1
     pins = top.shapes(layer("metal1_pin"))
     texts = top.shapes(layer("metal1_text"))
+    metal2 = geometry.region("metal2")
     for port in plan.ports:
         region = geometry.region("metal1", port).merged()
         if region.is_empty():
             continue
-        region = access_pad(plan, port, region)
+        region = access_pad(plan, port, region, metal2, geometry.pin_pads)
         for polygon in region.each():
             shape = pins.insert(polygon)
             shape.set_property(NET_PROPERTY, port)
@@ -245,27 +263,39 @@ def write_gds(plan, routes, rules, tech, path: str | Path) -> Path:
     return path
 
 
-def access_pad(plan, port: str, region: kdb.Region) -> kdb.Region:
+def access_pad(plan, port: str, region: kdb.Region, metal2: kdb.Region | None = None,
+               pin_pads=()) -> kdb.Region:
     """The piece of a port's Metal1 that the block router reaches.
 
     A port in one piece is its own access pad. A port whose Metal1 lies in
     several pieces, joined through Metal2, takes the piece at its template
-    pin, and its other pieces go under OBS in LEF.
+    pin, and its other pieces go under OBS in LEF. Where Metal2 crosses that
+    piece, only the pad at the template pin is the access pad.
     """
-    if region.count() == 1 or port in ("VDD", "VSS"):
+    if port in ("VDD", "VSS"):
         return region
     from rutile.errors import BuildError
 
     pin = plan.terminals.get(f"pin.{port}")
+    if region.count() == 1 and (metal2 is None or (metal2 & region).is_empty()):
+        return region
     if pin is None:
-        raise BuildError(f"{plan.cell}: port {port} has Metal1 in {region.count()} pieces and no [[pin]] "
-                         "to choose its access pad")
+        raise BuildError(f"{plan.cell}: port {port} has Metal1 in {region.count()} pieces or under Metal2, "
+                         "and no [[pin]] to choose its access pad")
     area = pin.areas["Metal1"]
     chosen = region.interacting(kdb.Region(kdb.Box(area.x0, area.y0, area.x1, area.y1)))
     if chosen.count() != 1:
         raise BuildError(f"{plan.cell}: the [[pin]] of {port} touches {chosen.count()} of its Metal1 pieces, "
                          "so its access pad is not one piece")
-    return chosen
+    if metal2 is None or (metal2 & chosen).is_empty():
+        return chosen
+
+    # keep only the template pin's pad, clear of the Metal2 over the rest
+    spot = kdb.Box(area.x0, area.y0, area.x1, area.y1)
+    pads = kdb.Region([box for box, net in pin_pads if net == port and box.touches(spot)])
+    if pads.is_empty() or not (metal2 & pads).is_empty():
+        raise BuildError(f"{plan.cell}: Metal2 crosses the access pad of {port}, and its [[pin]] has no pad clear of it")
+    return pads.merged()
 
 
 def label_point(plan, port: str, region: kdb.Region) -> kdb.Point:

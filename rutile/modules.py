@@ -106,10 +106,15 @@ class Frame:
     def band_room(self, band: str) -> int:
         return self.n_top - self.n_floor if band == "n" else self.p_ceiling - self.p_bottom
 
-    def active_span(self, band: str, width: int) -> tuple[int, int]:
+    def active_span(self, band: str, width: int, level: int = 0, anchor: str = "channel") -> tuple[int, int]:
+        """Bottom and top of an active, stacked level nm away from its anchor edge."""
+        if anchor == "rail":
+            if band == "n":
+                return self.n_floor + level, self.n_floor + level + width
+            return self.p_ceiling - level - width, self.p_ceiling - level
         if band == "n":
-            return self.n_top - width, self.n_top
-        return self.p_bottom, self.p_bottom + width
+            return self.n_top - level - width, self.n_top - level
+        return self.p_bottom + level, self.p_bottom + level + width
 
 
 @dataclass(frozen=True)
@@ -131,6 +136,8 @@ class Module:
     columns: tuple              # diffusion column centres
     gates: tuple                # gate centres
     gate_length: int
+    anchor: str = "channel"     # active against the channel, or against the rail
+    split: bool = False         # columns set back so that gate contacts stack beside them
 
     @property
     def left_net(self) -> str:
@@ -142,45 +149,72 @@ class Module:
 
     @property
     def name(self) -> str:
-        return f"{self.device}.f{self.fingers}{'r' if self.flip else ''}"
+        rail = ".rail" if self.anchor == "rail" else ""
+        split = ".split" if self.split else ""
+        return f"{self.device}.f{self.fingers}{'r' if self.flip else ''}{rail}{split}"
 
 
-def build_module(rules: Rules, device: Device, fingers: int, flip: bool) -> Module:
+ANCHORS = ("channel", "rail")
+
+
+def setback(rules: Rules, length: int) -> int:
+    """How far a split-gate module moves its columns away from the gate.
+
+    A column that carries its net across the channel is a Metal1 wall. A
+    gate-contact pad centred on the gate must keep M1.b to it, so the
+    column sits a wire half-width, M1.b and a pad half-width from the gate.
+    """
+    needed = rules.m1_width // 2 + rules.m1_space + rules.cont // 2 + rules.m1_endcap
+    usual = length // 2 + rules.cont_gate + rules.cont // 2
+    return max(0, -(-(needed - usual) // rules.grid) * rules.grid)
+
+
+def build_module(rules: Rules, device: Device, fingers: int, flip: bool, anchor: str = "channel",
+                 split: bool = False) -> Module:
     if fingers < 1:
         raise ValueError(f"{device.name}: a module needs at least one finger")
     if device.w % fingers:
         raise ValueError(f"{device.name}: width {device.w} nm does not split into {fingers} fingers")
+    if anchor not in ANCHORS:
+        raise ValueError(f"{device.name}: anchor must be one of {', '.join(ANCHORS)}, not {anchor}")
     length = device.l
     first, second = (device.d, device.s) if flip else (device.s, device.d)
     nets = tuple(first if i % 2 == 0 else second for i in range(fingers + 1))
 
     # columns and gates from the left box edge
+    extra = setback(rules, length) if split else 0
     x0 = rules.margin
     gates, columns = [], []
     columns.append(x0 + rules.cont_active + rules.cont // 2)
-    gate_left = x0 + rules.end
+    gate_left = x0 + rules.end + extra
     for i in range(fingers):
         gates.append(gate_left + length // 2)
         gate_right = gate_left + length
-        columns.append(gate_right + rules.cont_gate + rules.cont // 2)
-        gate_left = gate_right + rules.contacted
-    active = 2 * rules.end + fingers * length + (fingers - 1) * rules.contacted
+        columns.append(gate_right + rules.cont_gate + extra + rules.cont // 2)
+        gate_left = gate_right + rules.contacted + 2 * extra
+    active = 2 * (rules.end + extra) + fingers * length + (fingers - 1) * (rules.contacted + 2 * extra)
     return Module(device=device.name, band=device.kind, fingers=fingers, flip=flip,
                   width=active + 2 * rules.margin, height=device.w // fingers, gate_net=device.g,
-                  column_nets=nets, columns=tuple(columns), gates=tuple(gates), gate_length=length)
+                  column_nets=nets, columns=tuple(columns), gates=tuple(gates), gate_length=length,
+                  anchor=anchor, split=split)
 
 
-def modules_for(rules: Rules, device: Device, fingers=(1,), flips=(False, True)) -> list[Module]:
-    return [build_module(rules, device, f, flip) for f in fingers for flip in flips]
+def modules_for(rules: Rules, device: Device, fingers=(1,), flips=(False, True), anchor="channel",
+                split=False) -> list[Module]:
+    return [build_module(rules, device, f, flip, anchor, split) for f in fingers for flip in flips]
 
 
 def overlap(rules: Rules, left: Module, right: Module, contacted: bool = True) -> int:
     """How far the right box slides into the left one when they share a column.
 
-    Zero unless both lie in one band and the facing columns carry one net.
-    A shared column without a contact brings the gates to poly spacing.
+    Zero unless both lie in one band against one edge and the facing
+    columns carry one net.
+    A shared column without a contact brings the gates to poly spacing,
+    except beside a split-gate module, which keeps its contacted setback.
     """
-    if left.band != right.band or left.right_net != right.left_net:
+    if left.band != right.band or left.anchor != right.anchor or left.right_net != right.left_net:
         return 0
     alone = 2 * (rules.end + rules.margin)
-    return alone - (rules.contacted if contacted else rules.plain)
+    if contacted or left.split or right.split:
+        return alone - rules.contacted
+    return alone - rules.plain

@@ -25,6 +25,8 @@ class DeviceSpec:
     name: str
     fingers: list
     flips: list
+    anchor: str = "channel"
+    split: bool = False
 
 
 @dataclass
@@ -228,10 +230,16 @@ def read(path: str | Path, netlist: Subckt | str | Path | None = None) -> Templa
             _fail(path, f"device {name}: fingers must be a list of counts")
         if not flips or any(not isinstance(f, bool) for f in flips):
             _fail(path, f"device {name}: flip must be a list of true and false")
-        extra = set(entry) - {"name", "fingers", "flip"}
+        anchor = entry.get("anchor", "channel")
+        if anchor not in ("channel", "rail"):
+            _fail(path, f"device {name}: anchor must be channel or rail, not {anchor}")
+        split = entry.get("split", False)
+        if not isinstance(split, bool):
+            _fail(path, f"device {name}: split must be true or false")
+        extra = set(entry) - {"name", "fingers", "flip", "anchor", "split"}
         if extra:
             _fail(path, f"device {name}: unknown key {', '.join(sorted(extra))}")
-        devices[name] = DeviceSpec(name, list(fingers), list(flips))
+        devices[name] = DeviceSpec(name, list(fingers), list(flips), anchor, split)
     missing = sorted(set(netlist.devices) - set(devices))
     if missing:
         _fail(path, f"schematic device {', '.join(missing)} is not in the template")

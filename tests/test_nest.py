@@ -8,7 +8,7 @@ import klayout.db as kdb
 import pytest
 
 from lefread import read_lef
-from rutile.build import check_tracks, crossings, generate, lay_out, nested_layout, track_count
+from rutile.build import blocked_tracks, check_tracks, crossings, generate, lay_out, nested_layout, track_count
 from rutile.errors import BuildError
 from rutile.layout import COPY_PROPERTY, NET_PROPERTY, assemble, pad_box
 from rutile.modules import Rules
@@ -254,6 +254,24 @@ def test_eight_nets_fit_exactly():
     check_tracks(fake_plan(spans, nets), LIMITS)
 
 
+def test_instance_metal2_takes_tracks():
+    # two copy lanes at 0.70 and 1.61 um take the tracks at 0.455, 0.865, 1.275 and 1.685 um
+    spans, nets = flop()
+    lanes = [kdb.Box(9000, 600, 12000, 800), kdb.Box(9000, 1510, 12000, 1710)]
+    plan = fake_plan(spans, nets)
+    print(f"{[blocked_tracks(lanes, x, TECH.row.height, LIMITS) for x in (8999, 9000, 12000, 12001)]} tracks taken")
+    assert [blocked_tracks(lanes, x, TECH.row.height, LIMITS) for x in (8999, 9000, 12000, 12001)] == [0, 4, 4, 0]
+
+    # copy 2 carries five nets where the lanes lie, 5 + 4 > 8
+    plan.fixed = [("metal2", box, "x2_cn") for box in lanes]
+    with pytest.raises(BuildError, match=r"instance copy2 .*where its own Metal2 takes 4"):
+        check_tracks(plan, LIMITS)
+
+    # one lane, 5 + 2 fits, and a lane beside the copies takes nothing
+    plan.fixed = [("metal2", lanes[0], "x2_cn"), ("metal2", kdb.Box(30000, 1510, 31000, 1710), "x")]
+    check_tracks(plan, LIMITS)
+
+
 def test_one_net_more_than_the_tracks_stops():
     spans, nets = flop(extra=3)
     print(f"{len(crossings(spans, nets)['copy3'])} nets over copy 3 against eight tracks")
@@ -388,16 +406,16 @@ def test_nested_supply_must_be_the_rail():
         placed("x1", nested, 0, "R0", ["A", "A", "VSS"], None)
 
 
-def test_metal2_path_to_a_gate_stops(tmp_path):
+def test_metal2_path_to_a_rail_stops(tmp_path):
     from rutile.route import RouteError
 
     root = project(tmp_path)
     voter = root / "templates" / "rut_maj3_1.toml"
-    text = voter.read_text().replace('net = "yb"\nlayer = "Metal1"\nfrom = "MN3.d"\nto = "MN6.g"',
-                                     'net = "yb"\nlayer = "Metal2"\nfrom = "MN3.d"\nto = "MN6.g"', 1)
+    text = voter.read_text().replace('net = "VSS"\nlayer = "Metal1"\nfrom = "VSS"\nto = "MN1.s"',
+                                     'net = "VSS"\nlayer = "Metal2"\nfrom = "VSS"\nto = "MN1.s"', 1)
     assert "Metal2" in text
     voter.write_text(text)
-    print("a Metal2 path that ends on a gate")
+    print("a Metal2 path that ends on a rail")
     with pytest.raises(RouteError, match="takes no Metal2 wire"):
         lay_out(voter, None, root, TECH)
 

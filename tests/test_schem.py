@@ -72,3 +72,57 @@ def test_missing_xschem_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(empty))
     with pytest.raises(BuildError, match="xschem is not on PATH"):
         export(CELL, tmp_path)
+
+
+FLOP = "rut_tmrdff_copy"
+
+# name: (d, g, s, b, w in nm)
+FLOP_DEVICES = {
+    "MN1": ("cn", "CLK", "VSS", "VSS", 420), "MP1": ("cn", "CLK", "VDD", "VDD", 640),
+    "MN2": ("cp", "cn", "VSS", "VSS", 420), "MP2": ("cp", "cn", "VDD", "VDD", 640),
+    "MN3": ("db", "D", "VSS", "VSS", 420), "MP3": ("db", "D", "VDD", "VDD", 640),
+    "MN4": ("m1", "cn", "db", "VSS", 420), "MP4": ("m1", "cp", "db", "VDD", 420),
+    "MN6": ("m1", "cp", "xn", "VSS", 420), "MN5": ("xn", "m2", "VSS", "VSS", 420),
+    "MP6": ("m1", "cn", "xp", "VDD", 800), "MP5": ("xp", "m2", "VDD", "VDD", 800),
+    "MN7": ("m2", "m1", "VSS", "VSS", 420), "MP7": ("m2", "m1", "VDD", "VDD", 800),
+    "MN8": ("s1", "cp", "m2", "VSS", 420), "MP8": ("s1", "cn", "m2", "VDD", 420),
+    "MN10": ("s1", "cn", "yn", "VSS", 420), "MN9": ("yn", "s2", "VSS", "VSS", 420),
+    "MP10": ("s1", "cp", "yp", "VDD", 800), "MP9": ("yp", "s2", "VDD", "VDD", 800),
+    "MN11": ("s2", "s1", "VSS", "VSS", 420), "MP11": ("s2", "s1", "VDD", "VDD", 800),
+    "MN12": ("Z", "s2", "VSS", "VSS", 420), "MP12": ("Z", "s2", "VDD", "VDD", 640),
+}
+
+# name: (cell, pins)
+VOTED = {
+    "x1": (FLOP, ["CLK", "D", "z1", "VDD", "VSS"]),
+    "x2": (FLOP, ["CLK", "D", "z2", "VDD", "VSS"]),
+    "x3": (FLOP, ["CLK", "D", "z3", "VDD", "VSS"]),
+    "x4": ("rut_maj3_1", ["z3", "z2", "z1", "Q", "VDD", "VSS"]),
+}
+
+
+def test_flip_flop_copy_and_its_vote(tmp_path, monkeypatch):
+    print(f"copy the xschem folder to {tmp_path}")
+    shutil.copytree(REPOSITORY / "xschem", tmp_path / "xschem")
+    monkeypatch.chdir(tmp_path)
+
+    print(f"export {FLOP}")
+    cell = read_subckt(export(FLOP, tmp_path), FLOP)
+    assert cell.ports == ["CLK", "D", "Z", "VDD", "VSS"]
+
+    print("check the 24 devices")
+    assert sorted(cell.devices) == sorted(FLOP_DEVICES)
+    for name, (d, g, s, b, w) in FLOP_DEVICES.items():
+        device = cell.devices[name]
+        print(f"  {name} {device.d} {device.g} {device.s} {device.b} w={device.w} l={device.l}")
+        assert (device.d, device.g, device.s, device.b) == (d, g, s, b)
+        assert (device.w, device.l, device.ng, device.m) == (w, 130, 1, 1)
+        assert device.model == ("sg13_lv_nmos" if name.startswith("MN") else "sg13_lv_pmos")
+
+    print("export rut_tmrdff_1 and check the three copies and the voter")
+    top = read_subckt(export("rut_tmrdff_1", tmp_path), "rut_tmrdff_1")
+    assert top.ports == ["CLK", "D", "Q", "VDD", "VSS"]
+    assert not top.devices
+    for name, (model, pins) in sorted(top.instances.items()):
+        print(f"  {name} {' '.join(pins)} {model}")
+    assert top.instances == VOTED

@@ -9,10 +9,11 @@ from pathlib import Path
 from rutile.modules import Frame, Rules
 from rutile.place.bstar import Block, band_span
 from rutile.place.genetic import Problem, needs_contact, optimise
+from rutile.place.spacing import PlaceError, Spacing, guard as spacing_guard
 from rutile.tech import Tech, load
 from rutile.template import Template, TemplateError, cell_of, read
 
-__all__ = ["Placement", "place", "command", "needs_contact"]
+__all__ = ["Placement", "PlaceError", "place", "command", "needs_contact"]
 
 
 @dataclass
@@ -30,13 +31,17 @@ class Placement:
     cpu_seconds: float
     operations: int    # contour operations of the best packing
     nested: dict = field(default_factory=dict)     # instance -> Nested layout
+    spacing: Spacing | None = None                 # copy spacing, None below two copies
 
 
-def place(template: Template, tech: Tech, seed: int | None = None, nested: dict | None = None) -> Placement:
+def place(template: Template, tech: Tech, seed: int | None = None, nested: dict | None = None,
+          limits: Path | None = None) -> Placement:
     """Choose a module per device and pack the template's tree.
 
     Each nested instance is one node of the tree, as wide as its own
-    layout and spanning both bands.
+    layout and spanning both bands. Where two or more copies have critical
+    shapes, their spacing must meet the limit in the limits file, which
+    defaults to signoff/rutile.limits.toml of the template's project.
     """
     nested = nested or {}
     missing = [i.name for i in template.instances if i.name not in nested]
@@ -50,17 +55,26 @@ def place(template: Template, tech: Tech, seed: int | None = None, nested: dict 
     frame = Frame.from_tech(tech)
     room = max(frame.band_room("n"), frame.band_room("p"))
     blocks = {i.name: Block("np", nested[i.name].width, room) for i in template.instances}
-    problem = Problem(template, Rules.from_tech(tech), frame, blocks)
+    guard = spacing_guard(template, nested, limits)
+    problem = Problem(template, Rules.from_tech(tech), frame, blocks, guard)
     search = optimise(problem, counts["population"], counts["generations"],
                       template.seed if seed is None else seed)
     best = search.best
     packing = best.packing
+
+    # stop on a copy spacing under the limit
+    spacing = guard.measure(packing.x) if guard else None
+    if spacing and not spacing.met:
+        raise PlaceError(f"{template.path}: {spacing.figure} is {spacing.value:.3f} um, under the limit of "
+                         f"{spacing.limit} um, between {spacing.nearest.first} (copy {spacing.nearest.first_copy}) "
+                         f"and {spacing.nearest.second} (copy {spacing.nearest.second_copy}); "
+                         "change the instances' order or orientation")
     site = tech.row.site
     return Placement(cell=template.cell, modules=best.modules, x=packing.x, level=packing.level,
                      order=packing.order, width=packing.width, sites=-(-packing.width // site),
                      shared=best.shared, history=search.history, candidates=search.candidates,
                      cpu_seconds=search.cpu_seconds, operations=packing.operations,
-                     nested={i.name: nested[i.name] for i in template.instances})
+                     nested={i.name: nested[i.name] for i in template.instances}, spacing=spacing)
 
 
 def command(template_path, root: Path, seed: int | None = None) -> Placement:
@@ -137,6 +151,7 @@ def write_report(placement: Placement, tech: Tech, seed: int, path: Path):
         f"| candidates evaluated | {placement.candidates} |",
         f"| CPU time | {placement.cpu_seconds:.3f} s |",
         f"| contour operations | {placement.operations} |",
+        f"| copy spacing | {spacing_text(placement.spacing)} |",
         "",
         "## Modules",
         "",
@@ -160,10 +175,18 @@ def write_report(placement: Placement, tech: Tech, seed: int, path: Path):
         lines.append("No two neighbours share a diffusion column.")
     lines += ["", "## Best fitness per generation", "",
               "Fitness is the packed width in nm plus the penalties for band overflow, "
-              "gate misalignment and wire length. Generation 0 is the random first population.",
+              "gate misalignment, wire length and any copy spacing shortfall. Generation 0 is the random first population.",
               "", "| generation | best fitness |", "| --- | --- |"]
     lines += [f"| {number} | {fitness:.1f} |" for number, fitness in enumerate(placement.history)]
     path.write_text("\n".join(lines) + "\n")
+
+
+def spacing_text(spacing: Spacing | None) -> str:
+    if spacing is None:
+        return "none (fewer than two copies)"
+    nearest = spacing.nearest
+    return (f"{spacing.value:.3f} um ({spacing.figure}, limit {spacing.limit} um), {nearest.first} copy "
+            f"{nearest.first_copy} to {nearest.second} copy {nearest.second_copy}")
 
 
 def draw(placement: Placement, tech: Tech, path: Path):
@@ -196,7 +219,7 @@ def draw(placement: Placement, tech: Tech, path: Path):
             continue
         module = placement.modules[name]
         x, level = placement.x[name], placement.level[name]
-        bottom, top = band_span(frame, module.band, level, module.height)
+        bottom, top = band_span(frame, module.band, level, module.height, module.anchor)
         axes.add_patch(Rectangle((x * scale, bottom * scale), module.width * scale, (top - bottom) * scale,
                                  fill=False, edgecolor=colours[module.band], linestyle=":"))
         axes.add_patch(Rectangle(((x + margin) * scale, bottom * scale), (module.width - 2 * margin) * scale,

@@ -88,11 +88,9 @@ class Contour:
             self.operations += 1
 
 
-def band_span(frame, band: str, level: int, height: int) -> tuple[int, int]:
+def band_span(frame, band: str, level: int, height: int, anchor: str = "channel") -> tuple[int, int]:
     """Bottom and top of an active in the row, nm."""
-    if band == "n":
-        return frame.n_top - level - height, frame.n_top - level
-    return frame.p_bottom + level, frame.p_bottom + level + height
+    return frame.active_span(band, height, level, anchor)
 
 
 def pack(tree: dict, root: str, boxes: dict, joints: dict | None = None) -> Packing:

@@ -15,6 +15,7 @@ from rutile.template import Template, TemplateError
 OVERFLOW_WEIGHT = 10000.0
 GATE_WEIGHT = 0.1
 WIRE_WEIGHT = 0.05
+SPACING_WEIGHT = 10000.0
 
 # selection and mutation
 TOURNAMENT = 4
@@ -52,6 +53,13 @@ class Arrangement:
     packing: Packing
     shared: list                # (left, right, net, contacted)
     fitness: float
+    short: float = 0.0          # nm under the copy spacing limit
+
+    @property
+    def rank(self) -> tuple:
+        # Rank every arrangement that breaks the copy spacing behind every one that
+        # meets it, because the limit is hard and no width gain may buy it off.
+        return self.short > 0, self.fitness
 
 
 @dataclass
@@ -65,9 +73,10 @@ class Search:
 class Problem:
     """The devices of a template, their modules and the rules to pack them."""
 
-    def __init__(self, template: Template, rules: Rules, frame: Frame, blocks: dict | None = None):
+    def __init__(self, template: Template, rules: Rules, frame: Frame, blocks: dict | None = None, guard=None):
         self.template, self.rules, self.frame = template, rules, frame
         self.blocks = blocks or {}
+        self.guard = guard
         self.netlist = template.netlist
         self.names = list(template.devices)
 
@@ -76,7 +85,8 @@ class Problem:
         for name in self.names:
             spec = template.devices[name]
             try:
-                self.options.append(modules_for(rules, self.netlist.devices[name], spec.fingers, spec.flips))
+                self.options.append(modules_for(rules, self.netlist.devices[name], spec.fingers, spec.flips, spec.anchor,
+                                                spec.split))
             except ValueError as error:
                 raise TemplateError(f"{template.path}: {error}") from None
 
@@ -158,14 +168,18 @@ class Problem:
         joints, nets = {}, {}
         for left, right in self.edges:
             first, second = modules[left], modules[right]
-            if first.band != second.band or first.right_net != second.left_net:
+            if first.band != second.band or first.anchor != second.anchor or first.right_net != second.left_net:
                 continue
-            contacted = self.contacted(first.right_net, left, right)
+            contacted = self.contacted(first.right_net, left, right) or first.split or second.split
             joints[(left, right)] = overlap(self.rules, first, second, contacted)
             nets[(left, right)] = (first.right_net, contacted)
         packing = pack(self.template.tree, self.template.root, {**modules, **self.blocks}, joints)
         shared = [(left, right, *nets[(left, right)]) for left, right in packing.shared]
-        return Arrangement(genes, modules, packing, shared, self.fitness(modules, packing))
+
+        # weigh the copy spacing shortfall
+        short = self.guard.shortfall(packing.x) if self.guard else 0.0
+        fitness = self.fitness(modules, packing) + SPACING_WEIGHT * short
+        return Arrangement(genes, modules, packing, shared, fitness, short)
 
     def fitness(self, modules: dict, packing: Packing) -> float:
         """Packed width in nm plus penalties, lower is better."""
@@ -180,7 +194,7 @@ class Problem:
             overflow += max(0, level + module.height - frame.band_room(module.band))
 
             # collect gate and column positions
-            bottom, top = band_span(frame, module.band, level, module.height)
+            bottom, top = band_span(frame, module.band, level, module.height, module.anchor)
             y = (bottom + top) / 2
             for gate in module.gates:
                 gates.setdefault(module.gate_net, {}).setdefault(module.band, []).append(x + gate)
@@ -229,7 +243,7 @@ def optimise(problem: Problem, population: int, generations: int, seed: int) -> 
 
     # rank the first population
     ranked = sorted((evaluate(problem.random_genes(rng)) for _ in range(population)),
-                    key=lambda a: a.fitness)
+                    key=lambda a: a.rank)
     history = [ranked[0].fitness]
 
     for _ in range(generations):
@@ -246,7 +260,7 @@ def optimise(problem: Problem, population: int, generations: int, seed: int) -> 
                     break
                 genes = problem.mutate(genes, rng)
             children.append(genes)
-        ranked = sorted((evaluate(genes) for genes in children), key=lambda a: a.fitness)
+        ranked = sorted((evaluate(genes) for genes in children), key=lambda a: a.rank)
         history.append(ranked[0].fitness)
 
     return Search(best=ranked[0], history=history, candidates=len(seen),

@@ -227,8 +227,7 @@ def _metal2_edges(geometry, metal2, limits: Limits, markers: list):
 
 def _metal2_over_pins(geometry, metal2, markers: list):
     for box, net in geometry.pin_pads:
-        pad = geometry.region("metal1", net).merged().interacting(kdb.Region(box))
-        for polygon in (metal2 & pad).each():
+        for polygon in (metal2 & kdb.Region(box)).each():
             markers.append(Marker(f"M2 over pin {net}", polygon.bbox()))
 
 

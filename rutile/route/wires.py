@@ -96,24 +96,16 @@ def build_plan(placement, netlist, template, rules, frame, site: int, pins=()) -
         device = netlist.devices[device_name]
         x0 = placement.x[device_name]
         level = placement.level[device_name]
-        if module.band == "n":
-            top = frame.n_top - level
-            span = (top - module.height, top)
-        else:
-            bottom = frame.p_bottom + level
-            span = (bottom, bottom + module.height)
+        span = frame.active_span(module.band, module.height, level, module.anchor)
         actives.append((module.band, x0 + rules.margin, span[0], x0 + module.width - rules.margin, span[1]))
 
-        # gates
+        # gates; their contact areas wait until every active is known
         for index, gx in enumerate(module.gates):
             key = f"{device_name}.g{index}" if module.fingers > 1 else f"{device_name}.g"
             x = x0 + gx
             gates.append((key, device.g, x, span[0], span[1], module.gate_length))
-            terminals[key] = Terminal(
-                key=key, net=device.g, kind="gate", band=module.band, x=x, active=span,
-                areas={"Metal1": Box(x - 150, chan_lo, x + 150, chan_hi),
-                       "GatPoly": Box(x, 0, x, height)},
-                names=(key,))
+            terminals[key] = Terminal(key=key, net=device.g, kind="gate", band=module.band, x=x, active=span,
+                                      areas={"GatPoly": Box(x, 0, x, height)}, names=(key,))
             by_name[key] = key
 
         # diffusion columns
@@ -138,9 +130,29 @@ def build_plan(placement, netlist, template, rules, frame, site: int, pins=()) -
                     raise ValueError(f"column {key} holds {terminal.net} and {net}")
                 terminal.names = terminal.names + (name,)
             else:
-                terminals[key] = Terminal(key=key, net=net, kind="diff", band=module.band, x=x,
-                                          active=span, areas={"Metal1": Box(x, lo, x, hi)}, names=(name,))
+                # a Via1 may also sit on the column's wire across the channel
+                reach = Box(x, lo, x, chan_hi) if module.band == "n" else Box(x, chan_lo, x, hi)
+                terminals[key] = Terminal(key=key, net=net, kind="diff", band=module.band, x=x, active=span,
+                                          areas={"Metal1": Box(x, lo, x, hi), "Metal2": reach}, names=(name,))
             by_name[name] = key
+
+    # gate contacts between the gate's own active and the nearest active across the channel
+    reach = 150 + rules.cont // 2 + rules.gate_cont_active
+    clear = rules.gate_cont_active + rules.cont // 2
+    for terminal in terminals.values():
+        if terminal.kind != "gate":
+            continue
+        x = terminal.x
+        across = [(y0, y1) for band, x0, y0, x1, y1 in actives
+                  if band != terminal.band and x0 < x + reach and x1 > x - reach]
+        if terminal.band == "n":
+            low = terminal.active[1] + clear
+            high = min(y0 for y0, _ in across) - clear if across else chan_hi
+        else:
+            low = max(y1 for _, y1 in across) + clear if across else chan_lo
+            high = terminal.active[0] - clear
+        contact = Box(x - 150, low, x + 150, high)
+        terminal.areas.update({"Metal1": contact, "Metal2": contact})
 
     # rails
     for net, band in SUPPLIES.items():

@@ -1,0 +1,131 @@
+"""rut_tmrdff_1 generated from its copy and voter templates"""
+
+import shutil
+import tomllib
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from lefread import read_lef
+from rutile.build import generate
+from rutile.layout import COPY_PROPERTY, NET_PROPERTY
+from rutile.tech import load
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "rut_tmrdff_1"
+SITES = 81
+TECH = load()
+
+
+@pytest.fixture(scope="module")
+def flop(tmp_path_factory):
+    root = tmp_path_factory.mktemp("flop")
+    for folder in ("templates", "xschem"):
+        shutil.copytree(ROOT / folder, root / folder)
+    print(f"generating {CELL} under {root}")
+    figures = generate(CELL, None, root)
+    layout = kdb.Layout()
+    layout.read(str(figures["gds"]))
+    return figures, layout, layout.cell(CELL), read_lef(Path(figures["lef"]).read_text())
+
+
+def region(layout, cell, name):
+    return kdb.Region(cell.begin_shapes_rec(layout.layer(*TECH.layer(name))))
+
+
+def test_router_leaves_nothing(flop):
+    figures, *_ = flop
+    print(f"{figures['sites']} sites, violations {dict(figures['violations'])}, opens {figures['open_count']}")
+    assert not figures["violations"] and figures["open_count"] == 0
+
+
+def test_area_within_81_sites(flop):
+    """Own check of the specification's area row, taken at the row boundary."""
+    _, layout, cell, _ = flop
+    box = region(layout, cell, "boundary").bbox()
+    limits = tomllib.loads((ROOT / "signoff" / "rutile.limits.toml").read_text())
+    limit = next(row for row in limits["spec"] if row["name"] == f"area_{CELL}")["max"]
+    area = box.width() * box.height() / 1e6
+    print(f"boundary {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um = {area:.2f} um2 in "
+          f"{box.width() // TECH.row.site} sites, limit {limit} um2 ({SITES} sites)")
+    assert box.left == 0 and box.bottom == 0 and box.width() % TECH.row.site == 0
+    assert box.width() // TECH.row.site <= SITES and area <= limit
+
+
+def test_copies_keep_the_specified_spacing(flop):
+    figures, *_ = flop
+    spacing = figures["spacing"]
+    print(f"copy spacing {spacing.value:.3f} um between {spacing.nearest.first} and {spacing.nearest.second}")
+    assert spacing.met and spacing.limit == 2.0
+    assert {spacing.nearest.first_copy, spacing.nearest.second_copy} == {1, 2}
+
+
+def test_storage_nodes_carry_their_copy(flop):
+    _, layout, cell, _ = flop
+    found = {}
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            net, copy = shape.property(NET_PROPERTY), shape.property(COPY_PROPERTY)
+            if net is not None:
+                found.setdefault(str(net), set()).add(None if copy is None else int(copy))
+    for copy in (1, 2, 3):
+        for node in ("m1", "m2", "s1", "s2"):
+            print(f"x{copy}_{node}: copies {found.get(f'x{copy}_{node}')}")
+            assert found[f"x{copy}_{node}"] == {copy}
+        assert found[f"x{copy}_cn"] == {None} and found[f"x{copy}_db"] == {None}
+    assert found["z1"] == {None} and found["x4_yb"] == {None}
+
+
+def test_order_copies_then_voter(flop):
+    _, layout, cell, _ = flop
+    width = region(layout, cell, "boundary").bbox().width()
+    voter = region(layout, cell, "metal1")
+    print(f"cell {width} nm wide")
+
+    # each copy's storage nodes lie in its own third of the copy span, the voter's node at the right end
+    spans = {}
+    for shape in cell.shapes(layout.layer(*TECH.layer("metal1"))).each():
+        net = shape.property(NET_PROPERTY)
+        if net is not None:
+            box = shape.bbox()
+            low, high = spans.get(str(net), (box.left, box.right))
+            spans[str(net)] = (min(low, box.left), max(high, box.right))
+    assert spans["x1_m1"][1] < spans["x2_m1"][0] < spans["x2_m1"][1] < spans["x3_m1"][0]
+    assert spans["x3_s2"][1] < spans["x4_yb"][0]
+    assert not voter.is_empty()
+
+
+def test_lef_pins_clear_of_metal2(flop):
+    *_, lef = flop
+    print(f"pins {sorted(lef['pins'])}, obstruction layers {sorted(lef['obs'])}")
+    assert set(lef["pins"]) == {"CLK", "D", "Q", "VDD", "VSS"}
+    assert "Metal2" in lef["obs"]
+    cover = kdb.Region([kdb.Box(*rect) for rect in lef["obs"]["Metal2"]])
+    for name in ("CLK", "D", "Q"):
+        pads = kdb.Region([kdb.Box(*rect) for rect in lef["pins"][name]["layers"]["Metal1"]])
+        assert (pads & cover).is_empty()
+
+
+def test_templates_match_their_writer():
+    import subprocess
+    import sys
+
+    print("tools/flop_templates.py --check")
+    done = subprocess.run([sys.executable, "tools/flop_templates.py", "--check"], cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+
+
+def test_writer_finds_a_stale_template(tmp_path):
+    import subprocess
+    import sys
+
+    for folder in ("templates", "tests/cases", "tools"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    stale = tmp_path / "templates" / "rut_tmrdff_1.toml"
+    stale.write_text(stale.read_text().replace("seed = 7", "seed = 8"))
+    done = subprocess.run([sys.executable, "tools/flop_templates.py", "--check"], cwd=tmp_path, capture_output=True,
+                          text=True)
+    print(done.stderr)
+    assert done.returncode == 1 and "rut_tmrdff_1.toml differs" in done.stderr

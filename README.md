@@ -9,7 +9,7 @@ rutile is a library of radiation-tolerant standard cells for the IHP SG13G2 proc
 | rut_maj3_1 | Y = majority(A, B, C) | A B C Y | built and characterised ([datasheet](doc/datasheets/rut_maj3_1.md)) |
 | rut_gg_1 | guard gate, Y = !A while A = B, high impedance otherwise | A B Y | built and characterised ([datasheet](doc/datasheets/rut_gg_1.md)) |
 | rut_filt_1 | transient filter, drops pulses on A shorter than its delay | A Y | built and characterised ([datasheet](doc/datasheets/rut_filt_1.md)) |
-| rut_tmrdff_1 | triple-redundant D flip-flop, Q is the vote of three copies | CLK D Q | planned |
+| rut_tmrdff_1 | triple-redundant D flip-flop, Q is the vote of three copies | CLK D Q | drawn and through sign-off's layout checks (DRC, LVS, extraction, LEF), not characterised yet |
 | rut_maj3_2, rut_maj3_4 | majority, 2x and 4x drive | A B C Y | planned |
 | rut_tmrdffr_1 | rut_tmrdff_1 with asynchronous reset (active low) | CLK D RESET_B Q | planned |
 | rut_tmrdff_2 | rut_tmrdff_1 with 2x drive | CLK D Q | planned |
@@ -17,6 +17,16 @@ rutile is a library of radiation-tolerant standard cells for the IHP SG13G2 proc
 | rut_filt_2 | transient filter, 2x drive | A Y | planned |
 
 Every cell also has VDD and VSS.
+
+rut_tmrdff_1 is three copies of one master-slave flip-flop (templates/rut_tmrdff_copy.toml) and the rut_maj3_1 voter, side by side in one row. Its width against the same function built from kit cells:
+
+| layout | sites | width |
+| --- | --- | --- |
+| rut_tmrdff_1: three 19-site copies and the 8-site voter | 65 | 31.20 um |
+| three sg13g2_dfrbpq_1 (27 sites each) and one rut_maj3_1, side by side | 89 | 42.72 um |
+| the specification's limit | 81 | 38.88 um |
+
+The widths are those of `rutile build rut_tmrdff_1` and the kit's LEF. The kit flip-flop also has a reset, which rut_tmrdff_1 lacks.
 
 ## Tools
 
@@ -39,7 +49,7 @@ Run this from the repository's root. Every rutile command takes the project from
 make library
 ```
 
-It creates the virtual environment .venv, installs the package with its test extras, exports every schematic, generates and characterises every cell and writes the Verilog models. Set `PYTHON` if `python3` is not Python 3.11 on your machine (for example `make library PYTHON=python3.11`). Every file a command writes goes under build/:
+It creates the virtual environment .venv, installs the package with its test extras, exports every schematic, generates every cell, characterises every cell except rut_tmrdff_1 (not characterised yet) and writes the Verilog models. Set `PYTHON` if `python3` is not Python 3.11 on your machine (for example `make library PYTHON=python3.11`). Every file a command writes goes under build/:
 
 | output | path |
 | --- | --- |
@@ -61,7 +71,7 @@ It creates the virtual environment .venv, installs the package with its test ext
 make check
 ```
 
-It runs the unit and model tests, exports every schematic, regenerates and characterises every cell, writes the Verilog models from the committed Liberty, checks that every committed datasheet is current and then runs the project's sign-off, `signoff run signoff/rutile.toml`. Sign-off runs the filter bench, benches/filter.py, for the specification's filter rows. Sign-off runs on every core that `nproc` reports, and you can set fewer with `make check CORES=4`. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
+It runs the unit and model tests, exports every schematic, regenerates every cell, characterises all but rut_tmrdff_1, writes the Verilog models from the committed Liberty, checks that every committed datasheet is current and then runs the project's sign-off, `signoff run signoff/rutile.toml`. Sign-off runs the filter bench, benches/filter.py, for the specification's filter rows. Sign-off runs on every core that `nproc` reports, and you can set fewer with `make check CORES=4`. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are not met yet are listed in signoff/pending. A run in which everything that failed is on that list ends with SIGNOFF OPEN. That lets `make check` pass, but the library is not signed off until the verdict is SIGNOFF PASS.
 
@@ -77,6 +87,8 @@ Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are
 | `.venv/bin/rutile verilog` | writes build/verilog/CELL.v from the committed typ Liberty |
 | `.venv/bin/rutile datasheet CELL` | writes doc/datasheets/CELL.md from the committed Liberty, and runs the studies that the page reports (the comparison with a kit netlist, a filter's bench and keeper check) |
 | `.venv/bin/rutile datasheet --check CELL` | compares the committed page with one written now, and writes nothing |
+| `python3 tools/flop_templates.py` | writes templates/rut_tmrdff_copy.toml, templates/rut_tmrdff_1.toml and the split-gate test template from their points in nm; `--check` compares and writes nothing |
+| `.venv/bin/python tools/qcrit_node.py NODE VALUE` | finds the critical charge of one storage node (m1, m2, s1 or s2) of the flip-flop copy holding 0 or 1, at typ on the schematic netlist |
 | `make seeds CELL=CELL SEEDS=1-24` | builds a template for each seed without the decks, in copies under build/seeds/, and prints the width, router violations and opens of each and the clean count |
 
 `rutile build` with the decks is your quick loop while you edit a template. It prints the verdict of the kit's decks and exits non-zero when a deck reports an error. `make check` generates cells with `--no-decks`, because sign-off runs the decks once.

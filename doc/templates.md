@@ -9,7 +9,7 @@ A template, templates/CELL.toml, tells the generator how a designer would lay th
 | `cell`, `schematic`, `seed` | the cell name, its xschem schematic and the seed of every random choice |
 | `[genetic]` | `population` and `generations` of the module search |
 | `[routing]` | `population` and `generations` of the routing search |
-| `[[device]]` | a schematic transistor by name, with `fingers` (list of counts, default `[1]`) and `flip` (list, default `[false, true]`); a template of instances alone needs none |
+| `[[device]]` | a schematic transistor by name, with `fingers` (list of counts, default `[1]`), `flip` (list, default `[false, true]`), `anchor` (`channel` or `rail`, default `channel`) and `split` (default `false`); a template of instances alone needs none |
 | `[tree]` | for each node, `above` and `right`; the root is the node no other names |
 | `[[group]]` | `kind` (`matching` or `symmetry`) and `devices`, which then take the same module |
 | `[[pin]]` | `net`, `x`, `y`: where an input's Metal1 pad should sit, as fractions of the cell |
@@ -21,7 +21,7 @@ Every schematic transistor and subcircuit instance must be in the template, and 
 
 ## Placement
 
-NMOS devices sit in the lower band with their active edges on the channel, PMOS devices in the upper band. The usual tree has the NMOS chain on the root's right spine and the PMOS chain on the right spine of the root's above child. Two neighbours whose facing diffusions carry one net share a column. A shared net with no other connection (a series node) gets no contact, which brings the two gates to poly spacing.
+NMOS devices sit in the lower band with their active edges on the channel, PMOS devices in the upper band. A device with `anchor = "rail"` sits against its rail instead, so narrow devices leave a wide channel between the bands. Two neighbours share a column only when they have the same anchor. The usual tree has the NMOS chain on the root's right spine and the PMOS chain on the right spine of the root's above child. Two neighbours whose facing diffusions carry one net share a column. A shared net with no other connection (a series node) gets no contact, which brings the two gates to poly spacing.
 
 ## Paths
 
@@ -38,7 +38,15 @@ Write the points as you would draw the wire, from `from` to `to`. The generator 
 
 The router then moves wire ends along their pins, changes the shape of gate-contact pads, and shifts whole wires, in steps of 5 nm. It counts rule violations in a window around each changed wire and checks the whole cell once per generation. Besides the kit's rules it keeps every Metal1 shape but the rails half a Metal1 space inside the left and right edges, because the neighbour that a row puts there is not in the cell. Give paths that are nearly legal: the search is there to settle the last tens of nanometres, not to find a topology.
 
+A gate's contact area runs from its own active, past Cnt.e, to the nearest active of the other band across the channel. With the usual anchor that is the channel's single row of pads. With rail-anchored devices of 0.42 um on both sides, a gate can be contacted anywhere from 1.12 um to 2.66 um, and a Metal2 path may end on a gate, where it gets a contact, a Metal1 pad and a Via1 on it. Ends of a Metal2 path and another path that land close together on one gate share one contact.
+
 Note that the gate-contact channel between the bands holds one row of pads. An input that drives two gates far apart is best joined in GatPoly under the NMOS band or over the PMOS band, where the other gates' end caps leave room (rut_maj3_1 does so for A and B).
+
+## Split-gate columns
+
+A transmission gate or clocked inverter has different nets on the NMOS and PMOS gates of one column, so the two gates need two contacts. Give both devices `anchor = "rail"` and `split = true`. A split module sets its diffusion columns 0.39 um from the gate instead of 0.255 um: a wire half-width, M1.b and a gate pad's half-width. A column that carries its net across the channel in Metal1 then clears a pad centred on the gate, and the NMOS contact (low) and the PMOS contact (high) stack in the wide channel. A split module never shares a column without a contact, because that would bring the next gate back within poly spacing. Two split columns next to each other can join a gate of one with a gate of the other by a GatPoly path that jogs across the channel, between the two rows of contacts.
+
+tests/cases/rut_split_test holds two such columns with a poly jog and is tested inside its row frame: the router leaves nothing, and the kit's DRC and LVS decks pass. Without the setback, or with the devices against the channel, the router is left with M1.b violations or shorts.
 
 ## Nested templates
 
@@ -60,7 +68,22 @@ Before it routes, the parent counts the nets that run over each instance in Meta
 
 ## Pins in LEF
 
-Each signal port has one access pad, which is the PIN in LEF and the Metal1 pin shape in GDS. A port whose Metal1 is one piece, as in every cell without Metal2, is its own access pad. A port whose Metal1 lies in several pieces takes the piece at its `[[pin]]`, and the other pieces go under OBS with every Metal2 shape.
+Each signal port has one access pad, which is the PIN in LEF and the Metal1 pin shape in GDS. A port whose Metal1 is one piece with no Metal2 over it, as in every cell without Metal2, is its own access pad. A port whose Metal1 lies in several pieces takes the piece at its `[[pin]]`, and the other pieces go under OBS with every Metal2 shape. When Metal2 crosses that piece, only the pad at the `[[pin]]` is the access pad and the rest of the piece goes under OBS, and the build stops if Metal2 lies over that pad too. The router counts Metal2 over any `[[pin]]` pad as a violation.
+
+## The flip-flop
+
+rut_tmrdff_1 nests three copies of templates/rut_tmrdff_copy.toml (x1, x2 and x3, `copy` 1 to 3, all `R0`) and the rut_maj3_1 voter (x4) at the right end. The placer measures the least distance between critical shapes of different copies from the nested layouts and stops when it is under the specification's spacing. The build report gives the figure as its copy spacing row.
+
+The copy is 19 sites. Every device sits against its rail, and the two transmission gates, the two feedback clock devices and the second clock inverter take split modules. Each storage node (m1, m2, s1, s2) is marked `critical`. Inside the copy the clocks run in Metal2 below the parent's lanes: cn at 0.70 um and cp at 1.61 um, with cn also carried from each transmission gate to its neighbour's PMOS by a poly jog. Every copy Metal2 shape ends at 2.195 um or lower, which leaves the three lanes at 2.505, 2.915 and 3.325 um for the parent.
+
+| net | parent route |
+| --- | --- |
+| CLK | over each copy on the 2.915 um lane, down at the copy's right end and across to the next copy's pad at 1.72 um |
+| D | over each copy on the 2.505 um lane, down before CLK, under the next copy's CLK pad at 1.185 um, and up again before the copy's Metal2 |
+| z1, z2 | from the copy's output column to the voter's C and B pads on the 3.325 um and 2.915 um lanes |
+| z3 | straight into the voter's A pad |
+
+The voter takes z3 on A and z1 on C, so the three outputs reach it without crossing. Each copy's CLK and D have a gate contact and a separate pad for the parent's Via1. In x1 the gate contacts are the access pads of the top-level pins.
 
 ## Output
 
