@@ -240,3 +240,25 @@ def test_metal2_over_a_power_pin_is_allowed(tech, tmp_path):
     metal2 = {"x": [([(300, 2600), (700, 2600)], 200)]}
     gds = make_cell(tech, tmp_path / "power.gds", metal2=metal2)
     write_lef(gds, CELL, PORTS, tmp_path / "power.lef", tech=tech)
+
+
+def test_access_pad_shrinks_to_the_pin_pad_under_metal2():
+    from types import SimpleNamespace
+
+    import klayout.db as kdb
+
+    from rutile.errors import BuildError
+    from rutile.layout import access_pad
+    from rutile.route.wires import Box, Terminal
+
+    # one Metal1 piece: the pin pad at the left, a wire to a via landing at the right
+    piece = kdb.Region([kdb.Box(-30, -25, 230, 325), kdb.Box(100, 70, 1000, 230)]).merged()
+    plan = SimpleNamespace(cell="rut_test", terminals={
+        "pin.A": Terminal("pin.A", "A", "pin", areas={"Metal1": Box(-200, -150, 400, 450)})})
+    pads = [(kdb.Box(-30, -25, 230, 325), "A")]
+    print("no Metal2: the whole piece; Metal2 at the far end: the pad alone; Metal2 on the pad: stop")
+    assert access_pad(plan, "A", piece, kdb.Region(), pads) == piece
+    clear = access_pad(plan, "A", piece, kdb.Region(kdb.Box(700, -50, 990, 350)), pads)
+    assert clear.bbox() == kdb.Box(-30, -25, 230, 325)
+    with pytest.raises(BuildError, match="Metal2 crosses the access pad of A"):
+        access_pad(plan, "A", piece, kdb.Region(kdb.Box(200, -50, 490, 350)), pads)

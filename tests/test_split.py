@@ -109,3 +109,15 @@ def test_bad_module_keys_stop(tmp_path, entry, message):
         + entry, 1))
     with pytest.raises(TemplateError, match=message):
         lay_out(folder / "templates" / f"{CELL}.toml", None, folder, TECH)
+
+
+def test_gate_without_contact_room_stops(tmp_path):
+    from rutile.route import RouteError
+
+    # a 1.4 um NMOS, past its band, meets a 1.2 um PMOS across the channel with no room for a contact
+    folder = project(tmp_path)
+    sheet = folder / "xschem" / f"{CELL}.sch"
+    text = sheet.read_text().replace("{name=MN1\nl=0.13u\nw=0.42u", "{name=MN1\nl=0.13u\nw=1.4u", 1)
+    sheet.write_text(text.replace("{name=MP1\nl=0.13u\nw=0.42u", "{name=MP1\nl=0.13u\nw=1.2u", 1))
+    with pytest.raises(RouteError, match="MN1.g takes no Metal1 wire"):
+        routed(folder)

@@ -72,7 +72,11 @@ def initial_routes(plan: Plan, template, tech, step: int) -> list:
             else:
                 start, end, fractions, layer = a, b, None, "Metal1"
                 width = tech.nm(WIDTHS[layer])
-            routes.append(adapt(plan, net, layer, plan.terminals[start], plan.terminals[end], width, fractions, step))
+            try:
+                routes.append(adapt(plan, net, layer, plan.terminals[start], plan.terminals[end], width, fractions,
+                                    step))
+            except KeyError as error:
+                raise RouteError(f"net {net}: {error.args[0]}, as a gate between two actives too close for a contact")
     return routes
 
 

@@ -151,8 +151,10 @@ def build_plan(placement, netlist, template, rules, frame, site: int, pins=()) -
         else:
             low = max(y1 for _, y1 in across) + clear if across else chan_lo
             high = terminal.active[0] - clear
-        contact = Box(x - 150, low, x + 150, high)
-        terminal.areas.update({"Metal1": contact, "Metal2": contact})
+        # a gate with no room for a contact takes GatPoly only
+        if low <= high:
+            contact = Box(x - 150, low, x + 150, high)
+            terminal.areas.update({"Metal1": contact, "Metal2": contact})
 
     # rails
     for net, band in SUPPLIES.items():
