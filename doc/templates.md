@@ -21,7 +21,7 @@ Every schematic transistor and subcircuit instance must be in the template, and 
 
 ## Placement
 
-NMOS devices sit in the lower band with their active edges on the channel, PMOS devices in the upper band. A device with `anchor = "rail"` sits against its rail instead, so narrow devices leave a wide channel between the bands. Two neighbours share a column only when they have the same anchor. Give two rail-anchored neighbours that share a column one width: the generator does not step the active inside a shared column, and the narrower device's gate end cap then comes 40 nm from the wider active, under Gat.d. rut_tmrdff_copy widens MP7 and MP11 to 0.8 um for this reason. The usual tree has the NMOS chain on the root's right spine and the PMOS chain on the right spine of the root's above child. Two neighbours whose facing diffusions carry one net share a column. A shared net with no other connection (a series node) gets no contact, which brings the two gates to poly spacing.
+NMOS devices sit in the lower band with their active edges on the channel, PMOS devices in the upper band. A device with `anchor = "rail"` sits against its rail instead, so narrow devices leave a wide channel between the bands. Two neighbours share a column only when they have the same anchor. Give two neighbours that share a column one width: the generator does not step the active inside a shared column, and the narrower device's gate end cap then comes 40 nm from the wider active, under Gat.d. rut_tmrdff_copy widens MP7 and MP11 to 0.8 um for this reason. The usual tree has the NMOS chain on the root's right spine and the PMOS chain on the right spine of the root's above child. Two neighbours whose facing diffusions carry one net share a column. A shared net with no other connection (a series node) gets no contact, which brings the two gates to poly spacing.
 
 ## Paths
 
