@@ -1,29 +1,18 @@
 """rut_maj3_1 generated end to end"""
 
-import shutil
 import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
+from generated import generate_in
 from lefread import read_lef
-from rutile.build import generate
 from rutile.layout import NET_PROPERTY
 from rutile.tech import load
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "rut_maj3_1"
-
-
-def generate_in(root, name):
-    for folder in ("templates", "xschem"):
-        shutil.copytree(ROOT / folder, root / folder)
-    print(f"generating {name} under {root}")
-    figures = generate(name, None, root)
-    layout = kdb.Layout()
-    layout.read(str(figures["gds"]))
-    return figures, layout
 
 
 @pytest.fixture(scope="module")

@@ -7,8 +7,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from generated import generate_in
 from lefread import read_lef
-from rutile.build import generate
 from rutile.layout import COPY_PROPERTY, NET_PROPERTY
 from rutile.tech import load
 
@@ -20,13 +20,7 @@ TECH = load()
 
 @pytest.fixture(scope="module")
 def flop(tmp_path_factory):
-    root = tmp_path_factory.mktemp("flop")
-    for folder in ("templates", "xschem"):
-        shutil.copytree(ROOT / folder, root / folder)
-    print(f"generating {CELL} under {root}")
-    figures = generate(CELL, None, root)
-    layout = kdb.Layout()
-    layout.read(str(figures["gds"]))
+    figures, layout = generate_in(tmp_path_factory.mktemp("flop"), CELL)
     return figures, layout, layout.cell(CELL), read_lef(Path(figures["lef"]).read_text())
 
 

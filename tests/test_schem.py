@@ -29,6 +29,16 @@ DEVICES = {
 }
 
 
+def check_devices(cell, table):
+    """Every device's nets, size and model as the table gives them."""
+    for name, (d, g, s, b, w) in table.items():
+        device = cell.devices[name]
+        print(f"  {name} {device.d} {device.g} {device.s} {device.b} w={device.w} l={device.l}")
+        assert (device.d, device.g, device.s, device.b) == (d, g, s, b)
+        assert (device.w, device.l, device.ng, device.m) == (w, 130, 1, 1)
+        assert device.model == ("sg13_lv_nmos" if name.startswith("MN") else "sg13_lv_pmos")
+
+
 def test_r4_export_writes_live_subckt_into_build(tmp_path, monkeypatch):
     print(f"copy the xschem folder to {tmp_path}")
     shutil.copytree(REPOSITORY / "xschem", tmp_path / "xschem")
@@ -51,12 +61,7 @@ def test_r4_export_writes_live_subckt_into_build(tmp_path, monkeypatch):
 
     print("check the twelve devices")
     assert sorted(cell.devices) == sorted(DEVICES)
-    for name, (d, g, s, b, w) in DEVICES.items():
-        device = cell.devices[name]
-        print(f"  {name} {device.d} {device.g} {device.s} {device.b} w={device.w} l={device.l}")
-        assert (device.d, device.g, device.s, device.b) == (d, g, s, b)
-        assert (device.w, device.l, device.ng, device.m) == (w, 130, 1, 1)
-        assert device.model == ("sg13_lv_nmos" if name.startswith("MN") else "sg13_lv_pmos")
+    check_devices(cell, DEVICES)
 
 
 def test_missing_schematic_fails(tmp_path):
@@ -112,12 +117,7 @@ def test_flip_flop_copy_and_its_vote(tmp_path, monkeypatch):
 
     print("check the 24 devices")
     assert sorted(cell.devices) == sorted(FLOP_DEVICES)
-    for name, (d, g, s, b, w) in FLOP_DEVICES.items():
-        device = cell.devices[name]
-        print(f"  {name} {device.d} {device.g} {device.s} {device.b} w={device.w} l={device.l}")
-        assert (device.d, device.g, device.s, device.b) == (d, g, s, b)
-        assert (device.w, device.l, device.ng, device.m) == (w, 130, 1, 1)
-        assert device.model == ("sg13_lv_nmos" if name.startswith("MN") else "sg13_lv_pmos")
+    check_devices(cell, FLOP_DEVICES)
 
     print("export rut_tmrdff_1 and check the three copies and the voter")
     top = read_subckt(export("rut_tmrdff_1", tmp_path), "rut_tmrdff_1")
