@@ -24,10 +24,12 @@ library: $(INSTALLED)
 	$(RUTILE) verilog
 
 # Cells are generated without the kit decks because sign-off runs DRC and LVS once.
+# Sign-off runs the separation fault's command on a clean copy without its build, so the case is built here.
 check: $(INSTALLED)
 	$(STAGE) pytest -- $(PYTEST) -n auto -p no:cacheprovider
 	$(STAGE) schem -- $(RUTILE) schem $(CELLS) $(DRAWN)
 	$(STAGE) cells -- $(RUTILE) build --no-decks $(CELLS) $(DRAWN)
+	$(STAGE) cases -- $(VENV)/bin/python tools/case.py separation build --no-decks rut_sep_test
 	$(STAGE) char -- $(RUTILE) char $(CELLS) --corner typ,slow
 	$(STAGE) verilog -- $(RUTILE) verilog
 	$(STAGE) datasheets -- $(RUTILE) datasheet --check $(CELLS)

@@ -41,8 +41,8 @@ The design review of the architecture found fifteen ways in which the plan could
      - Every storage node connects only devices of its own copy and placement fixes where they sit, so dropping the separation term from the routing cost may leave the spacing figure unchanged and the fault uncaught.
      - medium
      - The fault runs the spacing study on a test template in tests/cases/ in which two copies' critical nets share a channel. The patched rut_tmrdff_1 is built once and its spacing figure is written in this row.
-     - the separation fault's ``[[fault]]`` entry and this row
-     - open, not built yet
+     - the ``separation_dropped`` fault (tests/faults/separation_dropped.patch, with ``command`` and ``says``) in signoff/rutile.toml, on the case in tests/cases/separation. In that case n1 (copy 1) and n2 (copy 2) meet at two stacked gate pads in the channel, and wire length pulls them together. In the sign-off run of this change the clean router kept them 0.370 um apart, and under the patch they closed to 0.195 um, under the case's limit of 0.30 um, so the study failed and caught the fault. tests/test_separation_case.py builds the clean case and holds it to that limit. The patched rut_tmrdff_1, built once outside CI, gave 3.575 um between x1_s2 (GatPoly) and x2_m1 (Activ), the same figure and pair as the clean build, because placement sets it.
+     - covered
    * - L1
      - The template holds no connectivity, so a path removed from it is either routed again (LVS stays clean) or stops the build, which sign-off does not count as a catch.
      - high
@@ -54,7 +54,7 @@ The design review of the architecture found fifteen ways in which the plan could
      - as R5
      - As R5.
      - as R5
-     - open, not built yet
+     - covered
    * - L3
      - Contour packing never overlaps, so a packer with its preorder rule reversed builds a mirrored band that is still legal, and a build that stops on a deck error is no catch.
      - high
@@ -137,7 +137,7 @@ A second reading of the plan and the specification found three more cases. Each 
 Flip-flop layout, second round
 ------------------------------
 
-The review of the flip-flop's layout plan found five more cases. The generator's part of each fix came with nested templates and Metal2, and the flip-flop's part with rut_tmrdff_1's own templates. The block and the spacing study are still to come.
+The review of the flip-flop's layout plan found five more cases. The generator's part of each fix came with nested templates and Metal2, the flip-flop's part with rut_tmrdff_1's own templates, and the study's part with ``rutile spacing``. The block is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -165,8 +165,8 @@ The review of the flip-flop's layout plan found five more cases. The generator's
      - The spacing figure is set by placement. Copies with output edges facing keep critical pads 0.72 um apart, against the specification's 2.0 um, and copy orientation was a free gene.
      - high
      - Copy orientation is fixed in the template (``orientation`` is a required key of every instance), no diffusion column is shared across an instance edge, and the parent placer computes the least distance between critical shapes of different copies from the nested layouts and never keeps a placement under the specification's spacing.
-     - tests/test_nest.py for the shared column and the fixed orientation. tests/test_place_spacing.py: output edges facing are rejected at 0.200 um, the intended order is kept, and 1.995 um is rejected while 2.000 um is kept. rut_tmrdff_1's placer figure is 3.770 um, between x1_s2 and x2_m1 (``rutile build rut_tmrdff_1``). The spacing study, which sign-off runs as a bench, comes next.
-     - placer covered, study open
+     - tests/test_nest.py for the shared column and the fixed orientation. tests/test_place_spacing.py: output edges facing are rejected at 0.200 um, the intended order is kept, and 1.995 um is rejected while 2.000 um is kept. ``rutile spacing rut_tmrdff_1`` reads the GDS and gives 3.575 um, between x1_s2 (copy 1, GatPoly) and x2_m1 (copy 2, Activ), now that every source and drain region carries its net. The placer gives the same figure and pair from the nested layouts, and tests/test_flop.py checks that the two agree and that the figure meets 2.0 um. Sign-off runs the study as the bench spacing but voids its runs, so the row stays open as a tool row in signoff/pending, with that test as its own check.
+     - covered; sign-off's judgement of the row is open (tool)
    * - F4
      - A gate contact outside the band puts its Metal1 pad 0.105 um below the VDD rail, and a copy routed without the row frame scores that pad as clean.
      - medium

@@ -121,6 +121,16 @@ def _verilog(args, root):
         print(f"verilog: wrote {path}")
 
 
+def _spacing(args, root):
+    from rutile.studies.spacing import run
+    from rutile.tech import load
+    layers = load().kit_layers
+    worst = 0
+    for cell in dict.fromkeys(args.cells):
+        worst = max(worst, run(root, cell, layers, args.limit))
+    return worst
+
+
 def _datasheet(args, root):
     import difflib
     import os
@@ -177,6 +187,12 @@ def main(argv=None) -> int:
     verilog.add_argument("cells", nargs="*", help="cells to write (default: every cell of the Liberty file)")
     verilog.add_argument("--liberty", type=Path, default=None, help="Liberty file (default: lib/rutile_typ_*.lib)")
     verilog.set_defaults(run=_verilog)
+
+    spacing = commands.add_parser("spacing", help="least distance between critical nodes of different copies")
+    spacing.add_argument("cells", nargs="+")
+    spacing.add_argument("--limit", type=float, default=None,
+                         help="least spacing in um (default: the specification row of the cell, if any)")
+    spacing.set_defaults(run=_spacing)
 
     datasheet = commands.add_parser("datasheet", help="write doc/datasheets/CELL.md from the committed Liberty")
     datasheet.add_argument("cells", nargs="+")

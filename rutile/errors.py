@@ -13,6 +13,7 @@ from rutile.project import ProjectError
 from rutile.route import RouteError
 from rutile.studies.filter import FilterError
 from rutile.studies.keeper import KeeperError
+from rutile.studies.spacing import SpacingError
 from rutile.tech import TechError
 from rutile.template import TemplateError
 
@@ -23,4 +24,4 @@ class BuildError(Exception):
 
 KNOWN = (NetlistError, TechError, TemplateError, BuildError, CellError, CharError, DeckError, LogicError, RunError,
          LibertyError, ProjectError, FilterError, KeeperError, NestError,
-         RouteError, PlaceError)
+         RouteError, PlaceError, SpacingError)

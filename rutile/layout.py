@@ -90,9 +90,9 @@ def assemble(plan, routes, rules, row, frame: bool = True) -> Geometry:
         geometry.add(layer, box, net)
     geometry.gate_areas += plan.fixed_gates
 
-    # actives
-    for band, x0, y0, x1, y1 in plan.actives:
-        geometry.add("activ", kdb.Box(x0, y0, x1, y1), None)
+    # actives, a piece for each source, drain and channel
+    for x0, y0, x1, y1, net in plan.regions:
+        geometry.add("activ", kdb.Box(x0, y0, x1, y1), net)
 
     # route bodies and the points where they land
     gate_reach = defaultdict(list)

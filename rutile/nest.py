@@ -79,7 +79,7 @@ class Placed:
         return kdb.Trans(self.x, 0)
 
     def net(self, net: str) -> str:
-        return self.nets.get(net, f"{self.name}_{net}")
+        return parent_net(self.name, self.nets, net)
 
     def shapes(self) -> list:
         trans = self.trans
@@ -99,6 +99,11 @@ class Placed:
         if self.copy is not None:
             found.update({self.net(net): self.copy for net in self.nested.critical})
         return found
+
+
+def parent_net(instance: str, ports: dict, net: str) -> str:
+    """A nested net's name in the parent: the net on its port, else prefixed by the instance."""
+    return ports.get(net, f"{instance}_{net}")
 
 
 def _corners(box: Box) -> tuple:

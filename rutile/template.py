@@ -361,7 +361,10 @@ def read(path: str | Path, netlist: Subckt | str | Path | None = None) -> Templa
         critical = entry.get("critical", False)
         if not isinstance(critical, bool):
             _fail(path, f"net {name}: critical must be true or false")
-        net_specs[name] = NetSpec(name, kind, entry.get("copy"), critical)
+        copy = entry.get("copy")
+        if copy is not None and (not isinstance(copy, int) or isinstance(copy, bool) or copy < 1):
+            _fail(path, f"net {name}: copy must be a count of 1 or more")
+        net_specs[name] = NetSpec(name, kind, copy, critical)
 
     paths = []
     for number, entry in enumerate(data.get("path", []), 1):

@@ -10,6 +10,8 @@ import pytest
 from generated import generate_in
 from lefread import read_lef
 from rutile.layout import COPY_PROPERTY, NET_PROPERTY
+from rutile.place.spacing import spacing_rows
+from rutile.studies.spacing import measure
 from rutile.tech import load
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,6 +57,25 @@ def test_copies_keep_the_specified_spacing(flop):
     assert {spacing.nearest.first_copy, spacing.nearest.second_copy} == {1, 2}
 
 
+def test_study_agrees_with_the_placer(flop):
+    """The spacing study reads the GDS; the placer measured the nested layouts before routing.
+
+    This is also the own check of the specification row spacing_rut_tmrdff_1, which sign-off
+    can't judge from its bench (see signoff/pending).
+    """
+    figures, *_ = flop
+    root = Path(figures["gds"]).parents[2]
+    limit = spacing_rows(ROOT / "signoff" / "rutile.limits.toml")[f"spacing.{CELL}_min_um"]
+    study = measure(root, CELL, TECH.kit_layers, limit)
+    assert study.met and limit == 2.0
+    placer, pair = figures["spacing"].nearest, study.nearest
+    print(f"study {pair.um:.3f} um ({pair.first.net} on {pair.first.layer}, {pair.second.net} on "
+          f"{pair.second.layer}), placer {placer}")
+    assert pair.distance == pytest.approx(placer.distance)
+    assert (pair.first.net, pair.second.net) == (placer.first, placer.second)
+    assert len(study.nets) == 12 and set(study.nets.values()) == {1, 2, 3}
+
+
 def test_storage_nodes_carry_their_copy(flop):
     _, layout, cell, _ = flop
     found = {}
@@ -69,6 +90,27 @@ def test_storage_nodes_carry_their_copy(flop):
             assert found[f"x{copy}_{node}"] == {copy}
         assert found[f"x{copy}_cn"] == {None} and found[f"x{copy}_db"] == {None}
     assert found["z1"] == {None} and found["x4_yb"] == {None}
+
+
+def test_storage_node_diffusion_carries_its_net(flop):
+    _, layout, cell, _ = flop
+    pieces = {}
+    for shape in cell.shapes(layout.layer(*TECH.layer("activ"))).each():
+        net, copy = shape.property(NET_PROPERTY), shape.property(COPY_PROPERTY)
+        if net is not None:
+            pieces.setdefault(str(net), []).append((shape.box, None if copy is None else int(copy)))
+    for copy in (1, 2, 3):
+        for node in ("m1", "m2", "s1", "s2"):
+            found = pieces.get(f"x{copy}_{node}", [])
+            print(f"x{copy}_{node}: {len(found)} Activ pieces")
+            assert found and {own for _, own in found} == {copy}
+
+    # pieces of different nets never overlap
+    regions = {net: kdb.Region([box for box, _ in found]) for net, found in pieces.items()}
+    for first in sorted(regions):
+        for second in sorted(regions):
+            if first < second:
+                assert (regions[first] & regions[second]).is_empty(), (first, second)
 
 
 def test_order_copies_then_voter(flop):

@@ -12,7 +12,7 @@ from rutile.route import initial_routes
 from rutile.route.adapt import Route, adapt
 from rutile.route.cost import Limits
 from rutile.route.optimise import Router
-from rutile.route.wires import build_plan, spanning_wires
+from rutile.route.wires import active_regions, build_plan, spanning_wires
 from rutile.template import read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -150,3 +150,56 @@ def test_mutations_go_mostly_to_wires_at_a_violation(cell):
     clean = Candidate(routes, Score())
     picks = [router.pick(clean) for _ in range(400)]
     assert sum(pick in near for pick in picks) / len(picks) < NEAR_RATE - 0.2
+
+
+def cut(actives, gates, sides) -> list:
+    pieces = active_regions(actives, gates, sides)
+    for piece in pieces:
+        print(piece)
+    return pieces
+
+
+def test_active_pieces_of_a_two_finger_module():
+    # one active of two fingers, gates 130 nm long at x = 1300 and 1800
+    pieces = cut([("n", 1000, 300, 2100, 720)],
+                 [("M1.g0", "a", 1300, 300, 720, 130), ("M1.g1", "a", 1800, 300, 720, 130)],
+                 [(1234, 510, "VSS"), (1366, 510, "y"), (1734, 510, "y"), (1866, 510, "VSS")])
+    assert pieces == [(1000, 300, 1235, 720, "VSS"), (1235, 300, 1365, 720, None), (1365, 300, 1735, 720, "y"),
+                      (1735, 300, 1865, 720, None), (1865, 300, 2100, 720, "VSS")]
+
+
+def test_a_neighbour_reaching_past_a_gate_is_cut_there():
+    # the left device's active reaches over the right device's gate, as beside a shared column without contact
+    pieces = cut([("p", 1000, 300, 2450, 720), ("p", 1950, 300, 2760, 720)],
+                 [("A.g", "a", 2045, 300, 720, 130), ("B.g", "b", 2355, 300, 720, 130)],
+                 [(1979, 510, "VDD"), (2111, 510, "p2"), (2289, 510, "p2"), (2421, 510, "VDD")])
+    assert [(x0, x1, net) for x0, _, x1, _, net in pieces] == [
+        (1000, 1980, "VDD"), (1980, 2110, None), (2110, 2290, "p2"), (2290, 2420, None), (2420, 2760, "VDD")]
+
+
+def test_a_diffusion_of_two_nets_stops_the_plan():
+    with pytest.raises(ValueError, match="holds VSS, y"):
+        active_regions([("n", 0, 0, 1000, 400)], [("M1.g", "a", 300, 0, 400, 130)],
+                       [(234, 200, "VSS"), (366, 200, "y"), (900, 200, "VSS")])
+
+
+def test_active_pieces_carry_their_column_nets(cell):
+    _, plan = cell
+    print(f"{len(plan.regions)} active pieces for {len(plan.actives)} actives")
+    gates = {(x, y0, y1) for _, _, x, y0, y1, _ in plan.gates}
+    for x0, y0, x1, y1, net in plan.regions:
+        if net is None:
+            assert ((x0 + x1) // 2, y0, y1) in gates
+    for terminal in plan.terminals.values():
+        if terminal.kind == "diff":
+            assert any(x0 < terminal.x < x1 and net == terminal.net for x0, _, x1, _, net in plan.regions)
+
+
+def test_a_diffusion_in_two_boxes_keeps_its_net():
+    # a taller neighbour makes the shared diffusion an L, which is drawn as two boxes of one net
+    pieces = cut([("n", 0, 0, 600, 400), ("n", 400, 0, 1000, 700)],
+                 [("A.g", "a", 200, 0, 400, 130), ("B.g", "b", 800, 0, 700, 130)],
+                 [(134, 200, "VSS"), (266, 200, "m"), (734, 200, "m"), (866, 200, "y")])
+    shared = [piece for piece in pieces if piece[4] == "m"]
+    assert len(shared) == 2
+    assert sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1, _ in shared) == (735 - 265) * 400 + (735 - 400) * 300

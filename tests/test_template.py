@@ -97,3 +97,11 @@ def test_fraction_out_of_cell_fails(tmp_path):
     path.write_text(text[:line] + "x = 1.5" + text[end:])
     with pytest.raises(TemplateError, match="not a fraction"):
         read(path, NETLIST)
+
+
+@pytest.mark.parametrize("copy", ["0", "true", '"1"'])
+def test_net_copy_must_be_a_count(tmp_path, copy):
+    print(f"net copy = {copy} must fail")
+    path = variant(tmp_path, 'name = "yb"\n', f'name = "yb"\ncopy = {copy}\n')
+    with pytest.raises(TemplateError, match="net yb: copy must be a count of 1 or more"):
+        read(path, NETLIST)

@@ -109,12 +109,8 @@ def limits_path(template_path: Path) -> Path:
     return own if own.is_file() else CHECKOUT / LIMITS
 
 
-def spacing_limit(cell: str, path: Path) -> float:
-    """The least copy spacing allowed for a cell, um.
-
-    A cell without a row of its own, such as a test cell, takes the
-    smallest limit of all spacing rows.
-    """
+def spacing_rows(path: Path) -> dict:
+    """The least copy spacing of every spacing row of a limits file, um, by figure."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -131,6 +127,16 @@ def spacing_limit(cell: str, path: Path) -> float:
         if not isinstance(limit, (int, float)) or isinstance(limit, bool):
             raise PlaceError(f"{path}: spec row {row.get('name', figure)} has no numeric min")
         limits[figure] = float(limit)
+    return limits
+
+
+def spacing_limit(cell: str, path: Path) -> float:
+    """The least copy spacing allowed for a cell, um.
+
+    A cell without a row of its own, such as a test cell, takes the
+    smallest limit of all spacing rows.
+    """
+    limits = spacing_rows(path)
     if not limits:
         raise PlaceError(f"{path} has no spacing row (figure spacing.<cell>_min_um)")
     return limits.get(figure_name(cell), min(limits.values()))

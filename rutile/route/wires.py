@@ -4,6 +4,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
+import klayout.db as kdb
+
 SUPPLIES = {"VDD": "p", "VSS": "n"}
 
 
@@ -75,6 +77,7 @@ class Plan:
     fixed_gates: list = field(default_factory=list)     # kdb.Box
     instances: dict = field(default_factory=dict)       # name -> nest.Placed
     copies: dict = field(default_factory=dict)          # critical net -> copy
+    regions: list = field(default_factory=list)         # (x0, y0, x1, y1, net) of the actives; no net under a gate
 
     def net_terminals(self, net: str) -> list:
         return [t for t in self.terminals.values() if t.net == net]
@@ -84,7 +87,7 @@ def build_plan(placement, netlist, template, rules, frame, site: int, pins=()) -
     """Terminals, actives and gates of a placed cell, in absolute nm."""
     width = placement.sites * site
     height = frame.height
-    terminals, by_name, actives, gates = {}, {}, [], []
+    terminals, by_name, actives, gates, sides = {}, {}, [], [], []
 
     # channel range for gate contacts
     chan_lo = frame.n_top + rules.gate_cont_active + rules.cont // 2
@@ -98,6 +101,11 @@ def build_plan(placement, netlist, template, rules, frame, site: int, pins=()) -
         level = placement.level[device_name]
         span = frame.active_span(module.band, module.height, level, module.anchor)
         actives.append((module.band, x0 + rules.margin, span[0], x0 + module.width - rules.margin, span[1]))
+        # the diffusion just beside each gate edge, with its column's net
+        middle, half = (span[0] + span[1]) // 2, module.gate_length // 2 + 1
+        for index, gx in enumerate(module.gates):
+            sides += [(x0 + gx - half, middle, module.column_nets[index]),
+                      (x0 + gx + half, middle, module.column_nets[index + 1])]
 
         # gates; their contact areas wait until every active is known
         for index, gx in enumerate(module.gates):
@@ -201,7 +209,36 @@ def build_plan(placement, netlist, template, rules, frame, site: int, pins=()) -
     return Plan(cell=placement.cell, width=width, height=height, terminals=terminals, by_name=by_name,
                 actives=actives, gates=gates, ports=list(netlist.ports), net_classes=classes,
                 plain_columns=plain_columns, fixed=fixed, fixed_gates=fixed_gates, instances=instances,
-                copies=copies)
+                copies=copies, regions=active_regions(actives, gates, sides))
+
+
+def active_regions(actives: list, gates: list, sides: list) -> list:
+    """The actives cut at the gates, each source or drain piece with the net of the column it holds.
+
+    The spacing study reads a diffusion's net from its GDS property, so the
+    channel under each gate carries none. Neighbours that share a column
+    overlap, and one device's active can reach past the other's gate, so the
+    pieces are cut from the union of all actives and not device by device.
+    """
+    area = kdb.Region([kdb.Box(x0, y0, x1, y1) for _, x0, y0, x1, y1 in actives]).merged()
+    channels = kdb.Region([kdb.Box(x - length // 2, y0, x + length // 2, y1) for _, _, x, y0, y1, length in gates])
+    pieces = [(box, None) for box in _boxes(area & channels)]
+
+    # name each source and drain piece after the gate sides it borders
+    for polygon in (area - channels).merged().each():
+        held = {net for x, y, net in sides if polygon.inside(kdb.Point(x, y))}
+        if len(held) != 1:
+            box = polygon.bbox()
+            raise ValueError(f"the diffusion from x = {box.left} to {box.right} nm holds "
+                             f"{', '.join(sorted(held)) if held else 'no gate side'}")
+        net = held.pop()
+        pieces += [(box, net) for box in _boxes(kdb.Region(polygon))]
+    return sorted(((b.left, b.bottom, b.right, b.top, net) for b, net in pieces),
+                  key=lambda piece: (piece[0], piece[1], piece[2], piece[3]))
+
+
+def _boxes(region) -> list:
+    return [piece.bbox() for piece in region.merged().decompose_trapezoids_to_region().each()]
 
 
 def spanning_wires(plan: Plan, net: str, preferred: set) -> list:

@@ -56,6 +56,7 @@ class Tech:
     roles: dict
     layers: dict
     row: Row
+    kit_layers: dict = field(default_factory=dict)    # kit name (Name.purpose) -> (layer, datatype)
 
     def um(self, role: str) -> float:
         try:
@@ -146,11 +147,11 @@ def load(kit: str = "ihp-sg13g2", pdk_root: str | os.PathLike | None = None,
 
     # layers by kit name
     props = read_layer_props(root / role_table["layer_props"])
-    layers = {}
+    layers, kit_layers = {}, {}
     for name, kit_name in role_table.get("layers", {}).items():
         if kit_name not in props:
             raise TechError(f"layer '{kit_name}' is not in the kit's layer properties")
-        layers[name] = props[kit_name]
+        layers[name] = kit_layers[kit_name] = props[kit_name]
 
     # row frame
     values, sources = {}, {}
@@ -166,4 +167,5 @@ def load(kit: str = "ihp-sg13g2", pdk_root: str | os.PathLike | None = None,
     except TypeError as error:
         raise TechError(f"row table is incomplete: {error}") from None
 
-    return Tech(kit=kit, pdk_root=root, rule_file=rules_path, rules=rules, roles=roles, layers=layers, row=row)
+    return Tech(kit=kit, pdk_root=root, rule_file=rules_path, rules=rules, roles=roles, layers=layers, row=row,
+                kit_layers=kit_layers)

@@ -9,7 +9,7 @@ rutile is a library of radiation-tolerant standard cells for the IHP SG13G2 proc
 | rut_maj3_1 | Y = majority(A, B, C) | A B C Y | built and characterised ([datasheet](doc/datasheets/rut_maj3_1.md)) |
 | rut_gg_1 | guard gate, Y = !A while A = B, high impedance otherwise | A B Y | built and characterised ([datasheet](doc/datasheets/rut_gg_1.md)) |
 | rut_filt_1 | transient filter, drops pulses on A shorter than its delay | A Y | built and characterised ([datasheet](doc/datasheets/rut_filt_1.md)) |
-| rut_tmrdff_1 | triple-redundant D flip-flop, Q is the vote of three copies | CLK D Q | drawn and through sign-off's layout checks (DRC, LVS, extraction, LEF), not characterised yet |
+| rut_tmrdff_1 | triple-redundant D flip-flop, Q is the vote of three copies | CLK D Q | drawn, through sign-off's layout checks (DRC, LVS, extraction, LEF) and the copy spacing study ([spacing](doc/spacing.md)), not characterised yet |
 | rut_maj3_2, rut_maj3_4 | majority, 2x and 4x drive | A B C Y | planned |
 | rut_tmrdffr_1 | rut_tmrdff_1 with asynchronous reset (active low) | CLK D RESET_B Q | planned |
 | rut_tmrdff_2 | rut_tmrdff_1 with 2x drive | CLK D Q | planned |
@@ -61,6 +61,8 @@ It creates the virtual environment .venv, installs the package with its test ext
 | extracted netlist, from `signoff extract` | build/extracted/CELL.spice |
 | Liberty at each corner | build/lib/rutile_CORNER.lib |
 | characterisation report (runs, CPU time) | build/char/report.md |
+| copy spacing report, from `rutile spacing` | build/spacing/CELL.md |
+| test case projects, from tools/case.py | build/cases/CASE/ |
 | Verilog model | build/verilog/CELL.v |
 
 `make clean` removes build/.
@@ -71,7 +73,7 @@ It creates the virtual environment .venv, installs the package with its test ext
 make check
 ```
 
-It runs the unit and model tests, exports every schematic, regenerates every cell, characterises all but rut_tmrdff_1, writes the Verilog models from the committed Liberty, checks that every committed datasheet is current and then runs the project's sign-off, `signoff run signoff/rutile.toml`. Sign-off runs the filter bench, benches/filter.py, for the specification's filter rows. Sign-off runs on every core that `nproc` reports, and you can set fewer with `make check CORES=4`. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
+It runs the unit and model tests, exports every schematic, regenerates every cell, builds the separation case of tests/cases/separation (see doc/spacing.md), characterises all but rut_tmrdff_1, writes the Verilog models from the committed Liberty, checks that every committed datasheet is current and then runs the project's sign-off, `signoff run signoff/rutile.toml`. Sign-off runs the filter bench, benches/filter.py, for the specification's filter rows, and `rutile spacing rut_tmrdff_1` for the spacing row. Sign-off runs on every core that `nproc` reports, and you can set fewer with `make check CORES=4`. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are not met yet are listed in signoff/pending. A run in which everything that failed is on that list ends with SIGNOFF OPEN. That lets `make check` pass, but the library is not signed off until the verdict is SIGNOFF PASS.
 
@@ -85,6 +87,8 @@ Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are
 | `.venv/bin/rutile build --no-decks CELL` | generates the cell only |
 | `.venv/bin/rutile char CELL --corner typ,slow` | characterises the cell into build/lib/ (see doc/characterisation.md) |
 | `.venv/bin/rutile verilog` | writes build/verilog/CELL.v from the committed typ Liberty |
+| `.venv/bin/rutile spacing CELL` | measures the least distance between critical nodes of different copies in build/gds/CELL.gds, writes build/spacing/CELL.md and exits with 1 under the specification's spacing (see doc/spacing.md) |
+| `.venv/bin/python tools/case.py CASE COMMAND...` | runs a rutile command in a copy of a test case project from tests/cases/, under build/cases/ |
 | `.venv/bin/rutile datasheet CELL` | writes doc/datasheets/CELL.md from the committed Liberty, and runs the studies that the page reports (the comparison with a kit netlist, a filter's bench and keeper check) |
 | `.venv/bin/rutile datasheet --check CELL` | compares the committed page with one written now, and writes nothing |
 | `python3 tools/flop_templates.py` | writes templates/rut_tmrdff_copy.toml, templates/rut_tmrdff_1.toml and the split-gate test template from their points in nm; `--check` compares and writes nothing |
@@ -115,7 +119,7 @@ The committed views in lef/, lib/ and verilog/ are copied from build/ by `make v
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, written by `make views` |
 | signoff/ | sign-off configuration, locked limits and the list of open items |
 | benches/ | sign-off benches (the filter bench) |
-| tests/ | pytest tests, with own inputs in cases/, files from elsewhere in fixtures/ and deliberate faults in faults/ |
+| tests/ | pytest tests, with own inputs in cases/ (among them the separation case, a small project of its own), files from elsewhere in fixtures/ and deliberate faults in faults/ |
 | tools/ | CI helpers |
-| doc/ | how to write a template (doc/templates.md), how cells are characterised (doc/characterisation.md), the datasheets and the design review table |
+| doc/ | how to write a template (doc/templates.md), how cells are characterised (doc/characterisation.md), the copy spacing study (doc/spacing.md), the datasheets and the design review table |
 | .ci/run | the CI script |

@@ -72,7 +72,7 @@ Each signal port has one access pad, which is the PIN in LEF and the Metal1 pin 
 
 ## The flip-flop
 
-rut_tmrdff_1 nests three copies of templates/rut_tmrdff_copy.toml (x1, x2 and x3, `copy` 1 to 3, all `R0`) and the rut_maj3_1 voter (x4) at the right end. The placer measures the least distance between critical shapes of different copies from the nested layouts and stops when it is under the specification's spacing. The build report gives the figure as its copy spacing row.
+rut_tmrdff_1 nests three copies of templates/rut_tmrdff_copy.toml (x1, x2 and x3, `copy` 1 to 3, all `R0`) and the rut_maj3_1 voter (x4) at the right end. The placer measures the least distance between critical shapes of different copies from the nested layouts and stops when it is under the specification's spacing. The build report gives the figure as its copy spacing row, and `rutile spacing` measures it again on the finished GDS (doc/spacing.md).
 
 The copy is 19 sites. Every device sits against its rail, and the two transmission gates, the two feedback clock devices and the second clock inverter take split modules. Each storage node (m1, m2, s1, s2) is marked `critical`. Inside the copy the clocks run in Metal2 below the parent's lanes: cn at 0.70 um and cp at 1.61 um, with cn also carried from each transmission gate to its neighbour's PMOS by a poly jog. Every copy Metal2 shape ends at 2.195 um or lower, which leaves the three lanes at 2.505, 2.915 and 3.325 um for the parent.
 
@@ -89,7 +89,7 @@ The voter takes z3 on A and z1 on C, so the three outputs reach it without cross
 
 | file | contents |
 | --- | --- |
-| build/gds/CELL.gds | the layout, every shape with its net in GDS property 1 and, for a critical net, its copy in property 2 |
+| build/gds/CELL.gds | the layout, every shape with its net in GDS property 1 and, for a critical net, its copy in property 2. An active is drawn in pieces, each source and drain with its column's net and each channel without a net |
 | build/lef/CELL.lef | the abstract |
 | build/cells/CELL/report.md | width, candidates, CPU time and the router's cost by generation, with a row for each nested layout |
 | build/place/CELL/ | placement.json, report.md and placement.png from `rutile place` |
