@@ -101,7 +101,8 @@ def build_plan(placement, netlist, template, rules, frame, site: int, pins=()) -
         level = placement.level[device_name]
         span = frame.active_span(module.band, module.height, level, module.anchor)
         actives.append((module.band, x0 + rules.margin, span[0], x0 + module.width - rules.margin, span[1]))
-        # the diffusion just beside each gate edge, with its column's net
+
+        # mark the diffusion just beside each gate edge with its column's net
         middle, half = (span[0] + span[1]) // 2, module.gate_length // 2 + 1
         for index, gx in enumerate(module.gates):
             sides += [(x0 + gx - half, middle, module.column_nets[index]),
