@@ -12,10 +12,8 @@ import klayout.db as kdb
 from rutile.layout import COPY_PROPERTY, NET_PROPERTY
 from rutile.nest import parent_net
 from rutile.netlist import NetlistError, parse
-from rutile.place.spacing import PlaceError, figure_name, spacing_rows
+from rutile.place.spacing import LIMITS, PlaceError, figure_name, spacing_rows
 from rutile.template import TemplateError, read, template_path
-
-LIMITS = Path("signoff") / "rutile.limits.toml"
 
 
 class SpacingError(Exception):
