@@ -19,6 +19,7 @@ from rutile.route import initial_routes
 from rutile.route.cost import Limits
 from rutile.route.optimise import Router
 from rutile.route.wires import build_plan
+from rutile.schem import current_netlist
 from rutile.tech import load
 from rutile.template import cell_of, nesting, read, template_path
 
@@ -99,22 +100,6 @@ def run_decks(cell: str, gds: Path, schematic: Path, folder: Path, tech) -> bool
     print("\n".join(f"lvs: {l.split('|', 2)[-1].strip(' |')}" for l in verdict) or "lvs: the deck printed no verdict")
     lvs_clean = code == 0 and any("PASS" in l for l in verdict)
     return drc_clean and lvs_clean
-
-
-def current_netlist(cell: str, root: Path, template_path: Path) -> Path:
-    """The netlist of the schematic that the template names, exported again when it is older."""
-    from rutile.schem import export
-    from rutile.template import schematic_of
-
-    sheet = root / schematic_of(template_path)
-    if not sheet.is_file():
-        raise BuildError(f"{template_path.relative_to(root)} names the schematic {sheet.relative_to(root)}, "
-                         "which is missing")
-    netlist = root / "build" / "schem" / f"{cell}.spice"
-    sources = [sheet] + [path for path in [sheet.with_suffix(".sym")] if path.is_file()]
-    if not netlist.is_file() or max(path.stat().st_mtime for path in sources) > netlist.stat().st_mtime:
-        export(cell, root, sheet)
-    return netlist
 
 
 @dataclass
@@ -265,7 +250,7 @@ def blocked_tracks(boxes: list, x: int, height: int, limits) -> int:
 def check_tracks(plan, limits):
     """Stop before routing where the nets over an instance, with the instance's own Metal2,
     outnumber the Metal2 tracks."""
-    from rutile.route.wires import SUPPLIES
+    from rutile.geometry import SUPPLIES
 
     nets = {}
     for terminal in plan.terminals.values():
@@ -380,3 +365,34 @@ def build(cell: str, root: Path, decks: bool = True, seed: int | None = None) ->
     print(f"build: {cell} {'clean' if clean else 'NOT clean'} in the kit's decks "
           f"({time.perf_counter() - started:.1f} s)")
     return 0 if clean else 1
+
+
+def place_template(template_path, root: Path, seed: int | None = None):
+    """Place a template and write its placement, report and picture under the project's build/."""
+    from rutile.place import draw, place, write_json, write_report
+    from rutile.template import TemplateError
+
+    template_path = Path(template_path)
+    if not template_path.is_file():
+        raise TemplateError(f"missing template {template_path}")
+    cell = cell_of(template_path)
+    template = read(template_path, current_netlist(cell, root, template_path.resolve()))
+    tech = load()
+    nested = {}
+    if template.instances:
+        nesting(template_path)
+        _, nested = nested_layouts(template, root, tech)
+    placement = place(template, tech, seed, nested)
+    used_seed = template.seed if seed is None else seed
+
+    folder = root / "build" / "place" / template.cell
+    folder.mkdir(parents=True, exist_ok=True)
+    write_json(placement, used_seed, folder / "placement.json")
+    write_report(placement, tech, used_seed, folder / "report.md")
+    draw(placement, tech, folder / "placement.png")
+
+    row = tech.row
+    print(f"place: {placement.cell} packed {placement.width / 1000:.3f} um in {placement.sites} sites "
+          f"({placement.sites * row.site / 1000:.2f} um), {len(placement.shared)} shared columns, "
+          f"{placement.candidates} candidates, {placement.cpu_seconds:.2f} s CPU -> {folder}")
+    return placement

@@ -7,12 +7,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from rutile.char.logic import Function, LogicError
+from rutile.errors import RutileError
 
 KEYS = {"description", "drive", "function", "three_state", "dont_use", "nodes", "kit"}
 NODES = {"guard", "feedback", "delayed"}
 
 
-class CellError(Exception):
+class CellError(RutileError):
     """The cell table can't be read or lacks a cell."""
 
 

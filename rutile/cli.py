@@ -12,6 +12,8 @@ from contextlib import redirect_stderr, redirect_stdout
 from pathlib import Path
 from typing import NamedTuple
 
+from rutile.errors import RutileError
+
 
 def _schem(args, root):
     from rutile.schem import export
@@ -20,8 +22,8 @@ def _schem(args, root):
 
 
 def _place(args, root):
-    from rutile.place import command
-    command(args.template, root, seed=args.seed)
+    from rutile.build import place_template
+    place_template(args.template, root, seed=args.seed)
 
 
 class Outcome(NamedTuple):
@@ -35,13 +37,12 @@ class Outcome(NamedTuple):
 
 def build_one(build, cell: str, root: Path, decks: bool, seed: int | None) -> Outcome:
     """One cell's build in a pool worker, with its printing held back for the parent."""
-    from rutile.errors import KNOWN
     out, err = io.StringIO(), io.StringIO()
     code, error, crashed = 0, None, False
     with redirect_stdout(out), redirect_stderr(err):
         try:
             code = build(cell, root, decks=decks, seed=seed) or 0
-        except KNOWN as known:
+        except RutileError as known:
             error = str(known)
         except Exception:  # noqa: BLE001
             traceback.print_exc()
@@ -200,15 +201,13 @@ def main(argv=None) -> int:
     datasheet.set_defaults(run=_datasheet)
 
     args = parser.parse_args(argv)
+    from rutile.project import project_root
+
     try:
-        from rutile.project import project_root
         return args.run(args, project_root()) or 0
-    except Exception as error:  # noqa: BLE001
-        from rutile.errors import KNOWN
-        if isinstance(error, KNOWN):
-            print(f"rutile {args.command}: {error}", file=sys.stderr)
-            return 2
-        raise
+    except RutileError as error:
+        print(f"rutile {args.command}: {error}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

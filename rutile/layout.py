@@ -8,6 +8,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from rutile.errors import BuildError
+
 # GDS property attributes: a shape's net name, and the copy of a critical net
 NET_PROPERTY = 1
 COPY_PROPERTY = 2
@@ -274,8 +276,6 @@ def access_pad(plan, port: str, region: kdb.Region, metal2: kdb.Region | None = 
     """
     if port in ("VDD", "VSS"):
         return region
-    from rutile.errors import BuildError
-
     pin = plan.terminals.get(f"pin.{port}")
     if region.count() == 1 and (metal2 is None or (metal2 & region).is_empty()):
         return region

@@ -6,6 +6,7 @@ import re
 from collections.abc import Mapping
 from pathlib import Path
 
+from rutile.errors import BuildError
 from rutile.layout import NET_PROPERTY
 
 DIRECTIONS = {"INPUT", "OUTPUT", "INOUT", "FEEDTHRU"}
@@ -17,8 +18,6 @@ ROUTING_LAYERS = {"metal1": "Metal1", "metal2": "Metal2"}
 
 
 def _fail(message: str):
-    from rutile.errors import BuildError
-
     raise BuildError(message)
 
 

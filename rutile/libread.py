@@ -7,8 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
+from rutile.errors import RutileError
 
-class LibertyError(Exception):
+
+class LibertyError(RutileError):
     """A Liberty file can't be read or lacks what a view needs."""
 
 

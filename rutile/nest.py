@@ -6,13 +6,14 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from rutile.route.wires import SUPPLIES, Box
+from rutile.errors import RutileError
+from rutile.geometry import SUPPLIES, Box
 
 # layers a nested layout hands to its parent
 LAYERS = ("activ", "gatpoly", "cont", "metal1", "via1", "metal2")
 
 
-class NestError(Exception):
+class NestError(RutileError):
     """A nested layout can't be placed in its parent."""
 
 

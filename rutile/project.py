@@ -4,10 +4,12 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from rutile.errors import RutileError
+
 MARKERS = ("templates", "xschem")
 
 
-class ProjectError(Exception):
+class ProjectError(RutileError):
     """A command runs outside a rutile project."""
 
 

@@ -8,6 +8,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from rutile.errors import BuildError
+from rutile.template import schematic_of
+
 KIT = "ihp-sg13g2"
 TIMEOUT = 120
 
@@ -44,8 +47,6 @@ def _tail(text: str, count: int = 10) -> str:
 
 def export(cell: str, root: Path, sheet: Path | None = None) -> Path:
     """Write build/schem/CELL.spice from the cell's schematic (xschem/CELL.sch unless given) and return its path."""
-    from rutile.errors import BuildError
-
     root = Path(root).resolve()
     sheet = Path(sheet).resolve() if sheet is not None else root / "xschem" / f"{cell}.sch"
     symbol = sheet.with_suffix(".sym")
@@ -108,3 +109,16 @@ def export(cell: str, root: Path, sheet: Path | None = None) -> Path:
         raise BuildError(f"{output}: .subckt ports {' '.join(ports)} differ from "
                          f"the symbol's pins {' '.join(pins)}")
     return output
+
+
+def current_netlist(cell: str, root: Path, template_path: Path) -> Path:
+    """The netlist of the schematic that the template names, exported again when it is older."""
+    sheet = root / schematic_of(template_path)
+    if not sheet.is_file():
+        raise BuildError(f"{template_path.relative_to(root)} names the schematic {sheet.relative_to(root)}, "
+                         "which is missing")
+    netlist = root / "build" / "schem" / f"{cell}.spice"
+    sources = [sheet] + [path for path in [sheet.with_suffix(".sym")] if path.is_file()]
+    if not netlist.is_file() or max(path.stat().st_mtime for path in sources) > netlist.stat().st_mtime:
+        export(cell, root, sheet)
+    return netlist

@@ -6,6 +6,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from rutile.errors import RutileError
 from rutile.netlist import NetlistError, Subckt, read_subckt
 
 SECTIONS = {"cell", "schematic", "seed", "genetic", "routing", "device", "tree",
@@ -16,7 +17,7 @@ GROUP_KINDS = {"symmetry", "matching"}
 ORIENTATIONS = {"R0", "MY"}
 
 
-class TemplateError(Exception):
+class TemplateError(RutileError):
     """A template can't be read or disagrees with its schematic."""
 
 

@@ -6,9 +6,10 @@ from pathlib import Path
 
 import pytest
 
+from rutile.build import place_template
 from rutile.modules import Frame, Rules, overlap
 from rutile.netlist import parse
-from rutile.place import command, needs_contact, place
+from rutile.place import needs_contact, place
 from rutile.tech import load
 from rutile.template import TemplateError, read
 
@@ -140,7 +141,7 @@ def test_command_writes_outputs(tmp_path):
     shutil.copytree(TEMPLATE.parent.parent / "xschem", tmp_path / "xschem")
     shutil.copy(TEMPLATE, tmp_path / "templates")
     shutil.copy(NETLIST, tmp_path / "build" / "schem")
-    placement = command(tmp_path / "templates" / TEMPLATE.name, tmp_path)
+    placement = place_template(tmp_path / "templates" / TEMPLATE.name, tmp_path)
 
     folder = tmp_path / "build" / "place" / "rut_maj3_1"
     data = json.loads((folder / "placement.json").read_text())

@@ -249,7 +249,8 @@ def test_access_pad_shrinks_to_the_pin_pad_under_metal2():
 
     from rutile.errors import BuildError
     from rutile.layout import access_pad
-    from rutile.route.wires import Box, Terminal
+    from rutile.geometry import Box
+    from rutile.route.wires import Terminal
 
     # one Metal1 piece: the pin pad at the left, a wire to a via landing at the right
     piece = kdb.Region([kdb.Box(-30, -25, 230, 325), kdb.Box(100, 70, 1000, 230)]).merged()

@@ -14,7 +14,8 @@ from rutile.layout import COPY_PROPERTY, NET_PROPERTY, assemble, pad_box
 from rutile.modules import Rules
 from rutile.route import cost
 from rutile.route.cost import Limits
-from rutile.route.wires import Box, Terminal
+from rutile.geometry import Box
+from rutile.route.wires import Terminal
 from rutile.tech import load
 from rutile.template import TemplateError, nesting, read
 
@@ -421,12 +422,13 @@ def test_metal2_path_to_a_rail_stops(tmp_path):
 
 
 def test_mutations_keep_metal2_ends_on_their_ports(tmp_path):
-    from rutile.build import STEP_NM, current_netlist
+    from rutile.build import STEP_NM
     from rutile.modules import Frame
     from rutile.place import place
     from rutile.route import initial_routes
     from rutile.route.optimise import Router
     from rutile.route.wires import build_plan
+    from rutile.schem import current_netlist
 
     root = project(tmp_path)
     path = root / "templates" / f"{CELL}.toml"

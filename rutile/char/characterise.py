@@ -18,6 +18,7 @@ from rutile.char.logic import sense, sensitising, states, three_state_events
 from rutile.char.measure import (MeasureError, Thresholds, check_levels, edge, input_charge, read_wrdata,
                                  release, slowest)
 from rutile.char.runs import Progress, Run, RunError, run_all, workers
+from rutile.errors import RutileError
 from rutile.lef import macro_size
 from rutile.schem import subckt_ports
 
@@ -33,7 +34,7 @@ CAP_SLEW, CAP_LOAD = 1, 0
 FORCE_SHARE = 0.1
 
 
-class CharError(Exception):
+class CharError(RutileError):
     """Characterisation can't start or a run gave no figure."""
 
 

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from rutile.char.measure import Thresholds
+from rutile.errors import RutileError
 
 KIT = "ihp-sg13g2"
 
@@ -33,7 +34,7 @@ CHARGE_FARAD = 100e-15
 OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17"
 
 
-class DeckError(Exception):
+class DeckError(RutileError):
     """A corner or an index can't be found."""
 
 

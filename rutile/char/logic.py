@@ -6,10 +6,12 @@ import itertools
 import re
 from dataclasses import dataclass
 
+from rutile.errors import RutileError
+
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 
 
-class LogicError(Exception):
+class LogicError(RutileError):
     """A function can't be read."""
 
 

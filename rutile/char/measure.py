@@ -7,8 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
+from rutile.errors import RutileError
 
-class MeasureError(Exception):
+
+class MeasureError(RutileError):
     """A waveform is missing, cut short or lacks a crossing."""
 
 

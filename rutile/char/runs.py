@@ -14,6 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from rutile.char.decks import KIT
+from rutile.errors import RutileError
 
 # A run that hangs is killed and fails; no run of a cell table comes near this.
 HANG_S = 1800
@@ -22,7 +23,7 @@ FATAL = re.compile(r"timestep too small|singular matrix|aborted|\berror\b|could 
                    r"no such vector|not found", re.I)
 
 
-class RunError(Exception):
+class RunError(RutileError):
     """An ngspice run failed, did not converge or left no result."""
 
 

@@ -77,39 +77,6 @@ def place(template: Template, tech: Tech, seed: int | None = None, nested: dict 
                      nested={i.name: nested[i.name] for i in template.instances}, spacing=spacing)
 
 
-def command(template_path, root: Path, seed: int | None = None) -> Placement:
-    """Place a template and write its placement, report and picture under the project's build/."""
-    from rutile.build import current_netlist
-
-    template_path = Path(template_path)
-    if not template_path.is_file():
-        raise TemplateError(f"missing template {template_path}")
-    cell = cell_of(template_path)
-    template = read(template_path, current_netlist(cell, root, template_path.resolve()))
-    tech = load()
-    nested = {}
-    if template.instances:
-        from rutile.build import nested_layouts
-        from rutile.template import nesting
-
-        nesting(template_path)
-        _, nested = nested_layouts(template, root, tech)
-    placement = place(template, tech, seed, nested)
-    used_seed = template.seed if seed is None else seed
-
-    folder = root / "build" / "place" / template.cell
-    folder.mkdir(parents=True, exist_ok=True)
-    write_json(placement, used_seed, folder / "placement.json")
-    write_report(placement, tech, used_seed, folder / "report.md")
-    draw(placement, tech, folder / "placement.png")
-
-    row = tech.row
-    print(f"place: {placement.cell} packed {placement.width / 1000:.3f} um in {placement.sites} sites "
-          f"({placement.sites * row.site / 1000:.2f} um), {len(placement.shared)} shared columns, "
-          f"{placement.candidates} candidates, {placement.cpu_seconds:.2f} s CPU -> {folder}")
-    return placement
-
-
 def write_json(placement: Placement, seed: int, path: Path):
     data = {
         "cell": placement.cell,

@@ -9,13 +9,14 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from rutile.errors import RutileError
 from rutile.nest import placed
 
 LIMITS = Path("signoff") / "rutile.limits.toml"
 CHECKOUT = Path(__file__).resolve().parents[2]
 
 
-class PlaceError(Exception):
+class PlaceError(RutileError):
     """A placement breaks a hard limit, or the limit can't be read."""
 
 

@@ -2,13 +2,14 @@
 
 from __future__ import annotations
 
+from rutile.errors import RutileError
 from rutile.route.adapt import Route, adapt
 from rutile.route.wires import Plan, spanning_wires
 
 WIDTHS = {"Metal1": "m1_width", "GatPoly": "poly_width", "Metal2": "m2_width"}
 
 
-class RouteError(Exception):
+class RouteError(RutileError):
     """A template path names a terminal that the placed cell lacks."""
 
 

@@ -6,27 +6,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-SUPPLIES = {"VDD": "p", "VSS": "n"}
-
-
-@dataclass(frozen=True)
-class Box:
-    x0: int
-    y0: int
-    x1: int
-    y1: int
-
-    def clamp(self, x: int, y: int) -> tuple[int, int]:
-        return min(max(x, self.x0), self.x1), min(max(y, self.y0), self.y1)
-
-    def distance(self, other: "Box") -> int:
-        dx = max(0, other.x0 - self.x1, self.x0 - other.x1)
-        dy = max(0, other.y0 - self.y1, self.y0 - other.y1)
-        return dx + dy
-
-    @property
-    def centre(self) -> tuple[int, int]:
-        return (self.x0 + self.x1) // 2, (self.y0 + self.y1) // 2
+from rutile.geometry import SUPPLIES, Box
+from rutile.nest import placed as place_nested
 
 
 @dataclass
@@ -185,7 +166,6 @@ def build_plan(placement, netlist, template, rules, frame, site: int, pins=()) -
     copies = {name: spec.copy for name, spec in template.nets.items() if spec.copy is not None}
 
     # nested layouts: fixed shapes, and a terminal on each signal port
-    from rutile.nest import placed as place_nested
     fixed, fixed_gates, instances = [], [], {}
     landing = rules.via1 + 2 * rules.m1_via1_end
     for spec in template.instances:

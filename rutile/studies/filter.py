@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from rutile.char.runs import Run, execute
+from rutile.errors import RutileError
 
 # Pulses have the kit's second slew index between 20% and 80%, and Y drives
 # the second load index, as the specification's other benches do.
@@ -31,7 +32,7 @@ POLARITIES = ("high", "low")
 KINDS = ("suppressed", "passed")
 
 
-class FilterError(Exception):
+class FilterError(RutileError):
     """The bench can't bracket a threshold, or its output is cut short or garbled."""
 
 

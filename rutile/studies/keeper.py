@@ -7,6 +7,7 @@ from pathlib import Path
 
 from rutile.char.decks import Corner, models
 from rutile.char.runs import Run, run_all
+from rutile.errors import RutileError
 
 OPTIONS = ".option reltol=1e-4 abstol=1e-13 vntol=1e-7"
 
@@ -15,7 +16,7 @@ OPTIONS = ".option reltol=1e-4 abstol=1e-13 vntol=1e-7"
 HOLD_SHARE = 0.1
 
 
-class KeeperError(Exception):
+class KeeperError(RutileError):
     """The check can't run, or the cell fails it."""
 
 

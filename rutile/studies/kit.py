@@ -11,6 +11,7 @@ from rutile.char.decks import OPTIONS, Corner, models
 from rutile.char.logic import sensitising, states
 from rutile.char.measure import MeasureError, crossing, integral, read_wrdata, value_at
 from rutile.char.runs import Run, execute
+from rutile.errors import RutileError
 
 # Both netlists see the same inputs, with the kit's second slew between 20%
 # and 80%, and drive the same load, the kit's second load index.
@@ -19,7 +20,7 @@ LOAD = 23.4e-15
 STEP = 2e-9
 
 
-class KitError(Exception):
+class KitError(RutileError):
     """The comparison can't be set up or its run gave no figure."""
 
 

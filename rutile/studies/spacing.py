@@ -9,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from rutile.errors import RutileError
 from rutile.layout import COPY_PROPERTY, NET_PROPERTY
 from rutile.nest import parent_net
 from rutile.netlist import NetlistError, parse
@@ -16,7 +17,7 @@ from rutile.place.spacing import LIMITS, PlaceError, figure_name, spacing_rows
 from rutile.template import TemplateError, read, template_path
 
 
-class SpacingError(Exception):
+class SpacingError(RutileError):
     """The spacing study can't measure a cell."""
 
 

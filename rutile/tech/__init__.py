@@ -9,13 +9,15 @@ import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from rutile.errors import RutileError
+
 HERE = Path(__file__).resolve().parent
 
 # kit name -> (role table, row table)
 KITS = {"ihp-sg13g2": ("sg13g2.toml", "sg13g2_row.toml")}
 
 
-class TechError(Exception):
+class TechError(RutileError):
     """A kit table is missing, unreadable or incomplete."""
 
 
