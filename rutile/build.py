@@ -15,6 +15,7 @@ from pathlib import Path
 from rutile.errors import BuildError
 from rutile.lef import write_lef
 from rutile.modules import Frame, Rules
+from rutile.netlist import parse, port_directions
 from rutile.route import initial_routes
 from rutile.route.cost import Limits
 from rutile.route.optimise import Router
@@ -28,19 +29,18 @@ STEP_NM = 5
 
 DECK_TIMEOUT_S = 600
 
+# LEF use of the supply ports
+SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
 
-def port_table(netlist) -> list:
-    """LEF direction and use of each port, from what it connects to."""
+
+def port_table(cells: dict, cell: str) -> list:
+    """LEF direction and use of each port, from the schematic's pins."""
     table = []
-    for port in netlist.ports:
-        if port == "VDD":
-            table.append((port, "INOUT", "POWER"))
-        elif port == "VSS":
-            table.append((port, "INOUT", "GROUND"))
-        elif any(port in (d.d, d.s) for d in netlist.devices.values()):
-            table.append((port, "OUTPUT", "SIGNAL"))
-        else:
-            table.append((port, "INPUT", "SIGNAL"))
+    for port, direction in port_directions(cells, cell).items():
+        use = SUPPLY_USE.get(port, "SIGNAL")
+        if use != "SIGNAL" and direction != "INOUT":
+            raise BuildError(f"{cell}: supply {port} is an {direction.lower()} in the schematic; use an iopin")
+        table.append((port, direction, use))
     return table
 
 
@@ -75,6 +75,26 @@ def _deck(command: list, log: Path) -> tuple[int, str]:
     return run.returncode, run.stdout + run.stderr
 
 
+def drc_errors(run_dir: Path, layout: str, cell: str) -> tuple[Counter, list[str]]:
+    """Errors by rule in the DRC deck's merged result database, and the rule sets that it ran."""
+    import klayout.rdb as rdb
+
+    prefix = f"{layout}_{cell}_"
+    merged = run_dir / f"{prefix}full.lyrdb"
+    sets = sorted(path.stem.removeprefix(prefix) for path in run_dir.glob(f"{prefix}*.log"))
+    if not merged.is_file():
+        raise BuildError(f"the deck wrote no merged result database {merged.name}, so its errors can't be counted")
+    if not sets:
+        raise BuildError(f"the deck left no rule set log in {run_dir}")
+    database = rdb.ReportDatabase("")
+    try:
+        database.load(str(merged))
+    except RuntimeError as error:
+        raise BuildError(f"can't read {merged.name}: {error}") from None
+    errors = Counter(database.category_by_id(item.category_id()).name() for item in database.each_item())
+    return errors, sets
+
+
 def run_decks(cell: str, gds: Path, schematic: Path, folder: Path, tech) -> bool:
     """The kit's DRC and LVS decks, with their verdicts as they print them."""
     kit = tech.pdk_root / "libs.tech" / "klayout" / "tech"
@@ -85,10 +105,17 @@ def run_decks(cell: str, gds: Path, schematic: Path, folder: Path, tech) -> bool
     shutil.rmtree(drc_dir, ignore_errors=True)
     code, text = _deck([python, str(kit / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={cell}",
                         f"--run_dir={drc_dir}", "--no_density"], folder / "drc.log")
-    verdict = [l for l in text.splitlines() if re.search(r"Number of DRC errors|Violated rules|DRC Check", l)]
+    verdict = [l for l in text.splitlines() if re.search(r"Violated rules|DRC Check", l)]
     print("\n".join(f"drc: {l.strip()}" for l in verdict) or "drc: the deck printed no verdict")
-    counts = [int(m) for m in re.findall(r"Number of DRC errors for [\w ]+: (\d+)", text)]
-    drc_clean = code == 0 and bool(counts) and not any(counts)
+    try:
+        errors, sets = drc_errors(drc_dir, gds.stem, cell)
+    except BuildError as error:
+        print(f"drc: {error}")
+        drc_clean = False
+    else:
+        rules = ", ".join(f"{rule} {count}" for rule, count in sorted(errors.items()))
+        print(f"drc: {sum(errors.values())} errors over the rule sets {', '.join(sets)}" + (f" ({rules})" if rules else ""))
+        drc_clean = code == 0 and not errors
 
     # LVS
     lvs_dir = folder / "lvs"
@@ -297,7 +324,8 @@ def generate(cell: str, seed: int | None, root: Path) -> dict:
     # views
     from rutile.layout import write_gds
     gds = write_gds(plan, best.routes, rules, tech, root / "build" / "gds" / f"{cell}.gds")
-    lef = write_lef(gds, cell, port_table(template.netlist), root / "build" / "lef" / f"{cell}.lef", tech)
+    cells = parse(current_netlist(cell, root, path).read_text(), f"build/schem/{cell}.spice")
+    lef = write_lef(gds, cell, port_table(cells, cell), root / "build" / "lef" / f"{cell}.lef", tech)
 
     figures = {
         "cell": cell, "sites": plan.width // tech.row.site, "width_um": plan.width / 1000,

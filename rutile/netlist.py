@@ -11,6 +11,9 @@ from rutile.errors import RutileError
 # kit MOS models and their type
 MOS_MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
 
+# schematic pin directions in xschem's *.PININFO line
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -42,6 +45,7 @@ class Subckt:
     ports: list
     devices: dict = field(default_factory=dict)
     instances: dict = field(default_factory=dict)   # name -> (cell, [nets])
+    directions: dict = field(default_factory=dict)  # port -> I, O or B, from the schematic's pins
 
     @property
     def nets(self) -> set:
@@ -71,7 +75,7 @@ def _logical_lines(text: str):
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
-        if not line or line.startswith("*"):
+        if not line or (line.startswith("*") and not line.upper().startswith("*.PININFO")):
             continue
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
@@ -94,6 +98,14 @@ def parse(text: str, source: str = "netlist") -> dict:
             cells[current.name] = current
         elif head == ".ends":
             current = None
+        elif head == "*.pininfo":
+            if current is None:
+                raise NetlistError(f"{source}: *.PININFO outside a .subckt")
+            for word in words[1:]:
+                port, _, direction = word.rpartition(":")
+                if port not in current.ports or direction not in DIRECTIONS:
+                    raise NetlistError(f"{source}: {current.name}: can't read pin {word!r} in *.PININFO")
+                current.directions[port] = direction
         elif head.startswith("."):
             continue
         elif current is not None and head[0] in "xm":
@@ -138,3 +150,40 @@ def read_subckt(path: str | Path, name: str | None = None) -> Subckt:
     if name not in cells:
         raise NetlistError(f"{path}: no .subckt {name}")
     return cells[name]
+
+
+def driven_nets(cells: dict, name: str, stack: tuple = ()) -> set:
+    """Nets of a subcircuit that reach a drain or source, at its own level or inside its instances."""
+    if name in stack:
+        raise NetlistError(f"subcircuit {name} contains itself")
+    if name not in cells:
+        raise NetlistError(f"no .subckt {name}")
+    cell = cells[name]
+    driven = {net for device in cell.devices.values() for net in (device.d, device.s)}
+    for instance, (inner, pins) in cell.instances.items():
+        if inner not in cells:
+            raise NetlistError(f"{name}: {instance} calls {inner}, which has no .subckt in the netlist")
+        inner_ports = cells[inner].ports
+        if len(inner_ports) != len(pins):
+            raise NetlistError(f"{name}: {instance} has {len(pins)} pins, but .subckt {inner} has "
+                               f"{len(inner_ports)} ports")
+        inner_driven = driven_nets(cells, inner, stack + (name,))
+        driven |= {net for net, port in zip(pins, inner_ports) if port in inner_driven}
+    return driven
+
+
+def port_directions(cells: dict, name: str) -> dict:
+    """LEF direction of each port, from the schematic's pins, with every output driven inside the cell."""
+    cell = cells.get(name)
+    if cell is None:
+        raise NetlistError(f"no .subckt {name}")
+    missing = [port for port in cell.ports if port not in cell.directions]
+    if missing:
+        raise NetlistError(f"{name}: the schematic gives no direction for {', '.join(missing)} "
+                           "(no *.PININFO entry; use ipin, opin or iopin)")
+    driven = driven_nets(cells, name)
+    undriven = [port for port in cell.ports if cell.directions[port] == "O" and port not in driven]
+    if undriven:
+        raise NetlistError(f"{name}: {', '.join(undriven)} is an output in the schematic, but no drain or "
+                           "source reaches it, in the cell or in its subcircuits")
+    return {port: DIRECTIONS[cell.directions[port]] for port in cell.ports}

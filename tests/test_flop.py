@@ -143,6 +143,13 @@ def test_lef_pins_clear_of_metal2(flop):
         assert (pads & cover).is_empty()
 
 
+def test_fresh_lef_gives_q_as_an_output(flop):
+    *_, lef = flop
+    directions = {name: pin["DIRECTION"] for name, pin in lef["pins"].items()}
+    print(f"LEF directions {directions}")
+    assert directions == {"CLK": "INPUT", "D": "INPUT", "Q": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+
+
 def test_templates_match_their_writer():
     import subprocess
     import sys
