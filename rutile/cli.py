@@ -15,6 +15,17 @@ from typing import NamedTuple
 from rutile.errors import RutileError
 
 
+def seed_argument(text: str) -> int:
+    """A --seed value: a whole number of 0 or more."""
+    try:
+        value = int(text)
+    except ValueError:
+        value = None
+    if value is None or value < 0:
+        raise argparse.ArgumentTypeError(f"a seed is a whole number of 0 or more, not {text!r}")
+    return value
+
+
 def _schem(args, root):
     from rutile.schem import export
     for cell in args.cells:
@@ -170,13 +181,13 @@ def main(argv=None) -> int:
 
     place = commands.add_parser("place", help="place a template's devices")
     place.add_argument("template")
-    place.add_argument("--seed", type=int, default=None)
+    place.add_argument("--seed", type=seed_argument, default=None)
     place.set_defaults(run=_place)
 
     build = commands.add_parser("build", help="generate a cell and run the kit's DRC and LVS")
     build.add_argument("cells", nargs="+")
     build.add_argument("--no-decks", action="store_true", help="generate only")
-    build.add_argument("--seed", type=int, default=None)
+    build.add_argument("--seed", type=seed_argument, default=None)
     build.set_defaults(run=_build)
 
     char = commands.add_parser("char", help="characterise cells into build/lib/")

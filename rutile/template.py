@@ -98,6 +98,11 @@ class Template:
         return {name for name, spec in self.nets.items() if spec.critical or spec.copy is not None}
 
 
+def is_seed(value) -> bool:
+    """A seed is a whole number of 0 or more; the random generator takes -1 and True as 1."""
+    return isinstance(value, int) and not isinstance(value, bool) and value >= 0
+
+
 def _fail(path, message):
     raise TemplateError(f"{path}: {message}")
 
@@ -203,8 +208,8 @@ def read(path: str | Path, netlist: Subckt | str | Path | None = None) -> Templa
     if "device" not in data and "instance" not in data:
         _fail(path, "missing 'device' (a template needs devices or instances)")
     cell = data["cell"]
-    if not isinstance(data["seed"], int):
-        _fail(path, "seed must be a whole number")
+    if not is_seed(data["seed"]):
+        _fail(path, f"seed must be a whole number of 0 or more, not {data['seed']!r}")
 
     # schematic netlist
     if netlist is None:
@@ -256,8 +261,8 @@ def read(path: str | Path, netlist: Subckt | str | Path | None = None) -> Templa
             _fail(path, f"instance {name}: unknown key {', '.join(sorted(extra))}")
         if "seed" not in entry:
             _fail(path, f"instance {name} has no seed")
-        if not isinstance(entry["seed"], int) or isinstance(entry["seed"], bool):
-            _fail(path, f"instance {name}: seed must be a whole number")
+        if not is_seed(entry["seed"]):
+            _fail(path, f"instance {name}: seed must be a whole number of 0 or more, not {entry['seed']!r}")
         orientation = entry.get("orientation")
         if orientation not in ORIENTATIONS:
             _fail(path, f"instance {name}: orientation must be one of {', '.join(sorted(ORIENTATIONS))}, "

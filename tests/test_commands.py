@@ -183,3 +183,30 @@ def test_pool_not_clean_stays_code_one(pool, capsys):
     print("rut_dirty_1 is not clean in the decks: exit 1, as for a single cell")
     code, text = run(capsys, "build", "--no-decks", "rut_fast_1", "rut_dirty_1")
     assert code == 1 and "fake: rut_dirty_1 end" in text
+
+
+@pytest.mark.parametrize("command", ["build", "place"])
+@pytest.mark.parametrize("seed", ["-1", "true", "1.5"])
+def test_seed_option_that_is_not_a_whole_number_fails(copy, capsys, command, seed):
+    print(f"rutile {command} --seed {seed} must stop before anything is written")
+    target = "rut_gg_1" if command == "build" else "templates/rut_gg_1.toml"
+    with pytest.raises(SystemExit) as stop:
+        main([command, f"--seed={seed}", target])
+    err = capsys.readouterr().err
+    print(err)
+    assert stop.value.code == 2
+    assert "a seed is a whole number of 0 or more" in err
+    assert not (copy / "build").exists()
+
+
+@pytest.mark.parametrize("text", ["-1", "3-1", "1,x", "2.5"])
+def test_seed_list_of_make_seeds_rejects_bad_entries(text):
+    import argparse
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("seed_sweep", ROOT / "tools" / "seeds.py")
+    sweep = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(sweep)
+    assert sweep.seeds("0,5-7") == [0, 5, 6, 7]
+    with pytest.raises(argparse.ArgumentTypeError, match="whole numbers of 0 or more"):
+        sweep.seeds(text)

@@ -1,5 +1,6 @@
 """Template reader"""
 
+import shutil
 from pathlib import Path
 
 import pytest
@@ -105,3 +106,43 @@ def test_net_copy_must_be_a_count(tmp_path, copy):
     path = variant(tmp_path, 'name = "yb"\n', f'name = "yb"\ncopy = {copy}\n')
     with pytest.raises(TemplateError, match="net yb: copy must be a count of 1 or more"):
         read(path, NETLIST)
+
+
+@pytest.mark.parametrize("seed", ["-1", "true", "false", "1.5", '"3"'])
+def test_seed_that_is_not_a_whole_number_of_zero_or_more_fails(tmp_path, seed):
+    print(f"seed = {seed} must fail")
+    path = variant(tmp_path, "seed = 7", f"seed = {seed}")
+    with pytest.raises(TemplateError, match="seed must be a whole number of 0 or more"):
+        read(path, NETLIST)
+
+
+def test_seed_zero_is_kept(tmp_path):
+    template = read(variant(tmp_path, "seed = 7", "seed = 0"), NETLIST)
+    assert template.seed == 0 and template.seed is not False
+
+
+FLOP_TOP = """.subckt rut_tmrdff_1 CLK D Q VDD VSS
+x1 CLK D z1 VDD VSS rut_tmrdff_copy
+x2 CLK D z2 VDD VSS rut_tmrdff_copy
+x3 CLK D z3 VDD VSS rut_tmrdff_copy
+x4 z3 z2 z1 Q VDD VSS rut_maj3_1
+.ends
+"""
+
+
+@pytest.mark.parametrize("seed", ["-1", "true"])
+def test_instance_seed_that_is_not_a_whole_number_fails(tmp_path, seed):
+    print(f"an instance with seed = {seed} must fail")
+    text = (ROOT / "templates" / "rut_tmrdff_1.toml").read_text()
+    old = 'name = "x2"\ntemplate = "rut_tmrdff_copy"\nseed = 1\n'
+    assert old in text
+    shutil.copytree(ROOT / "templates", tmp_path / "templates")
+    path = tmp_path / "templates" / "rut_tmrdff_1.toml"
+    path.write_text(text.replace(old, old.replace("seed = 1", f"seed = {seed}"), 1))
+    with pytest.raises(TemplateError, match="instance x2: seed must be a whole number of 0 or more"):
+        read(path, parse(FLOP_TOP)["rut_tmrdff_1"])
+
+
+def test_flop_top_reads_with_its_seeds():
+    template = read(ROOT / "templates" / "rut_tmrdff_1.toml", parse(FLOP_TOP)["rut_tmrdff_1"])
+    assert [spec.seed for spec in template.instances] == [1, 1, 1, 7]

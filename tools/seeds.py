@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import shutil
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -14,8 +15,10 @@ def seeds(text: str) -> list[int]:
     """Seeds as a list of numbers and ranges: 1-24 or 3,7,11."""
     found = []
     for part in text.split(","):
-        first, _, last = part.partition("-")
-        found += range(int(first), int(last or first) + 1)
+        match = re.fullmatch(r"(\d+)(?:-(\d+))?", part.strip())
+        if not match or int(match.group(2) or match.group(1)) < int(match.group(1)):
+            raise argparse.ArgumentTypeError(f"seeds are whole numbers of 0 or more and rising ranges, not {part!r}")
+        found += range(int(match.group(1)), int(match.group(2) or match.group(1)) + 1)
     return found
 
 
@@ -37,14 +40,14 @@ def one(cell: str, seed: int, root: Path, folder: Path) -> tuple:
 def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(description="build a template for a list of seeds, without the kit decks")
     parser.add_argument("cell")
-    parser.add_argument("--seeds", default="1-24", help="numbers and ranges (default 1-24)")
+    parser.add_argument("--seeds", type=seeds, default="1-24", help="numbers and ranges (default 1-24)")
     args = parser.parse_args(argv)
 
     from rutile.project import project_root
     from rutile.schem import export
     root = project_root()
     export(args.cell, root)
-    chosen = seeds(args.seeds)
+    chosen = args.seeds
     print(f"seeds: {args.cell}, {len(chosen)} seeds", flush=True)
 
     # one process a seed, as many at once as there are cores
