@@ -5,6 +5,7 @@ from __future__ import annotations
 import argparse
 import io
 import os
+import re
 import sys
 import traceback
 from concurrent.futures import ProcessPoolExecutor
@@ -13,6 +14,14 @@ from pathlib import Path
 from typing import NamedTuple
 
 from rutile.errors import RutileError
+
+
+def cell_name(text: str) -> str:
+    """A cell name: letters, digits and underscores, never a path."""
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", text):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a cell name; give the name alone (rut_maj3_1), "
+                                         "without a folder or an extension")
+    return text
 
 
 def seed_argument(text: str) -> int:
@@ -176,7 +185,7 @@ def main(argv=None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
 
     schem = commands.add_parser("schem", help="export a schematic to build/schem/CELL.spice")
-    schem.add_argument("cells", nargs="+")
+    schem.add_argument("cells", nargs="+", type=cell_name)
     schem.set_defaults(run=_schem)
 
     place = commands.add_parser("place", help="place a template's devices")
@@ -185,29 +194,30 @@ def main(argv=None) -> int:
     place.set_defaults(run=_place)
 
     build = commands.add_parser("build", help="generate a cell and run the kit's DRC and LVS")
-    build.add_argument("cells", nargs="+")
+    build.add_argument("cells", nargs="+", type=cell_name)
     build.add_argument("--no-decks", action="store_true", help="generate only")
     build.add_argument("--seed", type=seed_argument, default=None)
     build.set_defaults(run=_build)
 
     char = commands.add_parser("char", help="characterise cells into build/lib/")
-    char.add_argument("cells", nargs="+")
+    char.add_argument("cells", nargs="+", type=cell_name)
     char.add_argument("--corner", default="typ,slow", help="corners by name or first word (default typ,slow)")
     char.set_defaults(run=_char)
 
     verilog = commands.add_parser("verilog", help="write Verilog models from the committed typ Liberty")
-    verilog.add_argument("cells", nargs="*", help="cells to write (default: every cell of the Liberty file)")
+    verilog.add_argument("cells", nargs="*", type=cell_name,
+                         help="cells to write (default: every cell of the Liberty file)")
     verilog.add_argument("--liberty", type=Path, default=None, help="Liberty file (default: lib/rutile_typ_*.lib)")
     verilog.set_defaults(run=_verilog)
 
     spacing = commands.add_parser("spacing", help="least distance between critical nodes of different copies")
-    spacing.add_argument("cells", nargs="+")
+    spacing.add_argument("cells", nargs="+", type=cell_name)
     spacing.add_argument("--limit", type=float, default=None,
                          help="least spacing in um (default: the specification row of the cell, if any)")
     spacing.set_defaults(run=_spacing)
 
     datasheet = commands.add_parser("datasheet", help="write doc/datasheets/CELL.md from the committed Liberty")
-    datasheet.add_argument("cells", nargs="+")
+    datasheet.add_argument("cells", nargs="+", type=cell_name)
     datasheet.add_argument("--check", action="store_true", help="compare with the committed pages, write nothing")
     datasheet.set_defaults(run=_datasheet)
 

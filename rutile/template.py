@@ -191,7 +191,16 @@ def schematic_of(path: str | Path) -> str:
 
 
 def cell_of(path: str | Path) -> str:
-    return _key(path, "cell")
+    """The cell that a template draws, which must match its file name."""
+    cell = _key(path, "cell")
+    _check_name(Path(path), cell)
+    return cell
+
+
+def _check_name(path: Path, cell) -> None:
+    if cell != path.stem:
+        _fail(path, f"the template names the cell {cell!r}, but its file is named for {path.stem}; "
+                    f"rename one so that both are {path.stem} or both are {cell}")
 
 
 def read(path: str | Path, netlist: Subckt | str | Path | None = None) -> Template:
@@ -208,6 +217,7 @@ def read(path: str | Path, netlist: Subckt | str | Path | None = None) -> Templa
     if "device" not in data and "instance" not in data:
         _fail(path, "missing 'device' (a template needs devices or instances)")
     cell = data["cell"]
+    _check_name(path, cell)
     if not is_seed(data["seed"]):
         _fail(path, f"seed must be a whole number of 0 or more, not {data['seed']!r}")
 
@@ -353,8 +363,16 @@ def read(path: str | Path, netlist: Subckt | str | Path | None = None) -> Templa
         net = entry.get("net")
         if net not in netlist.ports:
             _fail(path, f"pin {net!r} is not a port of {cell}")
+        if net in {pin.net for pin in pins}:
+            _fail(path, f"port {net} has two [[pin]] entries")
         pins.append(PinSpec(net, _fraction(path, f"pin {net} x", entry.get("x")),
                             _fraction(path, f"pin {net} y", entry.get("y"))))
+
+    pinless = [port for port in netlist.ports if netlist.directions.get(port) == "I"
+               and port not in {pin.net for pin in pins}]
+    if pinless:
+        _fail(path, f"the template has no [[pin]] for the input {', '.join(pinless)}, "
+                    "so the port has no place for its access pad")
 
     net_specs = {}
     for entry in data.get("net", []):
@@ -383,7 +401,10 @@ def read(path: str | Path, netlist: Subckt | str | Path | None = None) -> Templa
         if len(points) < 2:
             _fail(path, f"path {number}: needs two points or more")
         points = [(_fraction(path, f"path {number}", p[0]), _fraction(path, f"path {number}", p[1])) for p in points]
-        paths.append(PathSpec(net, layer, points, entry.get("from"), entry.get("to"), entry.get("width")))
+        ends = [entry.get("from"), entry.get("to")]
+        if "pin" in ends and net not in {pin.net for pin in pins}:
+            _fail(path, f"path {number} ends on the pin of port {net}, but the template has no [[pin]] for {net}")
+        paths.append(PathSpec(net, layer, points, *ends, entry.get("width")))
 
     return Template(path=path, cell=cell, schematic=data["schematic"], seed=data["seed"],
                     genetic=_counts(path, data.get("genetic", {}), "genetic"),

@@ -210,3 +210,16 @@ def test_seed_list_of_make_seeds_rejects_bad_entries(text):
     assert sweep.seeds("0,5-7") == [0, 5, 6, 7]
     with pytest.raises(argparse.ArgumentTypeError, match="whole numbers of 0 or more"):
         sweep.seeds(text)
+
+
+@pytest.mark.parametrize("command", ["schem", "build", "char", "spacing", "datasheet", "verilog"])
+@pytest.mark.parametrize("name", ["../templates/rut_maj3_1", "../xschem/rut_maj3_1", "rut_maj3_1.toml", "/tmp/x"])
+def test_cell_name_that_holds_a_path_stops_before_writing(copy, capsys, command, name):
+    print(f"rutile {command} {name} must stop before anything is written")
+    with pytest.raises(SystemExit) as stop:
+        main([command, name])
+    err = capsys.readouterr().err
+    print(err)
+    assert stop.value.code == 2
+    assert "is not a cell name" in err
+    assert not (copy / "build").exists() and not (copy.parent / "build").exists()

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from rutile.netlist import parse
-from rutile.template import TemplateError, read
+from rutile.template import TemplateError, cell_of, read
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "templates" / "rut_maj3_1.toml"
@@ -146,3 +146,41 @@ def test_instance_seed_that_is_not_a_whole_number_fails(tmp_path, seed):
 def test_flop_top_reads_with_its_seeds():
     template = read(ROOT / "templates" / "rut_tmrdff_1.toml", parse(FLOP_TOP)["rut_tmrdff_1"])
     assert [spec.seed for spec in template.instances] == [1, 1, 1, 7]
+
+
+PIN_C = '[[pin]]\nnet = "C"\nx = 0.39844\ny = 0.46296\n\n'
+
+
+def test_path_to_a_missing_pin_names_the_port(tmp_path):
+    print("a path ending on the pin of a port without [[pin]] must name the port")
+    path = variant(tmp_path, PIN_C, "")
+    with pytest.raises(TemplateError, match=r"ends on the pin of port C, but the template has no \[\[pin\]\] for C"):
+        read(path, NETLIST)
+
+
+def test_input_without_pin_names_the_port(tmp_path):
+    print("an input port without [[pin]] must be named")
+    text = TEMPLATE.read_text().replace(PIN_C, "")
+    blocks = text.split("[[path]]")
+    text = "[[path]]".join(block for block in blocks if not ('net = "C"' in block and 'to = "pin"' in block))
+    path = tmp_path / "rut_maj3_1.toml"
+    path.write_text(text)
+    source = (ROOT / "tests" / "cases" / "rut_maj3_1.spice").read_text()
+    netlist = parse(source.replace(".subckt rut_maj3_1 A B C Y VDD VSS\n",
+                                   ".subckt rut_maj3_1 A B C Y VDD VSS\n*.PININFO A:I B:I C:I Y:O VDD:B VSS:B\n"))
+    with pytest.raises(TemplateError, match=r"no \[\[pin\]\] for the input C"):
+        read(path, netlist["rut_maj3_1"])
+
+
+def test_second_pin_of_a_port_fails(tmp_path):
+    path = variant(tmp_path, PIN_C, PIN_C + PIN_C)
+    with pytest.raises(TemplateError, match=r"port C has two \[\[pin\]\] entries"):
+        read(path, NETLIST)
+
+
+def test_cell_that_differs_from_the_file_name_names_both(tmp_path):
+    path = variant(tmp_path, 'cell = "rut_maj3_1"', 'cell = "rut_maj3_9"')
+    with pytest.raises(TemplateError, match="names the cell 'rut_maj3_9', but its file is named for rut_maj3_1"):
+        read(path, NETLIST)
+    with pytest.raises(TemplateError, match="rut_maj3_9"):
+        cell_of(path)

@@ -16,6 +16,8 @@ class RouteError(RutileError):
 def _terminal_key(plan: Plan, net: str, name: str | None, point, layer: str) -> str:
     if name is not None:
         key = plan.by_name.get(name) or plan.by_name.get(f"{name}.g") or (f"pin.{net}" if name == "pin" else None)
+        if name == "pin" and (key is None or key not in plan.terminals):
+            raise RouteError(f"path of {net}: port {net} has no [[pin]] in the template, so the path can't end on it")
         if key is None or key not in plan.terminals:
             raise RouteError(f"path of {net}: no terminal {name} in the placed cell")
         if plan.terminals[key].net != net:
