@@ -1,7 +1,10 @@
 # rutile library
 
 PYTHON ?= python3
-CORES ?= $(shell nproc)
+# Cores for every pool: pytest, cell builds, characterisation, make seeds and sign-off.
+# The default is every core in the affinity mask that make runs with.
+CORES ?= $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
+export RUTILE_CORES = $(CORES)
 CELLS = rut_maj3_1 rut_gg_1 rut_filt_1
 
 # drawn and signed off in layout, not characterised yet
@@ -24,9 +27,10 @@ library: $(INSTALLED)
 	$(RUTILE) verilog
 
 # Cells are generated without the kit decks because sign-off runs DRC and LVS once.
+# Each pytest worker's own pools get one core, so that the workers together stay within CORES.
 # Sign-off runs the separation fault's command on a clean copy without its build, so the case is built here.
 check: $(INSTALLED)
-	$(STAGE) pytest -- $(PYTEST) -n auto -p no:cacheprovider
+	$(STAGE) pytest -- env RUTILE_CORES=1 $(PYTEST) -n $(CORES) -p no:cacheprovider
 	$(STAGE) schem -- $(RUTILE) schem $(CELLS) $(DRAWN)
 	$(STAGE) cells -- $(RUTILE) build --no-decks $(CELLS) $(DRAWN)
 	$(STAGE) cases -- $(VENV)/bin/python tools/case.py separation build --no-decks rut_sep_test

@@ -14,6 +14,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from rutile.errors import RutileError
+from rutile.project import cores, project_root
 
 
 def cell_name(text: str) -> str:
@@ -83,7 +84,7 @@ def build_cells(cells: list[str], root: Path, build, decks: bool = True, seed: i
 
     # run a worker a cell
     outcomes = []
-    with ProcessPoolExecutor(max_workers=min(len(cells), os.cpu_count() or 1)) as pool:
+    with ProcessPoolExecutor(max_workers=min(len(cells), cores())) as pool:
         futures = [pool.submit(build_one, build, cell, root, decks, seed) for cell in cells]
         for cell, future in zip(cells, futures):
             try:
@@ -222,8 +223,6 @@ def main(argv=None) -> int:
     datasheet.set_defaults(run=_datasheet)
 
     args = parser.parse_args(argv)
-    from rutile.project import project_root
-
     try:
         return args.run(args, project_root()) or 0
     except RutileError as error:

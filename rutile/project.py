@@ -1,12 +1,16 @@
-"""Project root"""
+"""Project root and core count"""
 
 from __future__ import annotations
 
+import os
 from pathlib import Path
 
 from rutile.errors import RutileError
 
 MARKERS = ("templates", "xschem")
+
+# the one setting that bounds every pool
+CORES_VARIABLE = "RUTILE_CORES"
 
 
 class ProjectError(RutileError):
@@ -21,3 +25,14 @@ def project_root(start: Path | None = None) -> Path:
         raise ProjectError(f"{folder} is not a rutile project: it has no {' and no '.join(m + '/' for m in missing)} "
                            "(run rutile from the project's root folder)")
     return folder
+
+
+def cores() -> int:
+    """Cores that a pool may use: every core in the affinity mask, or fewer when RUTILE_CORES says so."""
+    allowed = len(os.sched_getaffinity(0))
+    text = os.environ.get(CORES_VARIABLE, "").strip()
+    if not text:
+        return allowed
+    if not text.isdigit() or int(text) < 1:
+        raise ProjectError(f"{CORES_VARIABLE}={text!r} is not a count of 1 or more")
+    return min(int(text), allowed)

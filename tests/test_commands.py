@@ -143,8 +143,9 @@ def fake_build(cell, root, decks=True, seed=None):
 
 @pytest.fixture
 def pool(copy, monkeypatch):
-    """The project copy, with the fake build in place of the real one."""
+    """The project copy, with the fake build in place of the real one, and two cores for the pool."""
     monkeypatch.setattr("rutile.build.build", fake_build)
+    monkeypatch.setenv("RUTILE_CORES", "2")
     return copy
 
 
@@ -223,3 +224,51 @@ def test_cell_name_that_holds_a_path_stops_before_writing(copy, capsys, command,
     assert stop.value.code == 2
     assert "is not a cell name" in err
     assert not (copy / "build").exists() and not (copy.parent / "build").exists()
+
+
+def test_cores_default_to_the_affinity_mask(monkeypatch):
+    from rutile.project import cores
+
+    monkeypatch.delenv("RUTILE_CORES", raising=False)
+    assert cores() == len(os.sched_getaffinity(0))
+
+
+@pytest.mark.parametrize("text, wanted", [("1", 1), ("999", None)])
+def test_cores_setting_bounds_the_pools(monkeypatch, text, wanted):
+    from rutile.char.runs import workers
+    from rutile.project import cores
+
+    monkeypatch.setenv("RUTILE_CORES", text)
+    allowed = len(os.sched_getaffinity(0))
+    assert cores() == (wanted or allowed) and workers() == cores()
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "two", "1.5"])
+def test_cores_setting_that_is_not_a_count_fails(monkeypatch, text):
+    from rutile.project import ProjectError, cores
+
+    monkeypatch.setenv("RUTILE_CORES", text)
+    with pytest.raises(ProjectError, match="is not a count of 1 or more"):
+        cores()
+
+
+def test_build_pool_takes_the_cores_setting(copy, capsys, monkeypatch):
+    import rutile.cli as cli
+
+    sizes, real = [], cli.ProcessPoolExecutor
+
+    class Pool:
+        def __init__(self, max_workers):
+            sizes.append(max_workers)
+            self.inner = real(max_workers=max_workers)
+
+        def __enter__(self):
+            return self.inner.__enter__()
+
+        def __exit__(self, *args):
+            return self.inner.__exit__(*args)
+
+    monkeypatch.setenv("RUTILE_CORES", "1")
+    monkeypatch.setattr(cli, "ProcessPoolExecutor", Pool)
+    assert cli.build_cells(["a", "b", "c"], copy, fake_build, decks=False) == 0
+    assert sizes == [1]

@@ -43,7 +43,7 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--seeds", type=seeds, default="1-24", help="numbers and ranges (default 1-24)")
     args = parser.parse_args(argv)
 
-    from rutile.project import project_root
+    from rutile.project import cores, project_root
     from rutile.schem import export
     root = project_root()
     export(args.cell, root)
@@ -52,7 +52,7 @@ def main(argv: list[str]) -> int:
 
     # one process a seed, as many at once as there are cores
     base = root / "build" / "seeds" / args.cell
-    with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+    with ProcessPoolExecutor(max_workers=min(len(chosen), cores())) as pool:
         rows = list(pool.map(one, [args.cell] * len(chosen), chosen, [root] * len(chosen),
                              [base / f"seed{seed}" for seed in chosen]))
     print("| seed | sites | router violations | opens | rules |")

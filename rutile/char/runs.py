@@ -15,6 +15,7 @@ from pathlib import Path
 
 from rutile.char.decks import KIT
 from rutile.errors import RutileError
+from rutile.project import cores
 
 # A run that hangs is killed and fails; no run of a cell table comes near this.
 HANG_S = 1800
@@ -38,10 +39,7 @@ class Run:
 
 
 def workers() -> int:
-    try:
-        return max(1, len(os.sched_getaffinity(0)))
-    except AttributeError:
-        return max(1, os.cpu_count() or 1)
+    return cores()
 
 
 def environment(pdk_root: Path) -> dict:

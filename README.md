@@ -30,16 +30,22 @@ The widths are those of `rutile build rut_tmrdff_1` and the kit's LEF. The kit f
 
 ## Tools
 
-| tool | used for |
-| --- | --- |
-| Python 3.11 | the generator and its tests |
-| xschem | schematic export |
-| KLayout | GDS writing and the kit's DRC and LVS decks |
-| Magic, Netgen | extraction and LVS in sign-off |
-| ngspice | characterisation |
-| Icarus Verilog | the model tests |
-| IHP SG13G2 PDK | installed as $PDK_ROOT/ihp-sg13g2 |
-| `signoff` | the sign-off command |
+Every tool below must be on PATH, and the kit must be installed as $PDK_ROOT/ihp-sg13g2. On a fresh machine of the kind that CI runs on, all of them come with the machine image (the tools in /usr/local/bin, the kit in /opt/pdk), and `make library` adds only the Python packages of pyproject.toml, from PyPI, to .venv. .ci/run prints each version before it starts. The versions in the table are those that .ci/run printed on this machine in the CI run of the pin direction change.
+
+| tool | version in CI | used for |
+| --- | --- | --- |
+| Python | 3.11.7 | the generator and its tests (`python3` or `python3.11`, which must be 3.11) |
+| xschem | 3.4.7 | schematic export |
+| KLayout | 0.30.8, and the klayout module 0.30.12 in .venv | GDS writing and the kit's DRC and LVS decks |
+| Magic | 8.3.629 | extraction in sign-off |
+| Netgen | 1.5.321 | LVS in sign-off |
+| ngspice | 45 | characterisation and the benches |
+| Icarus Verilog | 13.0 | the model tests |
+| Yosys | 0.69 | the routed block (not built yet) |
+| OpenROAD | 26Q2 | the routed block (not built yet) |
+| OpenSTA (`sta`) | 3.1.0 | the routed block (not built yet) |
+| `signoff` | 1.6c | the sign-off command |
+| IHP SG13G2 PDK | the kit's CHANGELOG opens with "[Unreleased] - 2024-10-14" | $PDK_ROOT/ihp-sg13g2 |
 
 ## Building the library
 
@@ -73,9 +79,13 @@ It creates the virtual environment .venv, installs the package with its test ext
 make check
 ```
 
-It runs the unit and model tests, exports every schematic, regenerates every cell, builds the separation case of tests/cases/separation (see doc/spacing.md), characterises all but rut_tmrdff_1, writes the Verilog models from the committed Liberty, checks that every committed datasheet is current and then runs the project's sign-off, `signoff run signoff/rutile.toml`. Sign-off runs the filter bench, benches/filter.py, for the specification's filter rows, and `rutile spacing rut_tmrdff_1` for the spacing row. Sign-off runs on every core that `nproc` reports, and you can set fewer with `make check CORES=4`. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
+It runs the unit and model tests, exports every schematic, regenerates every cell, builds the separation case of tests/cases/separation (see doc/spacing.md), characterises all but rut_tmrdff_1, writes the Verilog models from the committed Liberty, checks that every committed datasheet is current and then runs the project's sign-off, `signoff run signoff/rutile.toml`. Sign-off runs the filter bench, benches/filter.py, for the specification's filter rows, and `rutile spacing rut_tmrdff_1` for the spacing row. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are not met yet are listed in signoff/pending. A run in which everything that failed is on that list ends with SIGNOFF OPEN. That lets `make check` pass, but the library is not signed off until the verdict is SIGNOFF PASS.
+
+### Cores
+
+One setting bounds every pool: the tests, the cell builds, characterisation, `make seeds` and sign-off. By default it is every core that the process may use (its affinity mask, as `taskset` sets it). Set fewer on the make line, for example `make check CORES=4` or `make library CORES=2`. Make passes it to rutile as the environment variable RUTILE_CORES, which you can also set yourself when you run rutile by hand. During the tests each pytest worker gets one core for its own pools, so that the workers together stay within the setting.
 
 ## Working on a cell
 
