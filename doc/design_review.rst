@@ -179,3 +179,31 @@ The review of the flip-flop's layout plan found five more cases. The generator's
      - A mutated candidate's separation is computed again only for the net pairs that hold a changed net, against the nets whose shapes come near it. ``rutile build`` generates cells in a worker pool, one process a cell, and sign-off runs with ``-j`` set to the machine's cores.
      - the per-stage table printed by .ci/run and the candidate count and CPU time in each cell's report. The stage timer (tools/stage.py) was run on an 8-core machine on the three library cells, first on a clone of the commit before the pool and then with the pool. The cells stage took 12.5 s wall and 12.8 CPU-s one cell after another, and 4.5 s wall and 12.3 CPU-s in the pool. Sign-off took 32.3 s wall and 113.5 CPU-s without ``-j`` and 29.9 s wall and 100.3 CPU-s with ``-j 8``. In a timing script on rut_vote3_test, a whole-cell separation pass took 3.5 ms and one net's pairs 0.8 ms on average.
      - covered
+
+Flip-flop in a block, third round
+---------------------------------
+
+A block built outside the project with rut_tmrdff_1, and a reading of the tree as a new user reads it, found the cases below. G1 is the review's own name. The seed survivor is a miss of the router that the review found in a seed sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - G1
+     - The LEF of rut_tmrdff_1 declared Q an input, because the build took directions from the top level's transistors and the flop's top level holds only subcircuits. The block's floorplan then removed every flop as dead logic.
+     - high
+     - Directions come from the schematic's pins (xschem's ``*.PININFO`` line). The build stops when a port has no direction, when a supply is not an inout, and when an output reaches no drain or source in the cell or in any subcircuit it nests.
+     - tests/test_directions.py: every committed LEF and Liberty against the schematic's ipin, opin and iopin, a cell whose output is driven only two subcircuits down, an output that nothing drives, a port without a direction, a garbled pin entry and an instance of a missing subcircuit. tests/test_flop.py: a fresh build of rut_tmrdff_1 gives Q as an output. The routed block is still to come.
+     - generator covered, block open
+   * - seed 122
+     - Of rut_maj3_1's seeds 101 to 124, seed 122 places the cell in 9 sites instead of 8 and its router leaves one M1.b violation. The kit's DRC deck confirms it (one M1.b in the merged result database, LVS passes).
+     - medium
+     - None yet. The committed template uses seed 7, which is clean. The miss is the router's and is run again after every router change.
+     - ``make seeds CELL=rut_maj3_1 SEEDS=101-124`` on this change gave 23 clean seeds of 24, and ``rutile build --seed 122 rut_maj3_1`` with the decks in that seed's project copy reported 1 error (M1.b 1) over the rule sets main and sg13g2_maximal
+     - open, a listed miss of the router

@@ -6,13 +6,13 @@ A template, templates/CELL.toml, tells the generator how a designer would lay th
 
 | section | holds |
 | --- | --- |
-| `cell`, `schematic`, `seed` | the cell name, its xschem schematic and the seed of every random choice |
+| `cell`, `schematic`, `seed` | the cell name, which must match the file name, its xschem schematic, and the seed of every random choice (a whole number of 0 or more) |
 | `[genetic]` | `population` and `generations` of the module search |
 | `[routing]` | `population` and `generations` of the routing search |
 | `[[device]]` | a schematic transistor by name, with `fingers` (list of counts, default `[1]`), `flip` (list, default `[false, true]`), `anchor` (`channel` or `rail`, default `channel`) and `split` (default `false`); a template of instances alone needs none |
 | `[tree]` | for each node, `above` and `right`; the root is the node no other names |
 | `[[group]]` | `kind` (`matching` or `symmetry`) and `devices`, which then take the same module |
-| `[[pin]]` | `net`, `x`, `y`: where an input's Metal1 pad should sit, as fractions of the cell |
+| `[[pin]]` | `net`, `x`, `y`: where an input's Metal1 pad should sit, as fractions of the cell. Every input port needs one, and a port takes one at most |
 | `[[net]]` | `name`, `class` (`sensitive`, `immune`, `generating`), `critical = true` for a storage node, or the `copy` it belongs to |
 | `[[path]]` | `net`, `layer` (`Metal1`, `GatPoly` or `Metal2`), `from`, `to` and `points`, in fractions of the cell, and an optional `width` in um |
 | `[[instance]]` | a nested template: `name` as in the schematic, `template`, `seed`, `orientation` (`R0` or `MY`) and an optional `copy` |
@@ -69,6 +69,8 @@ Before it routes, the parent counts the nets that run over each instance in Meta
 ## Pins in LEF
 
 Each signal port has one access pad, which is the PIN in LEF and the Metal1 pin shape in GDS. A port whose Metal1 is one piece with no Metal2 over it, as in every cell without Metal2, is its own access pad. A port whose Metal1 lies in several pieces takes the piece at its `[[pin]]`, and the other pieces go under OBS with every Metal2 shape. When Metal2 crosses that piece, only the pad at the `[[pin]]` is the access pad and the rest of the piece goes under OBS, and the build stops if Metal2 lies over that pad too. The router counts Metal2 over any `[[pin]]` pad as a violation.
+
+A pin's direction in LEF is the one that the schematic gives it: an ipin is an INPUT, an opin an OUTPUT and an iopin an INOUT, with VDD and VSS as the POWER and GROUND inouts. The build stops when a port has no direction, and when an output reaches no drain or source in the cell or in any template it nests.
 
 ## The flip-flop
 
