@@ -153,7 +153,7 @@ def write_lef(gds_path, cell, ports, out_path, tech=None) -> Path:
     pads = _nets_on(layout, top, tech.layer("metal1_pin"), "Metal1 pin")
     for name, _, _ in port_list:
         if name not in metal["metal1"] or metal["metal1"][name].is_empty():
-            _fail(f"port {name} of {cell} has no Metal1 shape")
+            _fail(f"port {name} of {cell} has no Metal1 shape; give it a [[pin]] in the template, or a Metal1 path")
         if name not in pads or pads[name].is_empty():
             _fail(f"port {name} of {cell} has no Metal1 pin shape")
     wiring = db.Region()

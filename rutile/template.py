@@ -368,12 +368,6 @@ def read(path: str | Path, netlist: Subckt | str | Path | None = None) -> Templa
         pins.append(PinSpec(net, _fraction(path, f"pin {net} x", entry.get("x")),
                             _fraction(path, f"pin {net} y", entry.get("y"))))
 
-    pinless = [port for port in netlist.ports if netlist.directions.get(port) == "I"
-               and port not in {pin.net for pin in pins}]
-    if pinless:
-        _fail(path, f"the template has no [[pin]] for the input {', '.join(pinless)}, "
-                    "so the port has no place for its access pad")
-
     net_specs = {}
     for entry in data.get("net", []):
         name = entry.get("name")

@@ -86,7 +86,7 @@ def test_split_columns_pass_the_kit_decks(tmp_path, capsys):
     code = build(CELL, project(tmp_path))
     printed = capsys.readouterr().out
     print(printed)
-    assert code == 0 and "Number of DRC errors for maximum rule set: 0" in printed and "PASS" in printed
+    assert code == 0 and "drc: 0 errors over the rule sets main, sg13g2_maximal" in printed and "PASS" in printed
 
 
 def test_columns_without_setback_touch_the_walls(tmp_path):

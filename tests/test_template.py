@@ -158,20 +158,6 @@ def test_path_to_a_missing_pin_names_the_port(tmp_path):
         read(path, NETLIST)
 
 
-def test_input_without_pin_names_the_port(tmp_path):
-    print("an input port without [[pin]] must be named")
-    text = TEMPLATE.read_text().replace(PIN_C, "")
-    blocks = text.split("[[path]]")
-    text = "[[path]]".join(block for block in blocks if not ('net = "C"' in block and 'to = "pin"' in block))
-    path = tmp_path / "rut_maj3_1.toml"
-    path.write_text(text)
-    source = (ROOT / "tests" / "cases" / "rut_maj3_1.spice").read_text()
-    netlist = parse(source.replace(".subckt rut_maj3_1 A B C Y VDD VSS\n",
-                                   ".subckt rut_maj3_1 A B C Y VDD VSS\n*.PININFO A:I B:I C:I Y:O VDD:B VSS:B\n"))
-    with pytest.raises(TemplateError, match=r"no \[\[pin\]\] for the input C"):
-        read(path, netlist["rut_maj3_1"])
-
-
 def test_second_pin_of_a_port_fails(tmp_path):
     path = variant(tmp_path, PIN_C, PIN_C + PIN_C)
     with pytest.raises(TemplateError, match=r"port C has two \[\[pin\]\] entries"):
