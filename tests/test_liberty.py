@@ -8,7 +8,7 @@ import pytest
 from rutile.cells import Cell
 from rutile.char.characterise import THRESHOLDS, Arc, PinCap, Result
 from rutile.char.decks import Corner
-from rutile.char.liberty import number, write_library
+from rutile.char.liberty import head_text, header_difference, join_library, number, read_groups, write_library
 from rutile.char.logic import Function, states
 from rutile.libread import LibertyError, read_library
 
@@ -22,8 +22,8 @@ def grid(base):
     return np.array([[(base + i + j / 10) * 1e-9 for j in range(7)] for i in range(7)])
 
 
-def result():
-    cell = Cell("rut_test_1", "test cell", 1, {"Y": Function("!(A&B)")})
+def result(name="rut_test_1"):
+    cell = Cell(name, "test cell", 1, {"Y": Function("!(A&B)")})
     arcs = [Arc(pin, "Y", "negative_unate", grid(10 * n + 1), grid(10 * n + 2), grid(10 * n + 3), grid(10 * n + 4),
                 grid(10 * n + 5) * 1e-3, grid(10 * n + 6) * 1e-3) for n, pin in enumerate(["A", "B"])]
     caps = {"A": PinCap([2e-15, 2.2e-15], [1.8e-15, 2.0e-15]), "B": PinCap([3e-15], [3e-15])}
@@ -79,3 +79,58 @@ def test_missing_and_garbled_liberty_fail(tmp_path):
     path.write_text("library (x) { cell (y) { area : 1; pin (A) { direction : input; }\n")
     with pytest.raises(LibertyError, match="garbled"):
         read_library(path)
+
+
+def two_cells(tmp_path):
+    return write_library(tmp_path / "two.lib", "rutile_test", CORNER, THRESHOLDS, SLEWS, LOADS,
+                         [result("rut_one_1"), result("rut_two_1")], "tests")
+
+
+def test_groups_join_back_to_the_file(tmp_path):
+    print("cut a written library into header and groups, and join them again")
+    path = two_cells(tmp_path)
+    groups = read_groups(path)
+    assert list(groups.cells) == ["rut_one_1", "rut_two_1"]
+    assert groups.head == head_text("rutile_test", CORNER, THRESHOLDS, SLEWS, LOADS, "tests")
+    first = groups.cells["rut_one_1"]
+    assert first.startswith("  cell (rut_one_1) {\n") and first.endswith("\n  }\n")
+    assert join_library(groups.head, groups.cells) == path.read_text()
+
+
+EDITS = {
+    "group closed on a shared line": ("  }\n  cell (rut_two_1) {", "  } cell (rut_two_1) {",
+                                      r"cell groups found \(rut_one_1\) are not the parser's"),
+    "comment between groups": ("  }\n  cell (rut_two_1) {", "  }\n  /* note */\n  cell (rut_two_1) {",
+                               "line [0-9]+ is neither a cell group"),
+    "attribute after the groups": ("  }\n}\n", "  }\n  default_fanout_load : 1;\n}\n", "neither a cell group"),
+    "cell twice": ("cell (rut_two_1)", "cell (rut_one_1)", "rut_one_1 appears twice"),
+    "group after the library": ("  }\n}\n", "  }\n}\ncell (x) { }\n", "garbled"),
+    "comment after the library": ("  }\n}\n", "  }\n}\n/* note */\n", "text after the library's closing brace"),
+    "no line end": ("  }\n}\n", "  }\n}", "no line end"),
+    "cut": ("  }\n}\n", "  }\n", "garbled"),
+}
+
+
+@pytest.mark.parametrize("edit", sorted(EDITS))
+def test_groups_of_an_edited_file_fail(tmp_path, edit):
+    old, new, message = EDITS[edit]
+    print(f"a library with {edit} can't be cut into groups")
+    path = two_cells(tmp_path)
+    text = path.read_text()
+    assert text.count(old) >= 1
+    path.write_text(text[::-1].replace(old[::-1], new[::-1], 1)[::-1])
+    with pytest.raises(LibertyError, match=message):
+        read_groups(path)
+
+
+def test_header_difference_names_the_line():
+    head = head_text("rutile_test", CORNER, THRESHOLDS, SLEWS, LOADS, "tests")
+    other = head.replace("nom_voltage : 1.2;", "nom_voltage : 1.08;")
+    assert header_difference(head, head) is None
+    print("  one line differs, in both orders")
+    assert header_difference(other, head) == "line 24 is 'nom_voltage : 1.08;' and would now be 'nom_voltage : 1.2;'"
+    assert header_difference(head, other) == "line 24 is 'nom_voltage : 1.2;' and would now be 'nom_voltage : 1.08;'"
+    print("  one header a line longer")
+    assert header_difference(head + "  /* more */\n", head) == f"it has {head.count(chr(10)) + 1} lines and would " \
+        f"now have {head.count(chr(10))}"
+

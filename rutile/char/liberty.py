@@ -2,11 +2,14 @@
 
 from __future__ import annotations
 
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from rutile.char.logic import condition
+from rutile.libread import LibertyError, read_library
 
 # Liberty units: ns, pF, pJ (pF times V squared), pW
 NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
@@ -143,11 +146,133 @@ def cell_group(result, slews_ns) -> list[str]:
     return lines
 
 
+@dataclass
+class Groups:
+    """A library file cut into its header and the text of each cell group."""
+
+    path: Path
+    head: str
+    cells: dict         # name -> group text, in the order of the file
+
+
+CELL_LINE = re.compile(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{\s*$')
+
+
+def _depths(text: str) -> list[int]:
+    """Brace depth at the end of every line, outside strings and comments."""
+    depths, depth, position = [], 0, 0
+    quoted = commented = False
+    while position < len(text):
+        char = text[position]
+        if commented:
+            if text.startswith("*/", position):
+                commented, position = False, position + 1
+        elif quoted:
+            if char == "\\":
+                position += 1
+            elif char == '"':
+                quoted = False
+        elif text.startswith("/*", position):
+            commented, position = True, position + 1
+        elif char == '"':
+            quoted = True
+        elif char == "{":
+            depth += 1
+        elif char == "}":
+            depth -= 1
+            if depth < 0:
+                raise LibertyError("a closing brace has no group")
+        if char == "\n":
+            depths.append(depth)
+        position += 1
+    if quoted or commented:
+        raise LibertyError("a string or comment is not closed")
+    return depths
+
+
+def read_groups(path: Path) -> Groups:
+    """Cut a library that rutile char wrote into its header and cell groups.
+
+    Every cell group must start on a line of its own at the library's level and
+    end on a line of its own, and nothing but cell groups may follow the first one.
+    """
+    path = Path(path)
+    parsed = read_library(path)
+    text = path.read_text()
+    if not text.endswith("\n"):
+        raise LibertyError(f"{path}: the last line has no line end")
+    lines = text.splitlines(keepends=True)
+    try:
+        depths = _depths(text)
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
+
+    # cut the header off at the first cell group
+    head_end = next((n for n, line in enumerate(lines) if (depths[n - 1] if n else 0) == 1
+                     and CELL_LINE.match(line)), None)
+    if head_end is None:
+        raise LibertyError(f"{path}: no cell group on a line of its own")
+    head = "".join(lines[:head_end])
+
+    # take each cell group whole, up to the line that closes it
+    cells, line = {}, head_end
+    while line < len(lines):
+        found = CELL_LINE.match(lines[line])
+        if depths[line - 1] == 1 and found:
+            name, start = found.group(1), line
+            while line < len(lines) - 1 and depths[line] > 1:
+                line += 1
+            if depths[line] != 1 or lines[line].strip() != "}":
+                raise LibertyError(f"{path}: line {line + 1} closes cell {name} and holds more than the brace")
+            if name in cells:
+                raise LibertyError(f"{path}: cell {name} appears twice")
+            cells[name] = "".join(lines[start:line + 1])
+            line += 1
+        elif depths[line - 1] == 1 and lines[line].strip() == "}" and depths[line] == 0:
+            if "".join(lines[line + 1:]).strip():
+                raise LibertyError(f"{path}: text after the library's closing brace at line {line + 2}")
+            break
+        else:
+            raise LibertyError(f"{path}: line {line + 1} is neither a cell group nor the library's end, "
+                               "so the file is not laid out as rutile char writes it")
+    else:
+        raise LibertyError(f"{path}: the library group is not closed")
+
+    if set(cells) != set(parsed.cells):
+        raise LibertyError(f"{path} is not laid out as rutile char writes it: the cell groups found "
+                           f"({', '.join(cells)}) are not the parser's ({', '.join(parsed.cells)})")
+    return Groups(path, head, cells)
+
+
+def header_difference(old: str, new: str) -> str | None:
+    """The first line in which two headers differ, or None when they are equal."""
+    if old == new:
+        return None
+    old_lines, new_lines = old.splitlines(), new.splitlines()
+    for number, (was, now) in enumerate(zip(old_lines, new_lines), 1):
+        if was != now:
+            return f"line {number} is {was.strip()!r} and would now be {now.strip()!r}"
+    if len(old_lines) != len(new_lines):
+        return f"it has {len(old_lines)} lines and would now have {len(new_lines)}"
+    return "the headers differ in their line ends"
+
+
+def join_library(head: str, cells: dict) -> str:
+    """A whole file from a header and the text of every cell group, in order."""
+    return head + "".join(cells.values()) + "}\n"
+
+
+def head_text(name: str, corner, thresholds, slews_ns, loads_pf, source: str) -> str:
+    return "\n".join(header(name, corner, thresholds, slews_ns, loads_pf, source)) + "\n"
+
+
+def group_text(result, slews_ns) -> str:
+    return "\n".join(cell_group(result, slews_ns)) + "\n"
+
+
 def write_library(path: Path, name: str, corner, thresholds, slews_ns, loads_pf, results, source: str) -> Path:
-    lines = header(name, corner, thresholds, slews_ns, loads_pf, source)
-    for result in results:
-        lines += cell_group(result, slews_ns)
-    lines.append("}")
+    head = head_text(name, corner, thresholds, slews_ns, loads_pf, source)
+    text = join_library(head, {result.cell.name: group_text(result, slews_ns) for result in results})
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text(text)
     return path
