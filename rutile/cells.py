@@ -95,6 +95,12 @@ def read_cells(path: Path) -> dict:
 
 def cell(path: Path, name: str) -> Cell:
     cells = read_cells(path)
-    if name not in cells:
-        raise CellError(f"{path}: no cell {name}")
-    return cells[name]
+    if name in cells:
+        return cells[name]
+
+    # a drawn cell has a template before it has an entry
+    template = Path(path).parent / "templates" / f"{name}.toml"
+    if template.is_file():
+        raise CellError(f"{name} has no characterisation entry yet: it is drawn (templates/{name}.toml), "
+                        f"but {path} does not give its function and drive")
+    raise CellError(f"{path}: no cell {name}, and no template templates/{name}.toml")
