@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from rutile.cells import Cell
-from rutile.char.characterise import THRESHOLDS, Arc, PinCap, Result
+from rutile.char.characterise import THRESHOLDS, Arc, PinCap, Result, Target, write_target
 from rutile.char.decks import Corner
 from rutile.char.liberty import head_text, header_difference, join_library, number, read_groups, write_library
 from rutile.char.logic import Function, states
@@ -134,3 +134,17 @@ def test_header_difference_names_the_line():
     assert header_difference(head + "  /* more */\n", head) == f"it has {head.count(chr(10)) + 1} lines and would " \
         f"now have {head.count(chr(10))}"
 
+
+@pytest.mark.parametrize("given", [["rut_a_1", "rut_c_1"], ["rut_c_1", "rut_a_1"]])
+def test_new_cells_follow_the_cell_table(tmp_path, capsys, given):
+    print(f"add {' and '.join(given)} to a library of rut_one_1 and rut_two_1; cells.toml lists rut_c_1 first")
+    path = two_cells(tmp_path)
+    base = read_groups(path)
+    head = head_text("rutile_test", CORNER, THRESHOLDS, SLEWS, LOADS, "tests")
+    target = Target(CORNER, tmp_path / "out.lib", head, SLEWS, base)
+    order = ["rut_c_1", "rut_one_1", "rut_b_1", "rut_a_1", "rut_two_1"]
+    write_target(target, [result(name) for name in [*given, "rut_two_1"]], order, tmp_path)
+    assert list(read_groups(target.path).cells) == ["rut_one_1", "rut_two_1", "rut_c_1", "rut_a_1"]
+    assert read_groups(target.path).cells["rut_one_1"] == base.cells["rut_one_1"]
+    assert "replaced rut_two_1, added rut_c_1 rut_a_1, kept rut_one_1" in capsys.readouterr().out
+    assert not list(tmp_path.glob("*.partial"))

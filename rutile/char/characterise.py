@@ -11,19 +11,23 @@ from pathlib import Path
 
 import numpy as np
 
-from rutile.cells import Cell, cell as read_cell
+from rutile.cells import Cell, cell as read_cell, read_cells
 from rutile.char import decks
-from rutile.char.liberty import write_library
+from rutile.char.liberty import Groups, group_text, head_text, header_difference, join_library, read_groups
 from rutile.char.logic import sense, sensitising, states, three_state_events
 from rutile.char.measure import (MeasureError, Thresholds, check_levels, edge, input_charge, read_wrdata,
                                  release, slowest)
 from rutile.char.runs import Progress, Run, RunError, run_all, workers
 from rutile.lef import macro_size
+from rutile.libread import LibertyError
 from rutile.schem import subckt_ports
+from rutile.tech import load
+from rutile.template import nesting, schematic_of, template_path
 
 THRESHOLDS = Thresholds()
 SUPPLIES = ("VDD", "VSS")
 EXTRACT_TIMEOUT_S = 600
+SOURCE = "the netlists of signoff extract"
 
 # the capacitance runs take the second slew and the first load of the index
 CAP_SLEW, CAP_LOAD = 1, 0
@@ -100,13 +104,20 @@ def extract(root: Path, cells: list[str]) -> dict:
         raise CharError(f"signoff extract ran past {EXTRACT_TIMEOUT_S} s") from None
     if result.returncode != 0:
         raise CharError(f"signoff extract failed ({result.returncode}):\n{(result.stdout + result.stderr).strip()}")
-    netlists = {}
-    for name in cells:
-        path = root / "build" / "extracted" / f"{name}.spice"
-        if not path.is_file():
-            raise CharError(f"signoff extract wrote no {path}")
-        netlists[name] = path
-    return netlists
+    return {name: extracted(root, name) for name in cells}
+
+
+def extracted(root: Path, name: str) -> Path:
+    """The netlist that signoff extract wrote, which must not be older than the GDS."""
+    path = root / "build" / "extracted" / f"{name}.spice"
+    layout = root / "build" / "gds" / f"{name}.gds"
+    if not path.is_file():
+        raise CharError(f"signoff extract wrote no {path}")
+    if not layout.is_file():
+        raise CharError(f"missing {layout}")
+    if path.stat().st_mtime_ns < layout.stat().st_mtime_ns:
+        raise CharError(f"signoff extract left {path} older than {layout}")
+    return path
 
 
 def lef_area(path: Path, name: str) -> float:
@@ -373,11 +384,118 @@ def read_leakage(log: str, inputs: list, vdd: float) -> list:
     return table
 
 
+def shown(path: Path, root: Path) -> str:
+    return str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
+
+
+def check_layout(root: Path, name: str):
+    """Stop when the cell's template or schematic is newer than its GDS or LEF."""
+    template = template_path(root, name)
+    if not template.is_file():
+        raise CharError(f"{name} has no template {shown(template, root)}, so its layout can't be checked "
+                        "against its sources")
+
+    # the templates, nested ones included, and their schematics and symbols
+    sources = []
+    for path in [*nesting(template), template]:
+        sheet = root / schematic_of(path)
+        if not sheet.is_file():
+            raise CharError(f"{shown(path, root)} names the schematic {shown(sheet, root)}, which is missing")
+        symbol = sheet.with_suffix(".sym")
+        sources += [path, sheet] + ([symbol] if symbol.is_file() else [])
+
+    layouts = [root / "build" / "gds" / f"{name}.gds", root / "build" / "lef" / f"{name}.lef"]
+    for path in layouts:
+        if not path.is_file():
+            raise CharError(f"missing {shown(path, root)} (run 'rutile build {name}' first)")
+    newest = max(sources, key=lambda path: path.stat().st_mtime_ns)
+    oldest = min(layouts, key=lambda path: path.stat().st_mtime_ns)
+    if newest.stat().st_mtime_ns > oldest.stat().st_mtime_ns:
+        raise CharError(f"{shown(newest, root)} is newer than {shown(oldest, root)}, so the layout is stale; "
+                        f"run 'rutile build {name}' again")
+
+
+@dataclass
+class Target:
+    """One corner's Liberty file, with the library that it starts from."""
+
+    corner: decks.Corner
+    path: Path
+    head: str
+    slews_ns: list
+    base: Groups | None
+
+
+def target(root: Path, corner: decks.Corner, pdk_root: Path, names: list[str]) -> Target:
+    """The corner's file in build/lib, starting from itself, else from the committed one in lib/.
+
+    The cells that are not characterised now are kept only under the header that char writes now.
+    """
+    name = f"rutile_{corner.name}"
+    slews_ns, loads_pf = decks.kit_indices(pdk_root, corner)
+    head = head_text(name, corner, THRESHOLDS, slews_ns, loads_pf, SOURCE)
+    path = root / "build" / "lib" / f"{name}.lib"
+    committed = root / "lib" / f"{name}.lib"
+    start = path if path.is_file() else committed if committed.is_file() else None
+    if start is None:
+        return Target(corner, path, head, slews_ns, None)
+
+    try:
+        base = read_groups(start)
+    except LibertyError as error:
+        raise CharError(f"{error}; char keeps the other cells of this file, so it stops and leaves the "
+                        "file as it is (mend or remove it)") from None
+    kept = [cell for cell in base.cells if cell not in names]
+    difference = header_difference(base.head, head)
+    if kept and difference:
+        raise CharError(f"{shown(start, root)} has another header than char writes now ({difference}), so "
+                        f"{', '.join(kept)} can't be kept with it; characterise every cell of it together "
+                        f"(rutile char {' '.join([*kept, *names])} --corner {corner.short})")
+    return Target(corner, path, head, slews_ns, base)
+
+
+def write_target(target: Target, results: list, order: list[str], root: Path) -> Path:
+    """Replace the characterised cells' groups, keep the others, add new cells in cells.toml order."""
+    fresh = {result.cell.name: group_text(result, target.slews_ns) for result in results}
+    cells = dict(target.base.cells) if target.base else {}
+    replaced = [name for name in cells if name in fresh]
+    kept = [name for name in cells if name not in fresh]
+    added = sorted((name for name in fresh if name not in cells), key=order.index)
+    for name in [*replaced, *added]:
+        cells[name] = fresh[name]
+
+    # write beside the file and rename, so that a stopped command leaves the old file whole
+    target.path.parent.mkdir(parents=True, exist_ok=True)
+    partial = target.path.with_name(target.path.name + ".partial")
+    partial.write_text(join_library(target.head, cells))
+    os.replace(partial, target.path)
+
+    start = f" from {shown(target.base.path, root)}" if target.base else ""
+    print(f"char: wrote {shown(target.path, root)}{start}: replaced {' '.join(replaced) or 'none'}, "
+          f"added {' '.join(added) or 'none'}, kept {' '.join(kept) or 'none'}", flush=True)
+    return target.path
+
+
 def characterise(names: list[str], corner_words: str, root: Path) -> list[Path]:
-    """Extract, simulate and write one Liberty file per corner."""
+    """Extract, simulate and write each corner's Liberty file with the new cell groups."""
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    names = list(dict.fromkeys(names))
+
+    # Read the kit as rutile build does, so that a missing kit stops with build's message
+    # and not with a failed extraction.
+    load(pdk_root=pdk_root)
     cells = [read_cell(root / "cells.toml", name) for name in names]
+    order = list(read_cells(root / "cells.toml"))
     chosen = decks.pick(decks.corners(root / "signoff" / "rutile.limits.toml"), corner_words)
+
+    # stop before any run on a stale layout or a library that can't be kept
+    for name in names:
+        check_layout(root, name)
+    targets = [target(root, corner, pdk_root, names) for corner in chosen]
+    for found in targets:
+        if found.base:
+            print(f"char: {shown(found.path, root)} starts from {shown(found.base.path, root)}", flush=True)
+
     started = time.perf_counter()
     netlists = extract(root, names)
 
@@ -397,15 +515,9 @@ def characterise(names: list[str], corner_words: str, root: Path) -> list[Path]:
 
     # tables and Liberty
     written = []
-    for corner in chosen:
-        results = [collect(job) for job in jobs if job.corner == corner]
-        slews_ns, loads_pf = decks.kit_indices(pdk_root, corner)
-        name = f"rutile_{corner.name}"
-        source = "the netlists of signoff extract"
-        path = write_library(root / "build" / "lib" / f"{name}.lib", name, corner, THRESHOLDS,
-                             slews_ns, loads_pf, results, source)
-        print(f"char: wrote {path}", flush=True)
-        written.append(path)
+    for found in targets:
+        results = [collect(job) for job in jobs if job.corner == found.corner]
+        written.append(write_target(found, results, order, root))
 
     write_report(root / "build" / "char" / "report.md", jobs, time.perf_counter() - started)
     return written

@@ -85,7 +85,7 @@ Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are
 | `.venv/bin/rutile place TEMPLATE --seed N` | places a template's devices and writes a report and a picture to build/place/CELL/ |
 | `.venv/bin/rutile build CELL` | generates the cell and runs the kit's DRC and LVS decks on it |
 | `.venv/bin/rutile build --no-decks CELL` | generates the cell only |
-| `.venv/bin/rutile char CELL --corner typ,slow` | characterises the cell into build/lib/ (see doc/characterisation.md) |
+| `.venv/bin/rutile char CELL --corner typ,slow` | characterises the cell and puts its group into each corner's Liberty in build/lib/, keeping the other cells of the library (see doc/characterisation.md) |
 | `.venv/bin/rutile verilog` | writes build/verilog/CELL.v from the committed typ Liberty |
 | `.venv/bin/rutile spacing CELL` | measures the least distance between critical nodes of different copies in build/gds/CELL.gds, writes build/spacing/CELL.md and exits with 1 under the specification's spacing (see doc/spacing.md) |
 | `.venv/bin/python tools/case.py CASE COMMAND...` | runs a rutile command in a copy of a test case project from tests/cases/, under build/cases/ |
@@ -106,7 +106,7 @@ When you give `rutile build` more than one cell, each cell is built in its own p
 | 2 | a cell stopped with an error, such as a missing schematic or a template fault |
 | 3 | a build crashed, and its traceback is printed with its output |
 
-The committed views in lef/, lib/ and verilog/ are copied from build/ by `make views`, which also writes the models again from the Liberty it has just copied. Run it after `make library` when you mean to commit new views, and then write the datasheets again. CI never runs it, so sign-off compares the views you committed with the ones CI has just built, and `make check` compares each committed datasheet with one written from the committed Liberty.
+The committed views in lef/, lib/ and verilog/ are copied from build/ by `make views`, which also writes the models again from the Liberty it has just copied. Run it after `make library`, or after `rutile char` on some of the cells, when you mean to commit new views, and then write the datasheets again. build/lib/ holds every cell of the library in either case. CI never runs it, so sign-off compares the views you committed with the ones CI has just built, and `make check` compares each committed datasheet with one written from the committed Liberty.
 
 ## Repository layout
 

@@ -14,6 +14,21 @@ make views
 
 A corner is named by its full name in signoff/rutile.limits.toml or by its first word (`typ`, `slow`). `make views` copies the new Liberty to lib/, writes the models from it and copies them to verilog/. The datasheet reads the committed Liberty, so write it after `make views`.
 
+Each corner's Liberty file holds the whole library, so you can characterise one cell at a time. The command starts from build/lib/rutile_CORNER.lib if it exists, and otherwise from the committed lib/rutile_CORNER.lib. It replaces the groups of the cells you name in their places, keeps every other cell group byte for byte, and adds a cell that the file does not hold yet after the others, in the order of cells.toml. It prints the file it started from and the cells it replaced, added and kept. If lib/ has changed since build/lib/ was written, for example after a pull, delete build/lib/ first so that the command starts from the committed files.
+
+A kept group is only valid under the header it was written with. The command compares the file's header (corner, units, thresholds and table templates) with the one it writes now, and stops at the first line that differs. In that case, characterise every cell of the file together, and the new header is taken because nothing is kept.
+
+Before any run the command checks its inputs, and it stops with exit status 2 and writes nothing when one of them fails:
+
+| input | it stops when |
+| --- | --- |
+| kit | PDK_ROOT does not hold the kit. The message is the one that `rutile build` gives |
+| cell table | cells.toml has no entry for the cell. A drawn cell without one, such as rut_tmrdff_1, is reported as having no characterisation entry yet |
+| layout | the cell's template, a template that it nests, or one of their schematics or symbols is newer than build/gds/CELL.gds or build/lef/CELL.lef, or one of these files is missing. The message names the newer file and the older one, and `rutile build CELL` brings the layout up to date |
+| starting Liberty | the file can't be parsed, is not laid out as the command writes it (every cell group on lines of its own, nothing after the cell groups but the library's closing brace), or has another header while it holds cells that are kept. The file is left as it is |
+
+The extraction runs again on every call, and the command stops if `signoff extract` leaves a netlist older than the GDS.
+
 | output | path |
 | --- | --- |
 | Liberty, one file a corner | build/lib/rutile_CORNER.lib |
