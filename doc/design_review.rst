@@ -179,3 +179,25 @@ The review of the flip-flop's layout plan found five more cases. The generator's
      - A mutated candidate's separation is computed again only for the net pairs that hold a changed net, against the nets whose shapes come near it. ``rutile build`` generates cells in a worker pool, one process a cell, and sign-off runs with ``-j`` set to the machine's cores.
      - the per-stage table printed by .ci/run and the candidate count and CPU time in each cell's report. The stage timer (tools/stage.py) was run on an 8-core machine on the three library cells, first on a clone of the commit before the pool and then with the pool. The cells stage took 12.5 s wall and 12.8 CPU-s one cell after another, and 4.5 s wall and 12.3 CPU-s in the pool. Sign-off took 32.3 s wall and 113.5 CPU-s without ``-j`` and 29.9 s wall and 100.3 CPU-s with ``-j 8``. In a timing script on rut_vote3_test, a whole-cell separation pass took 3.5 ms and one net's pairs 0.8 ms on average.
      - covered
+
+Characterisation
+----------------
+
+Sign-off's arcs check found the enable tables of rut_gg_1 slower than its own simulation at the largest slew. The entry was kept, and this row gives the miss and its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix or cause
+     - covered by
+     - status
+   * - C1
+     - At the slow corner, 2.5074 ns and 1 fF, the enable delay of rut_gg_1 from A to Y rising is 67.7 ps in the committed Liberty, and sign-off's arcs check reported 51.0 ps for it, 17 ps apart against its 5% or 2 ps. Sign-off passed the entry as a sharp bend.
+     - low
+     - Kept. The characteriser follows its rule, and a separate transient of that entry gives 68.7 ps with Y clamped at 0 V until 30 ps before A falls. The characteriser's 50 ps step cap accounts for the 1.0 ps between them. The bench differs from the characteriser's run in its window, its step cap and the way it holds Y at the other rail, and there is one side state (B low) to pick, so none of these is the cause. The cause of the gap is the entry itself. Y begins to rise 366 ps before A's midpoint and nothing pulls against it, so in runs of the bench the delay moved 17 ps with 37 mV of start level, 0.2 fF of load, 5 degrees or 10 mV of supply. Which setting of sign-off's bench gives the gap was not found, because that bench was neither run nor read.
+     - tests/test_gg_enable.py, which runs the bench tests/cases/gg_enable.sp on a fresh extraction and holds the entry to it within 3 ps. The bench and its settings are in the three-state part of the characterisation guide, under Measurements.
+     - entry covered, gap to sign-off open

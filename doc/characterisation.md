@@ -77,11 +77,25 @@ A three-state output has no plain arc where every edge of an input enables or di
 
 Sign-off simulates the enable arcs again but not the disable arcs, so the disable tables rest on the hand check below.
 
+At the largest slews and the smallest loads, an enable delay is the end of a long charge of the output, and it follows small differences in the set-up closely. In rut_gg_1 at the slow corner, with A falling over 2.5074 ns, B low and 1 fF on Y, the pull-up starts to conduct when A is at 0.635 V, 366 ps before A's midpoint, and Y has made 37% of its swing when A reaches it. Nothing pulls against that charge, so an error in Y's start level or in the charge it needs carries through to the delay in full. The table gives the delay from runs of the bench tests/cases/gg_enable.sp at that point, with one setting changed at a time.
+
+| bench setting | delay (ps) |
+| --- | --- |
+| as committed (Y clamped at 0 V until 20 ps) | 68.7 |
+| Y clamped at 10 mV | 64.4 |
+| Y clamped at 37 mV | 52.4 |
+| 1.2 fF load | 85.7 |
+| 130 C | 51.2 |
+| 1.09 V supply | 52.3 |
+| 2.4 ns slew | 79.2 |
+
+The committed Liberty entry is 67.7 ps. Sign-off's arcs check reported 51.0 ps for the same entry, and a gap of that size takes no more than 37 mV of start level, 0.2 fF of load, 5 degrees or 10 mV of supply. Which setting of sign-off's bench gives the gap was not found, because that bench was neither run nor read. Without the clamp, Y floats at 1.032 V in this state, on the rail that the enable drives it to, so the start at the other rail is the worst case and not the level at which Y is found.
+
 Each edge has a window that holds the ramp and then 1.5 ns plus 60 ns per pF of load (divided by the drive) before the next edge. The output must be within 2% of its rail at the end of the window, and every steady input must stay within 1% of its level, or the run fails.
 
 The supply's charge is integrated by the simulator on a capacitor that a current-controlled source feeds with the supply current. A sum over the written current samples does not conserve charge under ngspice's integration rule. In a run of tests/test_char_hand.py that summed the samples, ideal_inv gave 12.4 fJ instead of 14.4 fJ at a 0.3 pF load, and an error of 2 fJ is most of rut_maj3_1's internal rise energy of about 3 fJ.
 
-The time step is at most 3% of the ramp plus the load's time constant through 5 kohm, and lies between 1 ps and 50 ps, with `reltol=1e-4`. In a run of `rutile char rut_maj3_1 --corner typ` with `reltol=1e-3`, transitions moved by up to 9% from the run with `1e-4`.
+The time step is at most 3% of the ramp plus the load's time constant through 5 kohm, and lies between 1 ps and 50 ps, with `reltol=1e-4`. In a run of `rutile char rut_maj3_1 --corner typ` with `reltol=1e-3`, transitions moved by up to 9% from the run with `1e-4`. At the largest slew, the 50 ps cap puts rut_gg_1's enable entry 1.0 ps under the bench of the check below, which caps the step at 1 ps.
 
 ## Checks of the measurements
 
@@ -98,6 +112,8 @@ tests/test_char_hand.py runs the characteriser on three small test cells in test
 | disable delay and transition | ideal_gg | the input's time from 50% to the level at which the conductance falls to 20%, and from 80% to 20% |
 | output capacitance | ideal_gg | its 10 fF output capacitor |
 | leakage | kit_inv, two kit transistors | the end of a 20 ns transient in each state (within 1%) |
+
+tests/test_gg_enable.py holds rut_gg_1's enable delay from A to Y rising at the slow corner, 2.5074 ns and 1 fF, against a transient of its own. The bench, tests/cases/gg_enable.sp, runs the extracted netlist of a fresh build with a 1 ps step cap and measures with ngspice's own `.meas`. Y is clamped at 0 V by a switch through the operating point, and the switch opens 30 ps before A starts to fall. The bench must start Y within 5 mV of 0 V, end it within 2% of VDD and agree with the committed entry within 3 ps. In the run of `pytest tests/test_gg_enable.py` on this Liberty, the bench gave 68.74 ps against the entry's 67.70 ps.
 
 tests/test_measure.py tests the measurement code on written waveforms: a threshold just missed, an output just short of settling, side states in both orders, and cut, garbled and missing simulator output.
 
