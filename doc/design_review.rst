@@ -207,3 +207,25 @@ A block built outside the project with rut_tmrdff_1, and a reading of the tree a
      - None yet. The committed template uses seed 7, which is clean. The miss is the router's and is run again after every router change.
      - ``make seeds CELL=rut_maj3_1 SEEDS=101-124`` on this change gave 23 clean seeds of 24, and ``rutile build --seed 122 rut_maj3_1`` with the decks in that seed's project copy reported 1 error (M1.b 1) over the rule sets main and sg13g2_maximal
      - open, a listed miss of the router
+
+Characterisation
+----------------
+
+Sign-off's arcs check found the enable tables of rut_gg_1 slower than its own simulation at the largest slew. The entry was kept, and this row gives the miss and its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix or cause
+     - covered by
+     - status
+   * - C1
+     - At the slow corner, 2.5074 ns and 1 fF, the enable delay of rut_gg_1 from A to Y rising is 67.7 ps in the committed Liberty, and sign-off's arcs check reported 51.0 ps for it, 17 ps apart against its 5% or 2 ps. Sign-off passed the entry as a sharp bend.
+     - low
+     - Kept. The characteriser follows its rule, and a separate transient of that entry gives 68.7 ps with Y clamped at 0 V until 30 ps before A falls. The characteriser's 50 ps step cap accounts for the 1.0 ps between them. The bench differs from the characteriser's run in its window, its step cap and the way it holds Y at the other rail, and there is one side state (B low) to pick, so none of these is the cause. The cause of the gap is the entry itself. Y begins to rise 366 ps before A's midpoint and nothing pulls against it, so in runs of the bench the delay moved 17 ps with 37 mV of start level, 0.2 fF of load, 5 degrees or 10 mV of supply. Which setting of sign-off's bench gives the gap was not found, because that bench was neither run nor read.
+     - tests/test_gg_enable.py, which runs the bench tests/cases/gg_enable.sp on a fresh extraction and holds the entry to it within 3 ps. The bench and its settings are in the three-state part of the characterisation guide, under Measurements.
+     - entry covered, gap to sign-off open
