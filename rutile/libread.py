@@ -34,6 +34,8 @@ class Pin:
     function: str = ""
     three_state: str = ""
     capacitance: float | None = None
+    max_capacitance: float | None = None      # pF
+    max_transition: float | None = None       # ns
     timings: list = field(default_factory=list)
 
 
@@ -61,17 +63,41 @@ class Library:
     voltage: float
     temperature: float
     cells: dict
+    default_max_transition: float | None = None     # ns
+
+
+def number(group, name: str, where: str, required: bool = False) -> float | None:
+    """A numeric attribute, None when absent and not required."""
+    value = group.get(name)
+    if value is None:
+        if required:
+            raise LibertyError(f"{where} has no {name}")
+        return None
+    # Read the whole value, because the parser takes 0.4x for 0.4 with a unit x.
+    try:
+        figure = float(str(value))
+    except ValueError:
+        raise LibertyError(f"{where}: garbled {name} '{value}'") from None
+    if not np.isfinite(figure):
+        raise LibertyError(f"{where}: {name} is {figure}")
+    return figure
 
 
 def _array(group, kind: str, where: str):
     table = group.get_group(kind)
     if table is None:
         raise LibertyError(f"{where} has no {kind}")
-    values = np.array(table.get_array("values"), dtype=float)
-    slews = [float(v) for v in table.get_array("index_1").flatten()]
-    loads = [float(v) for v in table.get_array("index_2").flatten()]
+    try:
+        values = np.array(table.get_array("values"), dtype=float)
+        slews = [float(v) for v in table.get_array("index_1").flatten()]
+        loads = [float(v) for v in table.get_array("index_2").flatten()]
+    except (ValueError, TypeError, AttributeError):
+        raise LibertyError(f"{where}: garbled {kind}") from None
     if values.shape != (len(slews), len(loads)):
         raise LibertyError(f"{where}: {kind} is {values.shape}, not {len(slews)} by {len(loads)}")
+    for name, index in (("index_1", slews), ("index_2", loads)):
+        if any(later <= earlier for earlier, later in zip(index, index[1:])):
+            raise LibertyError(f"{where}: {kind} {name} is not increasing")
     return values, slews, loads
 
 
@@ -90,9 +116,10 @@ def read_library(path: Path) -> Library:
     for group in library.get_groups("cell"):
         name = text(group.args[0])
         where = f"{path.name}: cell {name}"
-        if group.get("area") is None:
-            raise LibertyError(f"{where} has no area")
-        states = {text(g["when"]): float(g["value"]) for g in group.get_groups("leakage_power")}
+        area = number(group, "area", where, required=True)
+        leakage = number(group, "cell_leakage_power", where, required=True)
+        states = {text(g["when"]): number(g, "value", f"{where} leakage_power", required=True)
+                  for g in group.get_groups("leakage_power")}
         pins = {}
         for pin_group in group.get_groups("pin"):
             pin = Pin(text(pin_group.args[0]), text(pin_group["direction"]))
@@ -100,8 +127,8 @@ def read_library(path: Path) -> Library:
                 pin.function = text(pin_group["function"])
             if pin_group.get("three_state") is not None:
                 pin.three_state = text(pin_group["three_state"])
-            if pin_group.get("capacitance") is not None:
-                pin.capacitance = float(pin_group["capacitance"])
+            for attribute in ("capacitance", "max_capacitance", "max_transition"):
+                setattr(pin, attribute, number(pin_group, attribute, f"{where} pin {pin.name}"))
             for timing in pin_group.get_groups("timing"):
                 related = text(timing["related_pin"])
                 tables, slews, loads = {}, None, None
@@ -112,13 +139,10 @@ def read_library(path: Path) -> Library:
             pins[pin.name] = pin
         if not any(p.direction == "output" for p in pins.values()):
             raise LibertyError(f"{where} has no output pin")
-        cells[name] = LibCell(name, float(group["area"]), float(group.get("cell_leakage_power", "nan")),
-                              states, pins)
+        cells[name] = LibCell(name, area, leakage, states, pins)
     if not cells:
         raise LibertyError(f"{path}: no cell")
-    try:
-        voltage = float(library["nom_voltage"])
-        temperature = float(library["nom_temperature"])
-    except (KeyError, TypeError):
-        raise LibertyError(f"{path}: no nom_voltage or nom_temperature") from None
-    return Library(path, text(library.args[0]), voltage, temperature, cells)
+    voltage = number(library, "nom_voltage", str(path), required=True)
+    temperature = number(library, "nom_temperature", str(path), required=True)
+    return Library(path, text(library.args[0]), voltage, temperature, cells,
+                   number(library, "default_max_transition", str(path)))
