@@ -4,6 +4,8 @@ from __future__ import annotations
 
 from pathlib import Path
 
+import numpy as np
+
 from rutile.cells import Cell
 from rutile.char.logic import states
 from rutile.lef import macro_size
@@ -41,6 +43,46 @@ def _ps(value_ns: float) -> str:
 KINDS = {"combinational": "", "three_state_enable": "enable, rise Z to 1, fall Z to 0",
          "three_state_disable": "disable, rise 0 to Z, fall 1 to Z"}
 
+# relative difference allowed between cell_leakage_power and the mean of its states, both written to 6 digits
+LEAKAGE_ROUNDING = 1e-4
+
+
+def slope(loads: list, delays) -> float:
+    """Least-squares slope of delay (ns) on load (pF), in kohm."""
+    return float(np.polyfit(loads, delays, 1)[0])
+
+
+def drive_loads(loads: list) -> list[int]:
+    """Indices of the smallest, a middle and the largest load of a table."""
+    return [0, len(loads) // 2, len(loads) - 1]
+
+
+def _index(views: list) -> tuple[list, list]:
+    """The slews and loads that every timing table of the page shares."""
+    found = None
+    for library, view in views:
+        for pin in view.outputs:
+            for arc in pin.timings:
+                if found is None:
+                    found = (arc.slews, arc.loads)
+                elif (arc.slews, arc.loads) != found:
+                    raise LibertyError(f"{library.path}: {view.name} {arc.pin} to {pin.name} has other slews or "
+                                       "loads than the page's first table")
+    if found is None:
+        raise LibertyError(f"{views[0][0].path}: {views[0][1].name} has no timing arc")
+    return found
+
+
+def _limit(library, pin, name: str) -> str:
+    """A pin's max_capacitance (fF) or max_transition (ps), or the library's default."""
+    value = getattr(pin, name)
+    if value is not None:
+        return _ff(value) if name == "max_capacitance" else _ps(value)
+    if name == "max_transition" and library.default_max_transition is not None:
+        return f"{_ps(library.default_max_transition)} (default)"
+    raise LibertyError(f"{library.path}: pin {pin.name} has no {name}" +
+                       (" and the library no default_max_transition" if name == "max_transition" else ""))
+
 
 def render(cell: Cell, libraries: list[Path], root: Path, pdk_root: Path, row_height_um: float,
            site_um: float, studies: dict | None = None) -> str:
@@ -65,7 +107,7 @@ def render(cell: Cell, libraries: list[Path], root: Path, pdk_root: Path, row_he
 
     lines = [f"# {cell.name}", "",
              f"{cell.name} is a {cell.description}, with the row height, site and rails of sg13g2_stdcell. "
-             f"The capacitance, timing and leakage figures on this page are read from {sources}, which "
+             f"The capacitance, timing, drive, limit and leakage figures on this page are read from {sources}, which "
              f"`rutile char {cell.name} --corner typ,slow` wrote from ngspice runs on the netlist that "
              f"`signoff extract` draws from the layout. `rutile datasheet {cell.name}` wrote this page from them"
              + (", and ran the studies whose figures close the page." if studies else "."), ""]
@@ -115,8 +157,8 @@ def render(cell: Cell, libraries: list[Path], root: Path, pdk_root: Path, row_he
         lines += ["", f"{cell.name} takes {width / min(totals):.0%} of the width of the narrowest kit netlist listed."]
 
     # timing
-    timing = views[0][1].pins[outputs[0]].timings[0]
-    slew, load = timing.slews[SLEW_INDEX], timing.loads[LOAD_INDEX]
+    slews, loads = _index(views)
+    slew, load = slews[SLEW_INDEX], loads[LOAD_INDEX]
     lines += ["", "## Timing", "",
               f"Delays are taken from 50% of the input to 50% of the output, and transitions from 20% to 80%, "
               f"with a straight input ramp of {_ps(slew)} ps (20% to 80%) and a load of {_ff(load)} fF.", "",
@@ -134,14 +176,66 @@ def render(cell: Cell, libraries: list[Path], root: Path, pdk_root: Path, row_he
                   "rail. Its delay runs to the fall of the driver's current to 20% of its steady value, and its "
                   "transition is that current's fall from 80% to 20%."]
 
+    # drive
+    picked = drive_loads(loads)
+    lines += ["", "## Drive", "",
+              f"The drive of an output is given by its delay at three loads of the timing tables, with the same "
+              f"{_ps(slew)} ps input ramp, and by the slope of delay with load. The slope is a least-squares straight "
+              f"line through the delays at all {len(loads)} loads of the table at that ramp. It is given in kohm, "
+              "which is also ps per fF.", "",
+              "| corner | arc | edge | " + " | ".join(f"delay at {_ff(loads[n])} fF (ps)" for n in picked)
+              + " | slope (kohm) |", "| --- | --- | --- |" + " --- |" * (len(picked) + 1)]
+    for corner, (_, view) in zip(corners, views):
+        for name in outputs:
+            for arc in view.pins[name].timings:
+                if arc.kind == "three_state_disable":
+                    continue
+                for edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
+                    row = arc.tables[kind][SLEW_INDEX]
+                    if arc.kind == "three_state_enable":
+                        edge += ", Z to 1" if edge == "rise" else ", Z to 0"
+                    lines.append(f"| {corner} | {arc.pin} to {name} | {edge} | "
+                                 + " | ".join(_ps(row[n]) for n in picked) + f" | {slope(loads, row):.2f} |")
+    if any(arc.kind == "three_state_disable" for pin in first.outputs for arc in pin.timings):
+        lines += ["", "The disable arcs are left out because their delay does not depend on the load."]
+
+    # limits
+    lines += ["", "## Limits", "",
+              "These are the limits that Liberty gives: the largest load on an output (max_capacitance) and the "
+              "slowest transition at a pin (max_transition). A pin without a max_transition of its own takes the "
+              "library's default_max_transition, marked default. The timing tables run to a load of "
+              f"{_ff(max(loads))} fF and an input ramp of {_ps(max(slews))} ps.", "",
+              "| pin | limit | " + " | ".join(corners) + " |", "| --- | --- |" + " --- |" * len(corners)]
+    for name in outputs:
+        lines.append(f"| {name} | max_capacitance (fF) | "
+                     + " | ".join(_limit(library, view.pins[name], "max_capacitance") for library, view in views)
+                     + " |")
+    for name in outputs + inputs:
+        lines.append(f"| {name} | max_transition (ps) | "
+                     + " | ".join(_limit(library, view.pins[name], "max_transition") for library, view in views)
+                     + " |")
+
     # leakage
+    for library, view in views:
+        if not view.leakage_states:
+            raise LibertyError(f"{library.path}: {view.name} has no leakage_power by input state")
+        if set(view.leakage_states) != set(first.leakage_states):
+            raise LibertyError(f"{library.path}: {view.name} gives leakage in other input states than "
+                               f"{views[0][0].path.name}")
+        mean = float(np.mean(list(view.leakage_states.values())))
+        if abs(view.leakage - mean) > LEAKAGE_ROUNDING * abs(mean):
+            raise LibertyError(f"{library.path}: {view.name} cell_leakage_power {view.leakage:g} pW is not the "
+                               f"mean of its states, {mean:g} pW")
     lines += ["", "## Leakage", "",
-              "Leakage is the power that every source gives in a steady state, inputs included.", "",
-              "| state | " + " | ".join(f"{c} (pW)" for c in corners) + " |",
+              "The cell's leakage is its cell_leakage_power in Liberty. It is the mean over every input state of "
+              "the power that every source gives at the operating point, the input sources included.", "",
+              "| corner | leakage (pW) |", "| --- | --- |"]
+    lines += [f"| {corner} | {view.leakage:.1f} |" for corner, (_, view) in zip(corners, views)]
+    lines += ["", "Each input state gives the following, in pW.", "",
+              "| state | " + " | ".join(corners) + " |",
               "| --- |" + " --- |" * len(corners)]
     for when in first.leakage_states:
         lines.append(f"| {when} | " + " | ".join(f"{view.leakage_states[when]:.1f}" for _, view in views) + " |")
-    lines.append("| mean | " + " | ".join(f"{view.leakage:.1f}" for _, view in views) + " |")
 
     if "kit" in studies:
         lines += _kit(cell, *studies["kit"])
@@ -159,9 +253,11 @@ def _kit(cell: Cell, kit, figures: dict) -> list[str]:
              "one ngspice run a corner, on the netlists of `signoff extract`. Both see the same inputs, with "
              f"{_ps(SLEW * 1e9)} ps edges between 20% and 80%, and drive {_ff(LOAD * 1e12)} fF. Each input switches "
              "up and down in every state of the other inputs in which it moves the output. An output cycle is "
-             "one rise and one fall, and its energy includes the load's. Leakage is drawn from VDD alone, the mean "
-             "over every input state.", "",
-             "| corner | netlist | worst delay (ps) | mean delay (ps) | energy an output cycle (fJ) | leakage (pW) |",
+             "one rise and one fall, and its energy includes the load's. The last column is the power drawn from "
+             "VDD alone, the mean over every input state, so that both netlists are measured alike. It is not the "
+             "cell's leakage given above, which also counts the power that the input sources give.", "",
+             "| corner | netlist | worst delay (ps) | mean delay (ps) | energy an output cycle (fJ) "
+             "| power from VDD at rest (pW) |",
              "| --- | --- | --- | --- | --- | --- |"]
     for corner, sides in figures.items():
         for name, side in ((cell.name, sides["rutile"]), ("kit netlist", sides["kit"])):
