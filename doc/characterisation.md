@@ -101,6 +101,20 @@ tests/test_char_hand.py runs the characteriser on three small test cells in test
 
 tests/test_measure.py tests the measurement code on written waveforms: a threshold just missed, an output just short of settling, side states in both orders, and cut, garbled and missing simulator output.
 
+## Datasheet pages
+
+`rutile datasheet` writes a cell's page from cells.toml and the committed Liberty of every corner, so a new cell gets the same sections as the others once its Liberty is committed. The figures come from Liberty as follows.
+
+| section | Liberty source |
+| --- | --- |
+| ports | each pin's capacitance |
+| timing | the delay and transition tables at the second slew and second load |
+| drive | the delay tables at the second slew, at the smallest, middle and largest load, and the least-squares slope of delay over every load of the table |
+| limits | max_capacitance on each output and max_transition on each pin, or the library's default_max_transition where a pin has none |
+| leakage | cell_leakage_power, which must be the mean of the leakage_power groups by input state |
+
+rutile char writes the largest load of the tables as max_capacitance and the largest slew as max_transition. A missing or garbled attribute that the page needs stops the command with its name, and so do tables whose indices differ between arcs or corners or do not increase. Disable arcs are left out of the drive table because their tables do not depend on the load. tests/test_datasheet.py compares the slope on rut_maj3_1's page for A to Y at the typical corner with a least-squares fit worked from the Liberty text, and renders a page for a test cell from a small Liberty whose delays are planes in slew and load.
+
 ## Filter bench and keeper check
 
 The filter bench, benches/filter.py, is a sign-off bench that the rows suppress_rut_filt_1 and pass_rut_filt_1 read. It runs on the extracted netlist at every corner. A step on A gives the delay to the guard node g, which is the guess. Then four bisections of eight halvings each, started from half and one and a half guesses, find the widest high and low pulses that Y ignores and the narrowest that Y follows. A pulse is suppressed while Y stays within 10% of its rail, and passed when Y reaches within 10% of the other rail. Pulses have 96.6 ps edges (20% to 80%), and Y drives 23.4 fF. The bench reports the smaller suppressed width and the larger passed width, and it fails when a bracket does not hold its threshold. tests/test_filter.py compares the suppressed widths with the delay of the chain alone.
