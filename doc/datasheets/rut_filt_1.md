@@ -1,6 +1,6 @@
 # rut_filt_1
 
-rut_filt_1 is a transient filter, a buffer that drops pulses on A shorter than its delay, with the row height, site and rails of sg13g2_stdcell. The capacitance, timing and leakage figures on this page are read from lib/rutile_typ_1p20V_25C.lib and lib/rutile_slow_1p08V_125C.lib, which `rutile char rut_filt_1 --corner typ,slow` wrote from ngspice runs on the netlist that `signoff extract` draws from the layout. `rutile datasheet rut_filt_1` wrote this page from them, and ran the studies whose figures close the page.
+rut_filt_1 is a transient filter, a buffer that drops pulses on A shorter than its delay, with the row height, site and rails of sg13g2_stdcell. The capacitance, timing, drive, limit and leakage figures on this page are read from lib/rutile_typ_1p20V_25C.lib and lib/rutile_slow_1p08V_125C.lib, which `rutile char rut_filt_1 --corner typ,slow` wrote from ngspice runs on the netlist that `signoff extract` draws from the layout. `rutile datasheet rut_filt_1` wrote this page from them, and ran the studies whose figures close the page.
 
 ## Function
 
@@ -40,15 +40,42 @@ Delays are taken from 50% of the input to 50% of the output, and transitions fro
 | typ_1p20V_25C | A to Y | 357.4 | 370.1 | 125.1 | 115.0 |
 | slow_1p08V_125C | A to Y | 555.2 | 552.3 | 194.8 | 182.8 |
 
+## Drive
+
+The drive of an output is given by its delay at three loads of the timing tables, with the same 96.6 ps input ramp, and by the slope of delay with load. The slope is a least-squares straight line through the delays at all 7 loads of the table at that ramp. It is given in kohm, which is also ps per fF.
+
+| corner | arc | edge | delay at 1.00 fF (ps) | delay at 64.80 fF (ps) | delay at 300.00 fF (ps) | slope (kohm) |
+| --- | --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | A to Y | rise | 271.4 | 492.0 | 1216.3 | 3.13 |
+| typ_1p20V_25C | A to Y | fall | 269.3 | 477.5 | 1009.0 | 2.38 |
+| slow_1p08V_125C | A to Y | rise | 420.2 | 766.2 | 1899.7 | 4.90 |
+| slow_1p08V_125C | A to Y | fall | 396.2 | 728.2 | 1617.0 | 3.94 |
+
+## Limits
+
+These are the limits that Liberty gives: the largest load on an output (max_capacitance) and the slowest transition at a pin (max_transition). A pin without a max_transition of its own takes the library's default_max_transition, marked default. The timing tables run to a load of 300.00 fF and an input ramp of 2507.4 ps.
+
+| pin | limit | typ_1p20V_25C | slow_1p08V_125C |
+| --- | --- | --- | --- |
+| Y | max_capacitance (fF) | 300.00 | 300.00 |
+| Y | max_transition (ps) | 2507.4 (default) | 2507.4 (default) |
+| A | max_transition (ps) | 2507.4 | 2507.4 |
+
 ## Leakage
 
-Leakage is the power that every source gives in a steady state, inputs included.
+The cell's leakage is its cell_leakage_power in Liberty. It is the mean over every input state of the power that every source gives at the operating point, the input sources included.
 
-| state | typ_1p20V_25C (pW) | slow_1p08V_125C (pW) |
+| corner | leakage (pW) |
+| --- | --- |
+| typ_1p20V_25C | 437.8 |
+| slow_1p08V_125C | 1723.6 |
+
+Each input state gives the following, in pW.
+
+| state | typ_1p20V_25C | slow_1p08V_125C |
 | --- | --- | --- |
 | !A | 395.2 | 1995.5 |
 | A | 480.4 | 1451.6 |
-| mean | 437.8 | 1723.6 |
 
 ## Filtering
 

@@ -1,6 +1,6 @@
 # rut_gg_1
 
-rut_gg_1 is a guard gate, an inverter of A that drives Y only while A and B agree, with the row height, site and rails of sg13g2_stdcell. The capacitance, timing and leakage figures on this page are read from lib/rutile_typ_1p20V_25C.lib and lib/rutile_slow_1p08V_125C.lib, which `rutile char rut_gg_1 --corner typ,slow` wrote from ngspice runs on the netlist that `signoff extract` draws from the layout. `rutile datasheet rut_gg_1` wrote this page from them.
+rut_gg_1 is a guard gate, an inverter of A that drives Y only while A and B agree, with the row height, site and rails of sg13g2_stdcell. The capacitance, timing, drive, limit and leakage figures on this page are read from lib/rutile_typ_1p20V_25C.lib and lib/rutile_slow_1p08V_125C.lib, which `rutile char rut_gg_1 --corner typ,slow` wrote from ngspice runs on the netlist that `signoff extract` draws from the layout. `rutile datasheet rut_gg_1` wrote this page from them.
 
 ## Function
 
@@ -51,14 +51,48 @@ Delays are taken from 50% of the input to 50% of the output, and transitions fro
 
 A disable arc is timed while a source holds the output 10% of the supply off its driven rail. Its delay runs to the fall of the driver's current to 20% of its steady value, and its transition is that current's fall from 80% to 20%.
 
+## Drive
+
+The drive of an output is given by its delay at three loads of the timing tables, with the same 96.6 ps input ramp, and by the slope of delay with load. The slope is a least-squares straight line through the delays at all 7 loads of the table at that ramp. It is given in kohm, which is also ps per fF.
+
+| corner | arc | edge | delay at 1.00 fF (ps) | delay at 64.80 fF (ps) | delay at 300.00 fF (ps) | slope (kohm) |
+| --- | --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | A to Y | rise, Z to 1 | 55.1 | 467.4 | 1973.8 | 6.41 |
+| typ_1p20V_25C | A to Y | fall, Z to 0 | 48.6 | 321.7 | 1306.1 | 4.19 |
+| typ_1p20V_25C | B to Y | rise, Z to 1 | 64.6 | 476.3 | 1982.7 | 6.41 |
+| typ_1p20V_25C | B to Y | fall, Z to 0 | 54.1 | 326.7 | 1311.0 | 4.19 |
+| slow_1p08V_125C | A to Y | rise, Z to 1 | 76.7 | 720.8 | 3093.1 | 10.09 |
+| slow_1p08V_125C | A to Y | fall, Z to 0 | 67.2 | 512.9 | 2149.6 | 6.96 |
+| slow_1p08V_125C | B to Y | rise, Z to 1 | 85.8 | 730.6 | 3103.1 | 10.09 |
+| slow_1p08V_125C | B to Y | fall, Z to 0 | 72.6 | 518.0 | 2154.9 | 6.96 |
+
+The disable arcs are left out because their delay does not depend on the load.
+
+## Limits
+
+These are the limits that Liberty gives: the largest load on an output (max_capacitance) and the slowest transition at a pin (max_transition). A pin without a max_transition of its own takes the library's default_max_transition, marked default. The timing tables run to a load of 300.00 fF and an input ramp of 2507.4 ps.
+
+| pin | limit | typ_1p20V_25C | slow_1p08V_125C |
+| --- | --- | --- | --- |
+| Y | max_capacitance (fF) | 300.00 | 300.00 |
+| Y | max_transition (ps) | 2507.4 (default) | 2507.4 (default) |
+| A | max_transition (ps) | 2507.4 | 2507.4 |
+| B | max_transition (ps) | 2507.4 | 2507.4 |
+
 ## Leakage
 
-Leakage is the power that every source gives in a steady state, inputs included.
+The cell's leakage is its cell_leakage_power in Liberty. It is the mean over every input state of the power that every source gives at the operating point, the input sources included.
 
-| state | typ_1p20V_25C (pW) | slow_1p08V_125C (pW) |
+| corner | leakage (pW) |
+| --- | --- |
+| typ_1p20V_25C | 43.1 |
+| slow_1p08V_125C | 125.7 |
+
+Each input state gives the following, in pW.
+
+| state | typ_1p20V_25C | slow_1p08V_125C |
 | --- | --- | --- |
 | !A&!B | 36.7 | 39.7 |
 | !A&B | 32.4 | 114.1 |
 | A&!B | 43.9 | 126.2 |
 | A&B | 59.3 | 222.9 |
-| mean | 43.1 | 125.7 |

@@ -1,6 +1,6 @@
 # rut_maj3_1
 
-rut_maj3_1 is a three-input majority gate, with the row height, site and rails of sg13g2_stdcell. The capacitance, timing and leakage figures on this page are read from lib/rutile_typ_1p20V_25C.lib and lib/rutile_slow_1p08V_125C.lib, which `rutile char rut_maj3_1 --corner typ,slow` wrote from ngspice runs on the netlist that `signoff extract` draws from the layout. `rutile datasheet rut_maj3_1` wrote this page from them, and ran the studies whose figures close the page.
+rut_maj3_1 is a three-input majority gate, with the row height, site and rails of sg13g2_stdcell. The capacitance, timing, drive, limit and leakage figures on this page are read from lib/rutile_typ_1p20V_25C.lib and lib/rutile_slow_1p08V_125C.lib, which `rutile char rut_maj3_1 --corner typ,slow` wrote from ngspice runs on the netlist that `signoff extract` draws from the layout. `rutile datasheet rut_maj3_1` wrote this page from them, and ran the studies whose figures close the page.
 
 ## Function
 
@@ -53,11 +53,49 @@ Delays are taken from 50% of the input to 50% of the output, and transitions fro
 | slow_1p08V_125C | B to Y | 259.0 | 271.4 | 179.5 | 141.5 |
 | slow_1p08V_125C | C to Y | 245.9 | 255.2 | 178.7 | 143.0 |
 
+## Drive
+
+The drive of an output is given by its delay at three loads of the timing tables, with the same 96.6 ps input ramp, and by the slope of delay with load. The slope is a least-squares straight line through the delays at all 7 loads of the table at that ramp. It is given in kohm, which is also ps per fF.
+
+| corner | arc | edge | delay at 1.00 fF (ps) | delay at 64.80 fF (ps) | delay at 300.00 fF (ps) | slope (kohm) |
+| --- | --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | A to Y | rise | 100.2 | 303.3 | 1027.7 | 3.09 |
+| typ_1p20V_25C | A to Y | fall | 118.4 | 277.6 | 809.9 | 2.29 |
+| typ_1p20V_25C | B to Y | rise | 99.1 | 301.6 | 1025.7 | 3.09 |
+| typ_1p20V_25C | B to Y | fall | 114.8 | 274.2 | 806.7 | 2.29 |
+| typ_1p20V_25C | C to Y | rise | 92.7 | 295.1 | 1019.2 | 3.09 |
+| typ_1p20V_25C | C to Y | fall | 107.5 | 266.4 | 798.2 | 2.29 |
+| slow_1p08V_125C | A to Y | rise | 141.7 | 459.8 | 1593.9 | 4.84 |
+| slow_1p08V_125C | A to Y | fall | 169.4 | 432.2 | 1323.0 | 3.82 |
+| slow_1p08V_125C | B to Y | rise | 142.7 | 459.8 | 1593.9 | 4.84 |
+| slow_1p08V_125C | B to Y | fall | 167.5 | 430.8 | 1321.9 | 3.83 |
+| slow_1p08V_125C | C to Y | rise | 129.3 | 446.1 | 1579.4 | 4.83 |
+| slow_1p08V_125C | C to Y | fall | 151.7 | 414.4 | 1304.1 | 3.82 |
+
+## Limits
+
+These are the limits that Liberty gives: the largest load on an output (max_capacitance) and the slowest transition at a pin (max_transition). A pin without a max_transition of its own takes the library's default_max_transition, marked default. The timing tables run to a load of 300.00 fF and an input ramp of 2507.4 ps.
+
+| pin | limit | typ_1p20V_25C | slow_1p08V_125C |
+| --- | --- | --- | --- |
+| Y | max_capacitance (fF) | 300.00 | 300.00 |
+| Y | max_transition (ps) | 2507.4 (default) | 2507.4 (default) |
+| A | max_transition (ps) | 2507.4 | 2507.4 |
+| B | max_transition (ps) | 2507.4 | 2507.4 |
+| C | max_transition (ps) | 2507.4 | 2507.4 |
+
 ## Leakage
 
-Leakage is the power that every source gives in a steady state, inputs included.
+The cell's leakage is its cell_leakage_power in Liberty. It is the mean over every input state of the power that every source gives at the operating point, the input sources included.
 
-| state | typ_1p20V_25C (pW) | slow_1p08V_125C (pW) |
+| corner | leakage (pW) |
+| --- | --- |
+| typ_1p20V_25C | 196.9 |
+| slow_1p08V_125C | 821.8 |
+
+Each input state gives the following, in pW.
+
+| state | typ_1p20V_25C | slow_1p08V_125C |
 | --- | --- | --- |
 | !A&!B&!C | 164.8 | 526.7 |
 | !A&!B&C | 174.2 | 689.5 |
@@ -67,13 +105,12 @@ Leakage is the power that every source gives in a steady state, inputs included.
 | A&!B&C | 235.7 | 990.0 |
 | A&B&!C | 221.8 | 1256.9 |
 | A&B&C | 183.7 | 625.9 |
-| mean | 196.9 | 821.8 |
 
 ## Against the kit netlist
 
-`rutile datasheet rut_maj3_1` runs rut_maj3_1 and the kit netlist nand2(nand2(A, B), o21ai(A, B, C)) side by side in one ngspice run a corner, on the netlists of `signoff extract`. Both see the same inputs, with 96.6 ps edges between 20% and 80%, and drive 23.40 fF. Each input switches up and down in every state of the other inputs in which it moves the output. An output cycle is one rise and one fall, and its energy includes the load's. Leakage is drawn from VDD alone, the mean over every input state.
+`rutile datasheet rut_maj3_1` runs rut_maj3_1 and the kit netlist nand2(nand2(A, B), o21ai(A, B, C)) side by side in one ngspice run a corner, on the netlists of `signoff extract`. Both see the same inputs, with 96.6 ps edges between 20% and 80%, and drive 23.40 fF. Each input switches up and down in every state of the other inputs in which it moves the output. An output cycle is one rise and one fall, and its energy includes the load's. The last column is the power drawn from VDD alone, the mean over every input state, so that both netlists are measured alike. It is not the cell's leakage given above, which also counts the power that the input sources give.
 
-| corner | netlist | worst delay (ps) | mean delay (ps) | energy an output cycle (fJ) | leakage (pW) |
+| corner | netlist | worst delay (ps) | mean delay (ps) | energy an output cycle (fJ) | power from VDD at rest (pW) |
 | --- | --- | --- | --- | --- | --- |
 | typ_1p20V_25C | rut_maj3_1 | 182.1 | 173.4 | 49.98 | 144.7 |
 | typ_1p20V_25C | kit netlist | 243.1 | 185.3 | 52.58 | 220.7 |
