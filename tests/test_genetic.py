@@ -119,7 +119,7 @@ def test_maj3_budget(template, best):
 
 def test_group_takes_one_module(tmp_path, netlist, tech):
     text = TEMPLATE.read_text() + '\n[[group]]\nkind = "matching"\ndevices = ["MN1", "MN2"]\n'
-    path = tmp_path / "grouped.toml"
+    path = tmp_path / "rut_maj3_1.toml"
     path.write_text(text)
     placement = place(read(path, netlist=netlist), tech, seed=3)
     first, second = placement.modules["MN1"], placement.modules["MN2"]
@@ -129,9 +129,9 @@ def test_group_takes_one_module(tmp_path, netlist, tech):
 
 def test_missing_genetic_counts(tmp_path, netlist, tech):
     text = TEMPLATE.read_text().replace("population = 24\n", "")
-    path = tmp_path / "no_population.toml"
+    path = tmp_path / "rut_maj3_1.toml"
     path.write_text(text)
-    with pytest.raises(TemplateError, match="population"):
+    with pytest.raises(TemplateError, match=r"\[genetic\] has no population"):
         place(read(path, netlist=netlist), tech)
 
 
