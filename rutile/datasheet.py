@@ -319,7 +319,7 @@ def studies_for(cell: Cell, root: Path, pdk_root: Path, corners: list) -> dict:
     if simulated:
         from rutile.studies.kit import compare
         kit = simulated[0]
-        kit_netlists = extract(root, sorted(set(kit.cells)))
+        kit_netlists = extract(root, sorted(set(kit.cells)), kit=True)
         found["kit"] = (kit, {corner.name: compare(cell, ports, netlist, kit_netlists, kit.instances, corner,
                                                    root / "build" / "datasheet" / cell.name / corner.name / "kit",
                                                    pdk_root)

@@ -232,6 +232,16 @@ def test_extracted_netlist_older_than_the_layout(copy):
         extracted_netlist(copy, "rut_gg_1")
 
 
+def test_kit_cell_netlist_needs_no_drawn_layout(copy):
+    print("a kit cell's extracted netlist is taken without a GDS in build/gds, a drawn cell's is not")
+    netlist = copy / "build" / "extracted" / "sg13g2_nand2_1.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(".subckt sg13g2_nand2_1 A B Y VDD VSS\n.ends\n")
+    assert extracted_netlist(copy, "sg13g2_nand2_1", kit=True) == netlist
+    with pytest.raises(CharError, match="missing"):
+        extracted_netlist(copy, "sg13g2_nand2_1")
+
+
 @pytest.mark.parametrize("command", ["char", "datasheet"])
 def test_drawn_cell_without_an_entry(copy, extracted, capsys, command):
     print(f"{command} rut_tmrdff_1, which is drawn but has no entry in cells.toml")

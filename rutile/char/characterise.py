@@ -92,8 +92,11 @@ class Result:
     leakage: list = field(default_factory=list)   # (state, W)
 
 
-def extract(root: Path, cells: list[str]) -> dict:
-    """Run `signoff extract` and return each cell's extracted netlist."""
+def extract(root: Path, cells: list[str], kit: bool = False) -> dict:
+    """Run `signoff extract` and return each cell's extracted netlist.
+
+    A kit cell's layout comes from the PDK, so only a drawn cell's netlist is held against build/gds.
+    """
     signoff = shutil.which("signoff")
     if signoff is None:
         raise CharError("signoff is not on PATH, so the cells can't be extracted")
@@ -105,15 +108,17 @@ def extract(root: Path, cells: list[str]) -> dict:
         raise CharError(f"signoff extract ran past {EXTRACT_TIMEOUT_S} s") from None
     if result.returncode != 0:
         raise CharError(f"signoff extract failed ({result.returncode}):\n{(result.stdout + result.stderr).strip()}")
-    return {name: extracted(root, name) for name in cells}
+    return {name: extracted(root, name, kit) for name in cells}
 
 
-def extracted(root: Path, name: str) -> Path:
-    """The netlist that signoff extract wrote, which must not be older than the GDS."""
+def extracted(root: Path, name: str, kit: bool = False) -> Path:
+    """The netlist that signoff extract wrote, which must not be older than a drawn cell's GDS."""
     path = root / "build" / "extracted" / f"{name}.spice"
     layout = root / "build" / "gds" / f"{name}.gds"
     if not path.is_file():
         raise CharError(f"signoff extract wrote no {path}")
+    if kit:
+        return path
     if not layout.is_file():
         raise CharError(f"missing {layout}")
     if path.stat().st_mtime_ns < layout.stat().st_mtime_ns:
