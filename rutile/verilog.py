@@ -90,7 +90,8 @@ def write_models(liberty: Path, folder: Path, source: str | None = None, names: 
     chosen = names or sorted(library.cells)
     missing = [name for name in chosen if name not in library.cells]
     if missing:
-        raise LibertyError(f"{liberty}: no cell {', '.join(missing)}")
+        raise LibertyError(f"{liberty} has no group for {', '.join(missing)}; a cell gets its model once it is "
+                           "characterised (rutile char, then make views)")
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for name in chosen:

@@ -44,7 +44,7 @@ def test_missing_function_fails(tmp_path):
 def test_missing_cell_fails(tmp_path):
     liberty = write_library(tmp_path / "test.lib", "rutile_test", CORNER, THRESHOLDS, SLEWS, LOADS, [result()],
                             "tests")
-    with pytest.raises(LibertyError, match="no cell rut_none_1"):
+    with pytest.raises(LibertyError, match="has no group for rut_none_1; a cell gets its model once it is characterised"):
         write_models(liberty, tmp_path / "verilog", names=["rut_none_1"])
 
 
