@@ -22,7 +22,7 @@ from rutile.route.optimise import Router
 from rutile.route.wires import build_plan
 from rutile.schem import current_netlist
 from rutile.tech import load
-from rutile.template import cell_of, nesting, read, template_path
+from rutile.template import TemplateError, cell_of, nesting, read, template_path
 
 # routing grid: slides and translations move in these steps
 STEP_NM = 5
@@ -113,8 +113,9 @@ def run_decks(cell: str, gds: Path, schematic: Path, folder: Path, tech) -> bool
         print(f"drc: {error}")
         drc_clean = False
     else:
+        summary = f"drc: {sum(errors.values())} errors over the rule sets {', '.join(sets)}"
         rules = ", ".join(f"{rule} {count}" for rule, count in sorted(errors.items()))
-        print(f"drc: {sum(errors.values())} errors over the rule sets {', '.join(sets)}" + (f" ({rules})" if rules else ""))
+        print(f"{summary} ({rules})" if rules else summary)
         drc_clean = code == 0 and not errors
 
     # LVS
@@ -398,7 +399,6 @@ def build(cell: str, root: Path, decks: bool = True, seed: int | None = None) ->
 def place_template(template_path, root: Path, seed: int | None = None):
     """Place a template and write its placement, report and picture under the project's build/."""
     from rutile.place import draw, place, write_json, write_report
-    from rutile.template import TemplateError
 
     template_path = Path(template_path)
     if not template_path.is_file():
