@@ -83,6 +83,16 @@ It runs the unit and model tests, exports every schematic, regenerates every cel
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are not met yet are listed in signoff/pending. A run in which everything that failed is on that list ends with SIGNOFF OPEN. That lets `make check` pass, but the library is not signed off until the verdict is SIGNOFF PASS.
 
+`make check` repeats every step of `make library` but the install (the schematic export, the cell builds, characterisation and the models), so that sign-off judges a build of its own. You need not run `make library` first. On this 8-core machine the two targets took these times on clean clones of the pin direction change, with the default cores:
+
+| target | wall | CPU |
+| --- | --- | --- |
+| `make library` | 207 s | 567 s |
+| `make check`, through .ci/run | 451 s | 1390 s |
+| of which pytest | 115 s | 496 s |
+| of which characterisation | 91 s | 484 s |
+| of which sign-off | 80 s | 223 s |
+
 ### Cores
 
 One setting bounds every pool: the tests, the cell builds, characterisation, `make seeds` and sign-off. By default it is every core that the process may use (its affinity mask, as `taskset` sets it). Set fewer on the make line, for example `make check CORES=4` or `make library CORES=2`. Make passes it to rutile as the environment variable RUTILE_CORES, which you can also set yourself when you run rutile by hand. During the tests each pytest worker gets one core for its own pools, so that the workers together stay within the setting.
