@@ -88,10 +88,10 @@ Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are
 | target | wall | CPU |
 | --- | --- | --- |
 | `make library` | 207 s | 567 s |
-| `make check`, through .ci/run | 451 s | 1390 s |
-| of which pytest | 115 s | 496 s |
-| of which characterisation | 91 s | 484 s |
-| of which sign-off | 80 s | 223 s |
+| `make check`, through .ci/run | 360 s | 1101 s |
+| of which pytest | 78 s | 314 s |
+| of which characterisation | 80 s | 455 s |
+| of which sign-off | 58 s | 171 s |
 
 ### Cores
 
