@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from rutile.char.characterise import CharError, check_layout, extracted as extracted_netlist
-from rutile.cli import main
+from clirun import run
 from rutile.libread import read_library
 from rutile.template import TemplateError
 
@@ -17,13 +17,6 @@ CASES = ROOT / "tests" / "cases"
 TYP = "rutile_typ_1p20V_25C.lib"
 COMMITTED = ROOT / "lib" / TYP
 LINE_ENTRY = '\n[rc_line]\ndescription = "test line"\ndrive = 1\nfunction = { Y = "A" }\n'
-
-
-def run(capsys, *argv):
-    code = main(list(argv))
-    out, err = capsys.readouterr()
-    print(out + err)
-    return code, out + err
 
 
 def age(paths, seconds_ago):

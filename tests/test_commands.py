@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from clirun import run
 from rutile.cli import main
 from rutile.errors import BuildError
 from rutile.schem import export
@@ -22,13 +23,6 @@ def copy(tmp_path, monkeypatch):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     monkeypatch.chdir(tmp_path)
     return tmp_path
-
-
-def run(capsys, *argv):
-    code = main(list(argv))
-    out, err = capsys.readouterr()
-    print(out + err)
-    return code, out + err
 
 
 def test_build_lands_in_the_current_project(copy, capsys):

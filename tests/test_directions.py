@@ -78,16 +78,24 @@ def test_nested_output_is_an_output():
                                         ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")]
 
 
-def test_output_that_nothing_drives_fails():
-    text = NESTED.replace("x1 D Q VDD VSS buf", "x1 D open VDD VSS buf\nx2 Q D VDD VSS inv")
-    with pytest.raises(NetlistError, match="Q is an output in the schematic, but no drain or source"):
-        port_directions(parse(text), "top")
+# a faulty variant of the nested netlist: (text replaced, replacement, error)
+FAULTS = {
+    "output that nothing drives": ("x1 D Q VDD VSS buf", "x1 D open VDD VSS buf\nx2 Q D VDD VSS inv",
+                                   "Q is an output in the schematic, but no drain or source"),
+    "port without a direction": ("*.PININFO D:I Q:O VDD:B VSS:B", "*.PININFO D:I VDD:B VSS:B",
+                                 "no direction for Q"),
+    "instance with a pin short": ("x1 D Q VDD VSS buf", "x1 D Q VDD buf", "x1 has 3 pins, but .subckt buf has 4"),
+    "instance of a missing subcircuit": ("x1 D Q VDD VSS buf", "x1 D Q VDD VSS nobuf",
+                                         "x1 calls nobuf, which has no .subckt"),
+}
 
 
-def test_port_without_direction_fails():
-    text = NESTED.replace("*.PININFO D:I Q:O VDD:B VSS:B", "*.PININFO D:I VDD:B VSS:B")
-    with pytest.raises(NetlistError, match="no direction for Q"):
-        port_directions(parse(text), "top")
+@pytest.mark.parametrize("fault", sorted(FAULTS))
+def test_faulty_netlist_fails(fault):
+    old, new, error = FAULTS[fault]
+    print(f"{fault} must fail")
+    with pytest.raises(NetlistError, match=error):
+        port_directions(parse(NESTED.replace(old, new)), "top")
 
 
 @pytest.mark.parametrize("entry", ["Q:X", "Z:O", "Q"])
@@ -95,18 +103,6 @@ def test_garbled_pin_entry_fails(entry):
     text = NESTED.replace("*.PININFO D:I Q:O VDD:B VSS:B", f"*.PININFO D:I {entry} VDD:B VSS:B")
     with pytest.raises(NetlistError, match="can't read pin"):
         parse(text)
-
-
-def test_instance_with_wrong_pin_count_fails():
-    text = NESTED.replace("x1 D Q VDD VSS buf", "x1 D Q VDD buf")
-    with pytest.raises(NetlistError, match="x1 has 3 pins, but .subckt buf has 4"):
-        port_directions(parse(text), "top")
-
-
-def test_instance_of_a_missing_subcircuit_fails():
-    text = NESTED.replace("x1 D Q VDD VSS buf", "x1 D Q VDD VSS nobuf")
-    with pytest.raises(NetlistError, match="x1 calls nobuf, which has no .subckt"):
-        port_directions(parse(text), "top")
 
 
 def test_supply_given_as_input_fails():
