@@ -153,6 +153,12 @@ def _spacing(args, root):
     return worst
 
 
+def _toggle(args, root):
+    from rutile.studies.toggle import run
+    for cell in dict.fromkeys(args.cells):
+        run(root, cell, args.corner)
+
+
 def _datasheet(args, root):
     import difflib
     import os
@@ -216,6 +222,11 @@ def main(argv=None) -> int:
     spacing.add_argument("--limit", type=float, default=None,
                          help="least spacing in um (default: the specification row of the cell, if any)")
     spacing.set_defaults(run=_spacing)
+
+    toggle = commands.add_parser("toggle", help="highest toggle rate beside the kit flop, into build/toggle/CELL.md")
+    toggle.add_argument("cells", nargs="+", type=cell_name)
+    toggle.add_argument("--corner", default="typ,slow", help="corners by name or first word (default typ,slow)")
+    toggle.set_defaults(run=_toggle)
 
     datasheet = commands.add_parser("datasheet", help="write doc/datasheets/CELL.md from the committed Liberty")
     datasheet.add_argument("cells", nargs="+", type=cell_name)

@@ -68,6 +68,7 @@ It creates the virtual environment .venv, installs the package with its test ext
 | Liberty at each corner | build/lib/rutile_CORNER.lib |
 | characterisation report (runs, CPU time) | build/char/report.md |
 | copy spacing report, from `rutile spacing` | build/spacing/CELL.md |
+| toggle report, from `rutile toggle` | build/toggle/CELL.md |
 | test case projects, from tools/case.py | build/cases/CASE/ |
 | Verilog model | build/verilog/CELL.v |
 
@@ -79,7 +80,7 @@ It creates the virtual environment .venv, installs the package with its test ext
 make check
 ```
 
-It runs the unit and model tests, exports every schematic, regenerates every cell, builds the separation case of tests/cases/separation (see doc/spacing.md), characterises all but rut_tmrdff_1, writes the Verilog models from the committed Liberty, checks that every committed datasheet is current and then runs the project's sign-off, `signoff run signoff/rutile.toml`. Sign-off runs the filter bench, benches/filter.py, for the specification's filter rows, and `rutile spacing rut_tmrdff_1` for the spacing row. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
+It runs the unit and model tests, exports every schematic, regenerates every cell, builds the separation case of tests/cases/separation (see doc/spacing.md), characterises all but rut_tmrdff_1, writes the Verilog models from the committed Liberty, checks that every committed datasheet is current and then runs the project's sign-off, `signoff run signoff/rutile.toml`. Sign-off runs the filter bench, benches/filter.py, for the specification's filter rows, the clock-to-Q, setup and toggle benches of benches/flop.py for rut_tmrdff_1's timing rows (see doc/timing.md), and `rutile spacing rut_tmrdff_1` for the spacing row. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are not met yet are listed in signoff/pending. A run in which everything that failed is on that list ends with SIGNOFF OPEN. That lets `make check` pass, but the library is not signed off until the verdict is SIGNOFF PASS.
 
@@ -108,6 +109,7 @@ One setting bounds every pool: the tests, the cell builds, characterisation, `ma
 | `.venv/bin/rutile char CELL --corner typ,slow` | characterises the cell and puts its group into each corner's Liberty in build/lib/, keeping the other cells of the library (see doc/characterisation.md) |
 | `.venv/bin/rutile verilog` | writes build/verilog/CELL.v from the committed typ Liberty |
 | `.venv/bin/rutile spacing CELL` | measures the least distance between critical nodes of different copies in build/gds/CELL.gds, writes build/spacing/CELL.md and exits with 1 under the specification's spacing (see doc/spacing.md) |
+| `.venv/bin/rutile toggle CELL --corner typ,slow` | finds the flip-flop's highest toggle rate beside sg13g2_dfrbp_1 on both extracted netlists and writes build/toggle/CELL.md (see doc/timing.md) |
 | `.venv/bin/python tools/case.py CASE COMMAND...` | runs a rutile command in a copy of a test case project from tests/cases/, under build/cases/ |
 | `.venv/bin/rutile datasheet CELL` | writes doc/datasheets/CELL.md from the committed Liberty, and runs the studies that the page reports (the comparison with a kit netlist, a filter's bench and keeper check) |
 | `.venv/bin/rutile datasheet --check CELL` | compares the committed page with one written now, and writes nothing |
