@@ -19,14 +19,20 @@ GATE = {1: 515, 2: 1160, 3: 2325, 4: 2970, 5: 3750, 6: 4395, 7: 4905, 8: 5550, 9
 COLUMN = {"cn": 260, "cp": 1550, "db": 2580, "m1": 3360, "m2": 5160, "s1": 5940, "s2": 7740, "Z": 8770}
 
 # copy: heights, nm
-N_PADS, MIDDLE, P_PADS, P_TOP = 1185, 1660, 2095, 2440
+N_PADS, MIDDLE, P_PADS = 1185, 1660, 2095
 CN_LANE, CP_LANE, N_COLUMN = 700, 1610, 700
-CLK_VIA, CLK_GATE = (250, 1720), (530, 1720)
+CLK_VIA, CLK_GATE = (250, 1660), (530, 1660)
 
 # flip-flop: the parent's lanes and turns, nm
 FLOP_WIDTH, VOTER = 31200, 27360
-D_LANE, CLK_LANE, Z1_LANE, Z2_LANE = 2505, 2915, 3325, 2915
-D_LOW, D_CLIMB, D_DROP, CLK_DROP, Z_VIA, VOTER_PADS = 1185, 900, 7200, 7600, 2200, 1750
+D_LANE, Z1_LANE, Z2_LANE = 2505, 3325, 2915
+D_LOW, D_CLIMB, D_DROP, CLK_DROP, Z_VIA, VOTER_PADS = 1120, 900, 6850, 8000, 2380, 1750
+
+# CLK takes the top lane over the first copy, clear of D, and must pass under z1 over the second
+CLK_LANE = {1: 3325, 2: 2915}
+
+# D dips between the copy's two cp vias where CLK runs on the next lane up
+D_DIP = {2: (3425, 5875, 2020)}
 
 
 def header(cell: str, schematic: str, seed: int, genetic: tuple, routing: tuple) -> list:
@@ -108,10 +114,12 @@ def copy_template() -> str:
         "MN1.g", "pin", [CLK_GATE, CLK_VIA])
     add("", "D", "Metal1", "MN3.g", "pin", [(GATE[3] - 135, N_PADS), (GATE[3] - 135, P_PADS)])
 
-    # cn joins its bands through the second clock inverter's gate
+    # cn joins its bands through the second clock inverter's gate. The NMOS wire climbs beside the column's
+    # centre line, so that only the via landing draws a contact there, because a row of contacts up the wide
+    # MN1 drain leaves M1.b notches between their pads and the landing.
     add("cn joins its bands through the second clock inverter's gate", "cn", "Metal1", "MN1.d", "MN2.g",
-        [(COLUMN["cn"], N_COLUMN), (COLUMN["cn"], N_PADS), (GATE[2], N_PADS)])
-    add("", "cn", "Metal1", "MP1.d", "MP2.g", [(COLUMN["cn"], 2900), (COLUMN["cn"], P_TOP), (GATE[2], P_TOP)])
+        [(COLUMN["cn"], N_COLUMN), (COLUMN["cn"] + 80, N_COLUMN), (COLUMN["cn"] + 80, N_PADS), (GATE[2], N_PADS)])
+    add("", "cn", "Metal1", "MP1.d", "MP2.g", [(COLUMN["cn"], 2900), (COLUMN["cn"], P_PADS), (GATE[2], P_PADS)])
 
     # storage nodes to the inverters they drive
     add("storage nodes to their inverters: m1 and s1 mid-channel", "m1", "Metal1", "MN4.d", "MN7.g",
@@ -168,12 +176,17 @@ def flop_template() -> str:
         left, right = COPY_WIDTH * (copy - 1), COPY_WIDTH * copy
         add("CLK over each copy above D, down past the copy's Metal2 to the next copy's pad" if first else "",
             "CLK", "Metal2", f"x{copy}.CLK", f"x{copy + 1}.CLK",
-            [(left + CLK_VIA[0], CLK_VIA[1]), (left + CLK_VIA[0], CLK_LANE), (left + CLK_DROP, CLK_LANE),
+            [(left + CLK_VIA[0], CLK_VIA[1]), (left + CLK_VIA[0], CLK_LANE[copy]), (left + CLK_DROP, CLK_LANE[copy]),
              (left + CLK_DROP, CLK_VIA[1]), (right + CLK_VIA[0], CLK_VIA[1])])
+        dip = []
+        if copy in D_DIP:
+            start, end, low = D_DIP[copy]
+            dip = [(left + start, D_LANE), (left + start, low), (left + end, low), (left + end, D_LANE)]
         add("D drops first and passes under the next CLK pad, then climbs before the copy's Metal2" if first else "",
             "D", "Metal2", f"x{copy}.D", f"x{copy + 1}.D",
-            [(left + d_via[0], d_via[1]), (left + d_via[0], D_LANE), (left + D_DROP, D_LANE), (left + D_DROP, D_LOW),
-             (right + D_CLIMB, D_LOW), (right + D_CLIMB, D_LANE), (right + d_via[0], D_LANE), (right + d_via[0], d_via[1])])
+            [(left + d_via[0], d_via[1]), (left + d_via[0], D_LANE), *dip, (left + D_DROP, D_LANE),
+             (left + D_DROP, D_LOW), (right + D_CLIMB, D_LOW), (right + D_CLIMB, D_LANE), (right + d_via[0], D_LANE),
+             (right + d_via[0], d_via[1])])
         first = False
 
     # copy outputs into the voter

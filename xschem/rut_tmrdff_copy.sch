@@ -223,7 +223,7 @@ C {lab_pin.sym} 1820 150 0 0 {name=l91 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 1820 250 0 0 {name=l92 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP1
 l=0.13u
-w=0.64u
+w=1.24u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -231,7 +231,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1
 l=0.13u
-w=0.42u
+w=0.96u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -239,7 +239,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MP2
 l=0.13u
-w=0.64u
+w=0.98u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -247,7 +247,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MN2
 l=0.13u
-w=0.42u
+w=0.48u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -287,7 +287,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -260 0 0 {name=MP5
 l=0.13u
-w=0.8u
+w=0.98u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -311,7 +311,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 260 0 0 {name=MN5
 l=0.13u
-w=0.42u
+w=0.48u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -319,7 +319,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MP7
 l=0.13u
-w=0.8u
+w=0.98u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -327,7 +327,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MN7
 l=0.13u
-w=0.42u
+w=0.48u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -335,7 +335,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MP8
 l=0.13u
-w=0.42u
+w=0.98u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -343,7 +343,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MN8
 l=0.13u
-w=0.42u
+w=0.48u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -351,7 +351,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -260 0 0 {name=MP9
 l=0.13u
-w=0.8u
+w=0.98u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -375,7 +375,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 260 0 0 {name=MN9
 l=0.13u
-w=0.42u
+w=0.48u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -383,7 +383,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=MP11
 l=0.13u
-w=0.8u
+w=0.98u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -391,7 +391,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MN11
 l=0.13u
-w=0.42u
+w=0.48u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -399,7 +399,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MP12
 l=0.13u
-w=0.64u
+w=1.24u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -407,7 +407,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MN12
 l=0.13u
-w=0.42u
+w=0.96u
 ng=1
 m=1
 model=sg13_lv_nmos
