@@ -83,18 +83,18 @@ FLOP = "rut_tmrdff_copy"
 
 # name: (d, g, s, b, w in nm)
 FLOP_DEVICES = {
-    "MN1": ("cn", "CLK", "VSS", "VSS", 420), "MP1": ("cn", "CLK", "VDD", "VDD", 640),
-    "MN2": ("cp", "cn", "VSS", "VSS", 420), "MP2": ("cp", "cn", "VDD", "VDD", 640),
+    "MN1": ("cn", "CLK", "VSS", "VSS", 960), "MP1": ("cn", "CLK", "VDD", "VDD", 1240),
+    "MN2": ("cp", "cn", "VSS", "VSS", 480), "MP2": ("cp", "cn", "VDD", "VDD", 980),
     "MN3": ("db", "D", "VSS", "VSS", 420), "MP3": ("db", "D", "VDD", "VDD", 640),
     "MN4": ("m1", "cn", "db", "VSS", 420), "MP4": ("m1", "cp", "db", "VDD", 420),
-    "MN6": ("m1", "cp", "xn", "VSS", 420), "MN5": ("xn", "m2", "VSS", "VSS", 420),
-    "MP6": ("m1", "cn", "xp", "VDD", 800), "MP5": ("xp", "m2", "VDD", "VDD", 800),
-    "MN7": ("m2", "m1", "VSS", "VSS", 420), "MP7": ("m2", "m1", "VDD", "VDD", 800),
-    "MN8": ("s1", "cp", "m2", "VSS", 420), "MP8": ("s1", "cn", "m2", "VDD", 420),
-    "MN10": ("s1", "cn", "yn", "VSS", 420), "MN9": ("yn", "s2", "VSS", "VSS", 420),
-    "MP10": ("s1", "cp", "yp", "VDD", 800), "MP9": ("yp", "s2", "VDD", "VDD", 800),
-    "MN11": ("s2", "s1", "VSS", "VSS", 420), "MP11": ("s2", "s1", "VDD", "VDD", 800),
-    "MN12": ("Z", "s2", "VSS", "VSS", 420), "MP12": ("Z", "s2", "VDD", "VDD", 640),
+    "MN6": ("m1", "cp", "xn", "VSS", 420), "MN5": ("xn", "m2", "VSS", "VSS", 480),
+    "MP6": ("m1", "cn", "xp", "VDD", 800), "MP5": ("xp", "m2", "VDD", "VDD", 980),
+    "MN7": ("m2", "m1", "VSS", "VSS", 480), "MP7": ("m2", "m1", "VDD", "VDD", 980),
+    "MN8": ("s1", "cp", "m2", "VSS", 480), "MP8": ("s1", "cn", "m2", "VDD", 980),
+    "MN10": ("s1", "cn", "yn", "VSS", 420), "MN9": ("yn", "s2", "VSS", "VSS", 480),
+    "MP10": ("s1", "cp", "yp", "VDD", 800), "MP9": ("yp", "s2", "VDD", "VDD", 980),
+    "MN11": ("s2", "s1", "VSS", "VSS", 480), "MP11": ("s2", "s1", "VDD", "VDD", 980),
+    "MN12": ("Z", "s2", "VSS", "VSS", 960), "MP12": ("Z", "s2", "VDD", "VDD", 1240),
 }
 
 # name: (cell, pins)

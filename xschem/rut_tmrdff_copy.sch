@@ -8,21 +8,22 @@ T {rut_tmrdff_copy: one copy of rut_tmrdff_1, a static master-slave D flip-flop,
 T {The master (m1, m2) is transparent while CLK is low and holds while CLK is high. The slave (s1, s2) does the reverse.
 Both feedback inverters are clocked, so a write never fights the latch. Z drives one input of the voter in rut_tmrdff_1.} -240 -450 0 0 0.25 0.25 {}
 T {Device sizes
-MN1 to MN12 are sg13_lv_nmos W 0.42u L 0.13u. The layout's lower row of gate contacts sits just above a 0.42u NMOS drawn against the VSS rail, so no NMOS is wider. Every storage node holds a low level against more than 10 fC at this width.
-MP1 to MP3 and MP12 are sg13_lv_pmos W 0.64u L 0.13u, a stronger pull-up for the inverters that switch on every edge or drive the voter.
-MP4 and MP8 are sg13_lv_pmos W 0.42u L 0.13u. The transmission gates are off in hold and do not set the critical charge.
-MP5, MP6, MP9 and MP10 are sg13_lv_pmos W 0.8u L 0.13u. m1 and s1 are held high only through these two-device stacks, and at 0.42u they flipped at 7.7 fC (m1) and 7.3 fC (s1).
-MP7 and MP11 are sg13_lv_pmos W 0.8u L 0.13u, the width of the feedback PMOS whose supply column they share, because the layout does not step an active within a shared column.
+Every device has L 0.13u.
+MN1 and MN12 are sg13_lv_nmos W 0.96u and MP1 and MP12 sg13_lv_pmos W 1.24u. The clock input inverter and the output inverter have their gate contacts between the bands, so they fill their bands.
+MN2, MN7, MN8 and MN11 are sg13_lv_nmos W 0.48u and MP2, MP7, MP8 and MP11 sg13_lv_pmos W 0.98u, the widest that the layout's rows of gate contacts leave. With the two inverters above they carry the clock edge through cp and the slave to Z, and set the clock-to-Q delay.
+MN5 and MN9 are sg13_lv_nmos W 0.48u and MP5 and MP9 sg13_lv_pmos W 0.98u, the width of the inverter whose supply column they share, because the layout steps an active within a shared column only beside a split-gate device.
+MN3, MN4, MN6 and MN10 are sg13_lv_nmos W 0.42u. MP3 is sg13_lv_pmos W 0.64u and MP4 W 0.42u. The master transmission gate is off in hold and does not set the critical charge.
+MP6 and MP10 are sg13_lv_pmos W 0.8u. m1 and s1 are held high only through the MP5/MP6 and MP9/MP10 stacks, and with all four at 0.42u they flipped at 7.7 fC (m1) and 7.3 fC (s1).
 
 Critical charge
-The lowest critical charge is 11.1 fC, set by s1 holding 1. The target is 10 fC, the critical charge given for the weakest node of sg13g2_dfrbp_1, which was not simulated here.
+The lowest critical charge is 12.8 fC, set by m1 holding 1. The target is 10 fC, the critical charge given for the weakest node of sg13g2_dfrbp_1, which was not simulated here.
 It was found by tools/qcrit_node.py on the schematic netlist at typ (tt, 1.2 V, 25 C) with a double-exponential pulse of 5 ps and 50 ps time constants, with the sizes above.
 node    holding 0    holding 1
-m1      12.6 fC      11.7 fC
-m2      23.1 fC      23.1 fC
-s1      12.1 fC      11.1 fC
-s2      21.4 fC      21.5 fC
-The slow corner and the extracted layout have not been run.} -240 420 0 0 0.25 0.25 {}
+m1      13.9 fC      12.8 fC
+m2      27.9 fC      28.7 fC
+s1      14.0 fC      13.0 fC
+s2      27.3 fC      28.0 fC
+The netlist that signoff extract writes from the copy's own layout gives 12.6 fC for m1 holding 1, the lowest of its eight cases. The slow corner has not been run.} -240 420 0 0 0.25 0.25 {}
 T {clock inverters} -40 -380 0 0 0.3 0.3 {}
 T {input} 360 -380 0 0 0.3 0.3 {}
 T {master} 560 -380 0 0 0.3 0.3 {}

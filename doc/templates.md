@@ -21,7 +21,7 @@ Every schematic transistor and subcircuit instance must be in the template, and 
 
 ## Placement
 
-NMOS devices sit in the lower band with their active edges on the channel, PMOS devices in the upper band. A device with `anchor = "rail"` sits against its rail instead, so narrow devices leave a wide channel between the bands. Two neighbours share a column only when they have the same anchor. Give two neighbours that share a column one width: the generator does not step the active inside a shared column, and the narrower device's gate end cap then comes 40 nm from the wider active, under Gat.d. rut_tmrdff_copy widens MP7 and MP11 to 0.8 um for this reason. The usual tree has the NMOS chain on the root's right spine and the PMOS chain on the right spine of the root's above child. Two neighbours whose facing diffusions carry one net share a column. A shared net with no other connection (a series node) gets no contact, which brings the two gates to poly spacing.
+NMOS devices sit in the lower band with their active edges on the channel, PMOS devices in the upper band. A device with `anchor = "rail"` sits against its rail instead, so narrow devices leave a wide channel between the bands. Two neighbours share a column only when they have the same anchor. Give two neighbours that share a column one width, unless the narrower one takes a split module. The generator does not step the active inside a shared column, so the gate end cap of a narrower plain device comes 40 nm from the wider active, under Gat.d, while a split module's setback keeps it 175 nm away. In rut_tmrdff_copy the feedback devices MN5, MP5, MN9 and MP9 take the width of the inverters whose supply column they share for this reason. The usual tree has the NMOS chain on the root's right spine and the PMOS chain on the right spine of the root's above child. Two neighbours whose facing diffusions carry one net share a column. A shared net with no other connection (a series node) gets no contact, which brings the two gates to poly spacing.
 
 ## Paths
 
@@ -78,14 +78,16 @@ rut_tmrdff_1 nests three copies of templates/rut_tmrdff_copy.toml (x1, x2 and x3
 
 The copy is 19 sites. Every device sits against its rail, and the two transmission gates, the two feedback clock devices and the second clock inverter take split modules. Each storage node (m1, m2, s1, s2) is marked `critical`. Inside the copy the clocks run in Metal2 below the parent's lanes: cn at 0.70 um and cp at 1.61 um, with cn also carried from each transmission gate to its neighbour's PMOS by a poly jog. Every copy Metal2 shape ends at 2.195 um or lower, which leaves the three lanes at 2.505, 2.915 and 3.325 um for the parent.
 
+Most gates are contacted in two rows beside the bands, NMOS at 1.185 um and PMOS at 2.095 um. With Cnt.e this holds an NMOS to 0.48 um and a PMOS to 0.98 um, the widths of the second clock inverter and of the slave path (MN7/MP7, the slave transmission gate and MN11/MP11). The clock input inverter (MN1, MP1) and the output inverter (MN12, MP12) have their gate contacts in the channel, CLK at 1.66 um and s2 at 1.66 um, so they fill their bands at 0.96 um and 1.24 um. cn reaches the gate of MP2 on the PMOS row, 0.18 um above the CLK pad. Its wire from the drain of MN1 climbs beside the column's centre line, so that only the Via1 landing of the cn lane gets a contact there. A row of contacts up that 0.96 um drain would leave M1.b notches between their pads and the landing.
+
 | net | parent route |
 | --- | --- |
-| CLK | over each copy on the 2.915 um lane, down at the copy's right end and across to the next copy's pad at 1.72 um |
-| D | over each copy on the 2.505 um lane, down before CLK, under the next copy's CLK pad at 1.185 um, and up again before the copy's Metal2 |
-| z1, z2 | from the copy's output column to the voter's C and B pads on the 3.325 um and 2.915 um lanes |
+| CLK | over x1 on the 3.325 um lane and over x2 on the 2.915 um lane, down at 8.0 um in the copy and across to the next copy's pad at 1.66 um |
+| D | over each copy on the 2.505 um lane, down at 6.85 um, under the next copy's CLK pad at 1.12 um, and up again before the copy's Metal2. Over x2 it dips to 2.02 um between the copy's two cp vias |
+| z1, z2 | from the copy's output column, with the via between two contacts of MP12, to the voter's C and B pads on the 3.325 um and 2.915 um lanes |
 | z3 | straight into the voter's A pad |
 
-The voter takes z3 on A and z1 on C, so the three outputs reach it without crossing. Each copy's CLK and D have a gate contact and a separate pad for the parent's Via1. In x1 the gate contacts are the access pads of the top-level pins.
+CLK must run above D, whose turns lie inside CLK's span, and under z1, which rises at the right end of x1. Over x1 the top lane is still free, so CLK keeps a lane's distance from D there. Over x2 the two run on neighbouring lanes except at the dip. The voter takes z3 on A and z1 on C, so the three outputs reach it without crossing. Each copy's CLK and D have a gate contact and a separate pad for the parent's Via1. In x1 the gate contacts are the access pads of the top-level pins.
 
 ## Output
 
