@@ -26,7 +26,11 @@ CLK_VIA, CLK_GATE = (250, 1660), (530, 1660)
 # flip-flop: the parent's lanes and turns, nm
 FLOP_WIDTH, VOTER = 31200, 27360
 D_LANE, Z1_LANE, Z2_LANE = 2505, 3325, 2915
-D_LOW, D_CLIMB, D_DROP, CLK_DROP, Z_VIA, VOTER_PADS = 1120, 900, 6850, 8000, 2380, 1750
+D_LOW, D_CLIMB, D_DROP, CLK_DROP, VOTER_PADS = 1120, 900, 6850, 8000, 1750
+
+# The z1 and z2 vias sit between two contacts of MP12, where their landing overlaps both pads. Next to one
+# pad alone it would leave an M1.b notch.
+Z_VIA = 2380
 
 # CLK takes the top lane over the first copy, clear of D, and must pass under z1 over the second
 CLK_LANE = {1: 3325, 2: 2915}
@@ -115,8 +119,8 @@ def copy_template() -> str:
     add("", "D", "Metal1", "MN3.g", "pin", [(GATE[3] - 135, N_PADS), (GATE[3] - 135, P_PADS)])
 
     # cn joins its bands through the second clock inverter's gate. The NMOS wire climbs beside the column's
-    # centre line, so that only the via landing draws a contact there, because a row of contacts up the wide
-    # MN1 drain leaves M1.b notches between their pads and the landing.
+    # centre line so that only the via landing draws a contact there. A row of contacts up the wide MN1 drain
+    # would leave M1.b notches between their pads and the landing.
     add("cn joins its bands through the second clock inverter's gate", "cn", "Metal1", "MN1.d", "MN2.g",
         [(COLUMN["cn"], N_COLUMN), (COLUMN["cn"] + 80, N_COLUMN), (COLUMN["cn"] + 80, N_PADS), (GATE[2], N_PADS)])
     add("", "cn", "Metal1", "MP1.d", "MP2.g", [(COLUMN["cn"], 2900), (COLUMN["cn"], P_PADS), (GATE[2], P_PADS)])
