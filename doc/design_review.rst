@@ -95,8 +95,8 @@ The design review of the architecture found fifteen ways in which the plan could
      - Sign-off needs about 70 CPU-min, mostly logic and arcs (23), SEU by bisection (31) and toggle (9).
      - high
      - The SEU and toggle searches start from a good guess and take at most five runs.
-     - the per-stage table (sign-off stage)
-     - open, not built yet
+     - the per-stage table (sign-off stage). The flip-flop timing benches' runs and CPU are in the row H4 below.
+     - toggle covered, SEU open, not built yet
    * - B5
      - A full region check with separation takes 78 ms on a TMR-sized cell, so 5 CPU-min of routing allows only about 3,800 candidates.
      - medium
@@ -229,3 +229,37 @@ Sign-off's arcs check found the enable tables of rut_gg_1 slower than its own si
      - Kept. The characteriser follows its rule, and a separate transient of that entry gives 68.7 ps with Y clamped at 0 V until 30 ps before A falls. The characteriser's 50 ps step cap accounts for the 1.0 ps between them. The bench differs from the characteriser's run in its window, its step cap and the way it holds Y at the other rail, and there is one side state (B low) to pick, so none of these is the cause. The cause of the gap is the entry itself. Y begins to rise 366 ps before A's midpoint and nothing pulls against it, so in runs of the bench the delay moved 17 ps with 37 mV of start level, 0.2 fF of load, 5 degrees or 10 mV of supply. Which setting of sign-off's bench gives the gap was not found, because that bench was neither run nor read.
      - tests/test_gg_enable.py, which runs the bench tests/cases/gg_enable.sp on a fresh extraction and holds the entry to it within 3 ps. The bench and its settings are in the three-state part of the characterisation guide, under Measurements.
      - entry covered, gap to sign-off open
+
+Flip-flop timing
+----------------
+
+The benches of benches/flop.py put rut_tmrdff_1 and the kit's sg13g2_dfrbp_1, both extracted, in the same decks (doc/timing.md). The rows below give what the review found and what the sign-off run of this change measured. H4's characterisation part comes with the flip-flop's Liberty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - G4
+     - Clock-to-Q was 1.53 times the kit flop's at typ and 1.61 times at slow, against 1.35. Setup was 0.41 times the kit's and hold for D falling +8.5 ps. D and CLK loaded 14 and 13 to 15 fF, partly from 3.7 fF between their Metal2 lanes.
+     - high
+     - The copy's clock input inverter and output inverter fill their bands (0.96 and 1.24 um), and the second clock inverter, the slave path and both feedback inverters take 0.48 and 0.98 um. CLK runs a lane away from D over x1 and D dips away from CLK over x2, which cuts their coupling to 2.13 fF. The copy's output inverter stays for spacing. The tries are in the template guide, under Sizing for clock-to-Q.
+     - the clk2q, setup and toggle benches in sign-off at typ and slow. In the sign-off run of this change: clock-to-Q 1.258 and 1.301 times the kit's, setup 0.576 and 0.565, toggle rate 0.873 and 0.843, at typ and slow. tools/flop_table.py gave a hold of -18.0 ps at typ, and 17.1 and 13.4 fF on CLK and D.
+     - covered
+   * - H1
+     - The limit at slow is 526.2 ps. Widening only the stages after the slave latch reached 1.37 in a scaled netlist. The clock inverters had to widen too.
+     - high
+     - As in G4. The voter, rut_maj3_1, is unchanged. The weakest storage node keeps 12.6 fC at typ (m1 of x1 holding 1, tools/qcrit_node.py on the extracted rut_tmrdff_1), the copies stay 3.575 um apart and the cell 65 sites wide. CLK's load rose from 13.2 to 17.1 fF, and is recorded, not limited.
+     - the clk2q bench at both corners: 325.3 ps against 258.5 ps at typ, 506.9 ps against 389.8 ps at slow
+     - covered
+   * - H4, benches
+     - A TMR transient costs about 0.37 CPU-s plus 0.27 CPU-s per simulated ns at a 5 ps step. Decks that write the flop's state first, or run long, overrun the budget.
+     - high
+     - Every deck starts from one of four stored states (``.ic`` on every net inside both flops, taken from two state runs a corner), caps the step at 5 ps, and each edge deck ends 1.3 ns after its clock edge. No state or edge deck ran longer than 2.27 ns. The toggle decks run eight periods from a stored state and so pass 3 ns: 4.45 ns at typ and 8.49 ns at slow. Each deck holds both flops, so the kit flop costs no run of its own.
+     - the runs and CPU that each bench prints. In the sign-off run of this change, at eight cores, typ then slow: clk2q 4 runs, 14.3 and 11.3 CPU-s; setup 16 runs, 49.2 and 49.1 CPU-s; toggle 21 runs, 113.0 and 129.1 CPU-s. The toggle bench repeats the clk2q and setup runs for its start. A run cost 2.8 to 6.1 CPU-s here on average by bench and corner, against the 1.2 CPU-s of a 3 ns deck in H4's count.
+     - toggle decks over 3 ns, listed; the rest covered

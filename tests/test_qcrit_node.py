@@ -93,3 +93,23 @@ def test_bad_ngspice_output_fails(tmp_path, monkeypatch, capsys, case):
     assert code != 0
     assert err.strip().startswith("qcrit: ")
     assert out == ""
+
+
+def test_flop_deck_strikes_one_copy_and_sets_every_copy():
+    corner = qcrit.decks.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+    text = qcrit.deck(["* body"], corner, Path("/opt/pdk"), "m1", 1, 10.0, copy="x2")
+    strike = next(line for line in text.splitlines() if line.startswith("bstrike"))
+    assert strike.startswith("bstrike x2_m1 0 ")
+    initial = next(line for line in text.splitlines() if line.startswith(".ic"))
+    for copy in qcrit.COPIES:
+        assert f"v({copy}_m1)=1.2" in initial and f"v({copy}_s2)=" in initial
+    assert "find v(x2_m1)" in text
+
+
+def test_flop_without_the_copy_net_fails(tmp_path, capsys):
+    netlist = tmp_path / "flop.spice"
+    netlist.write_text(".subckt rut_tmrdff_1 CLK D Q VDD VSS\nX0 x1_s1 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ends\n")
+    code = qcrit.main(["m1", "1", "--copy", "x1", "--netlist", str(netlist), "--folder", str(tmp_path / "runs")])
+    _, err = capsys.readouterr()
+    assert code != 0
+    assert "has no net x1_m1" in err

@@ -19,6 +19,21 @@ from rutile.studies.toggle import header
 ROOT = Path(__file__).resolve().parent.parent
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def coupling(netlist: Path, cell: str, first: str, second: str) -> float:
+    """Sum of the capacitors between two nets of the cell's extracted subcircuit, F."""
+    from rutile.studies.keeper import flatten
+    total = 0.0
+    for line in flatten(netlist.read_text(), cell):
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "cC" and {words[1], words[2]} == {first, second}:
+            value = words[3].lower()
+            total += float(value[:-1]) * SCALE[value[-1]] if value[-1] in SCALE else float(value)
+    return total
+
+
 def measure(netlist: Path, cell: str, kit: Path, corner, folder: Path) -> dict:
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     bench = flop.prepare(netlist, cell, kit, header(corner), corner.vdd, folder, pdk_root)
@@ -29,6 +44,7 @@ def measure(netlist: Path, cell: str, kit: Path, corner, folder: Path) -> dict:
         found[kind] = {key: flop.larger(value["rise"].result()[0], value["fall"].result()[0])
                        for key, value in edges.items()}
     found["pins"] = flop.pin_capacitance(bench)
+    found["coupling"] = coupling(netlist, cell, "CLK", "D")
     found["cost"] = bench.cost
     return found
 
@@ -63,6 +79,7 @@ def main(argv: list[str]) -> int:
               f"hold {found['hold']['r'] * 1e12:+.1f} ps (kit {found['hold']['k'] * 1e12:+.1f}), "
               f"CLK {pins['CLK'][0] * 1e15:.1f}/{pins['CLK'][1] * 1e15:.1f} fF, "
               f"D {pins['D'][0] * 1e15:.1f}/{pins['D'][1] * 1e15:.1f} fF, "
+              f"CLK to D {found['coupling'] * 1e15:.2f} fF, "
               f"{found['cost'].runs} runs, {found['cost'].cpu_seconds:.0f} CPU s")
     cells = []
     for short in ("typ", "slow"):

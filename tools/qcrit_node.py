@@ -15,6 +15,8 @@ from rutile.studies.keeper import KeeperError, flatten
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "rut_tmrdff_copy"
+FLOP = "rut_tmrdff_1"
+COPIES = ("x1", "x2", "x3")
 CORNER = "typ"
 
 TAU_RISE = 5e-12
@@ -71,22 +73,29 @@ def pulse(current: float, start: float = STRIKE) -> str:
     return f"{current:.6g}*(exp(-{elapsed}/{TAU_FALL:g})-exp(-{elapsed}/{TAU_RISE:g}))"
 
 
-def deck(body: list, corner: decks.Corner, pdk_root: Path, node: str, value: int, charge_fc: float) -> str:
+def deck(body: list, corner: decks.Corner, pdk_root: Path, node: str, value: int, charge_fc: float,
+         copy: str | None = None) -> str:
+    """One strike. With a copy named, the body is the extracted flip-flop, whose copies' nets are named
+    x1_m1 and so on; every copy starts from the same state and only the named one is struck."""
     state, clock, data = hold_state(node, value)
     vdd = corner.vdd
+    cell = CELL if copy is None else FLOP
+    struck = node if copy is None else f"{copy}_{node}"
+    prefixes = [""] if copy is None else [f"{name}_" for name in COPIES]
 
     # pull a high node low, or a low node high
-    ends = f"{node} 0" if value else f"0 {node}"
+    ends = f"{struck} 0" if value else f"0 {struck}"
 
-    lines = [f"* {CELL} critical charge: {node} holding {value}, {charge_fc:.4g} fC",
+    lines = [f"* {cell} critical charge: {struck} holding {value}, {charge_fc:.4g} fC",
              *decks.models(corner, pdk_root), decks.OPTIONS,
-             f"* {CELL}, flattened", *body,
+             f"* {cell}, flattened", *body,
              f"vvdd VDD 0 {vdd:g}", "vvss VSS 0 0", f"vclk CLK 0 {clock * vdd:g}", f"vd D 0 {data * vdd:g}",
              f"bstrike {ends} i={pulse(amplitude(charge_fc))}",
-             ".ic " + " ".join(f"v({name})={level * vdd:g}" for name, level in state.items()),
+             ".ic " + " ".join(f"v({prefix}{name})={level * vdd:g}" for prefix in prefixes
+                               for name, level in state.items()),
              ".control", "set num_threads=1",
              f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
-             f"meas tran final find v({node}) at={STOP:g}",
+             f"meas tran final find v({struck}) at={STOP:g}",
              "echo final $&final",
              "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -110,15 +119,21 @@ def final_level(log: str, where: str) -> float:
 
 
 def search(netlist: Path, node: str, value: int, folder: Path, pdk_root: Path,
-           ceiling: float = CEILING) -> tuple[float, float]:
+           ceiling: float = CEILING, copy: str | None = None) -> tuple[float, float]:
     """Bisect the charge and return the largest held and the smallest flipping charge in fC."""
     hold_state(node, value)
+    if copy is not None and copy not in COPIES:
+        raise QcritError(f"{copy} is not a copy of {FLOP} ({', '.join(COPIES)})")
+    cell = CELL if copy is None else FLOP
     if not netlist.is_file():
-        raise QcritError(f"missing netlist {netlist} (run rutile schem {CELL})")
+        raise QcritError(f"missing netlist {netlist} (run rutile schem {CELL}, or signoff extract for {FLOP})")
     try:
-        body = flatten(netlist.read_text(), CELL)
+        body = flatten(netlist.read_text(), cell)
     except KeeperError as error:
         raise QcritError(f"{netlist}: {error}") from None
+    struck = node if copy is None else f"{copy}_{node}"
+    if not any(struck in line.split() for line in body):
+        raise QcritError(f"{netlist}: {cell} has no net {struck}")
     corner = decks.pick(decks.corners(ROOT / "signoff" / "rutile.limits.toml"), CORNER)[0]
     count = 0
 
@@ -126,7 +141,7 @@ def search(netlist: Path, node: str, value: int, folder: Path, pdk_root: Path,
         nonlocal count
         count += 1
         run = execute(Run(f"{node} holding {value}, run {count}", folder / f"run{count:02d}",
-                          deck(body, corner, pdk_root, node, value, charge)), pdk_root)
+                          deck(body, corner, pdk_root, node, value, charge, copy)), pdk_root)
         final = final_level(run.log, str(run.folder))
         flipped = final < corner.vdd / 2 if value else final > corner.vdd / 2
         print(f"qcrit: run {count}/{RUNS}, {node} holding {value}, {charge:.2f} fC: ends at {final:.3f} V, "
@@ -156,15 +171,22 @@ def main(argv: list[str]) -> int:
                                                  "by bisection on the strike's charge")
     parser.add_argument("node", choices=sorted(HOLDING_CLOCK))
     parser.add_argument("value", type=int, choices=(0, 1), help="the level that the node holds")
-    parser.add_argument("--netlist", type=Path, default=ROOT / "build" / "schem" / f"{CELL}.spice")
+    parser.add_argument("--copy", choices=COPIES,
+                        help=f"strike this copy of the extracted {FLOP} (default: the copy's schematic netlist)")
+    parser.add_argument("--netlist", type=Path, help=f"netlist (default build/schem/{CELL}.spice, or with --copy "
+                                                      f"build/extracted/{FLOP}.spice)")
     parser.add_argument("--folder", type=Path, help="run folder (default build/qcrit/NODE_VALUE)")
     parser.add_argument("--ceiling", type=float, default=CEILING, help="upper end of the search in fC")
     args = parser.parse_args(argv)
-    folder = args.folder or ROOT / "build" / "qcrit" / f"{args.node}_{args.value}"
+    folder = args.folder or ROOT / "build" / "qcrit" / f"{args.copy or 'copy'}_{args.node}_{args.value}"
+    netlist = args.netlist
+    if netlist is None:
+        netlist = ROOT / "build" / ("schem" if args.copy is None else "extracted") / \
+            f"{CELL if args.copy is None else FLOP}.spice"
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
     try:
-        low, high = search(args.netlist, args.node, args.value, folder, pdk_root, args.ceiling)
+        low, high = search(netlist, args.node, args.value, folder, pdk_root, args.ceiling, args.copy)
     except (QcritError, RunError, decks.DeckError) as error:
         print(f"qcrit: {error}", file=sys.stderr)
         return 1

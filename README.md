@@ -114,7 +114,8 @@ One setting bounds every pool: the tests, the cell builds, characterisation, `ma
 | `.venv/bin/rutile datasheet CELL` | writes doc/datasheets/CELL.md from the committed Liberty, and runs the studies that the page reports (the comparison with a kit netlist, a filter's bench and keeper check) |
 | `.venv/bin/rutile datasheet --check CELL` | compares the committed page with one written now, and writes nothing |
 | `python3 tools/flop_templates.py` | writes templates/rut_tmrdff_copy.toml, templates/rut_tmrdff_1.toml and the split-gate test template from their points in nm; `--check` compares and writes nothing |
-| `.venv/bin/python tools/qcrit_node.py NODE VALUE` | finds the critical charge of one storage node (m1, m2, s1 or s2) of the flip-flop copy holding 0 or 1, at typ on the schematic netlist |
+| `.venv/bin/python tools/qcrit_node.py NODE VALUE [--copy x1]` | finds the critical charge of one storage node (m1, m2, s1 or s2) of the flip-flop copy holding 0 or 1, at typ, on the copy's schematic netlist or, with `--copy`, in that copy of the extracted rut_tmrdff_1 |
+| `.venv/bin/python tools/flop_table.py` | runs clock-to-Q, setup, hold and CLK and D load of the extracted rut_tmrdff_1 beside sg13g2_dfrbp_1 and prints a row of the sizing table in doc/templates.md (see doc/timing.md) |
 | `make seeds CELL=CELL SEEDS=1-24` | builds a template for each seed without the decks, in copies under build/seeds/, and prints the width, router violations and opens of each and the clean count |
 
 `rutile build` with the decks is your quick loop while you edit a template. It prints the verdict of the kit's decks and exits non-zero when a deck reports an error. `make check` generates cells with `--no-decks`, because sign-off runs the decks once.
