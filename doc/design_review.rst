@@ -249,7 +249,7 @@ The benches of benches/flop.py put rut_tmrdff_1 and the kit's sg13g2_dfrbp_1, bo
      - Clock-to-Q was 1.53 times the kit flop's at typ and 1.61 times at slow, against 1.35. Setup was 0.41 times the kit's and hold for D falling +8.5 ps. D and CLK loaded 14 and 13 to 15 fF, partly from 3.7 fF between their Metal2 lanes.
      - high
      - The copy's clock input inverter and output inverter fill their bands (0.96 and 1.24 um), and the second clock inverter, the slave path and both feedback inverters take 0.48 and 0.98 um. CLK runs a lane away from D over x1 and D dips away from CLK over x2, which cuts their coupling to 2.13 fF. The copy's output inverter stays for spacing. The tries are in the template guide, under Sizing for clock-to-Q.
-     - the clk2q, setup and toggle benches in sign-off at typ and slow. In the sign-off run of this change: clock-to-Q 1.258 and 1.301 times the kit's, setup 0.576 and 0.565, toggle rate 0.873 and 0.843, at typ and slow. tools/flop_table.py gave a hold of -18.0 ps at typ, and 17.1 and 13.4 fF on CLK and D.
+     - the clk2q, setup and toggle benches in sign-off at typ and slow. In the sign-off run of this change: clock-to-Q 1.258 and 1.301 times the kit's, setup 0.576 and 0.565, toggle rate 0.873 and 0.843, at typ and slow. tools/flop_table.py gave a hold of -15.3 ps at typ, and 17.1 and 13.4 fF on CLK and D.
      - covered
    * - H1
      - The limit at slow is 526.2 ps. Widening only the stages after the slave latch reached 1.37 in a scaled netlist. The clock inverters had to widen too.

@@ -371,3 +371,24 @@ def test_pin_capacitance_of_the_kit_flop_is_near_its_liberty(kit_toggle):
         print(f"{pin}: rise {rise * 1e15:.2f} fF, fall {fall * 1e15:.2f} fF, kit Liberty {liberty * 1e15:.2f} fF")
         for value in (rise, fall):
             assert liberty / 1.5 <= value <= liberty * 1.5
+
+
+class Recorder:
+    """Stands in for the search and keeps the references that it was given."""
+
+    def __init__(self):
+        self.calls = {}
+
+    def __call__(self, bench, kind, d_rises, references):
+        self.calls[(kind, d_rises)] = references
+        return {"r": None}
+
+
+@pytest.mark.parametrize("kind, d_rises, expected", [("setup", True, 1.0), ("setup", False, 2.0),
+                                                     ("hold", True, 2.0), ("hold", False, 1.0)])
+def test_each_search_is_held_to_the_clock_to_q_of_its_q_edge(monkeypatch, kind, d_rises, expected):
+    recorder = Recorder()
+    monkeypatch.setattr(flop, "search", recorder)
+    bench = flop.Bench([flop.Side("dut", ("CLK", "D", "Q", "VDD", "VSS"), "r")], [], "", 1.2, Path("."), PDK_ROOT)
+    flop.constraint_figures(bench, kind, {"r": (1.0, 2.0, 2.0)})
+    assert recorder.calls[(kind, d_rises)] == {"r": expected}

@@ -302,7 +302,7 @@ def edge_run(bench: Bench, name: str, trials: dict) -> dict:
     body, columns, control = [], [], []
     for item in bench.sides:
         trial = trials[item.key]
-        q_start, d_start = trial.state
+        d_start = trial.state[1]
         body += bench.states[trial.state][item.key]
         body.append(ramp_source(f"clk{item.key}", item.net("CLK"), [(0, 0), *edge_points(0, vdd, trial.clock)]))
         if trial.d_at is None:
@@ -484,7 +484,7 @@ def search(bench: Bench, kind: str, d_rises: bool, references: dict, runs: int =
     The D edge is the one that moves across the clock edge, so a hold search
     with d_rises has D low at the clock and rising after it.
     """
-    trial_of(kind, d_rises, 0.0)
+    trial_of(kind, d_rises, 0.0)          # refuses an unknown kind before any run
     searches = {}
     for item in bench.sides:
         settle = bench.settle[(item.key, d_rises)]
@@ -628,9 +628,14 @@ def clk2q_figures(bench: Bench) -> dict:
 
 def constraint_figures(bench: Bench, kind: str, references: dict) -> dict:
     """Setup or hold of both D edges, run side by side: {key: {"rise": Search, "fall": Search}}."""
+    # setup moves Q with D's edge, hold against it
+    def reference(value: tuple, edge: str) -> float:
+        q_rises = (edge == "rise") == (kind == "setup")
+        return value[0 if q_rises else 1]
+
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {edge: pool.submit(search, bench, kind, edge == "rise",
-                                     {key: value[0 if edge == "rise" else 1] for key, value in references.items()})
+                                     {key: reference(value, edge) for key, value in references.items()})
                    for edge in ("rise", "fall")}
         found = {edge: future.result() for edge, future in futures.items()}
     return {item.key: {edge: found[edge][item.key] for edge in found} for item in bench.sides}

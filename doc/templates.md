@@ -95,15 +95,15 @@ The copy started with minimum devices, and rut_tmrdff_1 was then 1.54 times as s
 
 | try | change | clock-to-Q typ, ps | clock-to-Q slow, ps | setup typ, ps | hold typ, ps | least critical charge typ | CLK / D load typ, fF | CLK to D, fF | sites |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | the starting copy, minimum devices | 398.1 (1.54) | 625.4 (1.60) | 64.0 | +6.1 | 11.4 fC, s1 holding 1 | 13.2 / 14.1 | 3.72 | 65 |
-| 1 | scaled: clock input inverter (MN1, MP1) and output inverter (MN12, MP12) at 0.96 and 1.24 um | 350.3 (1.35) | 548.5 (1.41) | 80.0 | -17.4 | not run | 18.2 / 14.1 | 3.72 | not drawn |
-| 2 | scaled: try 1, with the second clock inverter, MN7/MP7, the slave transmission gate and MN11/MP11 at 0.48 and 0.98 um | 326.3 (1.26) | 506.4 (1.30) | 88.9 | -19.4 | not run | 18.2 / 14.1 | 3.72 | not drawn |
-| 3 | scaled: every device of try 2 at 0.96 and 1.24 um | 307.5 (1.19) | 475.3 (1.22) | 90.2 | -18.5 | not run | 18.2 / 14.1 | 3.72 | not drawn, the gate rows leave no room |
+| 0 | the starting copy, minimum devices | 398.1 (1.54) | 625.4 (1.60) | 64.0 | +8.8 | 11.4 fC, s1 holding 1 | 13.2 / 14.1 | 3.72 | 65 |
+| 1 | scaled: clock input inverter (MN1, MP1) and output inverter (MN12, MP12) at 0.96 and 1.24 um | 350.3 (1.35) | 548.5 (1.41) | 80.0 | -15.9 | not run | 18.2 / 14.1 | 3.72 | not drawn |
+| 2 | scaled: try 1, with the second clock inverter, MN7/MP7, the slave transmission gate and MN11/MP11 at 0.48 and 0.98 um | 326.3 (1.26) | 506.4 (1.30) | 88.9 | -16.6 | not run | 18.2 / 14.1 | 3.72 | not drawn |
+| 3 | scaled: every device of try 2 at 0.96 and 1.24 um | 307.5 (1.19) | 475.3 (1.22) | 90.2 | -17.5 | not run | 18.2 / 14.1 | 3.72 | not drawn, the gate rows leave no room |
 | 4 | drawn: try 2, with MN5/MP5 and MN9/MP9 at 0.48 and 0.98 um, CLK on the top lane over x1 and x2 | | | | | | | | the copy's router left one M1.d error |
 | 5 | drawn: try 4, with the cn wire moved | | | | | | | | CLK shorted to z1 in Metal2, one M1.b error |
-| 6 | drawn: try 4, CLK on the top lane over x1 only, D dipped away from CLK over x2 (the committed design) | 325.3 (1.26) | 506.9 (1.30) | 89.2 | -18.0 | 12.6 fC, m1 holding 1 | 17.1 / 13.4 | 2.13 | 65 |
+| 6 | drawn: try 4, CLK on the top lane over x1 only, D dipped away from CLK over x2 (the committed design) | 325.3 (1.26) | 506.9 (1.30) | 89.2 | -15.3 | 12.6 fC, m1 holding 1 | 17.1 / 13.4 | 2.13 | 65 |
 
-The ratio to sg13g2_dfrbp_1 is in brackets. Clock-to-Q is the later of the two edges, setup the larger of D rising and falling, and hold the larger of D falling and rising after the clock. The kit flop gave 258.5 ps and 389.8 ps of clock-to-Q, 154.8 ps of setup and -30.0 ps of hold at typ in the same runs. Every figure but the critical charge comes from tools/flop_table.py on the extraction of each try, beside the extracted kit flop. Hold is the passing end of a six-run bracket that can be several ps wide. The critical charge is that of tools/qcrit_node.py with `--copy x1` on the extracted rut_tmrdff_1, over the four storage nodes holding 0 and 1. For try 0 it was run on a copy of the extraction with the x1_ prefixes removed. Pin load is the charge over swing of each pin. CLK to D is the coupling capacitor between the two nets in the extraction.
+The ratio to sg13g2_dfrbp_1 is in brackets. Clock-to-Q is the later of the two edges, setup the larger of D rising and falling, and hold the larger of D falling and rising after the clock. The kit flop gave 258.5 ps and 389.8 ps of clock-to-Q, 154.8 ps of setup and -35.5 ps of hold at typ in the same runs. Every figure but the critical charge comes from tools/flop_table.py on the extraction of each try, beside the extracted kit flop. Hold is the passing end of a six-run bracket that can be several ps wide. The critical charge is that of tools/qcrit_node.py with `--copy x1` on the extracted rut_tmrdff_1, over the four storage nodes holding 0 and 1. For try 0 it was run on a copy of the extraction with the x1_ prefixes removed. Pin load is the charge over swing of each pin. CLK to D is the coupling capacitor between the two nets in the extraction.
 
 Try 6 widens MN5/MP5 and MN9/MP9 beyond try 2, because the generator can't step an active down inside a shared column next to a narrower device that is not a split module (the kit's Gat.d rule fails). CLK must stay on the lane next to D over x2 (see the lane table above), so the dip is the only cut there. The wider clock inverters raise CLK's load from 13.2 to 17.1 fF, 6.1 times the kit flop's 2.8 fF in its Liberty. That load is recorded, not limited.
 
