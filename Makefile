@@ -28,7 +28,7 @@ library: $(INSTALLED)
 
 # Cells are generated without the kit decks because sign-off runs DRC and LVS once.
 # Each pytest worker's own pools get one core, so that the workers together stay within CORES.
-# The kit flop's timing tests share one bench, so loadgroup keeps them in one worker.
+# Tests that share a module fixture carry one xdist group, so loadgroup keeps them in one worker.
 # Sign-off runs the separation fault's command on a clean copy without its build, so the case is built here.
 check: $(INSTALLED)
 	$(STAGE) pytest -- env RUTILE_CORES=1 $(PYTEST) -n $(CORES) --dist loadgroup -p no:cacheprovider

@@ -14,6 +14,9 @@ from rutile.char.logic import Function
 from rutile.char.measure import Thresholds, edge, read_wrdata
 from rutile.char.runs import Run, RunError, execute, run_all
 
+# The module's fixtures run their characterisations once, so its tests share one pytest worker.
+pytestmark = pytest.mark.xdist_group("char_hand")
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))

@@ -14,6 +14,9 @@ from rutile.place.spacing import spacing_rows
 from rutile.studies.spacing import measure
 from rutile.tech import load
 
+# The module's fixtures build a layout once, so its tests share one pytest worker.
+pytestmark = pytest.mark.xdist_group("flop")
+
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "rut_tmrdff_1"
 SITES = 81

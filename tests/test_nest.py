@@ -19,6 +19,9 @@ from rutile.route.wires import Terminal
 from rutile.tech import load
 from rutile.template import TemplateError, nesting, read
 
+# The module's fixtures build a layout once, so its tests share one pytest worker.
+pytestmark = pytest.mark.xdist_group("nest")
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 CELL = "rut_vote3_test"
