@@ -143,7 +143,7 @@ class Bench:
     vdd: float
     folder: Path
     pdk_root: Path
-    inverter: str | None = None           # extracted sg13g2_inv_1 subcircuit for the toggle loop
+    inverter: list | None = None          # ports of the extracted sg13g2_inv_1, for the toggle loop
     cost: Cost = field(default_factory=Cost)
     states: dict = field(default_factory=dict)      # (q, d) -> {key: [.ic lines]}
     settle: dict = field(default_factory=dict)      # (key, d rises) -> s from D to its last inner crossing
@@ -319,10 +319,7 @@ def edge_run(bench: Bench, name: str, trials: dict) -> dict:
     run = bench.run(name, bench.deck(name, body, stop, control), stop)
 
     finals = read_measures(run.log, [f"qend_{item.key}" for item in bench.sides])
-    try:
-        wave = read_wrdata(run.folder / "edge.txt", columns, stop)
-    except MeasureError as error:
-        raise FlopError(f"{name}: {error} (see {run.folder})") from None
+    wave = waveform(run, "edge.txt", columns, stop)
     found = {}
     for item in bench.sides:
         trial = trials[item.key]
@@ -340,6 +337,14 @@ def edge_run(bench: Bench, name: str, trials: dict) -> dict:
                             f"(see {run.folder})") from None
         found[item.key] = Edge(output - clock, final)
     return found
+
+
+def waveform(run: Run, file: str, columns: list, stop: float) -> dict:
+    """The run's wrdata file; one that is missing, garbled or cut short stops the bench."""
+    try:
+        return read_wrdata(run.folder / file, columns, stop)
+    except MeasureError as error:
+        raise FlopError(f"{run.name}: {error} (see {run.folder})") from None
 
 
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
@@ -525,10 +530,7 @@ def toggle_run(bench: Bench, periods: dict, name: str) -> dict:
         body.append(f"xinv{item.key} {inverter_nets(bench.inverter, item)} sg13g2_inv_1")
         columns += [f"v({item.net('CLK')})", f"v({item.net('Q')})"]
     run = bench.run(name, bench.deck(name, body, stop, ["wrdata toggle.txt " + " ".join(columns)]), stop)
-    try:
-        wave = read_wrdata(run.folder / "toggle.txt", columns, stop)
-    except MeasureError as error:
-        raise FlopError(f"{name}: {error} (see {run.folder})") from None
+    wave = waveform(run, "toggle.txt", columns, stop)
     return {item.key: swings(wave["time"], wave[f"v({item.net('Q')})".lower()],
                              [first + index * periods[item.key] for index in range(TOGGLE_CYCLES + 1)], vdd)
             for item in bench.sides}
@@ -724,10 +726,7 @@ def pin_capacitance(bench: Bench) -> dict:
         columns.append(f"v({item.net('Q')})")
     run = bench.run("pin capacitance", bench.deck("pin capacitance", body, stop, ["wrdata pins.txt " + " ".join(columns)]),
                     stop)
-    try:
-        wave = read_wrdata(run.folder / "pins.txt", columns, stop)
-    except MeasureError as error:
-        raise FlopError(f"pin capacitance: {error} (see {run.folder})") from None
+    wave = waveform(run, "pins.txt", columns, stop)
     found = {}
     for item in bench.sides:
         if np.max(np.abs(wave[f"v({item.net('Q')})".lower()])) > RAIL_SHARE * vdd:
