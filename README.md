@@ -88,7 +88,7 @@ Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are
 
 | target | wall | CPU |
 | --- | --- | --- |
-| `make library` | 207 s | 566 s |
+| `make library` | 207 s | 567 s |
 | `make check`, through .ci/run | 421 s | 1390 s |
 | of which pytest | 92 s | 410 s |
 | of which characterisation | 68 s | 354 s |
