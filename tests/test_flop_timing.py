@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rutile.char.decks import Corner, models
+from rutile.char.decks import Corner
 from rutile.char.runs import Run
 from rutile.studies import flop
 
@@ -21,8 +21,7 @@ kit_group = pytest.mark.xdist_group("kit_toggle")
 
 def kit_bench(folder: Path, inverter: bool = False) -> flop.Bench:
     """The kit flop's own netlist on both sides, which keeps the runs short."""
-    header = "\n".join(models(TYP, PDK_ROOT) + [f".param vdd={TYP.vdd:g}"])
-    return flop.prepare(KIT_SPICE, flop.KIT_FLOP, KIT_SPICE, header, TYP.vdd, folder, PDK_ROOT,
+    return flop.prepare(KIT_SPICE, flop.KIT_FLOP, KIT_SPICE, flop.header(TYP, PDK_ROOT), TYP.vdd, folder, PDK_ROOT,
                         KIT_SPICE if inverter else None)
 
 
@@ -100,26 +99,27 @@ class CannedBench(flop.Bench):
         return Run(name, folder, text, log=log)
 
 
+def clock_edge(folder, final, rows):
+    """One canned clk2q edge from (0, 1): Q must end high."""
+    bench = CannedBench(folder, f"qend_r = {final}\n", rows)
+    return flop.edge_run(bench, "canned", {"r": flop.Trial((0, 1), flop.CLOCK_AT, None, 1)})
+
+
+STOP = flop.whole_ps(flop.CLOCK_AT + flop.EDGE_WINDOW)
+
+
 def test_output_cut_short_fails(tmp_path):
-    rows = [(0.0, 0.0, 0.0), (0.1e-9, 0.0, 0.0), (0.2e-9, 1.2, 0.0)]
-    bench = CannedBench(tmp_path, "qend_r = 1.2\n", rows)
     with pytest.raises(flop.FlopError, match="before the stop time"):
-        flop.edge_run(bench, "cut", {"r": flop.Trial((0, 1), flop.CLOCK_AT, None, 1)})
+        clock_edge(tmp_path, 1.2, [(0.0, 0.0, 0.0), (0.1e-9, 0.0, 0.0), (0.2e-9, 1.2, 0.0)])
 
 
 def test_q_at_its_level_without_a_crossing_fails(tmp_path):
-    stop = flop.whole_ps(flop.CLOCK_AT + flop.EDGE_WINDOW)
-    rows = [(0.0, 0.0, 1.2), (flop.CLOCK_AT, 0.6, 1.2), (stop, 1.2, 1.2)]
-    bench = CannedBench(tmp_path, "qend_r = 1.2\n", rows)
     with pytest.raises(flop.FlopError, match="never crosses"):
-        flop.edge_run(bench, "flat", {"r": flop.Trial((0, 1), flop.CLOCK_AT, None, 1)})
+        clock_edge(tmp_path, 1.2, [(0.0, 0.0, 1.2), (flop.CLOCK_AT, 0.6, 1.2), (STOP, 1.2, 1.2)])
 
 
 def test_q_short_of_its_level_is_no_capture(tmp_path):
-    stop = flop.whole_ps(flop.CLOCK_AT + flop.EDGE_WINDOW)
-    rows = [(0.0, 0.0, 0.0), (flop.CLOCK_AT, 0.6, 0.0), (stop, 1.2, 0.9)]
-    bench = CannedBench(tmp_path, "qend_r = 0.9\n", rows)
-    found = flop.edge_run(bench, "short", {"r": flop.Trial((0, 1), flop.CLOCK_AT, None, 1)})
+    found = clock_edge(tmp_path, 0.9, [(0.0, 0.0, 0.0), (flop.CLOCK_AT, 0.6, 0.0), (STOP, 1.2, 0.9)])
     assert found["r"].delay is None
 
 

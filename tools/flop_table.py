@@ -14,7 +14,6 @@ from rutile.char.characterise import extract
 from rutile.char.decks import corners, pick
 from rutile.errors import RutileError
 from rutile.studies import flop
-from rutile.studies.toggle import header
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -36,7 +35,7 @@ def coupling(netlist: Path, cell: str, first: str, second: str) -> float:
 
 def measure(netlist: Path, cell: str, kit: Path, corner, folder: Path) -> dict:
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    bench = flop.prepare(netlist, cell, kit, header(corner), corner.vdd, folder, pdk_root)
+    bench = flop.prepare(netlist, cell, kit, flop.header(corner, pdk_root), corner.vdd, folder, pdk_root)
     clk2q = flop.clk2q_figures(bench)
     found = {"clk2q": {key: value[2] for key, value in clk2q.items()}}
     for kind in ("setup", "hold"):

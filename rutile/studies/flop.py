@@ -11,11 +11,14 @@ from pathlib import Path
 
 import numpy as np
 
-from rutile.char.decks import OPTIONS
+from rutile.char.decks import OPTIONS, Corner, models
 from rutile.char.measure import MeasureError, crossing, integral, read_wrdata
 from rutile.char.runs import Run, RunError, execute
 from rutile.errors import RutileError
 from rutile.schem import subckt_ports
+
+KIT_FLOP = "sg13g2_dfrbp_1"
+KIT_INVERTER = "sg13g2_inv_1"
 
 # Both flops see the kit's second slew and drive its second load.
 SLEW = 96.6e-12
@@ -100,6 +103,11 @@ def side(netlist: Path, cell: str, key: str) -> Side:
     return Side(cell, tuple(ports), key)
 
 
+def header(corner: Corner, pdk_root: Path) -> str:
+    """Models, temperature and supply of a corner, as sign-off's header gives them to a bench."""
+    return "\n".join(models(corner, pdk_root) + [f".param vdd={corner.vdd:g}"])
+
+
 def later(rise: float, fall: float) -> float:
     """Clock-to-Q of a flop is the later of its two edges."""
     return max(rise, fall)
@@ -129,7 +137,6 @@ def edge_points(start_level: float, end_level: float, at: float) -> list:
 class Cost:
     runs: int = 0
     cpu_seconds: float = 0.0
-    simulated: float = 0.0      # s of circuit time, summed over runs
     longest: float = 0.0
 
 
@@ -174,7 +181,6 @@ class Bench:
         with self.lock:
             self.cost.runs += 1
             self.cost.cpu_seconds += run.cpu_seconds
-            self.cost.simulated += stop
             self.cost.longest = max(self.cost.longest, stop)
         return run
 
@@ -618,9 +624,6 @@ def prepare(netlist: Path, cell: str, kit_netlist: Path, header: str, vdd: float
     store(bench)
     return bench
 
-
-KIT_FLOP = "sg13g2_dfrbp_1"
-KIT_INVERTER = "sg13g2_inv_1"
 
 
 def clk2q_figures(bench: Bench) -> dict:

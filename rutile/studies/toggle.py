@@ -6,13 +6,8 @@ import os
 from pathlib import Path
 
 from rutile.char.characterise import extract
-from rutile.char.decks import corners, models, pick
+from rutile.char.decks import corners, pick
 from rutile.studies import flop
-
-
-def header(corner) -> str:
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return "\n".join(models(corner, pdk_root) + [f".param vdd={corner.vdd:g}"])
 
 
 def run(root: Path, cell: str, corner_words: str) -> Path:
@@ -26,7 +21,7 @@ def run(root: Path, cell: str, corner_words: str) -> Path:
     for corner in chosen:
         print(f"toggle: {cell} at {corner.name}", flush=True)
         folder = root / "build" / "toggle" / cell / corner.name
-        bench = flop.prepare(netlist, cell, kit[flop.KIT_FLOP], header(corner), corner.vdd, folder, pdk_root,
+        bench = flop.prepare(netlist, cell, kit[flop.KIT_FLOP], flop.header(corner, pdk_root), corner.vdd, folder, pdk_root,
                              kit[flop.KIT_INVERTER])
         found = dict(flop.lines("toggle", bench))
         for name, value in found.items():
