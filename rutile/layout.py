@@ -245,12 +245,11 @@ def write_gds(plan, routes, rules, tech, path: str | Path) -> Path:
     # pins and labels on Metal1
     pins = top.shapes(layer("metal1_pin"))
     texts = top.shapes(layer("metal1_text"))
-    metal2 = geometry.region("metal2")
     for port in plan.ports:
         region = geometry.region("metal1", port).merged()
         if region.is_empty():
             continue
-        region = access_pad(plan, port, region, metal2, geometry.pin_pads)
+        region = access_pad(plan, port, region)
         for polygon in region.each():
             shape = pins.insert(polygon)
             shape.set_property(NET_PROPERTY, port)
@@ -265,37 +264,27 @@ def write_gds(plan, routes, rules, tech, path: str | Path) -> Path:
     return path
 
 
-def access_pad(plan, port: str, region: kdb.Region, metal2: kdb.Region | None = None,
-               pin_pads=()) -> kdb.Region:
+def access_pad(plan, port: str, region: kdb.Region) -> kdb.Region:
     """The piece of a port's Metal1 that the block router reaches.
 
     A port in one piece is its own access pad. A port whose Metal1 lies in
-    several pieces, joined through Metal2, takes the piece at its template
-    pin, and its other pieces go under OBS in LEF. Where Metal2 crosses that
-    piece, only the pad at the template pin is the access pad.
+    several pieces, joined through Metal2, takes the whole piece at its
+    template pin, and its other pieces go under OBS in LEF. The piece keeps
+    the Metal1 under its own vias, because Metal1 of the pin's net listed as
+    OBS beside the pin would block the router's landings next to it.
     """
-    if port in ("VDD", "VSS"):
+    if port in ("VDD", "VSS") or region.count() == 1:
         return region
     pin = plan.terminals.get(f"pin.{port}")
-    if region.count() == 1 and (metal2 is None or (metal2 & region).is_empty()):
-        return region
     if pin is None:
-        raise BuildError(f"{plan.cell}: port {port} has Metal1 in {region.count()} pieces or under Metal2, "
+        raise BuildError(f"{plan.cell}: port {port} has Metal1 in {region.count()} pieces, "
                          "and no [[pin]] to choose its access pad")
     area = pin.areas["Metal1"]
     chosen = region.interacting(kdb.Region(kdb.Box(area.x0, area.y0, area.x1, area.y1)))
     if chosen.count() != 1:
         raise BuildError(f"{plan.cell}: the [[pin]] of {port} touches {chosen.count()} of its Metal1 pieces, "
                          "so its access pad is not one piece")
-    if metal2 is None or (metal2 & chosen).is_empty():
-        return chosen
-
-    # keep only the template pin's pad, clear of the Metal2 over the rest
-    spot = kdb.Box(area.x0, area.y0, area.x1, area.y1)
-    pads = kdb.Region([box for box, net in pin_pads if net == port and box.touches(spot)])
-    if pads.is_empty() or not (metal2 & pads).is_empty():
-        raise BuildError(f"{plan.cell}: Metal2 crosses the access pad of {port}, and its [[pin]] has no pad clear of it")
-    return pads.merged()
+    return chosen
 
 
 def label_point(plan, port: str, region: kdb.Region) -> kdb.Point:

@@ -132,6 +132,41 @@ def macro_size(text: str, name: str) -> tuple[float, float] | None:
     return (float(size.group(1)), float(size.group(2))) if size else None
 
 
+def _check_access(cell: str, name: str, pad, wiring, tech) -> None:
+    """Stop where no Via1 of either orientation lands on a pin at a Metal2 space from the cell's Metal2."""
+    half = tech.nm("via1_size") // 2
+    landing = (half + tech.nm("m1_via1_enclosure"), half + tech.nm("m1_via1_endcap"))
+    metal2_pad = (half + tech.nm("m2_via1_enclosure"), half + tech.nm("m2_via1_endcap"))
+    space = tech.nm("m2_space")
+    for m1_x, m1_y in (landing, landing[::-1]):
+        for m2_x, m2_y in (metal2_pad, metal2_pad[::-1]):
+            centres = pad.sized(-m1_x, -m1_y, 2) - wiring.sized(space + m2_x, space + m2_y, 2)
+            if not centres.is_empty():
+                return
+    _fail(f"Metal2 leaves the access pad of {name} in {cell} no room for a Via1 landing")
+
+
+def close_gaps(obstruction, pins, tech):
+    """Metal1 OBS with the gaps too narrow for a Metal1 wire filled.
+
+    The router's pin access checks every candidate via against each OBS
+    rectangle of the cell, and a flip-flop's few hundred rectangles made it
+    take about a minute for each placement. No Metal1 wire with its spacing
+    fits in such a gap, so filling it blocks nothing. The fill keeps a Metal1
+    space plus half a Via1 landing from every pin, so that landings that
+    overhang a pin see the cell's own metal only.
+    """
+    import klayout.db as db
+
+    half_gap = (tech.nm("m1_width") + 2 * tech.nm("m1_space")) // 2
+    keep = tech.nm("m1_space") + tech.nm("via1_size") // 2 + tech.nm("m1_via1_endcap")
+    pin_region = db.Region()
+    for region in pins:
+        pin_region += region
+    filled = obstruction.sized(half_gap).sized(-half_gap) - pin_region.sized(keep)
+    return (filled + obstruction).merged()
+
+
 def write_lef(gds_path, cell, ports, out_path, tech=None) -> Path:
     """Write the LEF macro of one generated cell"""
     import klayout.db as db
@@ -160,11 +195,8 @@ def write_lef(gds_path, cell, ports, out_path, tech=None) -> Path:
     for region in metal["metal2"].values():
         wiring += region
     for name, _, use in port_list:
-        if use in ABUTMENT_USES:
-            continue
-        covered = pads[name] & wiring
-        if not covered.is_empty():
-            _fail(f"Metal2 lies over the access pad of {name} in {cell} at {covered.bbox()}")
+        if use not in ABUTMENT_USES:
+            _check_access(cell, name, pads[name], wiring, tech)
 
     # macro header
     lines = [
@@ -197,6 +229,7 @@ def write_lef(gds_path, cell, ports, out_path, tech=None) -> Path:
         inner += region
     for name, _, _ in port_list:
         inner -= pads[name]
+    inner = close_gaps(inner, [pads[name] for name, _, _ in port_list], tech)
     obstructions = []
     for lef_name, region in (("Metal1", inner), ("Metal2", wiring)):
         if not region.is_empty():

@@ -10,7 +10,7 @@ from rutile.errors import RutileError
 from rutile.netlist import NetlistError, Subckt, read_subckt
 
 SECTIONS = {"cell", "schematic", "seed", "genetic", "routing", "device", "tree",
-            "group", "pin", "net", "path", "instance"}
+            "group", "pin", "net", "path", "instance", "left_sites"}
 LAYERS = {"Metal1", "GatPoly", "Metal2"}
 NET_CLASSES = {"sensitive", "immune", "generating"}
 GROUP_KINDS = {"symmetry", "matching"}
@@ -87,6 +87,7 @@ class Template:
     paths: list = field(default_factory=list)
     instances: list = field(default_factory=list)
     netlist: Subckt | None = None
+    left_sites: int = 0         # free sites at the left edge, for access pins
 
     def net_class(self, net: str) -> str:
         spec = self.nets.get(net)
@@ -220,6 +221,9 @@ def read(path: str | Path, netlist: Subckt | str | Path | None = None) -> Templa
     _check_name(path, cell)
     if not is_seed(data["seed"]):
         _fail(path, f"seed must be a whole number of 0 or more, not {data['seed']!r}")
+    left_sites = data.get("left_sites", 0)
+    if not is_seed(left_sites):
+        _fail(path, f"left_sites must be a whole number of 0 or more, not {left_sites!r}")
 
     # schematic netlist
     if netlist is None:
@@ -404,4 +408,4 @@ def read(path: str | Path, netlist: Subckt | str | Path | None = None) -> Templa
                     genetic=_counts(path, data.get("genetic", {}), "genetic"),
                     routing=_counts(path, data.get("routing", {}), "routing"),
                     devices=devices, tree=tree, root=root, groups=groups, pins=pins,
-                    nets=net_specs, paths=paths, instances=instances, netlist=netlist)
+                    nets=net_specs, paths=paths, instances=instances, netlist=netlist, left_sites=left_sites)

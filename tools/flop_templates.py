@@ -24,7 +24,12 @@ CN_LANE, CP_LANE, N_COLUMN = 700, 1610, 700
 CLK_VIA, CLK_GATE = (250, 1660), (530, 1660)
 
 # flip-flop: the parent's lanes and turns, nm
-FLOP_WIDTH, VOTER = 31200, 27360
+# Two free sites at the left edge hold the CLK access bar, whose free Metal1 must span one Metal2 pitch plus
+# a Via1 landing along x, at a Metal2 space plus half a Via1 pad from the CLK via.
+LEFT_SITES = 2
+LEFT = LEFT_SITES * 480
+FLOP_WIDTH, VOTER = LEFT + 3 * COPY_WIDTH + 3840, LEFT + 3 * COPY_WIDTH
+CLK_PIN, CLK_BAR = 265, 350
 D_LANE, Z1_LANE, Z2_LANE = 2505, 3325, 2915
 D_LOW, D_CLIMB, D_DROP, CLK_DROP, VOTER_PADS = 1120, 900, 6850, 8000, 1750
 
@@ -46,11 +51,14 @@ def header(cell: str, schematic: str, seed: int, genetic: tuple, routing: tuple)
             "[routing]", f"population = {routing[0]}", f"generations = {routing[1]}", ""]
 
 
-def path(width: int, comment: str, net: str, layer: str, start: str, end: str, points: list) -> list:
+def path(width: int, comment: str, net: str, layer: str, start: str, end: str, points: list,
+         wire: int | None = None) -> list:
     lines = [f"# {comment}"] if comment else []
     lines += ["[[path]]", f'net = "{net}"', f'layer = "{layer}"', f'from = "{start}"', f'to = "{end}"',
-              "points = [" + ", ".join(f"[{x / width:.5f}, {y / HEIGHT:.5f}]" for x, y in points) + "]", ""]
-    return lines
+              "points = [" + ", ".join(f"[{x / width:.5f}, {y / HEIGHT:.5f}]" for x, y in points) + "]"]
+    if wire is not None:
+        lines.append(f"width = {wire / 1000}")
+    return lines + [""]
 
 
 def pin(width: int, net: str, x: int, y: int) -> list:
@@ -151,8 +159,11 @@ def copy_template() -> str:
 
 
 def flop_template() -> str:
-    d_via, d_gate, z_column = (2190, P_PADS), (2190, N_PADS), COLUMN["Z"]
+    d_via, d_gate, z_column = (LEFT + 2190, P_PADS), (LEFT + 2190, N_PADS), LEFT + COLUMN["Z"]
+    clk_via = (LEFT + CLK_VIA[0], CLK_VIA[1])
     lines = header("rut_tmrdff_1", "xschem/rut_tmrdff_1.sch", 1, (2, 1), (12, 30))
+    at = lines.index("[genetic]")
+    lines[at:at] = ["# free sites at the left edge for the CLK access bar", f"left_sites = {LEFT_SITES}", ""]
 
     # copies, then the voter
     lines.append("# three copies in a fixed order and orientation, then the voter at the right end")
@@ -163,21 +174,22 @@ def flop_template() -> str:
     lines += ["[tree]", 'x1 = { right = "x2" }', 'x2 = { right = "x3" }', 'x3 = { right = "x4" }', ""]
 
     # top-level pins
-    lines.append("# access pads on the first copy's gate contacts, and Q on the voter's output column")
-    lines += pin(FLOP_WIDTH, "CLK", *CLK_GATE)
+    lines.append("# CLK in the free sites, D on the first copy's gate contact, and Q on the voter's output column")
+    lines += pin(FLOP_WIDTH, "CLK", CLK_PIN, CLK_VIA[1])
     lines += pin(FLOP_WIDTH, "D", *d_gate)
     lines += pin(FLOP_WIDTH, "Q", VOTER + 3115, 1890)
 
     def add(*args):
         lines.extend(path(FLOP_WIDTH, *args))
 
-    add("access pads join their copy's own wire", "CLK", "Metal1", "pin", "x1.CLK", [CLK_GATE, CLK_VIA])
+    add("access pads join their copy's own wire; CLK as a bar as tall as the copy's pad", "CLK", "Metal1", "pin",
+        "x1.CLK", [(CLK_PIN, CLK_VIA[1]), clk_via], CLK_BAR)
     add("", "D", "Metal1", "pin", "x1.D", [d_gate, d_via])
 
     # CLK and D from copy to copy
     first = True
     for copy in (1, 2):
-        left, right = COPY_WIDTH * (copy - 1), COPY_WIDTH * copy
+        left, right = LEFT + COPY_WIDTH * (copy - 1), LEFT + COPY_WIDTH * copy
         add("CLK over each copy above D, down past the copy's Metal2 to the next copy's pad" if first else "",
             "CLK", "Metal2", f"x{copy}.CLK", f"x{copy + 1}.CLK",
             [(left + CLK_VIA[0], CLK_VIA[1]), (left + CLK_VIA[0], CLK_LANE[copy]), (left + CLK_DROP, CLK_LANE[copy]),

@@ -69,9 +69,12 @@ def place(template: Template, tech: Tech, seed: int | None = None, nested: dict 
                          f"{spacing.limit} um, between {spacing.nearest.first} (copy {spacing.nearest.first_copy}) "
                          f"and {spacing.nearest.second} (copy {spacing.nearest.second_copy}); "
                          "change the instances' order or orientation")
+    # shift the packing past the free sites at the left edge
     site = tech.row.site
-    return Placement(cell=template.cell, modules=best.modules, x=packing.x, level=packing.level,
-                     order=packing.order, width=packing.width, sites=-(-packing.width // site),
+    left = template.left_sites * site
+    x = {name: value + left for name, value in packing.x.items()}
+    return Placement(cell=template.cell, modules=best.modules, x=x, level=packing.level,
+                     order=packing.order, width=packing.width + left, sites=-(-(packing.width + left) // site),
                      shared=best.shared, history=search.history, candidates=search.candidates,
                      cpu_seconds=search.cpu_seconds, operations=packing.operations,
                      nested={i.name: nested[i.name] for i in template.instances}, spacing=spacing)
