@@ -29,8 +29,11 @@ def read_lef(text):
             pin = {"layers": {}}
             macro["pins"][words[1]] = pin
             state = "pin"
-        elif state == "pin" and key in ("DIRECTION", "USE", "SHAPE"):
+        elif state == "pin" and key in ("DIRECTION", "USE", "SHAPE", "ANTENNAMODEL"):
             pin[key] = words[1]
+        elif state == "pin" and key in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
+            assert words[2] == "LAYER" and len(words) == 4, f"unparsed LEF line {number}: {raw!r}"
+            pin[key] = (float(words[1]), words[3])
         elif state == "pin" and key == "PORT":
             state = "port"
         elif state == "port" and line == "END":

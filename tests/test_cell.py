@@ -9,6 +9,7 @@ import pytest
 from generated import generate_in
 from lefread import read_lef
 from rutile.layout import NET_PROPERTY
+from rutile.netlist import read_subckt
 from rutile.tech import load
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,6 +20,10 @@ CELL = "rut_maj3_1"
 def built(tmp_path_factory):
     figures, layout = generate_in(tmp_path_factory.mktemp("cell"), CELL)
     return figures, layout, layout.cell(CELL), read_lef(Path(figures["lef"]).read_text())
+
+
+# devices of the schematic whose gate is A: W and L in nm, fingers, multiplier
+GATES_OF_A = {"MN1": (720, 130, 1, 1), "MN4": (720, 130, 1, 1), "MP1": (1000, 130, 1, 1), "MP4": (1000, 130, 1, 1)}
 
 
 def spec_limit(name):
@@ -51,3 +56,20 @@ def test_area_within_the_specification(tmp_path, name):
     print(f"area {area:.3f} um2 in {box.width() // 480} sites, limit {limit} um2")
     assert box.left == 0 and box.bottom == 0 and box.width() % 480 == 0
     assert area <= limit
+
+
+def test_gate_area_of_pin_a_equals_the_schematic(built):
+    figures, _, _, macro = built
+
+    # hold the hand table against the netlist that the build read
+    netlist = Path(figures["gds"]).parents[1] / "schem" / f"{CELL}.spice"
+    devices = read_subckt(netlist, CELL).devices.values()
+    found = {device.name: (device.w, device.l, device.ng, device.m) for device in devices if device.g == "A"}
+    assert found == GATES_OF_A
+
+    # The kit's model splits w among the fingers (w/ng each), so the fingers don't multiply the area
+    hand = sum(width * length * count for width, length, _, count in GATES_OF_A.values())
+    written, layer = macro["pins"]["A"]["ANTENNAGATEAREA"]
+    print(f"pin A: {written} um2 in LEF, {hand / 1e6:.4f} um2 by hand from {', '.join(GATES_OF_A)}")
+    assert layer == "Metal1" and macro["pins"]["A"]["ANTENNAMODEL"] == "OXIDE1"
+    assert round(written * 1e4) == round(hand / 100)

@@ -7,6 +7,7 @@ import pytest
 
 from rutile.errors import BuildError
 from rutile.layout import NET_PROPERTY
+from rutile.antenna import antenna_lines
 from rutile.lef import write_lef
 from rutile.tech import load
 
@@ -25,6 +26,19 @@ METAL1 = {
     "Y": [(1370, 610, 1600, 3175), (1100, 1500, 1600, 1730)],
     "x": [(800, 700, 1030, 3000), (800, 2770, 1200, 3000)],
 }
+# one device: A's gate over an active whose right side is Y's drain, each
+# reached from its Metal1 through a contact; (layer, net, box) in nm
+DEVICE = [
+    ("gatpoly", "A", (1230, 400, 1360, 3300)),
+    ("gatpoly", "A", (360, 1560, 1360, 1800)),
+    ("cont", "A", (400, 1600, 560, 1760)),
+    ("activ", "x", (1080, 600, 1230, 1300)),
+    ("activ", None, (1230, 600, 1360, 1300)),
+    ("activ", "Y", (1360, 600, 1560, 1300)),
+    ("cont", "Y", (1400, 700, 1560, 860)),
+]
+GATE_AREA, DIFFUSION_AREA = 0.091, 0.14
+
 # net -> Metal2 paths (points, width) in nm, clear of the signal pins
 METAL2 = {
     "x": [([(915, 2885), (1165, 2885)], 200)],
@@ -37,18 +51,21 @@ def tech():
     return load()
 
 
-def make_cell(tech, path, name=CELL, boundary=True, metal1=None, extra=None, pins=None, metal2=None):
+def make_cell(tech, path, name=CELL, boundary=True, metal1=None, extra=None, pins=None, metal2=None, device=None):
     """Draw a synthetic cell in the generator's conventions"""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
     layer = {key: layout.layer(*tech.layer(key))
-             for key in ("boundary", "metal1", "metal1_pin", "metal1_text", "metal2", "gatpoly")}
+             for key in ("boundary", "metal1", "metal1_pin", "metal1_text", "metal2", "gatpoly", "activ", "cont")}
 
-    # draw the frame and the gate
+    # draw the frame and the device
     if boundary:
         cell.shapes(layer["boundary"]).insert(db.Box(0, 0, WIDTH, HEIGHT))
-    cell.shapes(layer["gatpoly"]).insert(db.Box(1230, 400, 1360, 3300))
+    for layer_name, net, box in DEVICE if device is None else device:
+        shape = cell.shapes(layer[layer_name]).insert(db.Box(*box))
+        if net is not None:
+            shape.set_property(NET_PROPERTY, net)
 
     # draw Metal1 by net, with pin shapes and labels on the ports
     port_names = {port for port, _, _ in PORTS}
@@ -263,3 +280,76 @@ def test_access_pad_shrinks_to_the_pin_pad_under_metal2():
     assert clear.bbox() == kdb.Box(-30, -25, 230, 325)
     with pytest.raises(BuildError, match="Metal2 crosses the access pad of A"):
         access_pad(plan, "A", piece, kdb.Region(kdb.Box(200, -50, 490, 350)), pads)
+
+
+def test_antenna_figures(good):
+    _, text = good
+    pins = read_lef(text)["pins"]
+    for name in ("A", "Y"):
+        figures = {key: value for key, value in pins[name].items() if key.startswith("ANTENNA")}
+        print(f"pin {name}: {figures}")
+    assert pins["A"]["ANTENNAMODEL"] == "OXIDE1"
+    assert pins["A"]["ANTENNAGATEAREA"] == (GATE_AREA, "Metal1")
+    assert "ANTENNADIFFAREA" not in pins["A"]
+    assert pins["Y"]["ANTENNADIFFAREA"] == (DIFFUSION_AREA, "Metal1")
+    assert "ANTENNAGATEAREA" not in pins["Y"] and "ANTENNAMODEL" not in pins["Y"]
+    for name in ("VDD", "VSS"):
+        assert not any(key.startswith("ANTENNA") for key in pins[name])
+
+
+def test_antenna_lines_in_the_kit_order(good):
+    _, text = good
+    lines = text.splitlines()
+    start = lines.index("  PIN A")
+    print("\n".join(lines[start:start + 6]))
+    assert lines[start + 3:start + 6] == ["    ANTENNAMODEL OXIDE1 ;", "      ANTENNAGATEAREA 0.091 LAYER Metal1 ;",
+                                          "    PORT"]
+
+
+@pytest.mark.parametrize("left_out,message", [
+    ({"gatpoly", ("cont", "A"), ("activ", "x"), ("activ", None)}, "input pin A of rt_test_4 has no gate area"),
+    ({("activ", "Y"), ("cont", "Y")}, "output pin Y of rt_test_4 has no diffusion area"),
+])
+def test_pin_without_its_figure(tech, tmp_path, left_out, message):
+    device = [entry for entry in DEVICE if entry[0] not in left_out and entry[:2] not in left_out]
+    print(f"draw the cell without {sorted(map(str, left_out))}")
+    gds = make_cell(tech, tmp_path / "bare.gds", device=device)
+    with pytest.raises(BuildError, match=re.escape(message)):
+        write_lef(gds, CELL, PORTS, tmp_path / "bare.lef", tech=tech)
+
+
+def test_gate_not_wired_to_its_pin(tech, tmp_path):
+    print("leave out the contact from A's Metal1 to its gate")
+    device = [entry for entry in DEVICE if entry[:2] != ("cont", "A")]
+    gds = make_cell(tech, tmp_path / "open.gds", device=device)
+    with pytest.raises(BuildError, match=r"pin A .* reaches 0 um2 of gate .* named A hold 0\.091"):
+        write_lef(gds, CELL, PORTS, tmp_path / "open.lef", tech=tech)
+
+
+def test_gate_named_for_another_net(tech, tmp_path):
+    print("name A's gate after a nested net while the wiring still reaches it")
+    device = [("gatpoly", "x1_A", box) if layer == "gatpoly" else (layer, net, box) for layer, net, box in DEVICE]
+    gds = make_cell(tech, tmp_path / "renamed.gds", device=device)
+    with pytest.raises(BuildError, match=r"pin A .* reaches 0\.091 um2 of gate .* named A hold 0 "):
+        write_lef(gds, CELL, PORTS, tmp_path / "renamed.lef", tech=tech)
+
+
+def test_garbled_gds(tech, tmp_path):
+    print("write from a file that is not a GDS")
+    gds = tmp_path / "garbled.gds"
+    gds.write_bytes(b"not a stream file")
+    with pytest.raises(BuildError, match="can't read GDS"):
+        write_lef(gds, CELL, PORTS, tmp_path / "garbled.lef", tech=tech)
+
+
+@pytest.mark.parametrize("direction,kind", [("INPUT", "gate"), ("OUTPUT", "diffusion"), ("INOUT", "gate"),
+                                            ("INOUT", "diffusion")])
+def test_figure_just_past_the_grid(direction, kind):
+    print(f"{direction} with 49 and 50 nm2 of {kind}, either side of half a 0.0001 um2 step")
+    other = "diffusion" if kind == "gate" else "gate"
+    keyword = "ANTENNAGATEAREA" if kind == "gate" else "ANTENNADIFFAREA"
+    with pytest.raises(BuildError, match=f"{direction.lower()} pin P of cell has no"):
+        antenna_lines("cell", "P", direction, {kind: 49, other: 0})
+    lines = antenna_lines("cell", "P", direction, {kind: 50, other: 0})
+    print(lines)
+    assert [line.split()[:2] for line in lines if "AREA" in line] == [[keyword, "0.0001"]]
