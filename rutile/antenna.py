@@ -10,8 +10,9 @@ CONDUCTORS = ("gatpoly", "activ", "cont", "metal1", "via1", "metal2")
 # layers that touch through a cut; "diffusion" is active outside the gates
 JOINS = (("gatpoly", "cont"), ("diffusion", "cont"), ("metal1", "cont"), ("metal1", "via1"), ("metal2", "via1"))
 
-# figures that a pin of each direction must have, one of them for INOUT
-NEEDED = {"INPUT": ("gate",), "OUTPUT": ("diffusion",), "INOUT": ("gate", "diffusion")}
+# figures of which a pin of each direction must have at least one; an input
+# may reach diffusion alone, as the input of a pass gate does
+NEEDED = {"INPUT": ("gate", "diffusion"), "OUTPUT": ("diffusion",), "INOUT": ("gate", "diffusion")}
 
 
 def _layers(layout, cell, tech) -> tuple[dict, dict]:

@@ -307,7 +307,7 @@ def test_antenna_lines_in_the_kit_order(good):
 
 
 @pytest.mark.parametrize("left_out,message", [
-    ({"gatpoly", ("cont", "A"), ("activ", "x"), ("activ", None)}, "input pin A of rt_test_4 has no gate area"),
+    ({"gatpoly", ("cont", "A"), ("activ", "x"), ("activ", None)}, "input pin A of rt_test_4 has no gate or diffusion area"),
     ({("activ", "Y"), ("cont", "Y")}, "output pin Y of rt_test_4 has no diffusion area"),
 ])
 def test_pin_without_its_figure(tech, tmp_path, left_out, message):
@@ -316,6 +316,19 @@ def test_pin_without_its_figure(tech, tmp_path, left_out, message):
     gds = make_cell(tech, tmp_path / "bare.gds", device=device)
     with pytest.raises(BuildError, match=re.escape(message)):
         write_lef(gds, CELL, PORTS, tmp_path / "bare.lef", tech=tech)
+
+
+def test_output_gate_alone_is_not_enough():
+    print("an output that reaches a gate and no diffusion")
+    with pytest.raises(BuildError, match="output pin Y of cell has no diffusion area"):
+        antenna_lines("cell", "Y", "OUTPUT", {"gate": 91000, "diffusion": 0})
+
+
+def test_pass_gate_input_takes_its_diffusion():
+    print("an input that reaches diffusion and no gate")
+    lines = antenna_lines("cell", "A", "INPUT", {"gate": 0, "diffusion": 140000})
+    print(lines)
+    assert lines == ["    ANTENNADIFFAREA 0.14 LAYER Metal1 ;"]
 
 
 def test_gate_not_wired_to_its_pin(tech, tmp_path):
@@ -342,8 +355,8 @@ def test_garbled_gds(tech, tmp_path):
         write_lef(gds, CELL, PORTS, tmp_path / "garbled.lef", tech=tech)
 
 
-@pytest.mark.parametrize("direction,kind", [("INPUT", "gate"), ("OUTPUT", "diffusion"), ("INOUT", "gate"),
-                                            ("INOUT", "diffusion")])
+@pytest.mark.parametrize("direction,kind", [("INPUT", "gate"), ("INPUT", "diffusion"), ("OUTPUT", "diffusion"),
+                                            ("INOUT", "gate"), ("INOUT", "diffusion")])
 def test_figure_just_past_the_grid(direction, kind):
     print(f"{direction} with 49 and 50 nm2 of {kind}, either side of half a 0.0001 um2 step")
     other = "diffusion" if kind == "gate" else "gate"
