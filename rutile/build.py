@@ -95,16 +95,26 @@ def drc_errors(run_dir: Path, layout: str, cell: str) -> tuple[Counter, list[str
     return errors, sets
 
 
+def _kit_python() -> str:
+    return os.environ.get("PYTHON_EXE") or shutil.which("python3")
+
+
+def run_drc(gds: Path, cell: str, run_dir: Path, log: Path, tech) -> tuple[int, str]:
+    """The kit's DRC deck without the density rules, in a fresh run folder."""
+    deck = tech.pdk_root / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    shutil.rmtree(run_dir, ignore_errors=True)
+    return _deck([_kit_python(), str(deck), f"--path={gds}", f"--topcell={cell}", f"--run_dir={run_dir}",
+                  "--no_density"], log)
+
+
 def run_decks(cell: str, gds: Path, schematic: Path, folder: Path, tech) -> bool:
     """The kit's DRC and LVS decks, with their verdicts as they print them."""
     kit = tech.pdk_root / "libs.tech" / "klayout" / "tech"
-    python = os.environ.get("PYTHON_EXE") or shutil.which("python3")
+    python = _kit_python()
 
     # DRC
     drc_dir = folder / "drc"
-    shutil.rmtree(drc_dir, ignore_errors=True)
-    code, text = _deck([python, str(kit / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={cell}",
-                        f"--run_dir={drc_dir}", "--no_density"], folder / "drc.log")
+    code, text = run_drc(gds, cell, drc_dir, folder / "drc.log", tech)
     verdict = [l for l in text.splitlines() if re.search(r"Violated rules|DRC Check", l)]
     print("\n".join(f"drc: {l.strip()}" for l in verdict) or "drc: the deck printed no verdict")
     try:
@@ -140,6 +150,7 @@ class Laid:
     result: object
     seed: int
     nested: dict = field(default_factory=dict)      # (template, seed) -> Nested
+    tracks: dict = field(default_factory=dict)      # instance -> (nets over it, tracks it takes)
 
 
 def lay_out(template_path: Path, seed: int | None, root: Path, tech) -> Laid:
@@ -160,8 +171,7 @@ def lay_out(template_path: Path, seed: int | None, root: Path, tech) -> Laid:
 
     # routing
     plan = build_plan(placement, template.netlist, template, rules, frame, tech.row.site, template.pins)
-    if template.instances:
-        check_tracks(plan, limits)
+    tracks = check_tracks(plan, limits) if template.instances else {}
     routes = initial_routes(plan, template, tech, STEP_NM)
     counts = template.routing
     for key in ("population", "generations"):
@@ -173,7 +183,7 @@ def lay_out(template_path: Path, seed: int | None, root: Path, tech) -> Laid:
     print(f"build: {cell} routed, {result.candidates} candidates ({result.window_checks} window and "
           f"{result.full_checks} whole-cell checks), {result.cpu_seconds:.2f} s CPU, "
           f"{len(best.score.violations)} violations, {best.score.opens} opens")
-    return Laid(template, placement, plan, result, used_seed, layouts)
+    return Laid(template, placement, plan, result, used_seed, layouts, tracks)
 
 
 def nested_layouts(template, root: Path, tech) -> tuple[dict, dict]:
@@ -275,9 +285,9 @@ def blocked_tracks(boxes: list, x: int, height: int, limits) -> int:
     return taken
 
 
-def check_tracks(plan, limits):
-    """Stop before routing where the nets over an instance, with the instance's own Metal2,
-    outnumber the Metal2 tracks."""
+def track_demand(plan, limits) -> dict:
+    """The point of most Metal2 demand over each instance: the parent nets there and the tracks that
+    the instance's own Metal2 takes, as (nets, taken)."""
     from rutile.geometry import SUPPLIES
 
     nets = {}
@@ -286,9 +296,8 @@ def check_tracks(plan, limits):
             continue
         area = next(iter(terminal.areas.values()))
         nets.setdefault(terminal.net, []).append((area.x0, area.x1))
-    tracks = track_count(plan.height, limits)
     fixed = [box for layer, box, _ in getattr(plan, "fixed", ()) if layer == "metal2"]
-    full = []
+    demand = {}
     for name, here in plan.instances.items():
         left, right = here.x, here.x + here.nested.width
         reach = _stretches(left, right, nets)
@@ -297,19 +306,30 @@ def check_tracks(plan, limits):
         # find the point of most demand: parent nets there plus the tracks the instance takes
         points = {low for low, _ in reach.values()} | {high for _, high in reach.values()}
         points |= {min(max(edge, left), right) for box in boxes for edge in (box.left, box.right)}
-        worst = None
+        worst = ([], 0)
         for x in sorted(points):
             over = [net for net, (low, high) in reach.items() if low <= x <= high]
             taken = blocked_tracks(boxes, x, plan.height, limits)
-            if worst is None or len(over) + taken > len(worst[0]) + worst[1]:
+            if len(over) + taken > len(worst[0]) + worst[1]:
                 worst = (over, taken)
-        if worst and len(worst[0]) + worst[1] > tracks:
-            over, taken = worst
+        demand[name] = worst
+    return demand
+
+
+def check_tracks(plan, limits) -> dict:
+    """Stop before routing where the nets over an instance, with the instance's own Metal2,
+    outnumber the Metal2 tracks; return the demand over each instance."""
+    tracks = track_count(plan.height, limits)
+    demand = track_demand(plan, limits)
+    full = []
+    for name, (over, taken) in demand.items():
+        if len(over) + taken > tracks:
             own = f", where its own Metal2 takes {taken}" if taken else ""
             full.append(f"{len(over)} nets run over instance {name} ({', '.join(over)}){own}")
     if full:
         raise BuildError(f"{plan.cell}: {'; '.join(full)}, but only {tracks} Metal2 tracks fit between "
                          "the keep-outs")
+    return demand
 
 
 def generate(cell: str, seed: int | None, root: Path) -> dict:
@@ -339,7 +359,7 @@ def generate(cell: str, seed: int | None, root: Path) -> dict:
         "separation": best.score.separation, "history": result.history, "gds": gds, "lef": lef,
         "shared": placement.shared, "seed": laid.seed,
         "nested": [(name, seed, n.figures) for (name, seed), n in laid.nested.items()],
-        "spacing": placement.spacing,
+        "spacing": placement.spacing, "tracks": laid.tracks,
     }
     write_report(figures, root / "build" / "cells" / cell / "report.md", tech)
     return figures
