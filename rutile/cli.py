@@ -153,6 +153,11 @@ def _spacing(args, root):
     return worst
 
 
+def _stack(args, root):
+    from rutile.studies.stack import run
+    return run(root, list(dict.fromkeys(args.cells)))
+
+
 def _toggle(args, root):
     from rutile.studies.toggle import run
     for cell in dict.fromkeys(args.cells):
@@ -222,6 +227,10 @@ def main(argv=None) -> int:
     spacing.add_argument("--limit", type=float, default=None,
                          help="least spacing in um (default: the specification row of the cell, if any)")
     spacing.set_defaults(run=_spacing)
+
+    stack = commands.add_parser("stack", help="the grid's via stack over the rails, through the kit's DRC")
+    stack.add_argument("cells", nargs="+", type=cell_name)
+    stack.set_defaults(run=_stack)
 
     toggle = commands.add_parser("toggle", help="highest toggle rate beside the kit flop, into build/toggle/CELL.md")
     toggle.add_argument("cells", nargs="+", type=cell_name)
