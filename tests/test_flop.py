@@ -9,7 +9,9 @@ import pytest
 
 from generated import generate_in
 from lefread import read_lef
+from rutile.build import track_count
 from rutile.layout import COPY_PROPERTY, NET_PROPERTY
+from rutile.route.cost import Limits
 from rutile.place.spacing import spacing_rows
 from rutile.studies.spacing import measure
 from rutile.tech import load
@@ -133,6 +135,16 @@ def test_order_copies_then_voter(flop):
     assert spans["x1_m1"][1] < spans["x2_m1"][0] < spans["x2_m1"][1] < spans["x3_m1"][0]
     assert spans["x3_s2"][1] < spans["x4_yb"][0]
     assert not voter.is_empty()
+
+
+def test_copy_two_takes_every_metal2_track(flop):
+    figures, *_ = flop
+    tracks = track_count(TECH.row.height, Limits.from_tech(TECH))
+    for name, (over, taken) in sorted(figures["tracks"].items()):
+        print(f"{name}: {len(over)} crossing nets ({', '.join(over)}) and {taken} own lanes, "
+              f"{len(over) + taken} of {tracks} tracks")
+    over, taken = figures["tracks"]["x2"]
+    assert tracks == 8 and len(over) + taken == 8
 
 
 def test_lef_pins_clear_of_metal2(flop):
