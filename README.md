@@ -28,6 +28,10 @@ rut_tmrdff_1 is three copies of one master-slave flip-flop (templates/rut_tmrdff
 
 The widths are those of `rutile build rut_tmrdff_1` and the kit's LEF. The kit flip-flop also has a reset, which rut_tmrdff_1 lacks.
 
+### Power grid
+
+Where a TopMetal1 stripe of the block's power grid crosses a row, the OpenROAD flow's ihp-sg13g2 grid drops a via stack from the Metal1 rail to TopMetal1, and the stack's Metal2 pad reaches 0.145 um into the row. rutile cells keep their Metal2 0.355 um from the top and bottom edges, which is that reach plus the Metal2 space Mn.b (0.21 um) with no margin. The cells therefore assume that a grid's Metal2 stack pads reach at most 0.145 um into the row and are under 0.39 um tall (so Mn.e's wider space never applies), and that the rails carry no Metal2 strap. `rutile stack` checks every cell against the platform's own stack (see doc/stack.md).
+
 ## Tools
 
 Every tool below must be on PATH, and the kit must be installed as $PDK_ROOT/ihp-sg13g2. On a fresh machine of the kind that CI runs on, all of them come with the machine image (the tools in /usr/local/bin, the kit in /opt/pdk), and `make library` adds only the Python packages of pyproject.toml, from PyPI, to .venv. .ci/run prints each version before it starts. The versions in the table are those that .ci/run printed on this machine in the CI run of the pin direction change.
@@ -42,7 +46,7 @@ Every tool below must be on PATH, and the kit must be installed as $PDK_ROOT/ihp
 | ngspice | 45 | characterisation and the benches |
 | Icarus Verilog | 13.0 | the model tests |
 | Yosys | 0.69 | the routed block (not built yet) |
-| OpenROAD | 26Q2 | the routed block (not built yet) |
+| OpenROAD | 26Q2 | the grid run of `rutile stack`, and the routed block (not built yet) |
 | OpenSTA (`sta`) | 3.1.0 | the routed block (not built yet) |
 | `signoff` | 1.6c | the sign-off command |
 | IHP SG13G2 PDK | the kit's CHANGELOG opens with "[Unreleased] - 2024-10-14" | $PDK_ROOT/ihp-sg13g2 |
@@ -68,6 +72,7 @@ It creates the virtual environment .venv, installs the package with its test ext
 | Liberty at each corner | build/lib/rutile_CORNER.lib |
 | characterisation report (runs, CPU time) | build/char/report.md |
 | copy spacing report, from `rutile spacing` | build/spacing/CELL.md |
+| grid run and stack layouts, from `rutile stack` | build/stack/ |
 | toggle report, from `rutile toggle` | build/toggle/CELL.md |
 | test case projects, from tools/case.py | build/cases/CASE/ |
 | Verilog model | build/verilog/CELL.v |
@@ -80,7 +85,7 @@ It creates the virtual environment .venv, installs the package with its test ext
 make check
 ```
 
-It runs the unit and model tests, exports every schematic, regenerates every cell, builds the separation case of tests/cases/separation (see doc/spacing.md), characterises all but rut_tmrdff_1, writes the Verilog models from the committed Liberty, checks that every committed datasheet is current and then runs the project's sign-off, `signoff run signoff/rutile.toml`. Sign-off runs the filter bench, benches/filter.py, for the specification's filter rows, the clock-to-Q, setup and toggle benches of benches/flop.py for rut_tmrdff_1's timing rows (see doc/timing.md), and `rutile spacing rut_tmrdff_1` for the spacing row. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
+It runs the unit and model tests, exports every schematic, regenerates every cell, checks every cell with the power grid's via stack over its rails, builds the separation case of tests/cases/separation (see doc/spacing.md), characterises all but rut_tmrdff_1, writes the Verilog models from the committed Liberty, checks that every committed datasheet is current and then runs the project's sign-off, `signoff run signoff/rutile.toml`. Sign-off runs the filter bench, benches/filter.py, for the specification's filter rows, the clock-to-Q, setup and toggle benches of benches/flop.py for rut_tmrdff_1's timing rows (see doc/timing.md), and `rutile spacing rut_tmrdff_1` for the spacing row. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are not met yet are listed in signoff/pending. A run in which everything that failed is on that list ends with SIGNOFF OPEN. That lets `make check` pass, but the library is not signed off until the verdict is SIGNOFF PASS.
 
@@ -109,6 +114,7 @@ One setting bounds every pool: the tests, the cell builds, characterisation, `ma
 | `.venv/bin/rutile char CELL --corner typ,slow` | characterises the cell and puts its group into each corner's Liberty in build/lib/, keeping the other cells of the library (see doc/characterisation.md) |
 | `.venv/bin/rutile verilog` | writes build/verilog/CELL.v from the committed typ Liberty |
 | `.venv/bin/rutile spacing CELL` | measures the least distance between critical nodes of different copies in build/gds/CELL.gds, writes build/spacing/CELL.md and exits with 1 under the specification's spacing (see doc/spacing.md) |
+| `.venv/bin/rutile stack CELL...` | draws the power grid's via stack, as the platform's pdn.tcl builds it, over both rails of each cell in build/gds at every Metal2 track position, runs the kit's DRC deck on it and on the bare rails, and exits with 1 on any error (see doc/stack.md) |
 | `.venv/bin/rutile toggle CELL --corner typ,slow` | finds the flip-flop's highest toggle rate beside sg13g2_dfrbp_1 on both extracted netlists and writes build/toggle/CELL.md (see doc/timing.md) |
 | `.venv/bin/python tools/case.py CASE COMMAND...` | runs a rutile command in a copy of a test case project from tests/cases/, under build/cases/ |
 | `.venv/bin/rutile datasheet CELL` | writes doc/datasheets/CELL.md from the committed Liberty, and runs the studies that the page reports (the comparison with a kit netlist, a filter's bench and keeper check) |
@@ -144,5 +150,5 @@ The committed views in lef/, lib/ and verilog/ are copied from build/ by `make v
 | benches/ | sign-off benches (the filter bench) |
 | tests/ | pytest tests, with own inputs in cases/ (among them the separation case, a small project of its own), files from elsewhere in fixtures/ and deliberate faults in faults/ |
 | tools/ | CI helpers |
-| doc/ | how to write a template (doc/templates.md), how cells are characterised (doc/characterisation.md), the copy spacing study (doc/spacing.md), the datasheets and the design review table |
+| doc/ | how to write a template (doc/templates.md), how cells are characterised (doc/characterisation.md), the copy spacing study (doc/spacing.md), the power grid stack check (doc/stack.md), the datasheets and the design review table |
 | .ci/run | the CI script |
