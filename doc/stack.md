@@ -12,7 +12,7 @@ The library assumes the following of the block's power grid:
 - that pad is under 0.39 um tall, so the wider space of Mn.e never applies to it,
 - the rails carry no Metal2 strap.
 
-The ihp-sg13g2 platform's pdn.tcl meets all three. A grid that breaks one of them can put its Metal2 within Mn.b of a cell's Metal2.
+The ihp-sg13g2 platform's pdn.tcl meets all three. A grid that breaks one of them can put its Metal2 closer to a cell's Metal2 than the kit's space rules allow.
 
 ## The stack drawn
 
@@ -32,7 +32,7 @@ For each cell the stack is centred at x = k x 0.42 um from the cell's left edge,
 
 Stacks of one layout must not meet a rule between themselves, so they stand at least 5 um apart. Every eighteenth position goes to the same instance, and the instances stand in a column 5 um apart. Each cell gets one flat GDS and one run of the kit's DRC deck (run_drc.py with `--no_density`). A control layout holds the same instances for every cell named, with the rails and stacks but without the cell, and goes through the deck in one run of its own.
 
-Note that the grid drops stacks only on rails of the stripe's own net, so a real row sees a stack on one of its rails at a time. Both rails at every position is the harder case.
+Note that the grid drops stacks only on rails of the stripe's own net, so a real row sees a stack on one of its rails at a time. Drawing both rails at every position covers that case and more.
 
 ## Running the check
 
@@ -60,7 +60,7 @@ The check stops with status 2 and a message when a cell's GDS is missing or can'
 
 ## Results
 
-On the layouts of the flip-flop timing change, with two cores:
+On the layouts in build/gds when the check was added, with two cores:
 
 | layout | positions a rail | instances | errors |
 | --- | --- | --- | --- |
@@ -68,6 +68,6 @@ On the layouts of the flip-flop timing change, with two cores:
 | rut_gg_1 | 9 (k = -2 to 6) | 9 | none |
 | rut_filt_1 | 26 (k = -2 to 23) | 18 | none |
 | rut_tmrdff_1 | 79 (k = -2 to 76) | 18 | none |
-| control, every cell's rails | 128 | 59 | none |
+| control, the rails of all four | 128 | 59 | none |
 
-The five runs took 127 s wall and 201 s CPU. tests/test_stack.py draws a cell with one Metal2 lane whose top edge lies at 3.425 um and another 5 nm higher, and runs both through the deck in one layout. The first is clean and the second breaks Mn.b, which the deck reports as M2.b.
+The five runs took 92 s wall and 158 s CPU. With the six Metal2 boxes of rut_tmrdff_1 that end at y = 3.425 um raised by 5 nm, the check found 95 errors of Mn.b, which the deck reports as M2.b, at the VDD stacks k = -1 to 71. tests/test_stack.py draws a cell with one Metal2 lane whose top edge lies at 3.425 um and another 5 nm higher, and runs both through the deck in one layout. The first is clean and the second breaks Mn.b.
