@@ -133,18 +133,36 @@ def macro_size(text: str, name: str) -> tuple[float, float] | None:
     return (float(size.group(1)), float(size.group(2))) if size else None
 
 
-def _check_access(cell: str, name: str, pad, wiring, tech) -> None:
-    """Stop where no Via1 of either orientation lands on a pin at a Metal2 space from the cell's Metal2."""
+def landing_centres(pad, wiring, tech):
+    """Where a Via1 of any orientation can be centred on a pin, at a Metal2 space from the cell's Metal2."""
+    import klayout.db as db
+
     half = tech.nm("via1_size") // 2
     landing = (half + tech.nm("m1_via1_enclosure"), half + tech.nm("m1_via1_endcap"))
     metal2_pad = (half + tech.nm("m2_via1_enclosure"), half + tech.nm("m2_via1_endcap"))
     space = tech.nm("m2_space")
+
+    # a landing that fits the pad exactly leaves a 2 nm square of centres, not an empty one
+    centres = db.Region()
     for m1_x, m1_y in (landing, landing[::-1]):
         for m2_x, m2_y in (metal2_pad, metal2_pad[::-1]):
-            centres = pad.sized(-m1_x, -m1_y, 2) - wiring.sized(space + m2_x, space + m2_y, 2)
-            if not centres.is_empty():
-                return
-    _fail(f"Metal2 leaves the access pad of {name} in {cell} no room for a Via1 landing")
+            centres += pad.sized(1 - m1_x, 1 - m1_y, 2) - wiring.sized(space + m2_x, space + m2_y, 2)
+    return centres.merged()
+
+
+def _check_access(cell: str, name: str, pad, wiring, tech) -> None:
+    """Stop where no Via1 can be centred on a pin at a Metal2 space from the cell's Metal2.
+
+    The router's landing may overhang a narrow pin, so only the cut's centre
+    must lie on the pin here; the pin-access run judges the rest.
+    """
+    half = tech.nm("via1_size") // 2
+    across, along = half + tech.nm("m2_via1_enclosure"), half + tech.nm("m2_via1_endcap")
+    space = tech.nm("m2_space")
+    for grow in ((space + across, space + along), (space + along, space + across)):
+        if not (pad - wiring.sized(*grow, 2)).is_empty():
+            return
+    _fail(f"Metal2 leaves the access pad of {name} in {cell} no room for a Via1")
 
 
 def close_gaps(obstruction, pins, tech):

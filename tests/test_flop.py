@@ -147,15 +147,28 @@ def test_copy_two_takes_every_metal2_track(flop):
     assert tracks == 8 and len(over) + taken == 8
 
 
-def test_lef_pins_clear_of_metal2(flop):
+def test_lef_pins_reach_the_tracks(flop):
+    from rutile.lef import landing_centres
+
     *_, lef = flop
     print(f"pins {sorted(lef['pins'])}, obstruction layers {sorted(lef['obs'])}")
     assert set(lef["pins"]) == {"CLK", "D", "Q", "VDD", "VSS"}
     assert "Metal2" in lef["obs"]
-    cover = kdb.Region([kdb.Box(*rect) for rect in lef["obs"]["Metal2"]])
+    wiring = kdb.Region([kdb.Box(*rect) for rect in lef["obs"]["Metal2"]])
+    blocked = kdb.Region([kdb.Box(*rect) for rect in lef["obs"]["Metal1"]])
+    space, pitch = TECH.nm("m1_space"), 420
+    spans = {}
     for name in ("CLK", "D", "Q"):
-        pads = kdb.Region([kdb.Box(*rect) for rect in lef["pins"][name]["layers"]["Metal1"]])
-        assert (pads & cover).is_empty()
+        pin = kdb.Region([kdb.Box(*rect) for rect in lef["pins"][name]["layers"]["Metal1"]]).merged()
+        centres = landing_centres(pin, wiring, TECH)
+        spans[name] = max(box.width() for box in
+                          (piece.bbox() for piece in centres.decompose_trapezoids_to_region().each()))
+        print(f"{name}: via centres span {spans[name]} nm along x; nearest Metal1 OBS "
+              f"{'beyond' if (blocked & pin.sized(space - 1)).is_empty() else 'within'} {space} nm")
+        assert (blocked & pin.sized(space - 1)).is_empty()
+
+    # a span of one Metal2 pitch meets a track at every offset
+    assert spans["CLK"] >= pitch
 
 
 def test_fresh_lef_gives_q_as_an_output(flop):

@@ -239,17 +239,29 @@ def test_port_without_pin_shape(tech, tmp_path):
         write_lef(gds, CELL, PORTS, tmp_path / "nopin.lef", tech=tech)
 
 
-@pytest.mark.parametrize("gap,fails", [(5, False), (-5, True)])
-def test_metal2_beside_and_over_an_access_pad(tech, tmp_path, gap, fails):
-    print(f"Metal2 ending {gap} nm short of the Y pin")
-    right = 1370 - gap
-    metal2 = {"x": [([(915, 2885), (right - 100, 2885)], 200)]}
-    gds = make_cell(tech, tmp_path / "over.gds", metal2=metal2)
+@pytest.mark.parametrize("edge,fails", [(315, False), (310, True)])
+def test_metal2_leaves_room_for_a_via(tech, tmp_path, edge, fails):
+    # A spans x 0 to 210 nm; a via centred on its left edge keeps Mn.b from Metal2 that starts past 310 nm
+    print(f"Metal2 of another net from x = {edge} nm, beside A's landing-sized pad")
+    metal1 = dict(METAL1, A=[(0, 1520, 210, 1810)])
+    device = [(layer, net, box) for layer, net, box in DEVICE if net != "A"]
+    device += [("gatpoly", "A", (1230, 400, 1360, 3300)), ("gatpoly", "A", (30, 1560, 1360, 1800)),
+               ("cont", "A", (25, 1585, 185, 1745))]
+    metal2 = dict(METAL2, x=[([(edge + 100, 1300), (edge + 100, 2000)], 200)])
+    gds = make_cell(tech, tmp_path / "beside.gds", metal1=metal1, metal2=metal2, device=device)
     if fails:
-        with pytest.raises(BuildError, match="Metal2 lies over the access pad of Y"):
-            write_lef(gds, CELL, PORTS, tmp_path / "over.lef", tech=tech)
+        with pytest.raises(BuildError, match="Metal2 leaves the access pad of A .* no room for a Via1"):
+            write_lef(gds, CELL, PORTS, tmp_path / "beside.lef", tech=tech)
     else:
-        write_lef(gds, CELL, PORTS, tmp_path / "over.lef", tech=tech)
+        write_lef(gds, CELL, PORTS, tmp_path / "beside.lef", tech=tech)
+
+
+def test_metal2_across_part_of_a_pin(tech, tmp_path):
+    print("another net's Metal2 across the Y column leaves the rest of Y free")
+    metal2 = dict(METAL2, x=[([(915, 2885), (1500, 2885)], 200)])
+    gds = make_cell(tech, tmp_path / "across.gds", metal2=metal2)
+    text = write_lef(gds, CELL, PORTS, tmp_path / "across.lef", tech=tech).read_text()
+    assert read_lef(text)["pins"]["Y"]["layers"]["Metal1"]
 
 
 def test_metal2_over_a_power_pin_is_allowed(tech, tmp_path):
@@ -259,7 +271,7 @@ def test_metal2_over_a_power_pin_is_allowed(tech, tmp_path):
     write_lef(gds, CELL, PORTS, tmp_path / "power.lef", tech=tech)
 
 
-def test_access_pad_shrinks_to_the_pin_pad_under_metal2():
+def test_access_pad_is_the_whole_piece_at_the_pin():
     from types import SimpleNamespace
 
     import klayout.db as kdb
@@ -269,17 +281,43 @@ def test_access_pad_shrinks_to_the_pin_pad_under_metal2():
     from rutile.geometry import Box
     from rutile.route.wires import Terminal
 
-    # one Metal1 piece: the pin pad at the left, a wire to a via landing at the right
-    piece = kdb.Region([kdb.Box(-30, -25, 230, 325), kdb.Box(100, 70, 1000, 230)]).merged()
+    # the pin's piece (pad and wire to a via landing) and a second piece joined through Metal2
+    pad, wire, other = kdb.Box(-30, -25, 230, 325), kdb.Box(100, 70, 1000, 230), kdb.Box(3000, 0, 3260, 350)
+    piece = kdb.Region([pad, wire]).merged()
     plan = SimpleNamespace(cell="rut_test", terminals={
         "pin.A": Terminal("pin.A", "A", "pin", areas={"Metal1": Box(-200, -150, 400, 450)})})
-    pads = [(kdb.Box(-30, -25, 230, 325), "A")]
-    print("no Metal2: the whole piece; Metal2 at the far end: the pad alone; Metal2 on the pad: stop")
-    assert access_pad(plan, "A", piece, kdb.Region(), pads) == piece
-    clear = access_pad(plan, "A", piece, kdb.Region(kdb.Box(700, -50, 990, 350)), pads)
-    assert clear.bbox() == kdb.Box(-30, -25, 230, 325)
-    with pytest.raises(BuildError, match="Metal2 crosses the access pad of A"):
-        access_pad(plan, "A", piece, kdb.Region(kdb.Box(200, -50, 490, 350)), pads)
+    print("one piece: itself; two pieces: the one at the pin, via landing included; no pin: stop")
+    assert access_pad(plan, "A", piece) == piece
+    assert (access_pad(plan, "A", (piece + kdb.Region(other)).merged()) ^ piece).is_empty()
+    plan.terminals = {}
+    with pytest.raises(BuildError, match="port A has Metal1 in 2 pieces, and no \\[\\[pin\\]\\]"):
+        access_pad(plan, "A", (piece + kdb.Region(other)).merged())
+
+
+@pytest.mark.parametrize("gap,closed", [(520, True), (530, False)])
+def test_obstruction_gaps_too_narrow_for_a_wire_are_filled(tech, gap, closed):
+    from rutile.lef import close_gaps
+
+    left = db.Box(0, 1000, 500, 2000)
+    right = db.Box(500 + gap, 1000, 1500 + gap, 2000)
+    filled = close_gaps(db.Region([left, right]), [], tech)
+    print(f"gap of {gap} nm between two OBS boxes: {filled.count()} pieces")
+    assert (filled.count() == 1) == closed
+    assert (db.Region([left, right]) - filled).is_empty()
+
+
+def test_obstruction_fill_keeps_clear_of_pins(tech):
+    from rutile.lef import close_gaps
+
+    # a pin in the mouth of a notch narrower than a wire
+    obstruction = db.Region([db.Box(0, 0, 400, 2000), db.Box(800, 0, 1200, 2000), db.Box(0, 0, 1200, 400)])
+    pin = db.Region(db.Box(500, 1700, 700, 2300))
+    filled = close_gaps(obstruction.merged(), [pin], tech)
+    reach = (filled - obstruction).merged()
+    keep = tech.nm("m1_space") + tech.nm("via1_size") // 2 + tech.nm("m1_via1_endcap")
+    print(f"fill {reach.area()} nm2, {keep} nm from the pin")
+    assert not reach.is_empty()
+    assert (reach & pin.sized(keep - 1)).is_empty()
 
 
 def test_antenna_figures(good):

@@ -146,6 +146,19 @@ def test_instance_seed_that_is_not_a_whole_number_fails(tmp_path, seed):
 def test_flop_top_reads_with_its_seeds():
     template = read(ROOT / "templates" / "rut_tmrdff_1.toml", parse(FLOP_TOP)["rut_tmrdff_1"])
     assert [spec.seed for spec in template.instances] == [1, 1, 1, 7]
+    assert template.left_sites == 2
+
+
+def test_left_sites_default_to_none():
+    assert read(TEMPLATE, NETLIST).left_sites == 0
+
+
+@pytest.mark.parametrize("sites", ["-1", "true", "1.5"])
+def test_left_sites_that_are_not_a_count_fail(tmp_path, sites):
+    print(f"left_sites = {sites} must fail")
+    path = variant(tmp_path, "seed = 7", f"seed = 7\nleft_sites = {sites}")
+    with pytest.raises(TemplateError, match="left_sites must be a whole number of 0 or more"):
+        read(path, NETLIST)
 
 
 PIN_C = '[[pin]]\nnet = "C"\nx = 0.39844\ny = 0.46296\n\n'

@@ -22,7 +22,7 @@ rut_tmrdff_1 is three copies of one master-slave flip-flop (templates/rut_tmrdff
 
 | layout | sites | width |
 | --- | --- | --- |
-| rut_tmrdff_1: three 19-site copies and the 8-site voter | 65 | 31.20 um |
+| rut_tmrdff_1: two free sites for the CLK pin, three 19-site copies and the 8-site voter | 67 | 32.16 um |
 | three sg13g2_dfrbpq_1 (27 sites each) and one rut_maj3_1, side by side | 89 | 42.72 um |
 | the specification's limit | 81 | 38.88 um |
 

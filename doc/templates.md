@@ -7,6 +7,7 @@ A template, templates/CELL.toml, tells the generator how a designer would lay th
 | section | holds |
 | --- | --- |
 | `cell`, `schematic`, `seed` | the cell name, which must match the file name, its xschem schematic, and the seed of every random choice (a whole number of 0 or more) |
+| `left_sites` | sites kept free at the cell's left edge, for access pins that need more room than the devices leave (default 0); the placement starts after them |
 | `[genetic]` | `population` and `generations` of the module search |
 | `[routing]` | `population` and `generations` of the routing search |
 | `[[device]]` | a schematic transistor by name, with `fingers` (list of counts, default `[1]`), `flip` (list, default `[false, true]`), `anchor` (`channel` or `rail`, default `channel`) and `split` (default `false`); a template of instances alone needs none |
@@ -62,13 +63,17 @@ The build stops with the template and the reason when an instance has no seed, n
 
 The Metal1 channel between the bands holds one row of gate-contact pads, so a net that has to pass a nested instance runs in Metal2. Give it a `[[path]]` with `layer = "Metal2"` between two nested ports. Each end gets a Via1 with its Metal1 landing and Metal2 pad, sized from the kit's V1 and Vn enclosure rules. The router checks Mn.a, Mn.b, Mn.d and V1.b from the kit's table and moves Metal2 wires as it moves Metal1 ones.
 
-Metal2 keeps 0.355 um from the top and bottom edges. The block's power grid drops a via stack on the rails wherever a TopMetal1 stripe crosses the row, and its Metal2 pad reaches 0.145 um into the row, so the keep-out is that reach plus Mn.b. At the left and right edges Metal2 keeps half of Mn.b. Metal2 may not lie over a pin's access pad.
+Metal2 keeps 0.355 um from the top and bottom edges. The block's power grid drops a via stack on the rails wherever a TopMetal1 stripe crosses the row, and its Metal2 pad reaches 0.145 um into the row, so the keep-out is that reach plus Mn.b. At the left and right edges Metal2 keeps half of Mn.b. The router keeps Metal2 off the pad at each `[[pin]]`.
 
 Before it routes, the parent counts the nets that run over each instance in Metal2 at the densest point and compares them with the tracks between the keep-outs. With a 0.41 um pitch the row holds eight tracks. A template that needs more stops with the instance and the nets named.
 
 ## Pins in LEF
 
-Each signal port has one access pad, which is the PIN in LEF and the Metal1 pin shape in GDS. A port whose Metal1 is one piece with no Metal2 over it, as in every cell without Metal2, is its own access pad. A port whose Metal1 lies in several pieces takes the piece at its `[[pin]]`, and the other pieces go under OBS with every Metal2 shape. When Metal2 crosses that piece, only the pad at the `[[pin]]` is the access pad and the rest of the piece goes under OBS, and the build stops if Metal2 lies over that pad too. The router counts Metal2 over any `[[pin]]` pad as a violation.
+Each signal port has one access pad, which is the PIN in LEF and the Metal1 pin shape in GDS. A port whose Metal1 is one piece is its own access pad. A port whose Metal1 lies in several pieces, joined through Metal2, takes the whole piece at its `[[pin]]`, and the other pieces go under OBS with every Metal2 shape. The pin keeps the Metal1 under its own vias, because the block router treats OBS as another net, and Metal1 of the pin's net listed as OBS beside the pin would block every landing within a Metal1 space of it. The build stops when the cell's Metal2 leaves no point of the pad where a Via1 can be centred at Mn.b from it.
+
+The platform's Metal2 tracks have a 0.42 um pitch against the 0.48 um site, so a cell meets them at seven offsets. A pin reaches a track at every offset when its Via1 centres, with the landing inside the pin and the via's Metal2 pad at Mn.b from the cell's Metal2, span one track pitch along x. `rutile access` places every cell at the seven offsets in four orientations and runs OpenROAD's pin access (doc/access.md).
+
+In OBS, Metal1 gaps narrower than a Metal1 wire with its space on both sides (0.52 um) are filled, except within a Metal1 space plus half a Via1 landing of any pin. OpenROAD checks each candidate via against every OBS rectangle of the cell, and the unfilled OBS of rut_tmrdff_1 made pin access take about a minute a placement.
 
 A pin's direction in LEF is the one that the schematic gives it: an ipin is an INPUT, an opin an OUTPUT and an iopin an INOUT, with VDD and VSS as the POWER and GROUND inouts. The build stops when a port has no direction, and when an output reaches no drain or source in the cell or in any template it nests.
 
@@ -87,7 +92,7 @@ Most gates are contacted in two rows beside the bands, NMOS at 1.185 um and PMOS
 | z1, z2 | from the copy's output column, with the via between two contacts of MP12, to the voter's C and B pads on the 3.325 um and 2.915 um lanes |
 | z3 | straight into the voter's A pad |
 
-CLK must run above D, whose turns lie inside CLK's span, and under z1, which rises at the right end of x1. Over x1 the top lane is still free, so CLK keeps a lane's distance from D there. Over x2 the two run on neighbouring lanes except at the dip. The voter takes z3 on A and z1 on C, so the three outputs reach it without crossing. Each copy's CLK and D have a gate contact and a separate pad for the parent's Via1. In x1 the gate contacts are the access pads of the top-level pins.
+CLK must run above D, whose turns lie inside CLK's span, and under z1, which rises at the right end of x1. Over x1 the top lane is still free, so CLK keeps a lane's distance from D there. Over x2 the two run on neighbouring lanes except at the dip. The voter takes z3 on A and z1 on C, so the three outputs reach it without crossing. Each copy's CLK and D have a gate contact and a separate pad for the parent's Via1. D's access pad is x1's D gate contact with its wire up to the Via1. CLK's is a 0.35 um tall Metal1 bar in two free sites at the left edge (`left_sites = 2`), joined to x1's CLK pad. The bar's Via1 centres span 0.53 um along x, clear of the CLK via's Metal2 pad by Mn.b, so CLK meets a Metal2 track at every offset. At x1's gate, with the CLK via beside it, the pad had about 0.1 um of free Metal1.
 
 ### Sizing for clock-to-Q
 
