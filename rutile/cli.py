@@ -153,6 +153,11 @@ def _spacing(args, root):
     return worst
 
 
+def _access(args, root):
+    from rutile.studies.access import run
+    return run(root, list(dict.fromkeys(args.cells)), args.lef)
+
+
 def _toggle(args, root):
     from rutile.studies.toggle import run
     for cell in dict.fromkeys(args.cells):
@@ -222,6 +227,13 @@ def main(argv=None) -> int:
     spacing.add_argument("--limit", type=float, default=None,
                          help="least spacing in um (default: the specification row of the cell, if any)")
     spacing.set_defaults(run=_spacing)
+
+    access = commands.add_parser("access", help="pin access of every signal pin at each Metal2 track offset and "
+                                                "orientation, from build/lef/CELL.lef")
+    access.add_argument("cells", nargs="+", type=cell_name)
+    access.add_argument("--lef", type=Path, default=None, metavar="FILE_OR_DIR",
+                        help="a LEF file that holds every cell, or a folder of CELL.lef (default: build/lef)")
+    access.set_defaults(run=_access)
 
     toggle = commands.add_parser("toggle", help="highest toggle rate beside the kit flop, into build/toggle/CELL.md")
     toggle.add_argument("cells", nargs="+", type=cell_name)
