@@ -34,6 +34,7 @@ check: $(INSTALLED)
 	$(STAGE) pytest -- env RUTILE_CORES=1 $(PYTEST) -n $(CORES) --dist loadgroup -p no:cacheprovider
 	$(STAGE) schem -- $(RUTILE) schem $(CELLS) $(DRAWN)
 	$(STAGE) cells -- $(RUTILE) build --no-decks $(CELLS) $(DRAWN)
+	$(STAGE) access -- $(RUTILE) access $(CELLS) $(DRAWN)
 	$(STAGE) cases -- $(VENV)/bin/python tools/case.py separation build --no-decks rut_sep_test
 	$(STAGE) char -- $(RUTILE) char $(CELLS) --corner typ,slow
 	$(STAGE) verilog -- $(RUTILE) verilog

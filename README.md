@@ -42,7 +42,7 @@ Every tool below must be on PATH, and the kit must be installed as $PDK_ROOT/ihp
 | ngspice | 45 | characterisation and the benches |
 | Icarus Verilog | 13.0 | the model tests |
 | Yosys | 0.69 | the routed block (not built yet) |
-| OpenROAD | 26Q2 | the routed block (not built yet) |
+| OpenROAD | 26Q2 | the pin access check, and the routed block (not built yet) |
 | OpenSTA (`sta`) | 3.1.0 | the routed block (not built yet) |
 | `signoff` | 1.6c | the sign-off command |
 | IHP SG13G2 PDK | the kit's CHANGELOG opens with "[Unreleased] - 2024-10-14" | $PDK_ROOT/ihp-sg13g2 |
@@ -67,6 +67,7 @@ It creates the virtual environment .venv, installs the package with its test ext
 | extracted netlist, from `signoff extract` | build/extracted/CELL.spice |
 | Liberty at each corner | build/lib/rutile_CORNER.lib |
 | characterisation report (runs, CPU time) | build/char/report.md |
+| pin access run, from `rutile access` | build/access/CELLS/ |
 | copy spacing report, from `rutile spacing` | build/spacing/CELL.md |
 | toggle report, from `rutile toggle` | build/toggle/CELL.md |
 | test case projects, from tools/case.py | build/cases/CASE/ |
@@ -80,7 +81,7 @@ It creates the virtual environment .venv, installs the package with its test ext
 make check
 ```
 
-It runs the unit and model tests, exports every schematic, regenerates every cell, builds the separation case of tests/cases/separation (see doc/spacing.md), characterises all but rut_tmrdff_1, writes the Verilog models from the committed Liberty, checks that every committed datasheet is current and then runs the project's sign-off, `signoff run signoff/rutile.toml`. Sign-off runs the filter bench, benches/filter.py, for the specification's filter rows, the clock-to-Q, setup and toggle benches of benches/flop.py for rut_tmrdff_1's timing rows (see doc/timing.md), and `rutile spacing rut_tmrdff_1` for the spacing row. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
+It runs the unit and model tests, exports every schematic, regenerates every cell, checks pin access of every cell (see doc/access.md), builds the separation case of tests/cases/separation (see doc/spacing.md), characterises all but rut_tmrdff_1, writes the Verilog models from the committed Liberty, checks that every committed datasheet is current and then runs the project's sign-off, `signoff run signoff/rutile.toml`. Sign-off runs the filter bench, benches/filter.py, for the specification's filter rows, the clock-to-Q, setup and toggle benches of benches/flop.py for rut_tmrdff_1's timing rows (see doc/timing.md), and `rutile spacing rut_tmrdff_1` for the spacing row. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are not met yet are listed in signoff/pending. A run in which everything that failed is on that list ends with SIGNOFF OPEN. That lets `make check` pass, but the library is not signed off until the verdict is SIGNOFF PASS.
 
@@ -108,6 +109,7 @@ One setting bounds every pool: the tests, the cell builds, characterisation, `ma
 | `.venv/bin/rutile build --no-decks CELL` | generates the cell only |
 | `.venv/bin/rutile char CELL --corner typ,slow` | characterises the cell and puts its group into each corner's Liberty in build/lib/, keeping the other cells of the library (see doc/characterisation.md) |
 | `.venv/bin/rutile verilog` | writes build/verilog/CELL.v from the committed typ Liberty |
+| `.venv/bin/rutile access CELL...` | places each cell at the seven offsets from the Metal2 tracks in four orientations, runs OpenROAD's pin access, prints a table of the pins without an access point and the access points on a track, and exits with 1 when a pin has none (see doc/access.md) |
 | `.venv/bin/rutile spacing CELL` | measures the least distance between critical nodes of different copies in build/gds/CELL.gds, writes build/spacing/CELL.md and exits with 1 under the specification's spacing (see doc/spacing.md) |
 | `.venv/bin/rutile toggle CELL --corner typ,slow` | finds the flip-flop's highest toggle rate beside sg13g2_dfrbp_1 on both extracted netlists and writes build/toggle/CELL.md (see doc/timing.md) |
 | `.venv/bin/python tools/case.py CASE COMMAND...` | runs a rutile command in a copy of a test case project from tests/cases/, under build/cases/ |
@@ -144,5 +146,5 @@ The committed views in lef/, lib/ and verilog/ are copied from build/ by `make v
 | benches/ | sign-off benches (the filter bench) |
 | tests/ | pytest tests, with own inputs in cases/ (among them the separation case, a small project of its own), files from elsewhere in fixtures/ and deliberate faults in faults/ |
 | tools/ | CI helpers |
-| doc/ | how to write a template (doc/templates.md), how cells are characterised (doc/characterisation.md), the copy spacing study (doc/spacing.md), the datasheets and the design review table |
+| doc/ | how to write a template (doc/templates.md), how cells are characterised (doc/characterisation.md), the copy spacing study (doc/spacing.md), the pin access check (doc/access.md), the datasheets and the design review table |
 | .ci/run | the CI script |
