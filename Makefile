@@ -35,6 +35,7 @@ check: $(INSTALLED)
 	$(STAGE) schem -- $(RUTILE) schem $(CELLS) $(DRAWN)
 	$(STAGE) cells -- $(RUTILE) build --no-decks $(CELLS) $(DRAWN)
 	$(STAGE) stack -- $(RUTILE) stack $(CELLS) $(DRAWN)
+	$(STAGE) access -- $(RUTILE) access $(CELLS) $(DRAWN)
 	$(STAGE) cases -- $(VENV)/bin/python tools/case.py separation build --no-decks rut_sep_test
 	$(STAGE) char -- $(RUTILE) char $(CELLS) --corner typ,slow
 	$(STAGE) verilog -- $(RUTILE) verilog
