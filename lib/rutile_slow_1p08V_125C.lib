@@ -389,20 +389,20 @@ library (rutile_slow_1p08V_125C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00209972;
-      rise_capacitance : 0.00219031;
-      rise_capacitance_range (0.00207146, 0.00230915);
-      fall_capacitance : 0.00200914;
-      fall_capacitance_range (0.00200493, 0.00201335);
+      capacitance : 0.00210902;
+      rise_capacitance : 0.0021996;
+      rise_capacitance_range (0.00208091, 0.00231828);
+      fall_capacitance : 0.00201845;
+      fall_capacitance_range (0.00201438, 0.00202252);
     }
     pin (B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00195568;
-      rise_capacitance : 0.00222047;
-      rise_capacitance_range (0.00165866, 0.00278228);
-      fall_capacitance : 0.0016909;
-      fall_capacitance_range (0.00164364, 0.00173817);
+      capacitance : 0.00198924;
+      rise_capacitance : 0.00225936;
+      rise_capacitance_range (0.00168702, 0.0028317);
+      fall_capacitance : 0.00171912;
+      fall_capacitance_range (0.00167233, 0.00176592);
     }
     pin (Y) {
       direction : output;
@@ -410,11 +410,11 @@ library (rutile_slow_1p08V_125C) {
       min_capacitance : 0.001;
       max_capacitance : 0.3;
       three_state : "(A&!B)|(!A&B)";
-      capacitance : 0.00247566;
-      rise_capacitance : 0.00250395;
-      rise_capacitance_range (0.00242936, 0.00257853);
-      fall_capacitance : 0.00244737;
-      fall_capacitance_range (0.00242778, 0.00246696);
+      capacitance : 0.0024905;
+      rise_capacitance : 0.00251879;
+      rise_capacitance_range (0.00244405, 0.00259353);
+      fall_capacitance : 0.0024622;
+      fall_capacitance_range (0.00244247, 0.00248194);
       timing () {
         related_pin : "A";
         timing_sense : non_unate;
@@ -423,52 +423,52 @@ library (rutile_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0467879, 0.272909, 0.430343, 0.690659, 1.12648, 1.85279, 3.06319", \
-            "0.0766978, 0.303173, 0.460518, 0.720767, 1.15654, 1.88276, 3.09313", \
-            "0.0973625, 0.330574, 0.488006, 0.748336, 1.18413, 1.9104, 3.1207", \
-            "0.124713, 0.384675, 0.542262, 0.802716, 1.2387, 1.96517, 3.1755", \
-            "0.151648, 0.49016, 0.649941, 0.910774, 1.34693, 2.07332, 3.28367", \
-            "0.153994, 0.652025, 0.849616, 1.12427, 1.56155, 2.28858, 3.49935", \
-            "0.0676953, 0.858559, 1.1363, 1.4948, 1.98528, 2.71754, 3.93021" \
+            "0.046934, 0.273055, 0.430489, 0.690805, 1.12663, 1.85294, 3.06334", \
+            "0.0768576, 0.303318, 0.460665, 0.720912, 1.1567, 1.88291, 3.09327", \
+            "0.0975656, 0.330706, 0.488164, 0.748478, 1.18429, 1.91054, 3.12085", \
+            "0.125009, 0.384824, 0.542405, 0.802862, 1.23884, 1.96532, 3.17565", \
+            "0.152103, 0.490316, 0.650091, 0.910921, 1.34707, 2.07346, 3.28381", \
+            "0.154735, 0.652235, 0.8498, 1.12444, 1.56167, 2.28874, 3.4995", \
+            "0.0689656, 0.858862, 1.13653, 1.49498, 1.98543, 2.71769, 3.93035" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0393338, 0.350429, 0.566935, 0.924932, 1.5243, 2.52318, 4.18797", \
-            "0.0435962, 0.350237, 0.566701, 0.924665, 1.52406, 2.52294, 4.1878", \
-            "0.055278, 0.35032, 0.566731, 0.924682, 1.52398, 2.52296, 4.18772", \
-            "0.0782402, 0.354098, 0.56695, 0.924734, 1.52411, 2.52296, 4.18761", \
-            "0.121956, 0.388085, 0.582445, 0.926523, 1.52438, 2.52299, 4.18757", \
-            "0.203093, 0.501302, 0.667439, 0.972487, 1.53392, 2.52297, 4.18749", \
-            "0.351179, 0.72109, 0.898281, 1.17359, 1.65808, 2.56522, 4.1876" \
+            "0.0395376, 0.350635, 0.567143, 0.925138, 1.52451, 2.52339, 4.18817", \
+            "0.0437911, 0.350439, 0.566903, 0.924875, 1.52427, 2.52315, 4.188", \
+            "0.0554657, 0.350465, 0.566934, 0.924895, 1.52419, 2.52316, 4.18793", \
+            "0.0784643, 0.354294, 0.567154, 0.924928, 1.52432, 2.52317, 4.18782", \
+            "0.122207, 0.388174, 0.582615, 0.926722, 1.5246, 2.52318, 4.18778", \
+            "0.203425, 0.501497, 0.667872, 0.973257, 1.53403, 2.52323, 4.18765", \
+            "0.351699, 0.721263, 0.898434, 1.17374, 1.65828, 2.56541, 4.18782" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0364201, 0.192445, 0.301065, 0.480678, 0.781368, 1.28245, 2.11754", \
-            "0.0671736, 0.22475, 0.333337, 0.512896, 0.813547, 1.31458, 2.14961", \
-            "0.0883478, 0.255443, 0.364107, 0.543792, 0.844513, 1.34557, 2.18059", \
-            "0.116952, 0.316511, 0.425329, 0.605097, 0.905973, 1.40724, 2.24219", \
-            "0.14735, 0.429559, 0.547123, 0.727408, 1.02846, 1.52963, 2.3647", \
-            "0.158873, 0.59748, 0.756477, 0.966829, 1.27199, 1.77402, 2.60957", \
-            "0.0944416, 0.817597, 1.05614, 1.35075, 1.73421, 2.26054, 3.09836" \
+            "0.0365184, 0.192543, 0.301163, 0.480776, 0.781467, 1.28254, 2.11764", \
+            "0.0672889, 0.224849, 0.333435, 0.512993, 0.813645, 1.31468, 2.14971", \
+            "0.0885099, 0.255543, 0.364205, 0.54389, 0.844611, 1.34567, 2.18069", \
+            "0.117216, 0.31661, 0.425429, 0.605195, 0.906071, 1.40734, 2.24227", \
+            "0.14767, 0.429669, 0.547219, 0.727506, 1.02858, 1.52973, 2.36479", \
+            "0.15954, 0.597644, 0.756606, 0.966934, 1.27209, 1.77412, 2.60966", \
+            "0.0956172, 0.817847, 1.05634, 1.35089, 1.73432, 2.26064, 3.09846" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0257767, 0.232147, 0.37578, 0.613262, 1.01086, 1.67348, 2.77773", \
-            "0.0319831, 0.232031, 0.375654, 0.613083, 1.0107, 1.67336, 2.7776", \
-            "0.0438062, 0.232224, 0.375687, 0.61318, 1.01065, 1.67338, 2.77756", \
-            "0.0663132, 0.241028, 0.3772, 0.613408, 1.01092, 1.67339, 2.7775", \
-            "0.10926, 0.287147, 0.404075, 0.62116, 1.0115, 1.67348, 2.77757", \
-            "0.188196, 0.404536, 0.510642, 0.690665, 1.03866, 1.67476, 2.77747", \
-            "0.332954, 0.621252, 0.74117, 0.919715, 1.20832, 1.76046, 2.79125" \
+            "0.0259121, 0.232285, 0.375916, 0.613398, 1.011, 1.67361, 2.77786", \
+            "0.0321524, 0.23217, 0.375789, 0.613222, 1.01084, 1.67349, 2.77773", \
+            "0.043935, 0.232359, 0.375826, 0.613315, 1.01079, 1.67352, 2.77769", \
+            "0.0664831, 0.241168, 0.377342, 0.613545, 1.01106, 1.67353, 2.77769", \
+            "0.109351, 0.287252, 0.403824, 0.621293, 1.01163, 1.67362, 2.77769", \
+            "0.188511, 0.404636, 0.51075, 0.690764, 1.03879, 1.6749, 2.77761", \
+            "0.333448, 0.621379, 0.741295, 0.919805, 1.20842, 1.76058, 2.79138" \
           );
         }
       }
@@ -480,52 +480,52 @@ library (rutile_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0540792, 0.282058, 0.439571, 0.699942, 1.13579, 1.8621, 3.07251", \
-            "0.0857539, 0.312889, 0.470307, 0.730611, 1.16641, 1.89268, 3.10306", \
-            "0.1106, 0.343267, 0.5006, 0.760866, 1.19663, 1.92287, 3.13321", \
-            "0.141578, 0.404266, 0.561407, 0.821568, 1.25718, 1.98333, 3.19362", \
-            "0.171365, 0.52665, 0.68364, 0.943373, 1.37858, 2.10451, 3.31463", \
-            "0.17631, 0.713525, 0.918426, 1.18748, 1.62196, 2.34727, 3.55698", \
-            "0.0930694, 0.931807, 1.23847, 1.62159, 2.11038, 2.8344, 4.04282" \
+            "0.0545361, 0.282542, 0.440058, 0.700429, 1.13628, 1.86259, 3.07301", \
+            "0.0862146, 0.313369, 0.470791, 0.731093, 1.1669, 1.89317, 3.10355", \
+            "0.111202, 0.343749, 0.50108, 0.761344, 1.19711, 1.92335, 3.13369", \
+            "0.142378, 0.404745, 0.561938, 0.822048, 1.25768, 1.98383, 3.19409", \
+            "0.172469, 0.527151, 0.684157, 0.943858, 1.37906, 2.105, 3.31512", \
+            "0.178019, 0.714129, 0.918988, 1.18798, 1.62244, 2.34776, 3.55748", \
+            "0.095493, 0.932667, 1.23917, 1.62216, 2.11086, 2.83489, 4.04331" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0397038, 0.350471, 0.566951, 0.924947, 1.52432, 2.52317, 4.18795", \
-            "0.0425387, 0.350264, 0.566705, 0.924663, 1.52408, 2.52297, 4.18773", \
-            "0.0570089, 0.350338, 0.566749, 0.924699, 1.52405, 2.52287, 4.18772", \
-            "0.0808622, 0.352975, 0.566817, 0.924763, 1.52402, 2.52292, 4.18764", \
-            "0.123376, 0.395829, 0.582972, 0.925286, 1.52446, 2.52304, 4.18752", \
-            "0.197982, 0.543675, 0.694893, 0.982375, 1.53209, 2.52294, 4.1875", \
-            "0.328368, 0.817412, 1.00035, 1.25019, 1.69506, 2.56813, 4.18742" \
+            "0.0399132, 0.350681, 0.567155, 0.925148, 1.52452, 2.52336, 4.18815", \
+            "0.0426317, 0.35049, 0.566914, 0.924884, 1.52428, 2.52319, 4.18795", \
+            "0.0570995, 0.350547, 0.56696, 0.924845, 1.52426, 2.52315, 4.18792", \
+            "0.080956, 0.353147, 0.567156, 0.924919, 1.52431, 2.5232, 4.18784", \
+            "0.123428, 0.395988, 0.583094, 0.925478, 1.52467, 2.52326, 4.18767", \
+            "0.198069, 0.543527, 0.694823, 0.982427, 1.53227, 2.52314, 4.1877", \
+            "0.328377, 0.817247, 1.00033, 1.25017, 1.69511, 2.5683, 4.18762" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0402167, 0.19747, 0.306137, 0.485749, 0.786449, 1.28756, 2.12265", \
-            "0.0725983, 0.230066, 0.338545, 0.518047, 0.818707, 1.31983, 2.15486", \
-            "0.094997, 0.262195, 0.370598, 0.549949, 0.850527, 1.35164, 2.18667", \
-            "0.124107, 0.326875, 0.435, 0.614176, 0.914432, 1.41526, 2.25019", \
-            "0.153508, 0.448866, 0.564699, 0.743233, 1.04301, 1.5435, 2.37814", \
-            "0.161696, 0.619526, 0.788122, 1.00117, 1.30148, 1.80103, 2.63516", \
-            "0.0921956, 0.823899, 1.08245, 1.40047, 1.7995, 2.31841, 3.15014" \
+            "0.0405325, 0.197806, 0.306474, 0.486087, 0.786787, 1.2879, 2.12299", \
+            "0.0729768, 0.230397, 0.338878, 0.518383, 0.819043, 1.32016, 2.15519", \
+            "0.0954718, 0.262531, 0.370931, 0.550283, 0.850871, 1.35198, 2.18701", \
+            "0.124791, 0.327205, 0.435335, 0.614512, 0.914778, 1.41558, 2.25053", \
+            "0.154474, 0.449247, 0.565041, 0.743567, 1.04335, 1.54382, 2.37848", \
+            "0.16314, 0.620107, 0.788522, 1.00152, 1.30181, 1.80137, 2.63549", \
+            "0.0944141, 0.824618, 1.08302, 1.40092, 1.79987, 2.31874, 3.15047" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0259788, 0.23218, 0.375784, 0.613265, 1.01086, 1.67348, 2.77772", \
-            "0.0320103, 0.232075, 0.375672, 0.61308, 1.01072, 1.67329, 2.77772", \
-            "0.0451791, 0.232227, 0.375755, 0.613182, 1.0107, 1.67336, 2.77768", \
-            "0.067785, 0.241957, 0.376826, 0.61323, 1.0109, 1.67352, 2.77759", \
-            "0.108112, 0.299708, 0.410658, 0.621706, 1.01145, 1.67355, 2.7776", \
-            "0.180042, 0.446882, 0.547999, 0.712061, 1.0448, 1.67421, 2.77755", \
-            "0.307431, 0.701161, 0.834985, 1.01174, 1.26894, 1.78543, 2.79195" \
+            "0.0261158, 0.232317, 0.37592, 0.613402, 1.011, 1.67361, 2.77786", \
+            "0.0320291, 0.23219, 0.375797, 0.613257, 1.01086, 1.67343, 2.77784", \
+            "0.0452275, 0.232355, 0.375882, 0.613313, 1.01079, 1.67349, 2.77781", \
+            "0.0678302, 0.241965, 0.376952, 0.613433, 1.011, 1.67361, 2.77776", \
+            "0.108105, 0.299676, 0.410657, 0.621793, 1.01158, 1.67362, 2.77771", \
+            "0.179943, 0.446775, 0.547968, 0.712147, 1.04489, 1.67435, 2.77769", \
+            "0.307428, 0.700984, 0.834852, 1.01164, 1.26896, 1.78548, 2.79207" \
           );
         }
       }
@@ -537,25 +537,25 @@ library (rutile_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0169348, 0.0169348, 0.0169348, 0.0169348, 0.0169348, 0.0169348, 0.0169348", \
-            "0.000841635, 0.000841635, 0.000841635, 0.000841635, 0.000841635, 0.000841635, 0.000841635", \
-            "-0.00719029, -0.00719029, -0.00719029, -0.00719029, -0.00719029, -0.00719029, -0.00719029", \
-            "-0.0225804, -0.0225804, -0.0225804, -0.0225804, -0.0225804, -0.0225804, -0.0225804", \
-            "-0.0530486, -0.0530486, -0.0530486, -0.0530486, -0.0530486, -0.0530486, -0.0530486", \
-            "-0.113732, -0.113732, -0.113732, -0.113732, -0.113732, -0.113732, -0.113732", \
-            "-0.234895, -0.234895, -0.234895, -0.234895, -0.234895, -0.234895, -0.234895" \
+            "0.0169343, 0.0169343, 0.0169343, 0.0169343, 0.0169343, 0.0169343, 0.0169343", \
+            "0.000836951, 0.000836951, 0.000836951, 0.000836951, 0.000836951, 0.000836951, 0.000836951", \
+            "-0.00719366, -0.00719366, -0.00719366, -0.00719366, -0.00719366, -0.00719366, -0.00719366", \
+            "-0.0225821, -0.0225821, -0.0225821, -0.0225821, -0.0225821, -0.0225821, -0.0225821", \
+            "-0.0530478, -0.0530478, -0.0530478, -0.0530478, -0.0530478, -0.0530478, -0.0530478", \
+            "-0.113734, -0.113734, -0.113734, -0.113734, -0.113734, -0.113734, -0.113734", \
+            "-0.234901, -0.234901, -0.234901, -0.234901, -0.234901, -0.234901, -0.234901" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0187804, 0.0187804, 0.0187804, 0.0187804, 0.0187804, 0.0187804, 0.0187804", \
-            "0.0475119, 0.0475119, 0.0475119, 0.0475119, 0.0475119, 0.0475119, 0.0475119", \
-            "0.0836257, 0.0836257, 0.0836257, 0.0836257, 0.0836257, 0.0836257, 0.0836257", \
-            "0.156849, 0.156849, 0.156849, 0.156849, 0.156849, 0.156849, 0.156849", \
-            "0.30397, 0.30397, 0.30397, 0.30397, 0.30397, 0.30397, 0.30397", \
-            "0.598091, 0.598091, 0.598091, 0.598091, 0.598091, 0.598091, 0.598091", \
+            "0.0187867, 0.0187867, 0.0187867, 0.0187867, 0.0187867, 0.0187867, 0.0187867", \
+            "0.0475145, 0.0475145, 0.0475145, 0.0475145, 0.0475145, 0.0475145, 0.0475145", \
+            "0.0836298, 0.0836298, 0.0836298, 0.0836298, 0.0836298, 0.0836298, 0.0836298", \
+            "0.156855, 0.156855, 0.156855, 0.156855, 0.156855, 0.156855, 0.156855", \
+            "0.303978, 0.303978, 0.303978, 0.303978, 0.303978, 0.303978, 0.303978", \
+            "0.598097, 0.598097, 0.598097, 0.598097, 0.598097, 0.598097, 0.598097", \
             "1.18667, 1.18667, 1.18667, 1.18667, 1.18667, 1.18667, 1.18667" \
           );
         }
@@ -563,26 +563,26 @@ library (rutile_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0198457, 0.0198457, 0.0198457, 0.0198457, 0.0198457, 0.0198457, 0.0198457", \
-            "0.0190464, 0.0190464, 0.0190464, 0.0190464, 0.0190464, 0.0190464, 0.0190464", \
-            "0.0161575, 0.0161575, 0.0161575, 0.0161575, 0.0161575, 0.0161575, 0.0161575", \
-            "0.0143223, 0.0143223, 0.0143223, 0.0143223, 0.0143223, 0.0143223, 0.0143223", \
-            "0.0120297, 0.0120297, 0.0120297, 0.0120297, 0.0120297, 0.0120297, 0.0120297", \
-            "0.00802829, 0.00802829, 0.00802829, 0.00802829, 0.00802829, 0.00802829, 0.00802829", \
-            "0.000281916, 0.000281916, 0.000281916, 0.000281916, 0.000281916, 0.000281916, 0.000281916" \
+            "0.0198459, 0.0198459, 0.0198459, 0.0198459, 0.0198459, 0.0198459, 0.0198459", \
+            "0.0190306, 0.0190306, 0.0190306, 0.0190306, 0.0190306, 0.0190306, 0.0190306", \
+            "0.0161474, 0.0161474, 0.0161474, 0.0161474, 0.0161474, 0.0161474, 0.0161474", \
+            "0.0143134, 0.0143134, 0.0143134, 0.0143134, 0.0143134, 0.0143134, 0.0143134", \
+            "0.0120213, 0.0120213, 0.0120213, 0.0120213, 0.0120213, 0.0120213, 0.0120213", \
+            "0.00802036, 0.00802036, 0.00802036, 0.00802036, 0.00802036, 0.00802036, 0.00802036", \
+            "0.000274086, 0.000274086, 0.000274086, 0.000274086, 0.000274086, 0.000274086, 0.000274086" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0123396, 0.0123396, 0.0123396, 0.0123396, 0.0123396, 0.0123396, 0.0123396", \
-            "0.0523083, 0.0523083, 0.0523083, 0.0523083, 0.0523083, 0.0523083, 0.0523083", \
-            "0.0884611, 0.0884611, 0.0884611, 0.0884611, 0.0884611, 0.0884611, 0.0884611", \
-            "0.165165, 0.165165, 0.165165, 0.165165, 0.165165, 0.165165, 0.165165", \
-            "0.320375, 0.320375, 0.320375, 0.320375, 0.320375, 0.320375, 0.320375", \
-            "0.63109, 0.63109, 0.63109, 0.63109, 0.63109, 0.63109, 0.63109", \
-            "1.25283, 1.25283, 1.25283, 1.25283, 1.25283, 1.25283, 1.25283" \
+            "0.012356, 0.012356, 0.012356, 0.012356, 0.012356, 0.012356, 0.012356", \
+            "0.0523026, 0.0523026, 0.0523026, 0.0523026, 0.0523026, 0.0523026, 0.0523026", \
+            "0.0884616, 0.0884616, 0.0884616, 0.0884616, 0.0884616, 0.0884616, 0.0884616", \
+            "0.165168, 0.165168, 0.165168, 0.165168, 0.165168, 0.165168, 0.165168", \
+            "0.320378, 0.320378, 0.320378, 0.320378, 0.320378, 0.320378, 0.320378", \
+            "0.631093, 0.631093, 0.631093, 0.631093, 0.631093, 0.631093, 0.631093", \
+            "1.25284, 1.25284, 1.25284, 1.25284, 1.25284, 1.25284, 1.25284" \
           );
         }
       }
@@ -594,52 +594,52 @@ library (rutile_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015521, 0.015521, 0.015521, 0.015521, 0.015521, 0.015521, 0.015521", \
-            "0.0135324, 0.0135324, 0.0135324, 0.0135324, 0.0135324, 0.0135324, 0.0135324", \
-            "-0.000325393, -0.000325393, -0.000325393, -0.000325393, -0.000325393, -0.000325393, -0.000325393", \
-            "-0.0190996, -0.0190996, -0.0190996, -0.0190996, -0.0190996, -0.0190996, -0.0190996", \
-            "-0.0547359, -0.0547359, -0.0547359, -0.0547359, -0.0547359, -0.0547359, -0.0547359", \
-            "-0.125184, -0.125184, -0.125184, -0.125184, -0.125184, -0.125184, -0.125184", \
-            "-0.265692, -0.265692, -0.265692, -0.265692, -0.265692, -0.265692, -0.265692" \
+            "0.0155217, 0.0155217, 0.0155217, 0.0155217, 0.0155217, 0.0155217, 0.0155217", \
+            "0.0145854, 0.0145854, 0.0145854, 0.0145854, 0.0145854, 0.0145854, 0.0145854", \
+            "0.000133829, 0.000133829, 0.000133829, 0.000133829, 0.000133829, 0.000133829, 0.000133829", \
+            "-0.0187322, -0.0187322, -0.0187322, -0.0187322, -0.0187322, -0.0187322, -0.0187322", \
+            "-0.0543936, -0.0543936, -0.0543936, -0.0543936, -0.0543936, -0.0543936, -0.0543936", \
+            "-0.124846, -0.124846, -0.124846, -0.124846, -0.124846, -0.124846, -0.124846", \
+            "-0.265358, -0.265358, -0.265358, -0.265358, -0.265358, -0.265358, -0.265358" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00130652, 0.00130652, 0.00130652, 0.00130652, 0.00130652, 0.00130652, 0.00130652", \
-            "0.0525667, 0.0525667, 0.0525667, 0.0525667, 0.0525667, 0.0525667, 0.0525667", \
-            "0.0836779, 0.0836779, 0.0836779, 0.0836779, 0.0836779, 0.0836779, 0.0836779", \
-            "0.156925, 0.156925, 0.156925, 0.156925, 0.156925, 0.156925, 0.156925", \
-            "0.307087, 0.307087, 0.307087, 0.307087, 0.307087, 0.307087, 0.307087", \
-            "0.608822, 0.608822, 0.608822, 0.608822, 0.608822, 0.608822, 0.608822", \
-            "1.21315, 1.21315, 1.21315, 1.21315, 1.21315, 1.21315, 1.21315" \
+            "0.00026095, 0.00026095, 0.00026095, 0.00026095, 0.00026095, 0.00026095, 0.00026095", \
+            "0.0533451, 0.0533451, 0.0533451, 0.0533451, 0.0533451, 0.0533451, 0.0533451", \
+            "0.083833, 0.083833, 0.083833, 0.083833, 0.083833, 0.083833, 0.083833", \
+            "0.156967, 0.156967, 0.156967, 0.156967, 0.156967, 0.156967, 0.156967", \
+            "0.307078, 0.307078, 0.307078, 0.307078, 0.307078, 0.307078, 0.307078", \
+            "0.608804, 0.608804, 0.608804, 0.608804, 0.608804, 0.608804, 0.608804", \
+            "1.21313, 1.21313, 1.21313, 1.21313, 1.21313, 1.21313, 1.21313" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0155417, 0.0155417, 0.0155417, 0.0155417, 0.0155417, 0.0155417, 0.0155417", \
-            "0.0805001, 0.0805001, 0.0805001, 0.0805001, 0.0805001, 0.0805001, 0.0805001", \
-            "0.0370024, 0.0370024, 0.0370024, 0.0370024, 0.0370024, 0.0370024, 0.0370024", \
-            "0.0254424, 0.0254424, 0.0254424, 0.0254424, 0.0254424, 0.0254424, 0.0254424", \
-            "0.0162437, 0.0162437, 0.0162437, 0.0162437, 0.0162437, 0.0162437, 0.0162437", \
-            "0.000909287, 0.000909287, 0.000909287, 0.000909287, 0.000909287, 0.000909287, 0.000909287", \
-            "-0.0285029, -0.0285029, -0.0285029, -0.0285029, -0.0285029, -0.0285029, -0.0285029" \
+            "0.0155445, 0.0155445, 0.0155445, 0.0155445, 0.0155445, 0.0155445, 0.0155445", \
+            "0.0805008, 0.0805008, 0.0805008, 0.0805008, 0.0805008, 0.0805008, 0.0805008", \
+            "0.0385512, 0.0385512, 0.0385512, 0.0385512, 0.0385512, 0.0385512, 0.0385512", \
+            "0.0262063, 0.0262063, 0.0262063, 0.0262063, 0.0262063, 0.0262063, 0.0262063", \
+            "0.016875, 0.016875, 0.016875, 0.016875, 0.016875, 0.016875, 0.016875", \
+            "0.00147114, 0.00147114, 0.00147114, 0.00147114, 0.00147114, 0.00147114, 0.00147114", \
+            "-0.0279498, -0.0279498, -0.0279498, -0.0279498, -0.0279498, -0.0279498, -0.0279498" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "3.10473e-05, 3.10473e-05, 3.10473e-05, 3.10473e-05, 3.10473e-05, 3.10473e-05, 3.10473e-05", \
-            "0.100055, 0.100055, 0.100055, 0.100055, 0.100055, 0.100055, 0.100055", \
-            "0.0943487, 0.0943487, 0.0943487, 0.0943487, 0.0943487, 0.0943487, 0.0943487", \
-            "0.163348, 0.163348, 0.163348, 0.163348, 0.163348, 0.163348, 0.163348", \
-            "0.320228, 0.320228, 0.320228, 0.320228, 0.320228, 0.320228, 0.320228", \
-            "0.640194, 0.640194, 0.640194, 0.640194, 0.640194, 0.640194, 0.640194", \
-            "1.28336, 1.28336, 1.28336, 1.28336, 1.28336, 1.28336, 1.28336" \
+            "3.24284e-05, 3.24284e-05, 3.24284e-05, 3.24284e-05, 3.24284e-05, 3.24284e-05, 3.24284e-05", \
+            "0.099598, 0.099598, 0.099598, 0.099598, 0.099598, 0.099598, 0.099598", \
+            "0.0953783, 0.0953783, 0.0953783, 0.0953783, 0.0953783, 0.0953783, 0.0953783", \
+            "0.163507, 0.163507, 0.163507, 0.163507, 0.163507, 0.163507, 0.163507", \
+            "0.320191, 0.320191, 0.320191, 0.320191, 0.320191, 0.320191, 0.320191", \
+            "0.640055, 0.640055, 0.640055, 0.640055, 0.640055, 0.640055, 0.640055", \
+            "1.28323, 1.28323, 1.28323, 1.28323, 1.28323, 1.28323, 1.28323" \
           );
         }
       }
@@ -649,26 +649,26 @@ library (rutile_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00342121, 0.00343013, 0.00343457, 0.00343865, 0.00343608, 0.00341274, 0.00334806", \
-            "0.00339065, 0.00339716, 0.00340067, 0.00340433, 0.00340281, 0.0033824, 0.00332152", \
-            "0.0033861, 0.00339115, 0.00339402, 0.00339728, 0.0033965, 0.00337845, 0.00332092", \
-            "0.00338304, 0.00338678, 0.003389, 0.00339182, 0.00339225, 0.00337851, 0.00332761", \
-            "0.00338124, 0.00338384, 0.00338552, 0.0033879, 0.0033898, 0.00338288, 0.00334442", \
-            "0.00338018, 0.00338191, 0.00338321, 0.0033851, 0.00338756, 0.00338737, 0.0033676", \
-            "0.00337951, 0.00338054, 0.00338146, 0.00338286, 0.00338484, 0.00338714, 0.00338402" \
+            "0.00344099, 0.00344992, 0.00345436, 0.00345844, 0.00345585, 0.00343249, 0.00336779", \
+            "0.00341044, 0.00341695, 0.00342046, 0.00342412, 0.00342259, 0.00340216, 0.00334126", \
+            "0.00340589, 0.00341095, 0.00341381, 0.00341707, 0.00341627, 0.00339821, 0.00334065", \
+            "0.00340283, 0.00340657, 0.00340879, 0.00341162, 0.00341203, 0.00339828, 0.00334736", \
+            "0.00340103, 0.00340363, 0.00340532, 0.00340769, 0.00340959, 0.00340265, 0.00336418", \
+            "0.00339997, 0.00340171, 0.00340301, 0.00340489, 0.00340736, 0.00340716, 0.00338737", \
+            "0.0033993, 0.00340033, 0.00340125, 0.00340265, 0.00340463, 0.00340693, 0.00340381" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000405173, -0.00040965, -0.000411574, -0.000413894, -0.000416548, -0.000419483, -0.00042252", \
-            "-0.000460955, -0.00046212, -0.000462761, -0.00046366, -0.000464874, -0.000466406, -0.000468206", \
-            "-0.00047436, -0.000475429, -0.00047594, -0.000476679, -0.000477676, -0.000478841, -0.000480244", \
-            "-0.00048601, -0.000487571, -0.000487991, -0.000488615, -0.000489464, -0.000490487, -0.000491532", \
-            "-0.000495731, -0.000498133, -0.000498523, -0.00049899, -0.000499639, -0.000500302, -0.000501069", \
-            "-0.000504618, -0.000507053, -0.000507572, -0.00050801, -0.00050846, -0.000508969, -0.00050955", \
-            "-0.000513242, -0.000514566, -0.000515341, -0.00051601, -0.000516572, -0.00051708, -0.000517566" \
+            "-0.000408015, -0.000412492, -0.000414416, -0.000416734, -0.000419386, -0.000422319, -0.000425353", \
+            "-0.000463785, -0.000464948, -0.000465589, -0.000466487, -0.000467701, -0.000469232, -0.000471032", \
+            "-0.000477199, -0.000478254, -0.000478764, -0.000479503, -0.0004805, -0.000481664, -0.000483067", \
+            "-0.000488883, -0.000490398, -0.000490815, -0.000491437, -0.000492286, -0.000493307, -0.000494348", \
+            "-0.00049867, -0.000500971, -0.000501353, -0.000501815, -0.00050246, -0.000503121, -0.000503887", \
+            "-0.000507603, -0.000509922, -0.000510421, -0.000510846, -0.000511287, -0.000511791, -0.000512369", \
+            "-0.000516232, -0.000517496, -0.000518235, -0.000518874, -0.000519416, -0.000519912, -0.00052039" \
           );
         }
       }
@@ -678,26 +678,26 @@ library (rutile_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0033667, 0.00342414, 0.00343067, 0.00343603, 0.00343426, 0.00341153, 0.0033474", \
-            "0.00341691, 0.00345457, 0.00346137, 0.00346713, 0.00346673, 0.00344696, 0.00338663", \
-            "0.00344221, 0.00346625, 0.00347167, 0.00347669, 0.00347698, 0.00345947, 0.00340236", \
-            "0.00348103, 0.00348245, 0.00348511, 0.00348844, 0.00348929, 0.00347578, 0.00342495", \
-            "0.00352987, 0.00350567, 0.00350384, 0.00350363, 0.00350389, 0.0034957, 0.00345633", \
-            "0.00358023, 0.00353725, 0.00352979, 0.00352427, 0.00352105, 0.00351686, 0.00349423", \
-            "0.00362669, 0.00357553, 0.00356358, 0.00355282, 0.00354419, 0.00353818, 0.00352905" \
+            "0.00340905, 0.00346745, 0.00347401, 0.00347937, 0.0034776, 0.00345486, 0.0033907", \
+            "0.00345982, 0.00349785, 0.00350468, 0.00351048, 0.00351008, 0.00349029, 0.00342993", \
+            "0.00348514, 0.00350951, 0.00351498, 0.00352004, 0.00352033, 0.00350281, 0.00344568", \
+            "0.00352393, 0.0035257, 0.00352842, 0.00353177, 0.00353263, 0.00351911, 0.00346824", \
+            "0.00357282, 0.00354895, 0.00354714, 0.00354696, 0.00354724, 0.00353905, 0.00349966", \
+            "0.00362325, 0.00358052, 0.0035731, 0.00356761, 0.00356441, 0.00356022, 0.00353758", \
+            "0.0036698, 0.00361883, 0.0036069, 0.00359616, 0.00358755, 0.00358155, 0.00357242" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00029151, 0.000331622, 0.000331626, 0.000330754, 0.000328858, 0.000326423, 0.000323713", \
-            "0.000344131, 0.000362829, 0.000364005, 0.000364481, 0.000364207, 0.000362924, 0.000361639", \
-            "0.000363556, 0.000371336, 0.000371961, 0.000372209, 0.000372067, 0.000371109, 0.000369953", \
-            "0.000382602, 0.000381081, 0.000380634, 0.000380126, 0.000379552, 0.000378682, 0.000377599", \
-            "0.000400239, 0.000392335, 0.000390628, 0.000389021, 0.000387527, 0.000386055, 0.000384638", \
-            "0.000416188, 0.000405078, 0.000402095, 0.000399243, 0.000396589, 0.000394228, 0.000392176", \
-            "0.000430264, 0.000418435, 0.000414817, 0.000411139, 0.000407557, 0.000404239, 0.000401293" \
+            "0.000284998, 0.000326044, 0.000326073, 0.000325221, 0.000323341, 0.000320915, 0.000318213", \
+            "0.000338224, 0.000357252, 0.000358458, 0.000358954, 0.000358691, 0.000357418, 0.000356143", \
+            "0.000357749, 0.00036577, 0.000366421, 0.000366685, 0.000366555, 0.000365607, 0.000364455", \
+            "0.000376954, 0.000375533, 0.000375104, 0.00037461, 0.000374045, 0.000373183, 0.000372105", \
+            "0.000394638, 0.000386812, 0.000385114, 0.000383516, 0.000382028, 0.00038056, 0.000379147", \
+            "0.000410635, 0.000399578, 0.000396599, 0.00039375, 0.000391099, 0.000388739, 0.000386689", \
+            "0.000424735, 0.000412959, 0.000409341, 0.000405663, 0.000402079, 0.000398761, 0.000395813" \
           );
         }
       }

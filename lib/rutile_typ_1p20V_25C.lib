@@ -389,20 +389,20 @@ library (rutile_typ_1p20V_25C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00219744;
-      rise_capacitance : 0.00229047;
-      rise_capacitance_range (0.00216921, 0.00241174);
-      fall_capacitance : 0.00210441;
-      fall_capacitance_range (0.00210118, 0.00210765);
+      capacitance : 0.00220694;
+      rise_capacitance : 0.0022999;
+      rise_capacitance_range (0.00217866, 0.00242114);
+      fall_capacitance : 0.00211397;
+      fall_capacitance_range (0.00211062, 0.00211733);
     }
     pin (B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00196257;
-      rise_capacitance : 0.00217055;
-      rise_capacitance_range (0.00171958, 0.00262152);
-      fall_capacitance : 0.00175459;
-      fall_capacitance_range (0.00170887, 0.00180031);
+      capacitance : 0.00199532;
+      rise_capacitance : 0.00220765;
+      rise_capacitance_range (0.00174818, 0.00266711);
+      fall_capacitance : 0.00178299;
+      fall_capacitance_range (0.00173741, 0.00182857);
     }
     pin (Y) {
       direction : output;
@@ -410,11 +410,11 @@ library (rutile_typ_1p20V_25C) {
       min_capacitance : 0.001;
       max_capacitance : 0.3;
       three_state : "(A&!B)|(!A&B)";
-      capacitance : 0.00243814;
-      rise_capacitance : 0.00247165;
-      rise_capacitance_range (0.00239543, 0.00254787);
-      fall_capacitance : 0.00240462;
-      fall_capacitance_range (0.00239297, 0.00241627);
+      capacitance : 0.00245297;
+      rise_capacitance : 0.00248649;
+      rise_capacitance_range (0.00241012, 0.00256287);
+      fall_capacitance : 0.00241945;
+      fall_capacitance_range (0.00240765, 0.00243125);
       timing () {
         related_pin : "A";
         timing_sense : non_unate;
@@ -423,52 +423,52 @@ library (rutile_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0321925, 0.175722, 0.275664, 0.440934, 0.717653, 1.17883, 1.94742", \
-            "0.0550753, 0.202166, 0.302132, 0.467386, 0.744094, 1.20522, 1.97379", \
-            "0.067602, 0.226926, 0.326982, 0.492359, 0.769162, 1.23029, 1.99883", \
-            "0.0797191, 0.275811, 0.376269, 0.541857, 0.818785, 1.28013, 2.04872", \
-            "0.0794272, 0.354888, 0.471397, 0.640043, 0.917645, 1.37909, 2.14779", \
-            "0.0352895, 0.454928, 0.611171, 0.818906, 1.11202, 1.57496, 2.34444", \
-            "-0.127699, 0.546671, 0.777036, 1.06497, 1.44287, 1.96082, 2.73635" \
+            "0.0322864, 0.175815, 0.275756, 0.441028, 0.717745, 1.17893, 1.94751", \
+            "0.0551989, 0.202259, 0.302225, 0.467476, 0.744189, 1.20532, 1.97388", \
+            "0.0677693, 0.22702, 0.327074, 0.492434, 0.769254, 1.23038, 1.99897", \
+            "0.0799664, 0.275907, 0.376364, 0.54195, 0.818876, 1.2802, 2.04881", \
+            "0.0798201, 0.355007, 0.471497, 0.64018, 0.917737, 1.37925, 2.14786", \
+            "0.0359349, 0.4551, 0.6113, 0.819013, 1.11212, 1.57505, 2.34453", \
+            "-0.126616, 0.54694, 0.777227, 1.06512, 1.44298, 1.96092, 2.73644" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0249687, 0.225376, 0.364881, 0.595608, 0.981876, 1.62563, 2.69846", \
-            "0.033516, 0.225379, 0.364834, 0.595496, 0.981789, 1.62555, 2.69845", \
-            "0.0448555, 0.226427, 0.364951, 0.595607, 0.981843, 1.62557, 2.69828", \
-            "0.0664565, 0.24057, 0.369965, 0.595786, 0.982028, 1.62574, 2.69826", \
-            "0.105961, 0.294939, 0.406703, 0.612555, 0.984157, 1.62582, 2.69835", \
-            "0.177045, 0.405206, 0.519209, 0.699928, 1.03206, 1.63611, 2.69835", \
-            "0.302742, 0.603607, 0.73385, 0.926742, 1.23136, 1.76121, 2.74154" \
+            "0.0251015, 0.225509, 0.365012, 0.59574, 0.982006, 1.62577, 2.69859", \
+            "0.0336369, 0.225511, 0.364968, 0.595619, 0.98192, 1.62568, 2.69858", \
+            "0.0449995, 0.226549, 0.365083, 0.595702, 0.981971, 1.62569, 2.69855", \
+            "0.0666148, 0.240795, 0.370066, 0.59593, 0.982159, 1.62587, 2.6984", \
+            "0.106193, 0.295039, 0.406818, 0.613149, 0.98429, 1.62597, 2.69849", \
+            "0.177335, 0.405306, 0.5193, 0.700035, 1.03218, 1.63624, 2.69848", \
+            "0.303206, 0.603795, 0.734001, 0.926831, 1.23145, 1.76132, 2.74167" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0250002, 0.118791, 0.184102, 0.292095, 0.472901, 0.774233, 1.27644", \
-            "0.0486257, 0.148376, 0.213727, 0.321749, 0.502556, 0.803863, 1.30606", \
-            "0.0618186, 0.176902, 0.242353, 0.350502, 0.531381, 0.832694, 1.33484", \
-            "0.0758196, 0.231018, 0.299331, 0.407753, 0.588854, 0.890411, 1.39253", \
-            "0.0800596, 0.312544, 0.401321, 0.521391, 0.703438, 1.00516, 1.50747", \
-            "0.0460644, 0.41863, 0.546744, 0.708365, 0.924354, 1.23263, 1.73598", \
-            "-0.0959571, 0.525808, 0.726335, 0.967344, 1.26754, 1.65675, 2.19104" \
+            "0.02506, 0.11885, 0.184161, 0.292155, 0.47296, 0.774293, 1.2765", \
+            "0.04872, 0.148435, 0.213781, 0.321808, 0.502614, 0.803921, 1.30612", \
+            "0.0619546, 0.17696, 0.242417, 0.350563, 0.53144, 0.832753, 1.33491", \
+            "0.0760302, 0.23108, 0.299386, 0.407812, 0.588923, 0.89047, 1.39259", \
+            "0.0804108, 0.312702, 0.401397, 0.521452, 0.703498, 1.00522, 1.50753", \
+            "0.0466554, 0.418772, 0.546842, 0.708444, 0.92442, 1.23269, 1.73604", \
+            "-0.0949326, 0.526019, 0.726487, 0.967454, 1.26763, 1.65682, 2.1911" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.015405, 0.140428, 0.227486, 0.371414, 0.612448, 1.01412, 1.68339", \
-            "0.0249457, 0.140524, 0.227562, 0.371476, 0.612449, 1.01399, 1.68345", \
-            "0.0358161, 0.14431, 0.228014, 0.371509, 0.612572, 1.01407, 1.6834", \
-            "0.0566842, 0.164446, 0.239409, 0.373981, 0.612686, 1.01437, 1.68352", \
-            "0.0948255, 0.222718, 0.288482, 0.404595, 0.623495, 1.01481, 1.68342", \
-            "0.164922, 0.330051, 0.403378, 0.513287, 0.696687, 1.04668, 1.68589", \
-            "0.29081, 0.52474, 0.613354, 0.737681, 0.924226, 1.22221, 1.7799" \
+            "0.0154839, 0.140509, 0.22757, 0.371498, 0.612531, 1.0142, 1.68347", \
+            "0.0250247, 0.140606, 0.227641, 0.371558, 0.612528, 1.01406, 1.68356", \
+            "0.0359021, 0.14438, 0.228078, 0.371654, 0.612651, 1.01416, 1.68364", \
+            "0.0568079, 0.164511, 0.239474, 0.37406, 0.612767, 1.01444, 1.68361", \
+            "0.0949903, 0.222975, 0.288531, 0.404646, 0.623579, 1.0149, 1.6835", \
+            "0.165195, 0.330117, 0.403438, 0.513348, 0.696736, 1.04672, 1.68594", \
+            "0.291216, 0.524814, 0.61345, 0.737754, 0.92429, 1.22226, 1.77998" \
           );
         }
       }
@@ -480,52 +480,52 @@ library (rutile_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0371157, 0.181862, 0.281873, 0.447186, 0.723922, 1.18511, 1.95372", \
-            "0.0645604, 0.211086, 0.311037, 0.476327, 0.753027, 1.21418, 1.98274", \
-            "0.0797502, 0.240002, 0.339863, 0.505056, 0.781736, 1.24285, 2.01136", \
-            "0.0945573, 0.298149, 0.397815, 0.56279, 0.839361, 1.3004, 2.06882", \
-            "0.0966038, 0.395706, 0.513393, 0.678843, 0.955097, 1.41577, 2.18394", \
-            "0.0544085, 0.509394, 0.681272, 0.898691, 1.18643, 1.64663, 2.41434", \
-            "-0.106931, 0.603097, 0.862537, 1.18509, 1.59217, 2.10966, 2.8768" \
+            "0.0374072, 0.182169, 0.282181, 0.447497, 0.724234, 1.18543, 1.95402", \
+            "0.0649305, 0.211395, 0.311348, 0.476631, 0.753327, 1.21447, 1.98305", \
+            "0.080216, 0.240305, 0.34016, 0.505367, 0.782031, 1.24317, 2.0117", \
+            "0.0951768, 0.298434, 0.398123, 0.563119, 0.839649, 1.30072, 2.06911", \
+            "0.0976033, 0.39608, 0.513715, 0.679109, 0.955373, 1.41607, 2.18426", \
+            "0.0556664, 0.509899, 0.681693, 0.899027, 1.18682, 1.64695, 2.41465", \
+            "-0.104996, 0.603761, 0.863076, 1.18554, 1.59253, 2.10997, 2.87709" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0252102, 0.225406, 0.364912, 0.595618, 0.981869, 1.62565, 2.69856", \
-            "0.0340117, 0.225386, 0.36485, 0.595528, 0.981709, 1.62551, 2.69835", \
-            "0.0459649, 0.225658, 0.364928, 0.595547, 0.981797, 1.62555, 2.69834", \
-            "0.0668662, 0.242583, 0.369188, 0.595804, 0.982025, 1.62567, 2.69826", \
-            "0.103617, 0.31251, 0.416258, 0.614338, 0.98285, 1.62579, 2.69835", \
-            "0.166661, 0.455342, 0.568933, 0.732052, 1.04268, 1.63378, 2.69833", \
-            "0.27659, 0.693886, 0.843721, 1.0405, 1.31624, 1.80188, 2.74448" \
+            "0.0253438, 0.225543, 0.365043, 0.595741, 0.982013, 1.62574, 2.69863", \
+            "0.0340243, 0.225517, 0.36499, 0.595654, 0.981877, 1.62568, 2.69848", \
+            "0.0460332, 0.225771, 0.365016, 0.595714, 0.981864, 1.62558, 2.69848", \
+            "0.0669112, 0.242751, 0.369273, 0.595859, 0.982128, 1.62587, 2.69846", \
+            "0.10371, 0.312493, 0.41638, 0.614241, 0.983167, 1.62588, 2.69849", \
+            "0.16682, 0.455328, 0.568902, 0.732015, 1.04308, 1.63423, 2.69844", \
+            "0.27669, 0.693817, 0.843583, 1.04049, 1.31611, 1.80189, 2.74463" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0274681, 0.121997, 0.187337, 0.295334, 0.476161, 0.777508, 1.27972", \
-            "0.0540861, 0.153601, 0.218797, 0.326698, 0.507499, 0.80882, 1.31103", \
-            "0.068546, 0.184922, 0.250008, 0.357835, 0.53848, 0.83973, 1.34197", \
-            "0.0835514, 0.24603, 0.312875, 0.420467, 0.600891, 0.90174, 1.40385", \
-            "0.0884793, 0.334423, 0.427415, 0.546419, 0.726282, 1.02691, 1.52862", \
-            "0.0546869, 0.441295, 0.580593, 0.754196, 0.974913, 1.27809, 1.77905", \
-            "-0.086706, 0.536405, 0.753736, 1.01833, 1.34626, 1.75459, 2.28174" \
+            "0.0276585, 0.122197, 0.18754, 0.295536, 0.476365, 0.777711, 1.27993", \
+            "0.0543525, 0.1538, 0.218995, 0.326901, 0.50769, 0.809021, 1.31124", \
+            "0.068872, 0.185124, 0.250204, 0.358048, 0.538686, 0.839913, 1.34216", \
+            "0.0840181, 0.246249, 0.31307, 0.420669, 0.601083, 0.901928, 1.40404", \
+            "0.0892195, 0.334701, 0.427648, 0.546619, 0.72648, 1.02712, 1.52883", \
+            "0.0558205, 0.441696, 0.580792, 0.754448, 0.975126, 1.27829, 1.77926", \
+            "-0.0849247, 0.536991, 0.754176, 1.01868, 1.34654, 1.75482, 2.28194" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0155279, 0.140448, 0.227512, 0.371457, 0.612467, 1.01415, 1.68358", \
-            "0.0255567, 0.14055, 0.227561, 0.371436, 0.612469, 1.01409, 1.68357", \
-            "0.0363208, 0.144382, 0.227735, 0.371489, 0.612591, 1.01416, 1.68337", \
-            "0.0554824, 0.169584, 0.24115, 0.37376, 0.61274, 1.01452, 1.68337", \
-            "0.0897991, 0.242406, 0.303157, 0.412072, 0.624158, 1.01481, 1.68352", \
-            "0.149994, 0.37083, 0.449368, 0.555218, 0.720032, 1.05288, 1.68471", \
-            "0.256711, 0.588786, 0.696801, 0.835165, 1.01991, 1.2859, 1.80509" \
+            "0.0156129, 0.140546, 0.22759, 0.371537, 0.612548, 1.01423, 1.68366", \
+            "0.0255646, 0.140617, 0.227647, 0.371501, 0.612517, 1.01418, 1.68365", \
+            "0.0362899, 0.144435, 0.227834, 0.371617, 0.612639, 1.01432, 1.6835", \
+            "0.055495, 0.169417, 0.241185, 0.37383, 0.612712, 1.01458, 1.68357", \
+            "0.0898226, 0.242375, 0.303056, 0.412324, 0.624199, 1.01489, 1.6836", \
+            "0.150052, 0.37074, 0.449721, 0.555147, 0.719974, 1.05292, 1.68479", \
+            "0.256808, 0.588655, 0.696691, 0.835068, 1.01985, 1.28587, 1.80506" \
           );
         }
       }
@@ -537,12 +537,12 @@ library (rutile_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0158771, 0.0158771, 0.0158771, 0.0158771, 0.0158771, 0.0158771, 0.0158771", \
-            "0.00124205, 0.00124205, 0.00124205, 0.00124205, 0.00124205, 0.00124205, 0.00124205", \
-            "-0.00318444, -0.00318444, -0.00318444, -0.00318444, -0.00318444, -0.00318444, -0.00318444", \
-            "-0.0117701, -0.0117701, -0.0117701, -0.0117701, -0.0117701, -0.0117701, -0.0117701", \
-            "-0.0288107, -0.0288107, -0.0288107, -0.0288107, -0.0288107, -0.0288107, -0.0288107", \
-            "-0.0627683, -0.0627683, -0.0627683, -0.0627683, -0.0627683, -0.0627683, -0.0627683", \
+            "0.0158779, 0.0158779, 0.0158779, 0.0158779, 0.0158779, 0.0158779, 0.0158779", \
+            "0.00124115, 0.00124115, 0.00124115, 0.00124115, 0.00124115, 0.00124115, 0.00124115", \
+            "-0.0031842, -0.0031842, -0.0031842, -0.0031842, -0.0031842, -0.0031842, -0.0031842", \
+            "-0.0117697, -0.0117697, -0.0117697, -0.0117697, -0.0117697, -0.0117697, -0.0117697", \
+            "-0.0288124, -0.0288124, -0.0288124, -0.0288124, -0.0288124, -0.0288124, -0.0288124", \
+            "-0.0627708, -0.0627708, -0.0627708, -0.0627708, -0.0627708, -0.0627708, -0.0627708", \
             "-0.130734, -0.130734, -0.130734, -0.130734, -0.130734, -0.130734, -0.130734" \
           );
         }
@@ -550,39 +550,39 @@ library (rutile_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0198676, 0.0198676, 0.0198676, 0.0198676, 0.0198676, 0.0198676, 0.0198676", \
-            "0.0470205, 0.0470205, 0.0470205, 0.0470205, 0.0470205, 0.0470205, 0.0470205", \
-            "0.0840553, 0.0840553, 0.0840553, 0.0840553, 0.0840553, 0.0840553, 0.0840553", \
-            "0.158727, 0.158727, 0.158727, 0.158727, 0.158727, 0.158727, 0.158727", \
-            "0.308527, 0.308527, 0.308527, 0.308527, 0.308527, 0.308527, 0.308527", \
-            "0.607907, 0.607907, 0.607907, 0.607907, 0.607907, 0.607907, 0.607907", \
-            "1.20681, 1.20681, 1.20681, 1.20681, 1.20681, 1.20681, 1.20681" \
+            "0.0198729, 0.0198729, 0.0198729, 0.0198729, 0.0198729, 0.0198729, 0.0198729", \
+            "0.0470247, 0.0470247, 0.0470247, 0.0470247, 0.0470247, 0.0470247, 0.0470247", \
+            "0.0840608, 0.0840608, 0.0840608, 0.0840608, 0.0840608, 0.0840608, 0.0840608", \
+            "0.158733, 0.158733, 0.158733, 0.158733, 0.158733, 0.158733, 0.158733", \
+            "0.30853, 0.30853, 0.30853, 0.30853, 0.30853, 0.30853, 0.30853", \
+            "0.607909, 0.607909, 0.607909, 0.607909, 0.607909, 0.607909, 0.607909", \
+            "1.20682, 1.20682, 1.20682, 1.20682, 1.20682, 1.20682, 1.20682" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0175784, 0.0175784, 0.0175784, 0.0175784, 0.0175784, 0.0175784, 0.0175784", \
-            "0.0151145, 0.0151145, 0.0151145, 0.0151145, 0.0151145, 0.0151145, 0.0151145", \
-            "0.0169974, 0.0169974, 0.0169974, 0.0169974, 0.0169974, 0.0169974, 0.0169974", \
-            "0.0218908, 0.0218908, 0.0218908, 0.0218908, 0.0218908, 0.0218908, 0.0218908", \
-            "0.032214, 0.032214, 0.032214, 0.032214, 0.032214, 0.032214, 0.032214", \
-            "0.0530478, 0.0530478, 0.0530478, 0.0530478, 0.0530478, 0.0530478, 0.0530478", \
-            "0.0947683, 0.0947683, 0.0947683, 0.0947683, 0.0947683, 0.0947683, 0.0947683" \
+            "0.0175786, 0.0175786, 0.0175786, 0.0175786, 0.0175786, 0.0175786, 0.0175786", \
+            "0.0151076, 0.0151076, 0.0151076, 0.0151076, 0.0151076, 0.0151076, 0.0151076", \
+            "0.0169917, 0.0169917, 0.0169917, 0.0169917, 0.0169917, 0.0169917, 0.0169917", \
+            "0.0218856, 0.0218856, 0.0218856, 0.0218856, 0.0218856, 0.0218856, 0.0218856", \
+            "0.032209, 0.032209, 0.032209, 0.032209, 0.032209, 0.032209, 0.032209", \
+            "0.0530429, 0.0530429, 0.0530429, 0.0530429, 0.0530429, 0.0530429, 0.0530429", \
+            "0.0947635, 0.0947635, 0.0947635, 0.0947635, 0.0947635, 0.0947635, 0.0947635" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0150388, 0.0150388, 0.0150388, 0.0150388, 0.0150388, 0.0150388, 0.0150388", \
-            "0.04847, 0.04847, 0.04847, 0.04847, 0.04847, 0.04847, 0.04847", \
-            "0.0862716, 0.0862716, 0.0862716, 0.0862716, 0.0862716, 0.0862716, 0.0862716", \
-            "0.163448, 0.163448, 0.163448, 0.163448, 0.163448, 0.163448, 0.163448", \
-            "0.318735, 0.318735, 0.318735, 0.318735, 0.318735, 0.318735, 0.318735", \
-            "0.629299, 0.629299, 0.629299, 0.629299, 0.629299, 0.629299, 0.629299", \
-            "1.2505, 1.2505, 1.2505, 1.2505, 1.2505, 1.2505, 1.2505" \
+            "0.0150448, 0.0150448, 0.0150448, 0.0150448, 0.0150448, 0.0150448, 0.0150448", \
+            "0.0484706, 0.0484706, 0.0484706, 0.0484706, 0.0484706, 0.0484706, 0.0484706", \
+            "0.0862738, 0.0862738, 0.0862738, 0.0862738, 0.0862738, 0.0862738, 0.0862738", \
+            "0.163451, 0.163451, 0.163451, 0.163451, 0.163451, 0.163451, 0.163451", \
+            "0.318739, 0.318739, 0.318739, 0.318739, 0.318739, 0.318739, 0.318739", \
+            "0.629302, 0.629302, 0.629302, 0.629302, 0.629302, 0.629302, 0.629302", \
+            "1.25051, 1.25051, 1.25051, 1.25051, 1.25051, 1.25051, 1.25051" \
           );
         }
       }
@@ -594,52 +594,52 @@ library (rutile_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0155054, 0.0155054, 0.0155054, 0.0155054, 0.0155054, 0.0155054, 0.0155054", \
-            "0.00607734, 0.00607734, 0.00607734, 0.00607734, 0.00607734, 0.00607734, 0.00607734", \
-            "-0.000347575, -0.000347575, -0.000347575, -0.000347575, -0.000347575, -0.000347575, -0.000347575", \
-            "-0.0116909, -0.0116909, -0.0116909, -0.0116909, -0.0116909, -0.0116909, -0.0116909", \
-            "-0.0338052, -0.0338052, -0.0338052, -0.0338052, -0.0338052, -0.0338052, -0.0338052", \
-            "-0.0777712, -0.0777712, -0.0777712, -0.0777712, -0.0777712, -0.0777712, -0.0777712", \
-            "-0.165603, -0.165603, -0.165603, -0.165603, -0.165603, -0.165603, -0.165603" \
+            "0.015506, 0.015506, 0.015506, 0.015506, 0.015506, 0.015506, 0.015506", \
+            "0.00638366, 0.00638366, 0.00638366, 0.00638366, 0.00638366, 0.00638366, 0.00638366", \
+            "-0.000107104, -0.000107104, -0.000107104, -0.000107104, -0.000107104, -0.000107104, -0.000107104", \
+            "-0.0114663, -0.0114663, -0.0114663, -0.0114663, -0.0114663, -0.0114663, -0.0114663", \
+            "-0.0335993, -0.0335993, -0.0335993, -0.0335993, -0.0335993, -0.0335993, -0.0335993", \
+            "-0.0775706, -0.0775706, -0.0775706, -0.0775706, -0.0775706, -0.0775706, -0.0775706", \
+            "-0.165413, -0.165413, -0.165413, -0.165413, -0.165413, -0.165413, -0.165413" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0153496, 0.0153496, 0.0153496, 0.0153496, 0.0153496, 0.0153496, 0.0153496", \
-            "0.0470261, 0.0470261, 0.0470261, 0.0470261, 0.0470261, 0.0470261, 0.0470261", \
-            "0.0837646, 0.0837646, 0.0837646, 0.0837646, 0.0837646, 0.0837646, 0.0837646", \
-            "0.160184, 0.160184, 0.160184, 0.160184, 0.160184, 0.160184, 0.160184", \
-            "0.31479, 0.31479, 0.31479, 0.31479, 0.31479, 0.31479, 0.31479", \
-            "0.624392, 0.624392, 0.624392, 0.624392, 0.624392, 0.624392, 0.624392", \
-            "1.24403, 1.24403, 1.24403, 1.24403, 1.24403, 1.24403, 1.24403" \
+            "0.0151636, 0.0151636, 0.0151636, 0.0151636, 0.0151636, 0.0151636, 0.0151636", \
+            "0.0471368, 0.0471368, 0.0471368, 0.0471368, 0.0471368, 0.0471368, 0.0471368", \
+            "0.0837885, 0.0837885, 0.0837885, 0.0837885, 0.0837885, 0.0837885, 0.0837885", \
+            "0.160174, 0.160174, 0.160174, 0.160174, 0.160174, 0.160174, 0.160174", \
+            "0.31476, 0.31476, 0.31476, 0.31476, 0.31476, 0.31476, 0.31476", \
+            "0.624355, 0.624355, 0.624355, 0.624355, 0.624355, 0.624355, 0.624355", \
+            "1.24398, 1.24398, 1.24398, 1.24398, 1.24398, 1.24398, 1.24398" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0155148, 0.0155148, 0.0155148, 0.0155148, 0.0155148, 0.0155148, 0.0155148", \
-            "0.0337883, 0.0337883, 0.0337883, 0.0337883, 0.0337883, 0.0337883, 0.0337883", \
-            "0.0251619, 0.0251619, 0.0251619, 0.0251619, 0.0251619, 0.0251619, 0.0251619", \
-            "0.0259805, 0.0259805, 0.0259805, 0.0259805, 0.0259805, 0.0259805, 0.0259805", \
-            "0.0303989, 0.0303989, 0.0303989, 0.0303989, 0.0303989, 0.0303989, 0.0303989", \
-            "0.0401532, 0.0401532, 0.0401532, 0.0401532, 0.0401532, 0.0401532, 0.0401532", \
-            "0.0600692, 0.0600692, 0.0600692, 0.0600692, 0.0600692, 0.0600692, 0.0600692" \
+            "0.0155169, 0.0155169, 0.0155169, 0.0155169, 0.0155169, 0.0155169, 0.0155169", \
+            "0.0355709, 0.0355709, 0.0355709, 0.0355709, 0.0355709, 0.0355709, 0.0355709", \
+            "0.0257132, 0.0257132, 0.0257132, 0.0257132, 0.0257132, 0.0257132, 0.0257132", \
+            "0.026385, 0.026385, 0.026385, 0.026385, 0.026385, 0.026385, 0.026385", \
+            "0.030794, 0.030794, 0.030794, 0.030794, 0.030794, 0.030794, 0.030794", \
+            "0.0404943, 0.0404943, 0.0404943, 0.0404943, 0.0404943, 0.0404943, 0.0404943", \
+            "0.060386, 0.060386, 0.060386, 0.060386, 0.060386, 0.060386, 0.060386" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "1.36616e-05, 1.36616e-05, 1.36616e-05, 1.36616e-05, 1.36616e-05, 1.36616e-05, 1.36616e-05", \
-            "0.0567265, 0.0567265, 0.0567265, 0.0567265, 0.0567265, 0.0567265, 0.0567265", \
-            "0.0840624, 0.0840624, 0.0840624, 0.0840624, 0.0840624, 0.0840624, 0.0840624", \
-            "0.160864, 0.160864, 0.160864, 0.160864, 0.160864, 0.160864, 0.160864", \
-            "0.320789, 0.320789, 0.320789, 0.320789, 0.320789, 0.320789, 0.320789", \
-            "0.643528, 0.643528, 0.643528, 0.643528, 0.643528, 0.643528, 0.643528", \
-            "1.29065, 1.29065, 1.29065, 1.29065, 1.29065, 1.29065, 1.29065" \
+            "1.53001e-05, 1.53001e-05, 1.53001e-05, 1.53001e-05, 1.53001e-05, 1.53001e-05, 1.53001e-05", \
+            "0.058176, 0.058176, 0.058176, 0.058176, 0.058176, 0.058176, 0.058176", \
+            "0.0842223, 0.0842223, 0.0842223, 0.0842223, 0.0842223, 0.0842223, 0.0842223", \
+            "0.160816, 0.160816, 0.160816, 0.160816, 0.160816, 0.160816, 0.160816", \
+            "0.320699, 0.320699, 0.320699, 0.320699, 0.320699, 0.320699, 0.320699", \
+            "0.643369, 0.643369, 0.643369, 0.643369, 0.643369, 0.643369, 0.643369", \
+            "1.29047, 1.29047, 1.29047, 1.29047, 1.29047, 1.29047, 1.29047" \
           );
         }
       }
@@ -649,26 +649,26 @@ library (rutile_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00432685, 0.00433717, 0.0043423, 0.00434856, 0.00435601, 0.00436415, 0.00437242", \
-            "0.00429724, 0.00430256, 0.0043057, 0.00431014, 0.00431608, 0.00432331, 0.00433139", \
-            "0.00429383, 0.00429745, 0.00429971, 0.00430304, 0.00430778, 0.00431398, 0.00432131", \
-            "0.0042919, 0.00429428, 0.0042959, 0.00429829, 0.00430196, 0.00430685, 0.00431324", \
-            "0.00429074, 0.00429239, 0.00429359, 0.00429541, 0.00429813, 0.00430213, 0.00430745", \
-            "0.00429004, 0.00429134, 0.00429225, 0.00429367, 0.00429585, 0.00429907, 0.00430355", \
-            "0.00428984, 0.00429091, 0.00429156, 0.00429262, 0.0042943, 0.00429682, 0.00430045" \
+            "0.00435128, 0.0043616, 0.00436673, 0.004373, 0.00438045, 0.00438859, 0.00439685", \
+            "0.00432167, 0.004327, 0.00433013, 0.00433458, 0.00434051, 0.00434775, 0.00435583", \
+            "0.00431827, 0.00432189, 0.00432415, 0.00432748, 0.00433224, 0.00433842, 0.00434571", \
+            "0.00431633, 0.00431872, 0.00432034, 0.00432273, 0.0043264, 0.00433154, 0.00433767", \
+            "0.00431517, 0.00431682, 0.00431802, 0.00431985, 0.00432257, 0.00432657, 0.00433189", \
+            "0.00431447, 0.00431577, 0.00431668, 0.00431811, 0.00432029, 0.0043235, 0.00432798", \
+            "0.00431427, 0.00431535, 0.004316, 0.00431706, 0.00431874, 0.00432126, 0.00432489" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000642635, -0.000645845, -0.000647378, -0.000649362, -0.000651872, -0.000654757, -0.000658081", \
-            "-0.000705715, -0.000706914, -0.000707381, -0.000707899, -0.000708582, -0.000709563, -0.000710961", \
-            "-0.000719866, -0.000721976, -0.000722506, -0.000723019, -0.000723551, -0.000724197, -0.000725156", \
-            "-0.000731736, -0.000735029, -0.000735509, -0.000736125, -0.000736763, -0.000737367, -0.000737886", \
-            "-0.000742594, -0.000746134, -0.000746814, -0.000747396, -0.000748036, -0.00074851, -0.000749037", \
-            "-0.000753107, -0.000754931, -0.000756043, -0.000756819, -0.000757369, -0.000757843, -0.000758345", \
-            "-0.000762639, -0.000762957, -0.000763816, -0.000764947, -0.00076591, -0.000766648, -0.000767267" \
+            "-0.000646123, -0.000649337, -0.000650872, -0.000652856, -0.000655365, -0.000658249, -0.000661572", \
+            "-0.000709212, -0.00071039, -0.000710855, -0.000711374, -0.000712056, -0.000713039, -0.000714435", \
+            "-0.000723403, -0.000725453, -0.000725982, -0.000726491, -0.000727023, -0.000727667, -0.000728652", \
+            "-0.000735355, -0.000738518, -0.000738989, -0.0007396, -0.000740233, -0.000740833, -0.000741353", \
+            "-0.000746281, -0.000749656, -0.000750315, -0.000750882, -0.000751513, -0.000751981, -0.000752504", \
+            "-0.000756803, -0.000758525, -0.000759592, -0.000760335, -0.000760863, -0.000761324, -0.000761817", \
+            "-0.000766333, -0.000766634, -0.000767451, -0.000768529, -0.000769447, -0.000770153, -0.000770754" \
           );
         }
       }
@@ -678,26 +678,26 @@ library (rutile_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00427586, 0.00434137, 0.00434906, 0.00435697, 0.00436538, 0.00437407, 0.00438262", \
-            "0.00434783, 0.0043764, 0.00438283, 0.00438918, 0.00439625, 0.00440401, 0.0044123", \
-            "0.00438988, 0.00439413, 0.0043975, 0.00440146, 0.00440671, 0.00441302, 0.00442036", \
-            "0.00444762, 0.00442028, 0.0044185, 0.00441806, 0.0044199, 0.00442374, 0.00442928", \
-            "0.00450703, 0.00445639, 0.00444785, 0.00444152, 0.00443808, 0.00443771, 0.00444015", \
-            "0.004561, 0.00450077, 0.00448703, 0.00447438, 0.00446422, 0.00445755, 0.00445482", \
-            "0.00460995, 0.00454734, 0.0045309, 0.00451447, 0.00449904, 0.00448598, 0.00447662" \
+            "0.00432826, 0.00439477, 0.00440256, 0.0044105, 0.00441892, 0.00442762, 0.00443618", \
+            "0.0044009, 0.00442981, 0.00443632, 0.00444271, 0.00444978, 0.00445757, 0.00446587", \
+            "0.00444285, 0.00444752, 0.00445096, 0.00445496, 0.00446024, 0.00446656, 0.00447393", \
+            "0.00450065, 0.00447369, 0.00447196, 0.00447156, 0.00447343, 0.00447728, 0.00448284", \
+            "0.00456028, 0.00450981, 0.00450132, 0.00449502, 0.00449161, 0.00449125, 0.0044937", \
+            "0.00461424, 0.00455422, 0.00454052, 0.00452789, 0.00451772, 0.00451109, 0.00450837", \
+            "0.00466327, 0.00460082, 0.0045844, 0.00456799, 0.00455257, 0.00453953, 0.00453017" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.000324576, 0.000369834, 0.000370477, 0.000370147, 0.000368371, 0.000366364, 0.000363491", \
-            "0.000391338, 0.000399375, 0.00040037, 0.000400691, 0.000400404, 0.000399792, 0.00039863", \
-            "0.000409223, 0.000408261, 0.000408229, 0.000407959, 0.000407561, 0.000407039, 0.000406075", \
-            "0.000426296, 0.000418353, 0.000417009, 0.000415798, 0.000414714, 0.000413717, 0.000412645", \
-            "0.000442053, 0.000429908, 0.000427237, 0.000424807, 0.000422628, 0.000420786, 0.000419192", \
-            "0.000455809, 0.00044243, 0.000438928, 0.000435366, 0.000431947, 0.000428979, 0.000426398", \
-            "0.000468093, 0.000454653, 0.000450733, 0.000446657, 0.000442553, 0.000438633, 0.000435051" \
+            "0.000316669, 0.000362969, 0.000363637, 0.00036333, 0.000361569, 0.000359571, 0.000356706", \
+            "0.000384299, 0.000392536, 0.000393556, 0.000393894, 0.000393619, 0.000393011, 0.000391856", \
+            "0.000402282, 0.000401439, 0.000401425, 0.00040117, 0.000400778, 0.000400268, 0.000399304", \
+            "0.00041943, 0.000411553, 0.00041022, 0.000409019, 0.000407941, 0.000406949, 0.00040588", \
+            "0.00043523, 0.000423135, 0.000420466, 0.000418038, 0.000415863, 0.000414024, 0.000412432", \
+            "0.000449033, 0.000435675, 0.00043216, 0.000428609, 0.000425195, 0.000422225, 0.000419644", \
+            "0.000461349, 0.000447921, 0.000443999, 0.000439919, 0.000435812, 0.000431889, 0.000428305" \
           );
         }
       }

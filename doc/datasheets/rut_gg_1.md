@@ -17,9 +17,9 @@ Y = !A, and Y floats while (A&!B)|(!A&B)
 
 | port | direction | capacitance at typ_1p20V_25C (fF) | capacitance at slow_1p08V_125C (fF) |
 | --- | --- | --- | --- |
-| A | input | 2.20 | 2.10 |
-| B | input | 1.96 | 1.96 |
-| Y | three-state output, capacitance with the driver off | 2.44 | 2.48 |
+| A | input | 2.21 | 2.11 |
+| B | input | 2.00 | 1.99 |
+| Y | three-state output, capacitance with the driver off | 2.45 | 2.49 |
 | VDD | supply |  |  |
 | VSS | ground |  |  |
 
@@ -40,14 +40,14 @@ Delays are taken from 50% of the input to 50% of the output, and transitions fro
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | A to Y (enable, rise Z to 1, fall Z to 0) | 202.2 | 148.4 | 225.4 | 140.5 |
-| typ_1p20V_25C | B to Y (enable, rise Z to 1, fall Z to 0) | 211.1 | 153.6 | 225.4 | 140.6 |
+| typ_1p20V_25C | A to Y (enable, rise Z to 1, fall Z to 0) | 202.3 | 148.4 | 225.5 | 140.6 |
+| typ_1p20V_25C | B to Y (enable, rise Z to 1, fall Z to 0) | 211.4 | 153.8 | 225.5 | 140.6 |
 | typ_1p20V_25C | A to Y (disable, rise 0 to Z, fall 1 to Z) | 1.2 | 15.1 | 47.0 | 48.5 |
-| typ_1p20V_25C | B to Y (disable, rise 0 to Z, fall 1 to Z) | 6.1 | 33.8 | 47.0 | 56.7 |
-| slow_1p08V_125C | A to Y (enable, rise Z to 1, fall Z to 0) | 303.2 | 224.8 | 350.2 | 232.0 |
-| slow_1p08V_125C | B to Y (enable, rise Z to 1, fall Z to 0) | 312.9 | 230.1 | 350.3 | 232.1 |
+| typ_1p20V_25C | B to Y (disable, rise 0 to Z, fall 1 to Z) | 6.4 | 35.6 | 47.1 | 58.2 |
+| slow_1p08V_125C | A to Y (enable, rise Z to 1, fall Z to 0) | 303.3 | 224.8 | 350.4 | 232.2 |
+| slow_1p08V_125C | B to Y (enable, rise Z to 1, fall Z to 0) | 313.4 | 230.4 | 350.5 | 232.2 |
 | slow_1p08V_125C | A to Y (disable, rise 0 to Z, fall 1 to Z) | 0.8 | 19.0 | 47.5 | 52.3 |
-| slow_1p08V_125C | B to Y (disable, rise 0 to Z, fall 1 to Z) | 13.5 | 80.5 | 52.6 | 100.1 |
+| slow_1p08V_125C | B to Y (disable, rise 0 to Z, fall 1 to Z) | 14.6 | 80.5 | 53.3 | 99.6 |
 
 A disable arc is timed while a source holds the output 10% of the supply off its driven rail. Its delay runs to the fall of the driver's current to 20% of its steady value, and its transition is that current's fall from 80% to 20%.
 
@@ -57,14 +57,14 @@ The drive of an output is given by its delay at three loads of the timing tables
 
 | corner | arc | edge | delay at 1.00 fF (ps) | delay at 64.80 fF (ps) | delay at 300.00 fF (ps) | slope (kohm) |
 | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | A to Y | rise, Z to 1 | 55.1 | 467.4 | 1973.8 | 6.41 |
-| typ_1p20V_25C | A to Y | fall, Z to 0 | 48.6 | 321.7 | 1306.1 | 4.19 |
-| typ_1p20V_25C | B to Y | rise, Z to 1 | 64.6 | 476.3 | 1982.7 | 6.41 |
-| typ_1p20V_25C | B to Y | fall, Z to 0 | 54.1 | 326.7 | 1311.0 | 4.19 |
-| slow_1p08V_125C | A to Y | rise, Z to 1 | 76.7 | 720.8 | 3093.1 | 10.09 |
-| slow_1p08V_125C | A to Y | fall, Z to 0 | 67.2 | 512.9 | 2149.6 | 6.96 |
-| slow_1p08V_125C | B to Y | rise, Z to 1 | 85.8 | 730.6 | 3103.1 | 10.09 |
-| slow_1p08V_125C | B to Y | fall, Z to 0 | 72.6 | 518.0 | 2154.9 | 6.96 |
+| typ_1p20V_25C | A to Y | rise, Z to 1 | 55.2 | 467.5 | 1973.9 | 6.41 |
+| typ_1p20V_25C | A to Y | fall, Z to 0 | 48.7 | 321.8 | 1306.1 | 4.19 |
+| typ_1p20V_25C | B to Y | rise, Z to 1 | 64.9 | 476.6 | 1983.0 | 6.41 |
+| typ_1p20V_25C | B to Y | fall, Z to 0 | 54.4 | 326.9 | 1311.2 | 4.19 |
+| slow_1p08V_125C | A to Y | rise, Z to 1 | 76.9 | 720.9 | 3093.3 | 10.09 |
+| slow_1p08V_125C | A to Y | fall, Z to 0 | 67.3 | 513.0 | 2149.7 | 6.96 |
+| slow_1p08V_125C | B to Y | rise, Z to 1 | 86.2 | 731.1 | 3103.5 | 10.09 |
+| slow_1p08V_125C | B to Y | fall, Z to 0 | 73.0 | 518.4 | 2155.2 | 6.96 |
 
 The disable arcs are left out because their delay does not depend on the load.
 
