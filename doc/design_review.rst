@@ -59,7 +59,7 @@ The design review of the architecture found fifteen ways in which the plan could
      - Contour packing never overlaps, so a packer with its preorder rule reversed builds a mirrored band that is still legal, and a build that stops on a deck error is no catch.
      - high
      - The root is at the origin, every node lies at x of 0 or more, and the row frame is drawn from 0 to the packed width with no translation. A reversed rule then puts devices at negative x, outside the frame, its well and its implants. Faults build with ``rutile build --no-decks``.
-     - the ``preorder_reversed`` fault (tests/faults/preorder_reversed.patch, ``fails = "drc"``) in signoff/rutile.toml. In the sign-off run of the first cell's landing, drc caught it with NW.d at x = -0.395 um, outside the frame.
+     - the ``preorder_reversed`` fault (tests/faults/preorder_reversed.patch) in signoff/rutile.toml. In the sign-off run of the first cell's landing, drc caught it with NW.d at x = -0.395 um, outside the frame. Since the LEF writer follows each pin's wiring for its antenna figures, the patched build stops before any deck, because pin A reaches 1.3416 um2 of gate and 7.8816 um2 of diffusion against the 0.4472 and 0 um2 of the shapes named A. The entry now runs that build as its command and looks for that message.
      - covered
    * - L4
      - A bisection of setup and hold over the kit's range takes about 640 runs for rut_tmrdff_1 at one corner, which is 44 CPU-min.
@@ -263,3 +263,55 @@ The benches of benches/flop.py put rut_tmrdff_1 and the kit's sg13g2_dfrbp_1, bo
      - Every deck starts from one of four stored states (``.ic`` on every net inside both flops, taken from two state runs a corner), caps the step at 5 ps, and each edge deck ends 1.3 ns after its clock edge. No state or edge deck ran longer than 2.27 ns. The toggle decks run eight periods from a stored state and so pass 3 ns: 4.45 ns at typ and 8.49 ns at slow. Each deck holds both flops, so the kit flop costs no run of its own.
      - the runs and CPU that each bench prints. In the sign-off run of this change, at eight cores, typ then slow: clk2q 4 runs, 14.3 and 11.3 CPU-s; setup 16 runs, 49.2 and 49.1 CPU-s; toggle 21 runs, 113.0 and 129.1 CPU-s. The toggle bench repeats the clk2q and setup runs for its start. A run cost 2.8 to 6.1 CPU-s here on average by bench and corner, against the 1.2 CPU-s of a 3 ns deck in H4's count.
      - toggle decks over 3 ns, listed; the rest covered
+
+Flip-flop pins and the power grid
+---------------------------------
+
+A block with 36 rut_tmrdff_1, 36 rut_maj3_1, three rut_filt_1 and one rut_gg_1 was run through the ihp-sg13g2 flow outside the project on the layouts of the clock-to-Q redraw. The rows below give what it found and what this change measured. Pin access figures come from ``rutile access`` (doc/access.md) and stack figures from ``rutile stack`` (doc/stack.md), both in the ``make check`` run of this change's CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - G2, cells
+     - CLK had no access point at one site offset in seven. The flow's pin access is the first place where a pin that the router can't reach shows up.
+     - high
+     - Every cell is placed at the seven offsets from the Metal2 tracks in R0, MY, MX and R180, and OpenROAD's pin access must give every signal pin an access point at all 28 placements. rut_gg_1's B pad, which had none at six of them (MY and R180 at 0.12, 0.18 and 0.36 um), now reaches 0.26 um to the left of its gate contact.
+     - ``rutile access`` in ``make check``: 0 of 336 pin placements of the four cells without an access point, 36 s wall and 231 CPU-s. An access point on a Metal2 track is missing at 44 of 112 pin placements of rut_maj3_1, 30 of 84 of rut_gg_1, 28 of 56 of rut_filt_1 and 28 of 84 of rut_tmrdff_1 (D and Q). Those pins are narrower than one track pitch plus a Via1 landing, and the router reaches them there off the track.
+     - access covered; on-track access of every pin other than CLK open
+   * - G5
+     - After the clock-to-Q redraw, CLK had no access point at four offsets in seven in every orientation (16 of 28), because the CLK net's own Via1 and Metal2 pad was OBS against the left edge of the 0.26 by 0.35 um pin.
+     - high
+     - A pin's LEF PIN is the whole Metal1 piece at its ``[[pin]]``, the Metal1 under its own vias included, so no Metal1 of its net is OBS beside it. CLK is a 0.35 um tall bar in two free sites at the flop's left edge (``left_sites = 2``, 67 sites), joined to x1's CLK pad, and its Via1 centres span 0.53 um along x at Mn.b from the CLK via's Metal2 pad. The OBS of Metal1 fills gaps too narrow for a Metal1 wire, away from the pins, because pin access checks each candidate via against every OBS rectangle and the flop's unfilled OBS took about a minute a placement.
+     - tests/test_access.py: the LEF from before this change (tests/cases/access/rut_tmrdff_1.lef) gives exactly the 16 misses of CLK. ``rutile access`` on the new LEF: CLK, D and Q reach at all 28 placements, CLK on a track at all 28. tests/test_flop.py holds CLK's span of via centres to one track pitch (531 nm measured) and every Metal1 OBS to a Metal1 space from the pins.
+     - covered
+   * - G6
+     - The flop's Metal2 ends at y = 3.425 um over almost its whole width, exactly Mn.b from the Metal2 pad that the grid's via stack puts on the VDD rail at 3.635 um. A larger pad or a Metal2 strap along the rails breaks Mn.b.
+     - medium
+     - The keep-out stays at 0.355 um (J1). The library states its grid assumption in the README and in doc/stack.md: a stack's Metal2 pad at most 0.145 um into the row and under 0.39 um tall, and no Metal2 strap on the rails.
+     - ``rutile stack`` in ``make check`` draws pdngen's own stack, read from a run of the platform's pdn.tcl, on both rails of every cell at every Metal2 track position and runs the kit's DRC deck: no error in any cell or in the bare-rail control, 82 positions a rail on rut_tmrdff_1, 47.3 s wall and 170.7 CPU-s. tests/test_stack.py: a lane 5 nm closer breaks Mn.b, and the lane at 3.425 um is clean.
+     - covered
+   * - J1
+     - A keep-out from the full rail width leaves seven Metal2 lanes, and the flop needs eight over copy 2.
+     - high
+     - The keep-out stays at 0.355 um, with the grid assumption of G6. The parent's track count includes the lanes that each copy's own Metal2 takes.
+     - tests/test_flop.py on a fresh build of rut_tmrdff_1: over x1 2 crossing nets and 5 own lanes (7 of 8), over x2 3 and 5 (8 of 8), over x3 3 and 4 (7 of 8), over the voter 3 and none. tests/test_nest.py: an instance whose own lanes push its demand past eight tracks stops the build.
+     - covered for rut_tmrdff_1; the scan and reset flops open
+   * - J5
+     - A Metal2 pad of the rail's full 0.44 um width is a wide metal under Mn.e and wants 0.24 um, not 0.21.
+     - medium
+     - The stack check uses pdngen's actual pad, 1.84 by 0.29 um, and the grid assumption bounds a pad's height under 0.39 um.
+     - ``rutile stack``, as in G6
+     - covered
+   * - H1, after the pin redraw
+     - The pin redraw moved the flop's devices two sites to the right and lengthened CLK's Metal1.
+     - medium
+     - None needed.
+     - the clk2q, setup and toggle benches in the sign-off run of this change: clock-to-Q 325.3 ps against 258.5 ps at typ (1.258) and 506.9 ps against 389.7 ps at slow (1.301), setup 0.576 and 0.565 of the kit's, toggle rate 0.873 and 0.843 of the kit's. The copies stay 3.575 um apart.
+     - covered

@@ -70,3 +70,14 @@ These results come from `rutile access` on the LEF views of the four cells befor
 The rows meet the horizontal tracks at one phase in this check. In a run of rut_tmrdff_1 at all eight phases that a 3.78 um row can have against the 0.48 um Metal1 tracks, CLK had no access point at the same 16 placements in every phase.
 
 tests/cases/access/rut_tmrdff_1.lef keeps the flip-flop's LEF from before the pin redraw, and tests/test_access.py checks that the command finds exactly those 16 misses in it.
+
+After the redraw, which moved CLK to a bar in two free sites at the left edge of rut_tmrdff_1 and widened the B pad of rut_gg_1, the same command on the four built LEFs gave the results below. It took 55 s wall and 258 CPU-s on eight cores.
+
+| cell | pin placements | without an access point | without one on a Metal2 track |
+| --- | --- | --- | --- |
+| rut_maj3_1 | 112 | 0 | 44 |
+| rut_gg_1 | 84 | 0 | 30 |
+| rut_filt_1 | 56 | 0 | 28 |
+| rut_tmrdff_1 | 84 | 0 | 28 (D and Q; CLK has one on a track at all 28) |
+
+Pins narrower than one track pitch plus a Via1 landing meet a track only at some offsets, and the router reaches them there through an access point off the track. A geometric reading of the kit's LEF, with the landing inside the pin and Mn.b from the cell's Metal2, found offsets without a track landing for every signal pin of sg13g2_inv_1 and sg13g2_nand2_1, four of the five of sg13g2_dfrbp_1 and three of the four of sg13g2_a21oi_1. That reading is not OpenROAD's, and the kit cells were not run through this command.

@@ -60,14 +60,14 @@ The check stops with status 2 and a message when a cell's GDS is missing or can'
 
 ## Results
 
-On the layouts in build/gds when the check was added, with two cores:
+On the layouts of the pin redraw, in the `make check` run of its CI on eight cores:
 
 | layout | positions a rail | instances | errors |
 | --- | --- | --- | --- |
 | rut_maj3_1 | 14 (k = -2 to 11) | 14 | none |
 | rut_gg_1 | 9 (k = -2 to 6) | 9 | none |
 | rut_filt_1 | 26 (k = -2 to 23) | 18 | none |
-| rut_tmrdff_1 | 79 (k = -2 to 76) | 18 | none |
-| control, the rails of all four | 128 | 59 | none |
+| rut_tmrdff_1 | 82 (k = -2 to 79) | 18 | none |
+| control, the rails of all four | 131 | 59 | none |
 
-The five runs took 92 s wall and 158 s CPU. With the six Metal2 boxes of rut_tmrdff_1 that end at y = 3.425 um raised by 5 nm, the check found 95 errors of Mn.b, which the deck reports as M2.b, at the VDD stacks k = -1 to 71. tests/test_stack.py draws a cell with one Metal2 lane whose top edge lies at 3.425 um and another 5 nm higher, and runs both through the deck in one layout. The first is clean and the second breaks Mn.b.
+The stage took 47.3 s wall and 170.7 CPU-s. On the 65-site flop before the redraw, with its six Metal2 boxes that end at y = 3.425 um raised by 5 nm, the check found 95 errors of Mn.b, which the deck reports as M2.b, at the VDD stacks k = -1 to 71. tests/test_stack.py draws a cell with one Metal2 lane whose top edge lies at 3.425 um and another 5 nm higher, and runs both through the deck in one layout. The first is clean and the second breaks Mn.b.
