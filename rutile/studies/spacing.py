@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from rutile.errors import RutileError
+from rutile.gds import open_cell
 from rutile.layout import COPY_PROPERTY, NET_PROPERTY
 from rutile.nest import parent_net
 from rutile.netlist import NetlistError, parse
@@ -163,16 +164,7 @@ def read_shapes(gds: Path, cell: str, layers: dict) -> list:
 
     The copy is None where the shape carries no copy property.
     """
-    if not gds.is_file():
-        raise SpacingError(f"missing layout {gds} (run 'rutile build {cell}' first)")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise SpacingError(f"can't read {gds}: {error}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise SpacingError(f"{gds} has no cell {cell}")
+    layout, top = open_cell(gds, cell, SpacingError)
     names = {number: name for name, number in layers.items()}
 
     found = []

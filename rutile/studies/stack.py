@@ -21,6 +21,7 @@ import klayout.rdb as rdb
 
 from rutile.build import drc_errors, run_drc
 from rutile.errors import BuildError, RutileError
+from rutile.gds import open_cell
 from rutile.project import cores
 from rutile.tech import HERE, KITS, TechError, load, read_layer_props
 
@@ -474,18 +475,9 @@ class Source:
 
 
 def read_cell(gds: Path, cell: str, tech) -> Source:
-    if not gds.is_file():
-        raise StackError(f"missing layout {gds} (run 'rutile build {cell}' first)")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise StackError(f"can't read {gds}: {error}") from None
+    layout, top = open_cell(gds, cell, StackError)
     if abs(layout.dbu - 0.001) > 1e-12:
         raise StackError(f"{gds} has a database unit of {layout.dbu} um, not 1 nm")
-    top = layout.cell(cell)
-    if top is None:
-        raise StackError(f"{gds} has no cell {cell}")
     boundary = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.layer("boundary")))).bbox()
     if boundary.empty():
         raise StackError(f"{gds}: {cell} has no boundary shape, so its edges are unknown")
