@@ -282,14 +282,14 @@ A block with 36 rut_tmrdff_1, 36 rut_maj3_1, three rut_filt_1 and one rut_gg_1 w
    * - G2, cells
      - CLK had no access point at one site offset in seven. The flow's pin access is the first place where a pin that the router can't reach shows up.
      - high
-     - Every cell is placed at the seven offsets from the Metal2 tracks in R0, MY, MX and R180, and OpenROAD's pin access must give every signal pin an access point at all 28 placements. rut_gg_1's B pad, which had none at six of them (MY and R180 at 0.12, 0.18 and 0.36 um), now reaches 0.26 um to the left of its gate contact.
-     - ``rutile access`` in ``make check``: 0 of 336 pin placements of the four cells without an access point, 36 s wall and 231 CPU-s. An access point on a Metal2 track is missing at 44 of 112 pin placements of rut_maj3_1, 30 of 84 of rut_gg_1, 28 of 56 of rut_filt_1 and 28 of 84 of rut_tmrdff_1 (D and Q). Those pins are narrower than one track pitch plus a Via1 landing, and the router reaches them there off the track.
-     - access covered; on-track access of every pin other than CLK open
+     - Every cell is placed at the seven offsets from the Metal2 tracks in R0, MY, MX and R180, and OpenROAD's pin access must give every signal pin an access point at all 28 placements. rut_gg_1's B pad, which had none at six of them (MY and R180 at 0.12, 0.18 and 0.36 um), now reaches 0.26 um to the left of its gate contact. Every output has an access bar whose Via1 landings span one Metal2 track pitch (a ``[[pin]]`` with a pad size).
+     - ``rutile access`` on this change's LEFs: 0 of 336 pin placements of the four cells without an access point, and CLK and every output with one on a track at all 28. An access point on a Metal2 track is missing at some offsets for the inputs on gate contacts: rut_maj3_1 A, B and C (40 of 84), rut_gg_1 A and B (28 of 56), rut_filt_1 A (16 of 28) and rut_tmrdff_1 D (16 of 28). None of them has 0.63 um of Metal1 room along x in the cell as drawn (doc/access.md gives each), and the router reaches them there off the track.
+     - access covered; on-track access of the inputs on gate contacts open
    * - G5
      - After the clock-to-Q redraw, CLK had no access point at four offsets in seven in every orientation (16 of 28), because the CLK net's own Via1 and Metal2 pad was OBS against the left edge of the 0.26 by 0.35 um pin.
      - high
      - A pin's LEF PIN is the whole Metal1 piece at its ``[[pin]]``, the Metal1 under its own vias included, so no Metal1 of its net is OBS beside it. CLK is a 0.35 um tall bar in two free sites at the flop's left edge (``left_sites = 2``, 67 sites), joined to x1's CLK pad, and its Via1 centres span 0.53 um along x at Mn.b from the CLK via's Metal2 pad. The OBS of Metal1 fills gaps too narrow for a Metal1 wire, away from the pins, because pin access checks each candidate via against every OBS rectangle and the flop's unfilled OBS took about a minute a placement.
-     - tests/test_access.py: the LEF from before this change (tests/cases/access/rut_tmrdff_1.lef) gives exactly the 16 misses of CLK. ``rutile access`` on the new LEF: CLK, D and Q reach at all 28 placements, CLK on a track at all 28. tests/test_flop.py holds CLK's span of via centres to one track pitch (531 nm measured) and every Metal1 OBS to a Metal1 space from the pins.
+     - tests/test_access.py: the LEF from before this change (tests/cases/access/rut_tmrdff_1.lef) gives exactly the 16 misses of CLK. ``rutile access`` on the new LEF: CLK, D and Q reach at all 28 placements, CLK and Q on a track at all 28. tests/test_flop.py holds CLK's span of via centres to one track pitch (531 nm measured) and every Metal1 OBS to a Metal1 space from the pins.
      - covered
    * - G6
      - The flop's Metal2 ends at y = 3.425 um over almost its whole width, exactly Mn.b from the Metal2 pad that the grid's via stack puts on the VDD rail at 3.635 um. A larger pad or a Metal2 strap along the rails breaks Mn.b.

@@ -135,7 +135,11 @@ def assemble(plan, routes, rules, row, frame: bool = True) -> Geometry:
                     geometry.add("gatpoly", kdb.Box(x - pad, y - pad, x + pad, y + pad), route.net)
                     geometry.add("metal1", pad_box(rules, x, y, route.tags.get(key, 0)), route.net)
             elif terminal.kind == "pin":
-                pad = pad_box(rules, *point, route.tags.get(key, 0))
+                if terminal.pad:
+                    half_w, half_h = terminal.pad[0] // 2, terminal.pad[1] // 2
+                    pad = kdb.Box(point[0] - half_w, point[1] - half_h, point[0] + half_w, point[1] + half_h)
+                else:
+                    pad = pad_box(rules, *point, route.tags.get(key, 0))
                 geometry.add("metal1", pad, route.net)
                 geometry.pin_pads.append((pad, route.net))
 

@@ -35,6 +35,7 @@ class PinSpec:
     net: str
     x: float
     y: float
+    size: tuple = ()            # (width, height) of the access pad in um, where the template gives one
 
 
 @dataclass
@@ -369,8 +370,16 @@ def read(path: str | Path, netlist: Subckt | str | Path | None = None) -> Templa
             _fail(path, f"pin {net!r} is not a port of {cell}")
         if net in {pin.net for pin in pins}:
             _fail(path, f"port {net} has two [[pin]] entries")
+        extra = set(entry) - {"net", "x", "y", "width", "height"}
+        if extra:
+            _fail(path, f"pin {net}: unknown key {', '.join(sorted(extra))}")
+        size = ()
+        if "width" in entry or "height" in entry:
+            size = tuple(entry.get(key) for key in ("width", "height"))
+            if any(isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0 for value in size):
+                _fail(path, f"pin {net}: width and height must both be lengths in um above 0, not {size!r}")
         pins.append(PinSpec(net, _fraction(path, f"pin {net} x", entry.get("x")),
-                            _fraction(path, f"pin {net} y", entry.get("y"))))
+                            _fraction(path, f"pin {net} y", entry.get("y")), size))
 
     net_specs = {}
     for entry in data.get("net", []):

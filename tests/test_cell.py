@@ -73,3 +73,17 @@ def test_gate_area_of_pin_a_equals_the_schematic(built):
     print(f"pin A: {written} um2 in LEF, {hand / 1e6:.4f} um2 by hand from {', '.join(GATES_OF_A)}")
     assert layer == "Metal1" and macro["pins"]["A"]["ANTENNAMODEL"] == "OXIDE1"
     assert round(written * 1e4) == round(hand / 100)
+
+
+def test_output_bar_spans_a_track_pitch(built):
+    from rutile.lef import landing_centres
+
+    *_, macro = built
+    pin = kdb.Region([kdb.Box(*rect) for rect in macro["pins"]["Y"]["layers"]["Metal1"]]).merged()
+    wiring = kdb.Region([kdb.Box(*rect) for rect in macro["obs"].get("Metal2", [])])
+    centres = landing_centres(pin, wiring, load())
+    span = max(piece.bbox().width() for piece in centres.decompose_trapezoids_to_region().each())
+    width = macro["SIZE"][0]
+    print(f"Y: via centres span {span} nm along x, bar ends {width - pin.bbox().right} nm short of the right edge")
+    assert span >= 420
+    assert width - pin.bbox().right >= load().nm("m1_space") // 2

@@ -126,3 +126,14 @@ def test_suppressed_width_against_a_second_simulation(tmp_path):
         # the keeper's switching point before A returns, so the suppressed width
         # lies close above the step delay to that node.
         assert 1.0 <= suppressed / guard[index] <= 1.5
+
+
+def test_bracket_starts_at_one_ramp_at_least():
+    from rutile.studies.filter import SLEW, deck
+
+    text = deck(CELL, ["A", "Y", "VDD", "VSS"], "* header", Path("cell.spice"), VDD, "g")
+    rise = SLEW / 0.6
+    floors = [line for line in text.splitlines() if line.strip() == f"let bound = {rise:g}"]
+    print(f"{len(floors)} bracket floors at the {rise * 1e12:.1f} ps ramp")
+    assert len(floors) == 4
+    assert text.count(f"if bound < {rise:g}") == 4

@@ -28,7 +28,7 @@ def test_reads_every_section():
     assert set(template.devices) == set(NETLIST.devices)
     assert template.root == "MN1"
     assert template.tree["MN1"] == {"above": "MP1", "right": "MN2"}
-    assert {p.net for p in template.pins} == {"A", "B", "C"}
+    assert {p.net for p in template.pins} == {"A", "B", "C", "Y"}
     assert template.net_class("yb") == "sensitive"
     assert any(p.layer == "GatPoly" for p in template.paths)
     assert template.genetic["population"] > 0 and template.routing["generations"] > 0
@@ -147,6 +147,31 @@ def test_flop_top_reads_with_its_seeds():
     template = read(ROOT / "templates" / "rut_tmrdff_1.toml", parse(FLOP_TOP)["rut_tmrdff_1"])
     assert [spec.seed for spec in template.instances] == [1, 1, 1, 7]
     assert template.left_sites == 2
+
+
+PIN_Y = '[[pin]]\nnet = "Y"\nx = 0.88411\ny = 0.46296\nwidth = 0.71\nheight = 0.35\n'
+
+
+def test_pin_takes_its_pad_size():
+    template = read(TEMPLATE, NETLIST)
+    sizes = {pin.net: pin.size for pin in template.pins}
+    print(f"pad sizes {sizes}")
+    assert sizes == {"A": (), "B": (), "C": (), "Y": (0.71, 0.35)}
+
+
+@pytest.mark.parametrize("size", ["width = 0.71\n", "width = 0.71\nheight = 0\n", 'width = 0.71\nheight = "0.35"\n',
+                                  "width = -0.71\nheight = 0.35\n", "width = true\nheight = 0.35\n"])
+def test_pin_pad_needs_both_lengths_above_zero(tmp_path, size):
+    print(f"pin Y with {size!r} must fail")
+    path = variant(tmp_path, PIN_Y, PIN_Y.replace("width = 0.71\nheight = 0.35\n", size))
+    with pytest.raises(TemplateError, match="pin Y: width and height must both be lengths in um above 0"):
+        read(path, NETLIST)
+
+
+def test_pin_with_an_unknown_key_fails(tmp_path):
+    path = variant(tmp_path, PIN_Y, PIN_Y + "depth = 1\n")
+    with pytest.raises(TemplateError, match="pin Y: unknown key depth"):
+        read(path, NETLIST)
 
 
 def test_left_sites_default_to_none():

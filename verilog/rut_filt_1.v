@@ -10,7 +10,7 @@ module rut_filt_1 (A, Y);
   buf (Y, Y_function);
 
   specify
-    (A => Y) = (0.357431, 0.370055);
+    (A => Y) = (0.359532, 0.373221);
   endspecify
 endmodule
 `endcelldefine

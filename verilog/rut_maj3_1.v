@@ -12,9 +12,9 @@ module rut_maj3_1 (A, B, C, Y);
   buf (Y, Y_function);
 
   specify
-    (A => Y) = (0.174943, 0.182161);
-    (B => Y) = (0.173551, 0.17865);
-    (C => Y) = (0.166954, 0.170948);
+    (A => Y) = (0.175053, 0.182232);
+    (B => Y) = (0.173667, 0.178724);
+    (C => Y) = (0.167058, 0.171021);
   endspecify
 endmodule
 `endcelldefine

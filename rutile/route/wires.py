@@ -22,6 +22,7 @@ class Terminal:
     active: tuple = (0, 0)        # active span in y (diff, gate)
     areas: dict = field(default_factory=dict)   # layer -> Box of legal end points
     names: tuple = ()             # device terminals it stands for (MN2.d, MN3.s)
+    pad: tuple = ()               # access pad (width, height) in nm, for a pin that sets one
 
     def area(self, layer: str) -> Box:
         if layer not in self.areas:
@@ -158,8 +159,9 @@ def build_plan(placement, netlist, template, rules, frame, site: int, pins=()) -
         x = int(round(pin.x * width / grid)) * grid
         y = int(round(pin.y * height / grid)) * grid
         key = f"pin.{pin.net}"
+        pad = tuple(int(round(value * 1000 / grid)) * grid for value in pin.size)
         terminals[key] = Terminal(key=key, net=pin.net, kind="pin", x=x,
-                                  areas={"Metal1": Box(x - 300, y - 300, x + 300, y + 300)}, names=(key,))
+                                  areas={"Metal1": Box(x - 300, y - 300, x + 300, y + 300)}, names=(key,), pad=pad)
         by_name[key] = key
 
     classes = {net: template.net_class(net) for net in netlist.nets}

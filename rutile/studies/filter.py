@@ -93,8 +93,11 @@ def deck(cell: str, ports: list, header: str, netlist: Path, vdd: float, guard: 
         peak, moved = ("max", "peak") if polarity == "high" else ("min", f"{vdd:g} - peak")
         for kind in KINDS:
             limit = SHARE * vdd if kind == "suppressed" else (1 - SHARE) * vdd
+            # A pulse narrower than its ramp would give the source's corners out of order, which stops
+            # ngspice with a time step too small, so the bracket starts at one ramp at least.
             lines += [f"alterparam lo = {rest:g}", f"alterparam hi = {pulse:g}",
-                      f"let bound = $guess * {BRACKET[0]:g}", 'set low = "$&bound"',
+                      f"let bound = $guess * {BRACKET[0]:g}", f"if bound < {rise:g}", f"  let bound = {rise:g}",
+                      "end", 'set low = "$&bound"',
                       f"let bound = $guess * {BRACKET[1]:g}", 'set high = "$&bound"']
 
             # both ends of the bracket

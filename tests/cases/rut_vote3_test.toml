@@ -71,18 +71,18 @@ net = "G"
 x = 0.79948
 y = 0.46296
 
-# first output over the second voter, clear of its pads
+# first output up from its access bar and over the second voter, clear of its pads
 [[path]]
 net = "y1"
 layer = "Metal2"
 from = "x1.Y"
 to = "x3.A"
-points = [[0.2704, 0.6878], [0.71094, 0.6878], [0.71094, 0.46296]]
+points = [[0.29470, 0.46296], [0.29470, 0.6878], [0.71094, 0.6878], [0.71094, 0.46296]]
 
-# second output under the first, to the middle pad
+# second output down from its access bar and under the first, to the middle pad
 [[path]]
 net = "y2"
 layer = "Metal2"
 from = "x2.Y"
 to = "x3.B"
-points = [[0.60373, 0.26455], [0.75521, 0.26455], [0.75521, 0.46296]]
+points = [[0.62804, 0.46296], [0.62804, 0.26455], [0.75521, 0.26455], [0.75521, 0.46296]]

@@ -71,13 +71,22 @@ The rows meet the horizontal tracks at one phase in this check. In a run of rut_
 
 tests/cases/access/rut_tmrdff_1.lef keeps the flip-flop's LEF from before the pin redraw, and tests/test_access.py checks that the command finds exactly those 16 misses in it.
 
-After the redraw, which moved CLK to a bar in two free sites at the left edge of rut_tmrdff_1 and widened the B pad of rut_gg_1, the same command on the four built LEFs gave the results below. It took 55 s wall and 258 CPU-s on eight cores.
+After the redraw, the same command on the four built LEFs gave the results below. It took 37 s wall and 241 CPU-s on eight cores. The redraw moved CLK to a bar in two free sites at the left edge of rut_tmrdff_1, widened the B pad of rut_gg_1, and gave every output an access bar whose Via1 landings span one Metal2 track pitch (rut_maj3_1's Y, which is also the flop's Q, rut_gg_1's Y and rut_filt_1's Y).
 
 | cell | pin placements | without an access point | without one on a Metal2 track |
 | --- | --- | --- | --- |
-| rut_maj3_1 | 112 | 0 | 44 |
-| rut_gg_1 | 84 | 0 | 30 |
-| rut_filt_1 | 56 | 0 | 28 |
-| rut_tmrdff_1 | 84 | 0 | 28 (D and Q; CLK has one on a track at all 28) |
+| rut_maj3_1 | 112 | 0 | 40 (A 12, B 16, C 12) |
+| rut_gg_1 | 84 | 0 | 28 (A 8, B 20) |
+| rut_filt_1 | 56 | 0 | 16 (A) |
+| rut_tmrdff_1 | 84 | 0 | 16 (D) |
 
-Pins narrower than one track pitch plus a Via1 landing meet a track only at some offsets, and the router reaches them there through an access point off the track. A geometric reading of the kit's LEF, with the landing inside the pin and Mn.b from the cell's Metal2, found offsets without a track landing for every signal pin of sg13g2_inv_1 and sg13g2_nand2_1, four of the five of sg13g2_dfrbp_1 and three of the four of sg13g2_a21oi_1. That reading is not OpenROAD's, and the kit cells were not run through this command.
+The inputs that miss a track at some offsets are pads on a gate contact, narrower than one track pitch plus a Via1 landing (0.63 um), and the router reaches them there through an access point off the track. None of them has the room for a wider pad in the cell as drawn:
+
+| pin | room for Metal1 along x | why |
+| --- | --- | --- |
+| rut_maj3_1 A, B, C | 0.51 um between gate columns | the three gate contacts sit 0.51 um apart in one channel row, and the channel holds one row of pads |
+| rut_gg_1 A, B | 0.92 um for both pads | the channel from the left edge to the Y column holds both pads |
+| rut_filt_1 A | 0.59 um | from the left edge to the first inner column |
+| rut_tmrdff_1 D | 0.51 um | between copy 1's cp and db columns |
+
+A geometric reading of the kit's LEF, with the landing inside the pin and Mn.b from the cell's Metal2, found offsets without a track landing for every signal pin of sg13g2_inv_1 and sg13g2_nand2_1, four of the five of sg13g2_dfrbp_1 and three of the four of sg13g2_a21oi_1. That reading is not OpenROAD's, and the kit cells were not run through this command.

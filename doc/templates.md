@@ -13,7 +13,7 @@ A template, templates/CELL.toml, tells the generator how a designer would lay th
 | `[[device]]` | a schematic transistor by name, with `fingers` (list of counts, default `[1]`), `flip` (list, default `[false, true]`), `anchor` (`channel` or `rail`, default `channel`) and `split` (default `false`); a template of instances alone needs none |
 | `[tree]` | for each node, `above` and `right`; the root is the node no other names |
 | `[[group]]` | `kind` (`matching` or `symmetry`) and `devices`, which then take the same module |
-| `[[pin]]` | `net`, `x`, `y`: where an input's Metal1 pad should sit, as fractions of the cell. A port takes one at most, and a port without one is reached along its largest Metal1 shape |
+| `[[pin]]` | `net`, `x`, `y`: where a port's Metal1 access pad should sit, as fractions of the cell, with an optional `width` and `height` in um for a pad of that size centred there. A port takes one at most, and a port without one is reached along its largest Metal1 shape |
 | `[[net]]` | `name`, `class` (`sensitive`, `immune`, `generating`), `critical = true` for a storage node, or the `copy` it belongs to |
 | `[[path]]` | `net`, `layer` (`Metal1`, `GatPoly` or `Metal2`), `from`, `to` and `points`, in fractions of the cell, and an optional `width` in um |
 | `[[instance]]` | a nested template: `name` as in the schematic, `template`, `seed`, `orientation` (`R0` or `MY`) and an optional `copy` |

@@ -15,7 +15,7 @@ Y = A
 
 | port | direction | capacitance at typ_1p20V_25C (fF) | capacitance at slow_1p08V_125C (fF) |
 | --- | --- | --- | --- |
-| A | input | 5.81 | 5.53 |
+| A | input | 5.80 | 5.52 |
 | Y | output |  |  |
 | VDD | supply |  |  |
 | VSS | ground |  |  |
@@ -37,8 +37,8 @@ Delays are taken from 50% of the input to 50% of the output, and transitions fro
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | A to Y | 357.4 | 370.1 | 125.1 | 115.0 |
-| slow_1p08V_125C | A to Y | 555.2 | 552.3 | 194.8 | 182.8 |
+| typ_1p20V_25C | A to Y | 359.5 | 373.2 | 126.5 | 116.4 |
+| slow_1p08V_125C | A to Y | 558.6 | 557.3 | 197.0 | 185.0 |
 
 ## Drive
 
@@ -46,10 +46,10 @@ The drive of an output is given by its delay at three loads of the timing tables
 
 | corner | arc | edge | delay at 1.00 fF (ps) | delay at 64.80 fF (ps) | delay at 300.00 fF (ps) | slope (kohm) |
 | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | A to Y | rise | 271.4 | 492.0 | 1216.3 | 3.13 |
-| typ_1p20V_25C | A to Y | fall | 269.3 | 477.5 | 1009.0 | 2.38 |
-| slow_1p08V_125C | A to Y | rise | 420.2 | 766.2 | 1899.7 | 4.90 |
-| slow_1p08V_125C | A to Y | fall | 396.2 | 728.2 | 1617.0 | 3.94 |
+| typ_1p20V_25C | A to Y | rise | 273.7 | 494.1 | 1218.4 | 3.13 |
+| typ_1p20V_25C | A to Y | fall | 273.6 | 480.4 | 1011.9 | 2.37 |
+| slow_1p08V_125C | A to Y | rise | 424.0 | 769.5 | 1903.0 | 4.89 |
+| slow_1p08V_125C | A to Y | fall | 402.7 | 732.8 | 1621.7 | 3.94 |
 
 ## Limits
 
@@ -83,8 +83,8 @@ The filter bench of sign-off pulses A up from 0 (high) and down from 1 (low), wi
 
 | corner | widest suppressed, high (ps) | widest suppressed, low (ps) | narrowest passed, high (ps) | narrowest passed, low (ps) |
 | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | 273.6 | 290.3 | 334.8 | 352.5 |
-| slow_1p08V_125C | 407.6 | 406.1 | 524.0 | 514.1 |
+| typ_1p20V_25C | 273.9 | 292.2 | 337.2 | 355.5 |
+| slow_1p08V_125C | 407.7 | 407.7 | 528.4 | 518.4 |
 
 Y follows a pulse only when it is wider than the passed width. Between the two widths Y moves part of the way, and a heavier load on Y widens that band.
 

@@ -18,8 +18,8 @@ Y = !A, and Y floats while (A&!B)|(!A&B)
 | port | direction | capacitance at typ_1p20V_25C (fF) | capacitance at slow_1p08V_125C (fF) |
 | --- | --- | --- | --- |
 | A | input | 2.21 | 2.11 |
-| B | input | 2.00 | 1.99 |
-| Y | three-state output, capacitance with the driver off | 2.45 | 2.49 |
+| B | input | 2.01 | 2.00 |
+| Y | three-state output, capacitance with the driver off | 2.53 | 2.57 |
 | VDD | supply |  |  |
 | VSS | ground |  |  |
 
@@ -40,14 +40,14 @@ Delays are taken from 50% of the input to 50% of the output, and transitions fro
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | A to Y (enable, rise Z to 1, fall Z to 0) | 202.3 | 148.4 | 225.5 | 140.6 |
-| typ_1p20V_25C | B to Y (enable, rise Z to 1, fall Z to 0) | 211.4 | 153.8 | 225.5 | 140.6 |
-| typ_1p20V_25C | A to Y (disable, rise 0 to Z, fall 1 to Z) | 1.2 | 15.1 | 47.0 | 48.5 |
-| typ_1p20V_25C | B to Y (disable, rise 0 to Z, fall 1 to Z) | 6.4 | 35.6 | 47.1 | 58.2 |
-| slow_1p08V_125C | A to Y (enable, rise Z to 1, fall Z to 0) | 303.3 | 224.8 | 350.4 | 232.2 |
-| slow_1p08V_125C | B to Y (enable, rise Z to 1, fall Z to 0) | 313.4 | 230.4 | 350.5 | 232.2 |
-| slow_1p08V_125C | A to Y (disable, rise 0 to Z, fall 1 to Z) | 0.8 | 19.0 | 47.5 | 52.3 |
-| slow_1p08V_125C | B to Y (disable, rise 0 to Z, fall 1 to Z) | 14.6 | 80.5 | 53.3 | 99.6 |
+| typ_1p20V_25C | A to Y (enable, rise Z to 1, fall Z to 0) | 202.8 | 148.8 | 226.2 | 141.0 |
+| typ_1p20V_25C | B to Y (enable, rise Z to 1, fall Z to 0) | 212.2 | 154.3 | 226.2 | 141.0 |
+| typ_1p20V_25C | A to Y (disable, rise 0 to Z, fall 1 to Z) | 1.2 | 15.0 | 47.0 | 48.3 |
+| typ_1p20V_25C | B to Y (disable, rise 0 to Z, fall 1 to Z) | 6.9 | 38.6 | 47.3 | 60.7 |
+| slow_1p08V_125C | A to Y (enable, rise Z to 1, fall Z to 0) | 304.1 | 225.4 | 351.5 | 232.9 |
+| slow_1p08V_125C | B to Y (enable, rise Z to 1, fall Z to 0) | 314.7 | 231.3 | 351.5 | 232.9 |
+| slow_1p08V_125C | A to Y (disable, rise 0 to Z, fall 1 to Z) | 0.8 | 18.8 | 47.5 | 51.9 |
+| slow_1p08V_125C | B to Y (disable, rise 0 to Z, fall 1 to Z) | 16.5 | 80.5 | 54.8 | 98.8 |
 
 A disable arc is timed while a source holds the output 10% of the supply off its driven rail. Its delay runs to the fall of the driver's current to 20% of its steady value, and its transition is that current's fall from 80% to 20%.
 
@@ -57,14 +57,14 @@ The drive of an output is given by its delay at three loads of the timing tables
 
 | corner | arc | edge | delay at 1.00 fF (ps) | delay at 64.80 fF (ps) | delay at 300.00 fF (ps) | slope (kohm) |
 | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | A to Y | rise, Z to 1 | 55.2 | 467.5 | 1973.9 | 6.41 |
-| typ_1p20V_25C | A to Y | fall, Z to 0 | 48.7 | 321.8 | 1306.1 | 4.19 |
-| typ_1p20V_25C | B to Y | rise, Z to 1 | 64.9 | 476.6 | 1983.0 | 6.41 |
-| typ_1p20V_25C | B to Y | fall, Z to 0 | 54.4 | 326.9 | 1311.2 | 4.19 |
-| slow_1p08V_125C | A to Y | rise, Z to 1 | 76.9 | 720.9 | 3093.3 | 10.09 |
-| slow_1p08V_125C | A to Y | fall, Z to 0 | 67.3 | 513.0 | 2149.7 | 6.96 |
-| slow_1p08V_125C | B to Y | rise, Z to 1 | 86.2 | 731.1 | 3103.5 | 10.09 |
-| slow_1p08V_125C | B to Y | fall, Z to 0 | 73.0 | 518.4 | 2155.2 | 6.96 |
+| typ_1p20V_25C | A to Y | rise, Z to 1 | 55.9 | 468.0 | 1974.4 | 6.41 |
+| typ_1p20V_25C | A to Y | fall, Z to 0 | 49.2 | 322.1 | 1306.4 | 4.19 |
+| typ_1p20V_25C | B to Y | rise, Z to 1 | 66.0 | 477.5 | 1983.9 | 6.41 |
+| typ_1p20V_25C | B to Y | fall, Z to 0 | 55.2 | 327.5 | 1311.8 | 4.19 |
+| slow_1p08V_125C | A to Y | rise, Z to 1 | 77.8 | 721.7 | 3094.1 | 10.09 |
+| slow_1p08V_125C | A to Y | fall, Z to 0 | 67.9 | 513.5 | 2150.2 | 6.96 |
+| slow_1p08V_125C | B to Y | rise, Z to 1 | 87.5 | 732.4 | 3104.9 | 10.09 |
+| slow_1p08V_125C | B to Y | fall, Z to 0 | 74.0 | 519.3 | 2156.1 | 6.96 |
 
 The disable arcs are left out because their delay does not depend on the load.
 

@@ -21,8 +21,8 @@ Y = (A&B)|(A&C)|(B&C)
 
 | port | direction | capacitance at typ_1p20V_25C (fF) | capacitance at slow_1p08V_125C (fF) |
 | --- | --- | --- | --- |
-| A | input | 4.72 | 4.54 |
-| B | input | 4.75 | 4.55 |
+| A | input | 4.73 | 4.55 |
+| B | input | 4.76 | 4.56 |
 | C | input | 2.29 | 2.21 |
 | Y | output |  |  |
 | VDD | supply |  |  |
@@ -46,12 +46,12 @@ Delays are taken from 50% of the input to 50% of the output, and transitions fro
 
 | corner | arc | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | A to Y | 174.9 | 182.2 | 115.6 | 87.5 |
-| typ_1p20V_25C | B to Y | 173.6 | 178.7 | 115.7 | 86.2 |
-| typ_1p20V_25C | C to Y | 167.0 | 170.9 | 115.4 | 87.7 |
-| slow_1p08V_125C | A to Y | 258.8 | 273.0 | 179.5 | 142.7 |
-| slow_1p08V_125C | B to Y | 259.0 | 271.4 | 179.5 | 141.5 |
-| slow_1p08V_125C | C to Y | 245.9 | 255.2 | 178.7 | 143.0 |
+| typ_1p20V_25C | A to Y | 175.1 | 182.2 | 115.8 | 87.5 |
+| typ_1p20V_25C | B to Y | 173.7 | 178.7 | 115.9 | 86.3 |
+| typ_1p20V_25C | C to Y | 167.1 | 171.0 | 115.6 | 87.8 |
+| slow_1p08V_125C | A to Y | 259.0 | 273.1 | 179.8 | 142.9 |
+| slow_1p08V_125C | B to Y | 259.2 | 271.5 | 179.7 | 141.7 |
+| slow_1p08V_125C | C to Y | 246.1 | 255.3 | 179.0 | 143.1 |
 
 ## Drive
 
@@ -59,18 +59,18 @@ The drive of an output is given by its delay at three loads of the timing tables
 
 | corner | arc | edge | delay at 1.00 fF (ps) | delay at 64.80 fF (ps) | delay at 300.00 fF (ps) | slope (kohm) |
 | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | A to Y | rise | 100.2 | 303.3 | 1027.7 | 3.09 |
-| typ_1p20V_25C | A to Y | fall | 118.4 | 277.6 | 809.9 | 2.29 |
-| typ_1p20V_25C | B to Y | rise | 99.1 | 301.6 | 1025.7 | 3.09 |
-| typ_1p20V_25C | B to Y | fall | 114.8 | 274.2 | 806.7 | 2.29 |
-| typ_1p20V_25C | C to Y | rise | 92.7 | 295.1 | 1019.2 | 3.09 |
-| typ_1p20V_25C | C to Y | fall | 107.5 | 266.4 | 798.2 | 2.29 |
-| slow_1p08V_125C | A to Y | rise | 141.7 | 459.8 | 1593.9 | 4.84 |
-| slow_1p08V_125C | A to Y | fall | 169.4 | 432.2 | 1323.0 | 3.82 |
-| slow_1p08V_125C | B to Y | rise | 142.7 | 459.8 | 1593.9 | 4.84 |
-| slow_1p08V_125C | B to Y | fall | 167.5 | 430.8 | 1321.9 | 3.83 |
-| slow_1p08V_125C | C to Y | rise | 129.3 | 446.1 | 1579.4 | 4.83 |
-| slow_1p08V_125C | C to Y | fall | 151.7 | 414.4 | 1304.1 | 3.82 |
+| typ_1p20V_25C | A to Y | rise | 100.4 | 303.5 | 1027.9 | 3.09 |
+| typ_1p20V_25C | A to Y | fall | 118.6 | 277.7 | 809.9 | 2.29 |
+| typ_1p20V_25C | B to Y | rise | 99.3 | 301.7 | 1025.8 | 3.09 |
+| typ_1p20V_25C | B to Y | fall | 114.9 | 274.2 | 806.7 | 2.29 |
+| typ_1p20V_25C | C to Y | rise | 92.8 | 295.2 | 1019.3 | 3.09 |
+| typ_1p20V_25C | C to Y | fall | 107.7 | 266.5 | 798.3 | 2.29 |
+| slow_1p08V_125C | A to Y | rise | 142.0 | 460.0 | 1594.0 | 4.84 |
+| slow_1p08V_125C | A to Y | fall | 169.7 | 432.3 | 1323.0 | 3.82 |
+| slow_1p08V_125C | B to Y | rise | 143.0 | 460.0 | 1594.0 | 4.84 |
+| slow_1p08V_125C | B to Y | fall | 167.8 | 430.9 | 1322.0 | 3.83 |
+| slow_1p08V_125C | C to Y | rise | 129.6 | 446.3 | 1579.6 | 4.83 |
+| slow_1p08V_125C | C to Y | fall | 152.0 | 414.5 | 1304.2 | 3.82 |
 
 ## Limits
 
@@ -112,7 +112,7 @@ Each input state gives the following, in pW.
 
 | corner | netlist | worst delay (ps) | mean delay (ps) | energy an output cycle (fJ) | power from VDD at rest (pW) |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | rut_maj3_1 | 182.1 | 173.4 | 49.98 | 144.7 |
+| typ_1p20V_25C | rut_maj3_1 | 182.1 | 173.4 | 50.03 | 144.7 |
 | typ_1p20V_25C | kit netlist | 243.1 | 185.3 | 52.58 | 220.7 |
-| slow_1p08V_125C | rut_maj3_1 | 273.0 | 259.3 | 40.59 | 812.8 |
+| slow_1p08V_125C | rut_maj3_1 | 273.1 | 259.4 | 40.63 | 812.8 |
 | slow_1p08V_125C | kit netlist | 374.3 | 279.7 | 42.66 | 1314.2 |
