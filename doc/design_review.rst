@@ -295,7 +295,7 @@ A block with 36 rut_tmrdff_1, 36 rut_maj3_1, three rut_filt_1 and one rut_gg_1 w
      - The flop's Metal2 ends at y = 3.425 um over almost its whole width, exactly Mn.b from the Metal2 pad that the grid's via stack puts on the VDD rail at 3.635 um. A larger pad or a Metal2 strap along the rails breaks Mn.b.
      - medium
      - The keep-out stays at 0.355 um (J1). The library states its grid assumption in the README and in doc/stack.md: a stack's Metal2 pad at most 0.145 um into the row and under 0.39 um tall, and no Metal2 strap on the rails.
-     - ``rutile stack`` in ``make check`` draws pdngen's own stack, read from a run of the platform's pdn.tcl, on both rails of every cell at every Metal2 track position and runs the kit's DRC deck: no error in any cell or in the bare-rail control, 82 positions a rail on rut_tmrdff_1, 47.3 s wall and 170.7 CPU-s. tests/test_stack.py: a lane 5 nm closer breaks Mn.b, and the lane at 3.425 um is clean.
+     - ``rutile stack`` in ``make check`` draws pdngen's own stack, read from a run of the platform's pdn.tcl, on both rails of every cell at every Metal2 track position and runs the kit's DRC deck: no error in any cell or in the bare-rail control, 82 positions a rail on rut_tmrdff_1, 51.1 s wall and 173.5 CPU-s. tests/test_stack.py: a lane 5 nm closer breaks Mn.b, and the lane at 3.425 um is clean.
      - covered
    * - J1
      - A keep-out from the full rail width leaves seven Metal2 lanes, and the flop needs eight over copy 2.

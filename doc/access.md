@@ -71,7 +71,7 @@ The rows meet the horizontal tracks at one phase in this check. In a run of rut_
 
 tests/cases/access/rut_tmrdff_1.lef keeps the flip-flop's LEF from before the pin redraw, and tests/test_access.py checks that the command finds exactly those 16 misses in it.
 
-After the redraw, the same command on the four built LEFs gave the results below. It took 37 s wall and 241 CPU-s on eight cores. The redraw moved CLK to a bar in two free sites at the left edge of rut_tmrdff_1, widened the B pad of rut_gg_1, and gave every output an access bar whose Via1 landings span one Metal2 track pitch (rut_maj3_1's Y, which is also the flop's Q, rut_gg_1's Y and rut_filt_1's Y).
+After the redraw, the same command on the four built LEFs gave the results below. In the `make check` run of the redraw's CI, on eight cores, it took 39.0 s wall and 253.7 CPU-s. The redraw moved CLK to a bar in two free sites at the left edge of rut_tmrdff_1, widened the B pad of rut_gg_1, and gave every output an access bar whose Via1 landings span one Metal2 track pitch (rut_maj3_1's Y, which is also the flop's Q, rut_gg_1's Y and rut_filt_1's Y).
 
 | cell | pin placements | without an access point | without one on a Metal2 track |
 | --- | --- | --- | --- |

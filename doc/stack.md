@@ -70,4 +70,4 @@ On the layouts of the pin redraw, in the `make check` run of its CI on eight cor
 | rut_tmrdff_1 | 82 (k = -2 to 79) | 18 | none |
 | control, the rails of all four | 131 | 59 | none |
 
-The stage took 47.3 s wall and 170.7 CPU-s. On the 65-site flop before the redraw, with its six Metal2 boxes that end at y = 3.425 um raised by 5 nm, the check found 95 errors of Mn.b, which the deck reports as M2.b, at the VDD stacks k = -1 to 71. tests/test_stack.py draws a cell with one Metal2 lane whose top edge lies at 3.425 um and another 5 nm higher, and runs both through the deck in one layout. The first is clean and the second breaks Mn.b.
+The stage took 51.1 s wall and 173.5 CPU-s. On the 65-site flop before the redraw, with its six Metal2 boxes that end at y = 3.425 um raised by 5 nm, the check found 95 errors of Mn.b, which the deck reports as M2.b, at the VDD stacks k = -1 to 71. tests/test_stack.py draws a cell with one Metal2 lane whose top edge lies at 3.425 um and another 5 nm higher, and runs both through the deck in one layout. The first is clean and the second breaks Mn.b.
