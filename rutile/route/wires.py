@@ -159,7 +159,8 @@ def build_plan(placement, netlist, template, rules, frame, site: int, pins=()) -
         x = int(round(pin.x * width / grid)) * grid
         y = int(round(pin.y * height / grid)) * grid
         key = f"pin.{pin.net}"
-        pad = tuple(int(round(value * 1000 / grid)) * grid for value in pin.size)
+        # twice the grid, so that the pad's edges stay on the grid about its centre
+        pad = tuple(int(round(value * 1000 / (2 * grid))) * 2 * grid for value in pin.size)
         terminals[key] = Terminal(key=key, net=pin.net, kind="pin", x=x,
                                   areas={"Metal1": Box(x - 300, y - 300, x + 300, y + 300)}, names=(key,), pad=pad)
         by_name[key] = key
