@@ -12,6 +12,9 @@ MARKERS = ("templates", "xschem")
 # the one setting that bounds every pool
 CORES_VARIABLE = "RUTILE_CORES"
 
+# the OpenROAD flow, whose platform files the grid and pin access runs read
+FLOW_VARIABLE, FLOW_DEFAULT = "FLOW_HOME", "/opt/orfs/flow"
+
 
 class ProjectError(RutileError):
     """A command runs outside a rutile project."""
@@ -36,3 +39,8 @@ def cores() -> int:
     if not text.isdigit() or int(text) < 1:
         raise ProjectError(f"{CORES_VARIABLE}={text!r} is not a count of 1 or more")
     return min(int(text), allowed)
+
+
+def flow_platform(kit: str) -> Path:
+    """The OpenROAD flow's platform folder of a kit, under FLOW_HOME when that is set."""
+    return Path(os.environ.get(FLOW_VARIABLE, FLOW_DEFAULT)) / "platforms" / kit

@@ -14,8 +14,9 @@ from math import gcd
 from pathlib import Path
 
 from rutile.errors import RutileError
-from rutile.project import cores
+from rutile.project import cores, flow_platform
 
+KIT = "ihp-sg13g2"
 ORIENTATIONS = ("R0", "MY", "MX", "R180")
 SITE_NM = 480
 TRACK_PITCH_NM = 420                # Metal2, from the platform's make_tracks.tcl
@@ -29,11 +30,6 @@ MISSING = re.compile(r"\[ERROR DRT-0073\] No access point for ([^/\s]+)/(\S+?)(?
 
 class AccessError(RutileError):
     """The pin access check can't run or can't read its result."""
-
-
-def platform() -> Path:
-    """The OpenROAD flow's platform folder, under FLOW_HOME when that is set."""
-    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
 
 
 @dataclass
@@ -83,7 +79,7 @@ def lef_files(root: Path, cells: list, lef: Path | None) -> dict:
 def write_script(folder: Path, cells: list, lefs: dict, threads: int) -> Path:
     """The OpenROAD Python script of a run, with its settings written in."""
     # The kit's cell LEF is read for its CoreSite, which the cells name.
-    flow = platform()
+    flow = flow_platform(KIT)
     tech = flow / "lef" / "sg13g2_tech.lef"
     sites = flow / "lef" / "sg13g2_stdcell.lef"
     tracks = flow / "make_tracks.tcl"
@@ -99,6 +95,7 @@ def write_script(folder: Path, cells: list, lefs: dict, threads: int) -> Path:
         "layers": ROUTING_LAYERS,
         "threads": threads,
         "report": str(folder / "report.txt"),
+        "missing": MISSING.pattern,
     }
     script = folder / "access.py"
     script.write_text(SCRIPT.replace("SETTINGS = None", f"SETTINGS = {settings!r}"))
@@ -335,7 +332,7 @@ from openroad import Design, Tech
 SETTINGS = None
 GAP = 10000                 # nm of clear space around every instance
 ROW_PERIOD = 8              # rows after which a row meets the horizontal tracks alike
-MISSING = re.compile(r"\[ERROR DRT-0073\] No access point for ([^/\s]+)/(\S+?)(?: \(\S+\))?\.?$")
+MISSING = re.compile(SETTINGS["missing"])
 
 
 def fail(message):

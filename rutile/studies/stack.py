@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import math
-import os
 import re
 import resource
 import shutil
@@ -22,7 +21,7 @@ import klayout.rdb as rdb
 from rutile.build import drc_errors, run_drc
 from rutile.errors import BuildError, RutileError
 from rutile.gds import open_cell
-from rutile.project import cores
+from rutile.project import cores, flow_platform
 from rutile.tech import HERE, KITS, TechError, load, read_layer_props
 
 # the grid's rails, the stripes that cross them and the layer whose tracks set the positions
@@ -84,7 +83,7 @@ class Stack:
 # grid run
 def platform_folder(kit: str) -> Path:
     """The flow's platform of the kit, under $FLOW_HOME/platforms."""
-    folder = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / kit
+    folder = flow_platform(kit)
     if not folder.is_dir():
         raise StackError(f"no flow platform {folder} (set FLOW_HOME to the flow's folder)")
     return folder
