@@ -5,10 +5,7 @@ PYTHON ?= python3
 # The default is every core in the affinity mask that make runs with.
 CORES ?= $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
 export RUTILE_CORES = $(CORES)
-CELLS = rut_maj3_1 rut_gg_1 rut_filt_1
-
-# drawn and signed off in layout, not characterised yet
-DRAWN = rut_tmrdff_1
+CELLS = rut_maj3_1 rut_gg_1 rut_filt_1 rut_tmrdff_1
 
 VENV = .venv
 RUTILE = $(VENV)/bin/rutile
@@ -21,8 +18,8 @@ INSTALLED = $(VENV)/installed
 .PHONY: library check views seeds clean
 
 library: $(INSTALLED)
-	$(RUTILE) schem $(CELLS) $(DRAWN)
-	$(RUTILE) build --no-decks $(CELLS) $(DRAWN)
+	$(RUTILE) schem $(CELLS)
+	$(RUTILE) build --no-decks $(CELLS)
 	$(RUTILE) char $(CELLS) --corner typ,slow
 	$(RUTILE) verilog
 
@@ -32,10 +29,10 @@ library: $(INSTALLED)
 # Sign-off runs the separation fault's command on a clean copy without its build, so the case is built here.
 check: $(INSTALLED)
 	$(STAGE) pytest -- env RUTILE_CORES=1 $(PYTEST) -n $(CORES) --dist loadgroup -p no:cacheprovider
-	$(STAGE) schem -- $(RUTILE) schem $(CELLS) $(DRAWN)
-	$(STAGE) cells -- $(RUTILE) build --no-decks $(CELLS) $(DRAWN)
-	$(STAGE) stack -- $(RUTILE) stack $(CELLS) $(DRAWN)
-	$(STAGE) access -- $(RUTILE) access $(CELLS) $(DRAWN)
+	$(STAGE) schem -- $(RUTILE) schem $(CELLS)
+	$(STAGE) cells -- $(RUTILE) build --no-decks $(CELLS)
+	$(STAGE) stack -- $(RUTILE) stack $(CELLS)
+	$(STAGE) access -- $(RUTILE) access $(CELLS)
 	$(STAGE) cases -- $(VENV)/bin/python tools/case.py separation build --no-decks rut_sep_test
 	$(STAGE) char -- $(RUTILE) char $(CELLS) --corner typ,slow
 	$(STAGE) verilog -- $(RUTILE) verilog

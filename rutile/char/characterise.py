@@ -12,11 +12,12 @@ from pathlib import Path
 import numpy as np
 
 from rutile.cells import Cell, cell as read_cell, read_cells
-from rutile.char import decks
+from rutile.char import decks, sequential
 from rutile.char.liberty import Groups, group_text, head_text, header_difference, join_library, read_groups
 from rutile.char.logic import sense, sensitising, states, three_state_events
 from rutile.char.measure import (MeasureError, Thresholds, check_levels, edge, input_charge, read_wrdata,
                                  release, slowest)
+from rutile.char.records import Arc, PinCap
 from rutile.char.runs import Progress, Run, RunError, run_all, workers
 from rutile.errors import RutileError
 from rutile.lef import macro_size
@@ -30,8 +31,7 @@ SUPPLIES = ("VDD", "VSS")
 EXTRACT_TIMEOUT_S = 600
 SOURCE = "the netlists of signoff extract"
 
-# the capacitance runs take the second slew and the first load of the index
-CAP_SLEW, CAP_LOAD = 1, 0
+CAP_SLEW, CAP_LOAD = decks.CAP_SLEW, decks.CAP_LOAD
 
 # A disabled output's driver is timed while a source holds the output this
 # share of the supply off the driven rail, so that the driver gives current.
@@ -40,43 +40,6 @@ FORCE_SHARE = 0.1
 
 class CharError(RutileError):
     """Characterisation can't start or a run gave no figure."""
-
-
-@dataclass
-class Arc:
-    pin: str
-    output: str
-    sense: str
-    cell_rise: np.ndarray
-    cell_fall: np.ndarray
-    rise_transition: np.ndarray
-    fall_transition: np.ndarray
-    rise_energy: np.ndarray | None
-    fall_energy: np.ndarray | None
-    kind: str = "combinational"
-
-
-@dataclass
-class PinCap:
-    rises: list
-    falls: list
-
-    @property
-    def rise(self):
-        return float(np.mean(self.rises))
-
-    @property
-    def fall(self):
-        return float(np.mean(self.falls))
-
-    @property
-    def mean(self):
-        return float(np.mean(self.rises + self.falls))
-
-    rise_low = property(lambda self: min(self.rises))
-    rise_high = property(lambda self: max(self.rises))
-    fall_low = property(lambda self: min(self.falls))
-    fall_high = property(lambda self: max(self.falls))
 
 
 @dataclass
@@ -506,39 +469,66 @@ def characterise(names: list[str], corner_words: str, root: Path) -> list[Path]:
     netlists = extract(root, names)
 
     # plan every run of every cell and corner
-    jobs = []
+    jobs, flops = [], []
     for corner in chosen:
         for cell in cells:
             area = lef_area(root / "build" / "lef" / f"{cell.name}.lef", cell.name)
             folder = root / "build" / "char" / "runs" / corner.name / cell.name
-            jobs.append(plan(cell, corner, netlists[cell.name], area, pdk_root, folder))
+            if cell.sequential:
+                flops.append(sequential.prepare(cell, corner, netlists[cell.name], area, pdk_root, folder))
+            else:
+                jobs.append(plan(cell, corner, netlists[cell.name], area, pdk_root, folder))
     runs = [run for job in jobs for run in job.runs]
-    print(f"char: {len(runs)} ngspice runs on {workers()} workers", flush=True)
+    print(f"char: {len(runs)} ngspice runs on {workers()} workers"
+          + (f", then the flip-flop runs of {len(flops)} cell corners" if flops else ""), flush=True)
 
     # simulate
     with Progress(len(runs)) as progress:
         run_all(runs, pdk_root, progress)
+    try:
+        flop_results = sequential.characterise_flops(flops) if flops else []
+    except sequential.SequentialError as error:
+        raise CharError(str(error)) from None
 
     # tables and Liberty
     written = []
     for found in targets:
         results = [collect(job) for job in jobs if job.corner == found.corner]
+        results += [result for result in flop_results if result.corner == found.corner]
         written.append(write_target(found, results, order, root))
 
-    write_report(root / "build" / "char" / "report.md", jobs, time.perf_counter() - started)
+    write_report(root / "build" / "char" / "report.md", jobs, flops, time.perf_counter() - started)
     return written
 
 
-def write_report(path: Path, jobs: list[Job], wall: float):
-    rows = []
-    for job in jobs:
-        rows.append((job.corner.name, job.cell.name, len(job.runs), sum(r.cpu_seconds for r in job.runs)))
+def write_report(path: Path, jobs: list[Job], flops: list, wall: float):
+    rows = [(job.corner.name, job.cell.name, len(job.runs), sum(r.cpu_seconds for r in job.runs)) for job in jobs]
+    rows += [(job.corner.name, job.cell.name, sum(c[0] for c in job.result.cost.values()),
+              sum(c[1] for c in job.result.cost.values())) for job in flops]
     lines = ["# Characterisation report", "",
              "Written by `rutile char`. CPU time is ngspice's own, summed over its runs.", "",
              "| corner | cell | runs | CPU s |", "| --- | --- | --- | --- |"]
     lines += [f"| {corner} | {cell} | {count} | {cpu:.1f} |" for corner, cell, count, cpu in rows]
     lines += [f"| all | | {sum(r[2] for r in rows)} | {sum(r[3] for r in rows):.1f} |", "",
               f"Wall time: {wall:.1f} s on {workers()} workers."]
+
+    # flip-flop runs by part, the constraint tables against their budget
+    if flops:
+        lines += ["", "## Flip-flop runs", "",
+                  f"The constraint tables may take {sequential.SEARCH_RUNS} runs an entry, "
+                  f"{sequential.budget()} a corner. The long-setup references are counted apart.", "",
+                  "| corner | cell | part | runs | CPU s |", "| --- | --- | --- | --- | --- |"]
+        for job in flops:
+            for part, (count, cpu) in job.result.cost.items():
+                lines.append(f"| {job.corner.name} | {job.cell.name} | {part} | {count} | {cpu:.1f} |")
+        lines += ["", "Each entry is the passing end of its last bracket, rounded up to 0.1 ps.", "",
+                  "| corner | cell | entry | runs | bracket, ps |", "| --- | --- | --- | --- | --- |"]
+        for job in flops:
+            for table in job.result.constraints:
+                for (edge_word, row, column), (count, width) in sorted(table.runs.items()):
+                    lines.append(f"| {job.corner.name} | {job.cell.name} | {table.kind} D {edge_word}, data slew "
+                                 f"{table.data_slews[row] * 1e12:.1f} ps, clock slew "
+                                 f"{table.clock_slews[column] * 1e12:.1f} ps | {count} | {width * 1e12:.1f} |")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     print(f"char: {sum(r[2] for r in rows)} runs, {sum(r[3] for r in rows):.1f} s CPU, {wall:.1f} s wall "

@@ -219,12 +219,16 @@ def inner_nodes(names: list, item: Side) -> list:
 
 def sample(names: list, data: np.ndarray, when: float, item: Side, vdd: float, q_level: int) -> list:
     """The side's .ic lines at one time, after checking that Q is at its level and every node is still."""
+    if "time" not in names:
+        raise FlopError("the state run has no time vector")
     time = data[:, names.index("time")]
     if not time[0] <= when <= time[-1]:
         raise FlopError(f"state at {when:.4g} s lies outside the run")
     nodes = inner_nodes(names, item)
-    if not nodes:
+    if not any(names[index].lower().startswith(f"x{item.key}.") for index in nodes):
         raise FlopError(f"no inner node of {item.cell} in the state run")
+    if item.net("Q").lower() not in names:
+        raise FlopError(f"no {item.net('Q')} of {item.cell} in the state run")
     lines = []
     for index in nodes:
         level = float(np.interp(when, time, data[:, index]))

@@ -23,7 +23,7 @@ Before any run the command checks its inputs, and it stops with exit status 2 an
 | input | it stops when |
 | --- | --- |
 | kit | PDK_ROOT does not hold the kit. The message is the one that `rutile build` gives |
-| cell table | cells.toml has no entry for the cell. A drawn cell without one, such as rut_tmrdff_1, is reported as having no characterisation entry yet |
+| cell table | cells.toml has no entry for the cell. A drawn cell without one is reported as having no characterisation entry yet |
 | layout | the cell's template, a template that it nests, or one of their schematics or symbols is newer than build/gds/CELL.gds or build/lef/CELL.lef, or one of these files is missing. The message names the newer file and the older one, and `rutile build CELL` brings the layout up to date |
 | starting Liberty | the file can't be parsed, is not laid out as the command writes it (every cell group on lines of its own, nothing after the cell groups but the library's closing brace), or has another header while it holds cells that are kept. The file is left as it is |
 
@@ -52,6 +52,7 @@ cells.toml holds what the schematic does not say about a cell.
 | `dont_use` | true for a cell that synthesis must neither remove nor insert; Liberty marks it dont_touch and dont_use |
 | `nodes` | a filter's inner nodes for its bench and keeper check: `guard` (the guard gate's output), `feedback` (the keeper's input) and `delayed` (the chain's output) |
 | `[[kit]]` | kit netlists of the same function for the datasheet's area table, narrowest first, each with `netlist` and `cells` |
+| `ff` | a flip-flop's `clocked_on` and `next_state` pins; its output's function is then `IQ` |
 
 The cell's inputs are the extracted subcircuit's ports less VDD, VSS and the outputs. They must be exactly the pins that the functions and three-state conditions read.
 
@@ -111,6 +112,35 @@ Each edge has a window that holds the ramp and then 1.5 ns plus 60 ns per pF of 
 The supply's charge is integrated by the simulator on a capacitor that a current-controlled source feeds with the supply current. A sum over the written current samples does not conserve charge under ngspice's integration rule. In a run of tests/test_char_hand.py that summed the samples, ideal_inv gave 12.4 fJ instead of 14.4 fJ at a 0.3 pF load, and an error of 2 fJ is most of rut_maj3_1's internal rise energy of about 3 fJ.
 
 The time step is at most 3% of the ramp plus the load's time constant through 5 kohm, and lies between 1 ps and 50 ps, with `reltol=1e-4`. In a run of `rutile char rut_maj3_1 --corner typ` with `reltol=1e-3`, transitions moved by up to 9% from the run with `1e-4`. At the largest slew, the 50 ps cap puts rut_gg_1's enable entry 1.0 ps under the bench of the check below, which caps the step at 1 ps.
+
+## Flip-flops
+
+A cell with an `ff` entry gets an `ff (IQ, IQN)` group and the sequential tables below instead of the combinational runs. Its decks differ from the combinational ones in three ways, so that a triple-redundant flop stays within the budget:
+
+- Every deck starts from a stored state. Two state runs write Q = 0 and Q = 1, then flip D while CLK is low, and keep the voltage of every net of the flop as `.ic` lines, as the timing benches do (see doc/timing.md). No deck spends time writing the flop.
+- The step is capped at 5 ps.
+- Constraint and pulse-width decks stop 1.3 ns after their last clock edge and never run past 3 ns.
+
+| figure | how it is taken |
+| --- | --- |
+| clock-to-Q | CLK rising, from 50% to 50%, over the kit's 7 slews by 7 loads, one run a slew and Q edge. Each point runs until Q is within 2% of its rail, which takes 0.8 ns plus 18 ns per pF of load after the ramp, so these decks run past 3 ns at the largest slews and loads |
+| Q internal energy | from the same runs: the supply energy of the clock edge that moves Q, less the static draw and, on a rising Q, the load's C V dV |
+| setup and hold | four data slews (18.6, 174, 640.8 and 1263 ps) by two clock slews (18.6 and 1263 ps), D rising and falling, at the second load (23.4 fF). An entry is the setup or hold at which clock-to-Q has grown by 10% over its value with D long settled |
+| pulse width | the narrowest CLK high pulse, and the narrowest low pulse, through which the flop still takes a new D, at the first slew (18.6 ps). Each is the larger of Q rising and Q falling |
+| CLK internal energy | CLK rising and falling with D held at Q, at each of the 7 slews, one table for Q = 0 and one for Q = 1 |
+| D internal energy | D rising and falling with CLK held low, and with CLK held high, at each of the 7 slews, the mean over Q = 0 and Q = 1 |
+| capacitance | charge over swing of CLK (pulsed with D at Q) and of D (pulsed while CLK is low), at 96.6 ps, in both stored values of Q |
+| leakage | an operating point in each of the 8 states of CLK, D and Q. `.nodeset` holds the flop near the state that a transient wrote, and a run whose Q lands elsewhere fails |
+
+The data and clock slews of the constraint tables stop at 1263 ps, because a 2507 ps ramp alone lasts 4.2 ns, more than a constraint deck may run. CLK and D therefore take 1263 ps as their max_transition, so that a flow keeps their slews inside the tables.
+
+### Constraint search
+
+Push-out can be measured only in a window of about 40 ps before the capture fails, and that window moves by about 0.3 ps for each ps of data slew. Each column of a table (one clock slew, one D edge) is searched from the fastest data slew up. The first entry starts from the time the stored-state run took to settle after D moved (setup) or from 0 ps (hold). Every later entry starts from its neighbour's value plus 0.3 ps per ps of added data slew for setup, and minus that for hold. The search steps out by 20 ps (10 ps from a neighbour), doubling each time, until it has one run that captures within the 10% limit and one that does not. It then closes on the limit by secant on the logarithm of the push-out, leaning to the passing side, until the bracket is 1 ps wide or it has used eight runs. The entry is the passing end of the bracket, rounded up to the next 0.1 ps. A search that has no bracket after eight runs stops `rutile char` with the entry named (kind, D edge, data and clock slew).
+
+Hold is written as found, negative where D may leave its level before the clock edge.
+
+The 32 entries of a corner may take 256 runs. build/char/report.md gives the runs and CPU time of each part of the flop's characterisation, and the runs and final bracket of every constraint entry.
 
 ## Checks of the measurements
 
