@@ -9,7 +9,8 @@ from pathlib import Path
 from rutile.char.logic import Function, LogicError
 from rutile.errors import RutileError
 
-KEYS = {"description", "drive", "function", "three_state", "dont_use", "nodes", "kit"}
+KEYS = {"description", "drive", "function", "three_state", "dont_use", "nodes", "kit", "ff"}
+FF_KEYS = {"clocked_on", "next_state"}
 NODES = {"guard", "feedback", "delayed"}
 
 
@@ -34,6 +35,11 @@ class Cell:
     three_state: dict = field(default_factory=dict)   # output -> Function, true while it floats
     dont_use: bool = False
     nodes: dict = field(default_factory=dict)         # a filter's inner nodes by role
+    ff: dict = field(default_factory=dict)            # a flip-flop's clocked_on and next_state pins
+
+    @property
+    def sequential(self) -> bool:
+        return bool(self.ff)
 
     @property
     def outputs(self) -> list:
@@ -82,6 +88,13 @@ def read_cells(path: Path) -> dict:
         nodes = entry.get("nodes", {})
         if nodes and set(nodes) != NODES:
             raise CellError(f"{path}: {name}: nodes must name {', '.join(sorted(NODES))}")
+        ff = entry.get("ff", {})
+        if ff:
+            if not isinstance(ff, dict) or set(ff) != FF_KEYS or not all(isinstance(v, str) for v in ff.values()):
+                raise CellError(f"{path}: {name}: ff must give clocked_on and next_state as pin names")
+            stored = [output for output, function in parsed.items() if function.pins != ["IQ"]]
+            if stored:
+                raise CellError(f"{path}: {name}: a flip-flop's outputs must read IQ, not {', '.join(stored)}")
         kit = []
         for item in entry.get("kit", []):
             if not {"netlist", "cells"} <= set(item) <= {"netlist", "cells", "instances"} or not item["cells"]:
@@ -90,7 +103,8 @@ def read_cells(path: Path) -> dict:
             if instances and sorted(i.get("cell", "") for i in instances) != sorted(item["cells"]):
                 raise CellError(f"{path}: {name}: the instances of {item['netlist']} are not its cells")
             kit.append(KitNetlist(item["netlist"], list(item["cells"]), list(instances)))
-        cells[name] = Cell(name, entry.get("description", ""), drive, parsed, kit, three_state, dont_use, dict(nodes))
+        cells[name] = Cell(name, entry.get("description", ""), drive, parsed, kit, three_state, dont_use, dict(nodes),
+                           dict(ff))
     return cells
 
 

@@ -17,6 +17,7 @@ from rutile.char.liberty import Groups, group_text, head_text, header_difference
 from rutile.char.logic import sense, sensitising, states, three_state_events
 from rutile.char.measure import (MeasureError, Thresholds, check_levels, edge, input_charge, read_wrdata,
                                  release, slowest)
+from rutile.char.records import Arc, PinCap
 from rutile.char.runs import Progress, Run, RunError, run_all, workers
 from rutile.errors import RutileError
 from rutile.lef import macro_size
@@ -30,8 +31,7 @@ SUPPLIES = ("VDD", "VSS")
 EXTRACT_TIMEOUT_S = 600
 SOURCE = "the netlists of signoff extract"
 
-# the capacitance runs take the second slew and the first load of the index
-CAP_SLEW, CAP_LOAD = 1, 0
+CAP_SLEW, CAP_LOAD = decks.CAP_SLEW, decks.CAP_LOAD
 
 # A disabled output's driver is timed while a source holds the output this
 # share of the supply off the driven rail, so that the driver gives current.
@@ -40,43 +40,6 @@ FORCE_SHARE = 0.1
 
 class CharError(RutileError):
     """Characterisation can't start or a run gave no figure."""
-
-
-@dataclass
-class Arc:
-    pin: str
-    output: str
-    sense: str
-    cell_rise: np.ndarray
-    cell_fall: np.ndarray
-    rise_transition: np.ndarray
-    fall_transition: np.ndarray
-    rise_energy: np.ndarray | None
-    fall_energy: np.ndarray | None
-    kind: str = "combinational"
-
-
-@dataclass
-class PinCap:
-    rises: list
-    falls: list
-
-    @property
-    def rise(self):
-        return float(np.mean(self.rises))
-
-    @property
-    def fall(self):
-        return float(np.mean(self.falls))
-
-    @property
-    def mean(self):
-        return float(np.mean(self.rises + self.falls))
-
-    rise_low = property(lambda self: min(self.rises))
-    rise_high = property(lambda self: max(self.rises))
-    fall_low = property(lambda self: min(self.falls))
-    fall_high = property(lambda self: max(self.falls))
 
 
 @dataclass

@@ -31,6 +31,15 @@ STEP_OHMS = 5e3
 # the charge integrator's capacitance: 100 fC of supply charge reads as 1 V
 CHARGE_FARAD = 100e-15
 
+# the capacitance runs take the second slew and the first load of the index
+CAP_SLEW, CAP_LOAD = 1, 0
+
+# Flip-flop constraint tables: four data slews by two clock slews, from the delay index.
+# They stop at 1.263 ns, because a 2.5 ns ramp alone would fill a 3 ns deck, and
+# the flip-flop's inputs take that as their max_transition.
+CONSTRAINT_DATA = (0, 2, 4, 5)
+CONSTRAINT_CLOCK = (0, 5)
+
 OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17"
 
 

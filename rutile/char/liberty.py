@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from rutile.char.decks import CONSTRAINT_CLOCK, CONSTRAINT_DATA
 from rutile.char.logic import condition
 from rutile.libread import LibertyError, read_library
 
@@ -16,6 +17,8 @@ NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
 
 DELAY_TEMPLATE = "delay_7x7"
 POWER_TEMPLATE = "energy_7x7"
+CONSTRAINT_TEMPLATE = "constraint_4x2"
+PASSIVE_TEMPLATE = "passive_energy_7"
 
 
 def number(value: float) -> str:
@@ -86,6 +89,16 @@ def header(name: str, corner, thresholds, slews_ns, loads_pf, source: str) -> li
         f"    index_1 ({_index(slews_ns)});",
         f"    index_2 ({_index(loads_pf)});",
         "  }",
+        f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f"    index_1 ({_index([slews_ns[i] for i in CONSTRAINT_DATA])});",
+        f"    index_2 ({_index([slews_ns[i] for i in CONSTRAINT_CLOCK])});",
+        "  }",
+        f"  power_lut_template ({PASSIVE_TEMPLATE}) {{",
+        "    variable_1 : input_transition_time;",
+        f"    index_1 ({_index(slews_ns)});",
+        "  }",
     ]
 
 
@@ -97,19 +110,111 @@ def _capacitance(cap) -> list[str]:
             f"      fall_capacitance_range ({number(cap.fall_low / PF)}, {number(cap.fall_high / PF)});"]
 
 
+def _leakage(result) -> list[str]:
+    lines = [f"    cell_leakage_power : {number(np.mean([power for _, power in result.leakage]) / PW)};"]
+    for state, power in result.leakage:
+        lines += ["    leakage_power () {", f"      value : {number(power / PW)};",
+                  f'      when : "{condition(state)}";', "    }"]
+    return lines
+
+
+def _arc(arc, slews_ns, loads_pf) -> list[str]:
+    lines = ["      timing () {",
+             f'        related_pin : "{arc.pin}";',
+             f"        timing_sense : {arc.sense};",
+             f"        timing_type : {arc.kind};"]
+    for kind, values in (("cell_rise", arc.cell_rise), ("rise_transition", arc.rise_transition),
+                         ("cell_fall", arc.cell_fall), ("fall_transition", arc.fall_transition)):
+        lines += _table(kind, DELAY_TEMPLATE, slews_ns, loads_pf, values, NS, "        ")
+    return lines + ["      }"]
+
+
+def _row(values, scale: float) -> str:
+    return '"' + ", ".join(number(v / scale) for v in values) + '"'
+
+
+def _constraint(table, kind: str, values) -> list[str]:
+    rows = [f"            {_row(row, NS)}" for row in values]
+    return [f"        {kind} ({CONSTRAINT_TEMPLATE}) {{",
+            f"          index_1 ({_index([s / NS for s in table.data_slews])});",
+            f"          index_2 ({_index([s / NS for s in table.clock_slews])});",
+            "          values ( \\",
+            *[row + (", \\" if n < len(rows) - 1 else " \\") for n, row in enumerate(rows)],
+            "          );",
+            "        }"]
+
+
+def _passive(powers, slews_ns) -> list[str]:
+    lines = []
+    for power in powers:
+        lines += ["      internal_power () {", f'        when : "{condition(power.when)}";']
+        for kind, values in (("rise_power", power.rise), ("fall_power", power.fall)):
+            lines += [f"        {kind} ({PASSIVE_TEMPLATE}) {{",
+                      f"          index_1 ({_index(slews_ns)});",
+                      f"          values ({_row(values, PJ)});",
+                      "        }"]
+        lines.append("      }")
+    return lines
+
+
+def flop_group(result, slews_ns) -> list[str]:
+    """A flip-flop: its ff group, CLK with its pulse widths, D with its constraints, Q with its arc."""
+    cell = result.cell
+    loads_pf = [load / PF for load in result.loads]
+    widest = max(max(table.data_slews + table.clock_slews) for table in result.constraints) / NS
+    lines = [f"  cell ({cell.name}) {{", f"    area : {number(result.area_um2)};", *_leakage(result),
+             "    ff (IQ, IQN) {",
+             f'      clocked_on : "{cell.ff["clocked_on"]}";',
+             f'      next_state : "{cell.ff["next_state"]}";',
+             "    }"]
+
+    # clock: pulse widths and energy with Q held
+    clock = cell.ff["clocked_on"]
+    lines += [f"    pin ({clock}) {{", "      direction : input;", "      clock : true;",
+              f"      max_transition : {number(widest)};", *_capacitance(result.capacitance[clock]),
+              "      timing () {", f'        related_pin : "{clock}";', "        timing_type : min_pulse_width;",
+              "        rise_constraint (scalar) {", f'          values ("{number(result.pulse["high"] / NS)}");',
+              "        }",
+              "        fall_constraint (scalar) {", f'          values ("{number(result.pulse["low"] / NS)}");',
+              "        }",
+              "      }", *_passive(result.power[clock], slews_ns), "    }"]
+
+    # data: setup and hold, signed, and energy with the clock held
+    data = cell.ff["next_state"]
+    lines += [f"    pin ({data}) {{", "      direction : input;", "      nextstate_type : data;",
+              f"      max_transition : {number(widest)};", *_capacitance(result.capacitance[data])]
+    for table in result.constraints:
+        lines += ["      timing () {", f'        related_pin : "{clock}";', f"        timing_type : {table.kind};",
+                  *_constraint(table, "rise_constraint", table.rise), *_constraint(table, "fall_constraint", table.fall),
+                  "      }"]
+    lines += [*_passive(result.power[data], slews_ns), "    }"]
+
+    # output: the clock arc and its energy
+    for output, function in cell.functions.items():
+        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function.text}";',
+                  f"      min_capacitance : {number(min(loads_pf))};",
+                  f"      max_capacitance : {number(max(loads_pf))};"]
+        for arc in [a for a in result.arcs if a.output == output]:
+            lines += _arc(arc, slews_ns, loads_pf)
+            lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
+            for kind, values in (("rise_power", arc.rise_energy), ("fall_power", arc.fall_energy)):
+                lines += _table(kind, POWER_TEMPLATE, slews_ns, loads_pf, values, PJ, "        ")
+            lines.append("      }")
+        lines.append("    }")
+    return lines + ["  }"]
+
+
 def cell_group(result, slews_ns) -> list[str]:
     """One cell: area, leakage by state, input pins and output pins with their arcs."""
     cell = result.cell
+    if cell.sequential:
+        return flop_group(result, slews_ns)
     loads_pf = [load / PF for load in result.loads]
     lines = [f"  cell ({cell.name}) {{",
              f"    area : {number(result.area_um2)};"]
     if cell.dont_use:
         lines += ["    dont_touch : true;", "    dont_use : true;"]
-    lines += [
-             f"    cell_leakage_power : {number(np.mean([power for _, power in result.leakage]) / PW)};"]
-    for state, power in result.leakage:
-        lines += ["    leakage_power () {", f"      value : {number(power / PW)};",
-                  f'      when : "{condition(state)}";', "    }"]
+    lines += _leakage(result)
 
     for pin in result.inputs:
         lines += [f"    pin ({pin}) {{",
@@ -128,14 +233,7 @@ def cell_group(result, slews_ns) -> list[str]:
             lines += [f'      three_state : "{cell.three_state[output].text}";',
                       *_capacitance(result.output_capacitance[output])]
         for arc in [a for a in result.arcs if a.output == output]:
-            lines += ["      timing () {",
-                      f'        related_pin : "{arc.pin}";',
-                      f"        timing_sense : {arc.sense};",
-                      f"        timing_type : {arc.kind};"]
-            for kind, values in (("cell_rise", arc.cell_rise), ("rise_transition", arc.rise_transition),
-                                 ("cell_fall", arc.cell_fall), ("fall_transition", arc.fall_transition)):
-                lines += _table(kind, DELAY_TEMPLATE, slews_ns, loads_pf, values, NS, "        ")
-            lines.append("      }")
+            lines += _arc(arc, slews_ns, loads_pf)
         for arc in [a for a in result.arcs if a.output == output and a.rise_energy is not None]:
             lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
             for kind, values in (("rise_power", arc.rise_energy), ("fall_power", arc.fall_energy)):

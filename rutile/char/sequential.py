@@ -1,0 +1,708 @@
+"""Flip-flop characterisation"""
+
+from __future__ import annotations
+
+import math
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from rutile.char import decks
+from rutile.char.measure import MeasureError, Thresholds, crossing, edge, integral, read_wrdata, value_at
+from rutile.char.records import Arc, PinCap
+from rutile.char.runs import workers
+from rutile.errors import RutileError
+from rutile.studies import flop
+
+THRESHOLDS = Thresholds()
+
+# Every deck caps its step at 5 ps; constraint and pulse decks stop within 3 ns.
+STEP_MAX = 5e-12
+DECK_MAX = 3e-9
+
+# The first ramp of a deck starts here, after the stored state's operating point.
+LEAD = 20e-12
+
+# A constraint or pulse deck ends this long after its last clock edge.
+EDGE_WINDOW = 1.3e-9
+
+# A clock-to-Q point runs until Q has settled within 2% of its rail, which
+# takes about 18 ns/pF of load at the slow corner.
+SETTLE_BASE = 0.8e-9
+SETTLE_PER_FARAD = 1.8e4
+
+# Constraint entries: the point where clock-to-Q has grown by 10%, found in
+# at most eight runs, each entry started from its neighbour in data slew.
+SEARCH_RUNS = 8
+SLEW_SLOPE = 0.3
+FIRST_STEP = 20e-12
+NEXT_STEP = 10e-12
+ROUNDING = 0.1e-12
+
+# Constraint tables take the second load; pulse widths the first slew.
+CONSTRAINT_LOAD = 1
+PULSE_SLEW = 0
+PULSE_GUESS = 120e-12
+PULSE_STEP = 40e-12
+
+# The D-toggling and clock energy decks hold each level this long past the ramp.
+ENERGY_HOLD = 0.6e-9
+
+# The clock of a D-toggling deck with CLK high rises at this slew index first.
+ENERGY_CLOCK_SLEW = 1
+ENERGY_CLOCK_SETTLE = 0.6e-9
+
+# State runs for leakage: CLK rises, D flips, CLK falls, D flips back.
+LEAK_EDGES = (50e-12, 0.7e-9, 1.4e-9, 2.1e-9)
+LEAK_SAMPLE = 0.55e-9
+
+
+class SequentialError(RutileError):
+    """A flip-flop run can't be set up or gave no figure."""
+
+
+@dataclass
+class Constraint:
+    kind: str                       # setup_rising or hold_rising
+    data_slews: list                # s
+    clock_slews: list               # s
+    rise: np.ndarray                # s, D rising, data slew by clock slew
+    fall: np.ndarray
+    runs: dict = field(default_factory=dict)    # (edge, i, j) -> runs
+
+
+@dataclass
+class Power:
+    when: dict                      # pin -> level
+    rise: np.ndarray                # J, one entry a slew
+    fall: np.ndarray
+
+
+@dataclass
+class FlopResult:
+    cell: object
+    corner: decks.Corner
+    area_um2: float
+    inputs: list
+    loads: list                     # F
+    slews: list                     # s
+    arcs: list = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)
+    leakage: list = field(default_factory=list)         # ({CLK, D, Q}, W)
+    constraints: list = field(default_factory=list)
+    pulse: dict = field(default_factory=dict)           # high, low -> s
+    power: dict = field(default_factory=dict)           # pin -> [Power]
+    cost: dict = field(default_factory=dict)            # part -> [runs, CPU s]
+
+
+@dataclass
+class FlopJob:
+    cell: object
+    corner: decks.Corner
+    netlist: Path
+    area_um2: float
+    slews: list                     # s, 20% to 80%
+    loads: list                     # F
+    bench: flop.Bench
+    side: flop.Side
+    result: FlopResult = None
+    references: dict = field(default_factory=dict)
+    lock: threading.Lock = field(default_factory=threading.Lock)
+    key_locks: dict = field(default_factory=dict)
+
+    @property
+    def vdd(self) -> float:
+        return self.corner.vdd
+
+    def ramp(self, slew: float) -> float:
+        return decks.ramp(slew, THRESHOLDS)
+
+    def net(self, name: str) -> str:
+        return self.side.net(name)
+
+
+def constraint_slews(slews: list) -> tuple[list, list]:
+    """The data and clock slews of the constraint tables, taken from the delay index."""
+    return [slews[i] for i in decks.CONSTRAINT_DATA], [slews[i] for i in decks.CONSTRAINT_CLOCK]
+
+
+def prepare(cell, corner: decks.Corner, netlist: Path, area: float, pdk_root: Path, folder: Path) -> FlopJob:
+    """A job with its stored states written; a cell without CLK, D and Q stops here."""
+    if cell.ff != {"clocked_on": "CLK", "next_state": "D"} or list(cell.functions) != ["Q"]:
+        raise SequentialError(f"{cell.name}: the flip-flop benches drive CLK and D and read Q, and this cell "
+                              f"has clocked_on {cell.ff.get('clocked_on')}, next_state {cell.ff.get('next_state')} "
+                              f"and outputs {', '.join(cell.functions)}")
+    try:
+        side = flop.side(netlist, cell.name, "r")
+    except flop.FlopError as error:
+        raise SequentialError(str(error)) from None
+    extra = [port for port in side.ports if port not in ("CLK", "D", "Q", "VDD", "VSS")]
+    if extra:
+        raise SequentialError(f"{cell.name}: no rule for port {', '.join(extra)}")
+    slews_ns, loads_pf = decks.kit_indices(pdk_root, corner)
+    bench = flop.Bench([side], [netlist], flop.header(corner, pdk_root), corner.vdd, folder, pdk_root)
+    job = FlopJob(cell, corner, netlist, area, [s * 1e-9 for s in slews_ns],
+                  [c * 1e-12 * cell.drive for c in loads_pf], bench, side)
+    job.result = FlopResult(cell, corner, area, ["CLK", "D"], job.loads, job.slews)
+    return job
+
+
+def count(job: FlopJob, part: str, runs: int, cpu: float):
+    with job.lock:
+        entry = job.result.cost.setdefault(part, [0, 0.0])
+        entry[0] += runs
+        entry[1] += cpu
+
+
+def run(job: FlopJob, part: str, name: str, text: str, stop: float):
+    try:
+        found = job.bench.run(f"{job.corner.short} {name}", text, stop)
+    except flop.FlopError as error:
+        raise SequentialError(f"{job.cell.name} at {job.corner.name}: {error}") from None
+    count(job, part, 1, found.cpu_seconds)
+    return found
+
+
+# decks
+
+def deck(job: FlopJob, title: str, body: list, control: list, load: float = 0.0) -> str:
+    """The flop with its supply, a load on Q and the supply charge integrator, then the control lines."""
+    lines = [f"* {job.cell.name} at {job.corner.name}: {title}", job.bench.header.strip(),
+             f".include {job.netlist}", decks.OPTIONS,
+             f".param cload={load:.6g}",
+             f"vvdd {job.net('VDD')} 0 {job.vdd:g}",
+             f"cq {job.net('Q')} 0 {{cload}}",
+             job.side.instance(),
+             "fcharge charge 0 vvdd 1", f"ccharge charge 0 {decks.CHARGE_FARAD:g}", ".ic v(charge)=0",
+             *body,
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *control,
+             "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transient(stop: float, file: str, columns: list, load: float | None = None) -> list:
+    lines = [f"alterparam cload = {load:.6g}"] if load is not None else []
+    return lines + ["reset", f"tran 1p {stop:.6g} 0 {STEP_MAX:g}", f"wrdata {file} {' '.join(columns)}",
+                    "destroy all"]
+
+
+def pwl(name: str, node: str, points: list) -> str:
+    return f"v{name} {node} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def ramp_points(start: float, end: float, middle: float, ramp_s: float) -> list:
+    return [(middle - ramp_s / 2, start), (middle + ramp_s / 2, end)]
+
+
+def wave(found, file: str, columns: list, stop: float) -> dict:
+    try:
+        return read_wrdata(found.folder / file, columns, stop)
+    except MeasureError as error:
+        raise SequentialError(f"{found.name}: {error} (see {found.folder})") from None
+
+
+# clock-to-Q tables
+
+def settle_stop(job: FlopJob, ramp_s: float, load: float) -> float:
+    return flop.whole_ps(LEAD + ramp_s + SETTLE_BASE + load * SETTLE_PER_FARAD)
+
+
+def clock_row(job: FlopJob, q_rises: bool, row: int) -> list:
+    """One slew row of the clock-to-Q tables for one Q edge: an edge a load, from the stored state."""
+    vdd, ramp_s = job.vdd, job.ramp(job.slews[row])
+    state = (0, 1) if q_rises else (1, 0)
+    body = [*job.bench.states[state]["r"],
+            pwl("clk_r", job.net("CLK"), [(0, 0), (LEAD, 0), (LEAD + ramp_s, vdd)]),
+            f"vd_r {job.net('D')} 0 {state[1] * vdd:g}"]
+    columns = [f"v({job.net('CLK')})", f"v({job.net('Q')})", "i(vvdd)", "v(charge)", f"i(vclk_r)"]
+    control = []
+    for column, load in enumerate(job.loads):
+        control += transient(settle_stop(job, ramp_s, load), f"point{column}.txt", columns, load)
+    edge_word = "rise" if q_rises else "fall"
+    found = run(job, "clock-to-Q tables", f"clock to Q {edge_word} row {row}",
+                deck(job, f"CLK to Q {edge_word} at slew {job.slews[row] * 1e12:.1f} ps", body, control), 0.0)
+
+    points = []
+    for column, load in enumerate(job.loads):
+        stop = settle_stop(job, ramp_s, load)
+        data = wave(found, f"point{column}.txt", columns, stop)
+        try:
+            points.append(edge(data, job.net("CLK"), job.net("Q"), "vvdd", vdd, (LEAD, float(data["time"][-1])),
+                               True, q_rises, load, THRESHOLDS, decks.CHARGE_FARAD))
+        except MeasureError as error:
+            raise SequentialError(f"{found.name}, load {load * 1e15:.1f} fF: {error} (see {found.folder})") from None
+    return points
+
+
+def clock_tables(job: FlopJob, pool: ThreadPoolExecutor) -> list:
+    """Futures of every row; clock_arc turns their points into the arc."""
+    return [(q_rises, row, pool.submit(clock_row, job, q_rises, row))
+            for q_rises in (True, False) for row in range(len(job.slews))]
+
+
+def clock_arc(job: FlopJob, rows: list):
+    shape = (len(job.slews), len(job.loads))
+    tables = {key: np.zeros(shape) for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                                 "rise_energy", "fall_energy")}
+    for q_rises, row, future in rows:
+        edge_word = "rise" if q_rises else "fall"
+        for column, point in enumerate(future.result()):
+            tables[f"cell_{edge_word}"][row, column] = point.delay
+            tables[f"{edge_word}_transition"][row, column] = point.slew
+            tables[f"{edge_word}_energy"][row, column] = point.energy
+    return Arc("CLK", "Q", "non_unate", tables["cell_rise"], tables["cell_fall"], tables["rise_transition"],
+               tables["fall_transition"], tables["rise_energy"], tables["fall_energy"], "rising_edge")
+
+
+# one clock edge with D moving near it
+
+@dataclass
+class Trial:
+    state: tuple                    # (q, d) stored
+    q_end: int
+    clock_ramp: float
+    clock_mid: float
+    data_ramp: float | None = None
+    data_mid: float | None = None
+
+
+def trial(job: FlopJob, part: str, name: str, item: Trial) -> flop.Edge:
+    """Clock-to-Q of one edge, or None in the delay where Q did not reach its level."""
+    vdd = job.vdd
+    stop = flop.whole_ps(item.clock_mid + EDGE_WINDOW)
+    if stop > DECK_MAX:
+        raise SequentialError(f"{name}: the deck would run {stop * 1e9:.2f} ns, past {DECK_MAX * 1e9:g} ns")
+    body = [*job.bench.states[item.state]["r"],
+            pwl("clk_r", job.net("CLK"), [(0, 0), *ramp_points(0, vdd, item.clock_mid, item.clock_ramp)])]
+    d_start = item.state[1] * vdd
+    if item.data_mid is None:
+        body.append(f"vd_r {job.net('D')} 0 {d_start:g}")
+    else:
+        if item.data_mid - item.data_ramp / 2 < LEAD / 2:
+            raise SequentialError(f"{name}: D would move before the run starts")
+        body.append(pwl("d_r", job.net("D"), [(0, d_start), *ramp_points(d_start, vdd - d_start, item.data_mid,
+                                                                          item.data_ramp)]))
+    columns = [f"v({job.net('CLK')})", f"v({job.net('Q')})"]
+    load = job.loads[CONSTRAINT_LOAD]
+    found = run(job, part, name, deck(job, name, body, transient(stop, "edge.txt", columns), load), stop)
+    data = wave(found, "edge.txt", columns, stop)
+    time, q = data["time"], data[f"v({job.net('Q')})".lower()]
+    final = value_at(time, q, stop)
+    if abs(final - item.q_end * vdd) > flop.RAIL_SHARE * vdd:
+        return flop.Edge(None, final)
+    clock = crossing(time, data[f"v({job.net('CLK')})".lower()], vdd / 2, True, 0.0)
+    try:
+        output = crossing(time, q, vdd / 2, item.q_end == 1, clock - item.clock_ramp / 2)
+    except MeasureError:
+        raise SequentialError(f"{name}: Q ends at {final:.3g} V but never crosses VDD/2 (see {found.folder})") from None
+    return flop.Edge(output - clock, final)
+
+
+def reference(job: FlopJob, clock_slew: float, q_rises: bool) -> float:
+    """Clock-to-Q with D long settled, once for each clock slew and Q edge."""
+    key = (clock_slew, q_rises)
+    with job.lock:
+        lock = job.key_locks.setdefault(key, threading.Lock())
+    with lock:
+        if key not in job.references:
+            clock_ramp = job.ramp(clock_slew)
+            item = Trial((0, 1) if q_rises else (1, 0), 1 if q_rises else 0, clock_ramp, LEAD + clock_ramp / 2 + LEAD)
+            name = f"reference Q {'rise' if q_rises else 'fall'} at clock slew {clock_slew * 1e12:.1f} ps"
+            found = trial(job, "constraint tables", name, item)
+            if found.delay is None:
+                raise SequentialError(f"{job.cell.name} at {job.corner.name}: {name}: Q ends at "
+                                      f"{found.q_final:.3g} V")
+            job.references[key] = found.delay
+    return job.references[key]
+
+
+def constraint_trial(kind: str, d_rises: bool, margin: float, clock_ramp: float, data_ramp: float) -> Trial:
+    """Setup: D takes its new level margin before CLK. Hold: D leaves its level margin after CLK."""
+    new = 1 if d_rises else 0
+    if kind == "setup_rising":
+        clock_mid = max(LEAD + clock_ramp / 2, LEAD + data_ramp / 2 + margin) + LEAD
+        return Trial((1 - new, 1 - new), new, clock_ramp, clock_mid, data_ramp, clock_mid - margin)
+    if kind == "hold_rising":
+        clock_mid = max(LEAD + clock_ramp / 2, LEAD + data_ramp / 2 - margin) + LEAD
+        return Trial((new, 1 - new), 1 - new, clock_ramp, clock_mid, data_ramp, clock_mid + margin)
+    raise SequentialError(f"no constraint of kind {kind}")
+
+
+def reference_edge(kind: str, d_rises: bool) -> bool:
+    """Whether the clock-to-Q that an entry pushes out is Q rising."""
+    return d_rises if kind == "setup_rising" else not d_rises
+
+
+def pessimistic(value: float) -> float:
+    """Round a constraint up to the next 0.1 ps."""
+    return math.ceil(round(value / ROUNDING, 6)) * ROUNDING
+
+
+def entry(job: FlopJob, kind: str, d_rises: bool, data_slew: float, clock_slew: float, guess: float,
+          step: float, runs: int = SEARCH_RUNS) -> flop.Search:
+    """One table entry: bracket by capture pass and fail, then close on the 10% point by secant."""
+    limit_reference = reference(job, clock_slew, reference_edge(kind, d_rises))
+    search = flop.Search(limit_reference, guess, step, runs=runs)
+    clock_ramp, data_ramp = job.ramp(clock_slew), job.ramp(data_slew)
+    edge_word = "rise" if d_rises else "fall"
+    label = f"{kind} D {edge_word} at data slew {data_slew * 1e12:.1f} ps, clock slew {clock_slew * 1e12:.1f} ps"
+    while not search.done():
+        margin = search.next()
+        item = constraint_trial(kind, d_rises, margin, clock_ramp, data_ramp)
+        found = trial(job, "constraint tables", f"{label}, {margin * 1e12:.1f} ps", item)
+        search.points.append(flop.Point(margin, found.delay))
+    try:
+        search.result()
+    except flop.FlopError as error:
+        raise SequentialError(f"{job.cell.name} at {job.corner.name}: {label}: {error}") from None
+    return search
+
+
+def chain(job: FlopJob, kind: str, d_rises: bool, column: int) -> list:
+    """One clock slew's column of a table, each entry started from its neighbour plus the slew slope."""
+    data_slews, clock_slews = constraint_slews(job.slews)
+    clock_slew = clock_slews[column]
+    found, previous = [], None
+    for data_slew in data_slews:
+        if previous is None:
+            guess, step = first_guess(job, kind, d_rises), FIRST_STEP
+        else:
+            value, slew = previous
+            sign = 1 if kind == "setup_rising" else -1
+            guess, step = value + sign * SLEW_SLOPE * (data_slew - slew), NEXT_STEP
+        search = entry(job, kind, d_rises, data_slew, clock_slew, guess, step)
+        value = search.result()[0]
+        found.append((pessimistic(value), len(search.points)))
+        previous = (value, data_slew)
+    return found
+
+
+def first_guess(job: FlopJob, kind: str, d_rises: bool) -> float:
+    """Setup starts from the time the stored-state run took to settle after D moved; hold from zero."""
+    return job.bench.settle[("r", d_rises)] if kind == "setup_rising" else 0.0
+
+
+def constraint_chains(job: FlopJob, pool: ThreadPoolExecutor) -> list:
+    _, clock_slews = constraint_slews(job.slews)
+    return [(kind, d_rises, column, pool.submit(chain, job, kind, d_rises, column))
+            for kind in ("setup_rising", "hold_rising") for d_rises in (True, False)
+            for column in range(len(clock_slews))]
+
+
+def constraint_tables(job: FlopJob, chains: list) -> list:
+    data_slews, clock_slews = constraint_slews(job.slews)
+    tables = {}
+    for kind, d_rises, column, future in chains:
+        table = tables.setdefault(kind, Constraint(kind, data_slews, clock_slews,
+                                                   np.zeros((len(data_slews), len(clock_slews))),
+                                                   np.zeros((len(data_slews), len(clock_slews)))))
+        values = table.rise if d_rises else table.fall
+        for row, (value, runs) in enumerate(future.result()):
+            values[row, column] = value
+            table.runs[("rise" if d_rises else "fall", row, column)] = runs
+    return [tables["setup_rising"], tables["hold_rising"]]
+
+
+# minimum pulse width
+
+def pulse_trial(job: FlopJob, high: bool, q_rises: bool, width: float) -> Trial | tuple:
+    """The deck of one clock pulse; the flop must take the new D through it."""
+    vdd, ramp_s = job.vdd, job.ramp(job.slews[PULSE_SLEW])
+    if width < ramp_s:
+        raise SequentialError(f"a {width * 1e12:.1f} ps pulse is shorter than its {ramp_s * 1e12:.1f} ps ramps")
+    q = 0 if q_rises else 1
+    first = LEAD + ramp_s / 2 + LEAD
+    if high:
+        state, clock = (q, 1 - q), [(0, 0), *ramp_points(0, vdd, first, ramp_s),
+                                    *ramp_points(vdd, 0, first + width, ramp_s)]
+        data, last = [f"vd_r {job.net('D')} 0 {(1 - q) * vdd:g}"], first + width
+    else:
+        # CLK rises with D equal to Q, D flips while CLK is high, then the low pulse
+        fall = first + 0.5e-9
+        state = (q, q)
+        clock = [(0, 0), *ramp_points(0, vdd, first, ramp_s), *ramp_points(vdd, 0, fall, ramp_s),
+                 *ramp_points(0, vdd, fall + width, ramp_s)]
+        data = [pwl("d_r", job.net("D"), [(0, q * vdd), *ramp_points(q * vdd, (1 - q) * vdd, first + 0.2e-9,
+                                                                       ramp_s)])]
+        last = fall + width
+    stop = flop.whole_ps(last + EDGE_WINDOW)
+    if stop > DECK_MAX:
+        raise SequentialError(f"the pulse deck would run {stop * 1e9:.2f} ns, past {DECK_MAX * 1e9:g} ns")
+    return state, [*job.bench.states[state]["r"], pwl("clk_r", job.net("CLK"), clock), *data], stop, 1 - q
+
+
+def pulse_passes(job: FlopJob, high: bool, q_rises: bool, width: float) -> bool:
+    state, body, stop, q_end = pulse_trial(job, high, q_rises, width)
+    name = (f"CLK {'high' if high else 'low'} pulse of {width * 1e12:.1f} ps, Q "
+            f"{'rise' if q_rises else 'fall'}")
+    columns = [f"v({job.net('CLK')})", f"v({job.net('Q')})"]
+    found = run(job, "pulse width", name,
+                deck(job, name, body, transient(stop, "pulse.txt", columns), job.loads[CONSTRAINT_LOAD]), stop)
+    data = wave(found, "pulse.txt", columns, stop)
+    final = value_at(data["time"], data[f"v({job.net('Q')})".lower()], stop)
+    return abs(final - q_end * job.vdd) <= flop.RAIL_SHARE * job.vdd
+
+
+def pulse_search(job: FlopJob, high: bool, q_rises: bool, runs: int = SEARCH_RUNS) -> tuple:
+    """The narrowest passing pulse and the widest failing one, by stepping out and bisecting.
+
+    A pulse can't be narrower than its own ramps, so one of that width that passes ends the search.
+    """
+    floor = job.ramp(job.slews[PULSE_SLEW])
+    passes, fails = [], []
+    width = PULSE_GUESS
+    for attempt in range(runs):
+        (passes if pulse_passes(job, high, q_rises, width) else fails).append(width)
+        low, narrowest = max(fails, default=None), min(passes, default=None)
+        if narrowest is None:
+            width = low + PULSE_STEP * 2 ** attempt
+        elif low is None:
+            if narrowest <= floor:
+                break
+            width = max(floor, narrowest - PULSE_STEP * 2 ** attempt)
+        elif narrowest - low <= flop.SEARCH_CLOSE:
+            break
+        else:
+            width = (low + narrowest) / 2
+
+    word = "high" if high else "low"
+    if not passes:
+        tried = ", ".join(f"{w * 1e12:.1f}" for w in fails)
+        raise SequentialError(f"{job.cell.name} at {job.corner.name}: no CLK {word} pulse passed in "
+                              f"{len(fails)} runs (tried {tried} ps)")
+    if not fails and min(passes) > floor:
+        raise SequentialError(f"{job.cell.name} at {job.corner.name}: every CLK {word} pulse passed, down to "
+                              f"{min(passes) * 1e12:.1f} ps, so no width is bracketed")
+    return min(passes), max(fails, default=None)
+
+
+def larger(first: float, second: float) -> float:
+    """A pulse width or constraint that two edges give is the larger of them."""
+    return max(first, second)
+
+
+# energy while Q holds
+
+def energy_run(job: FlopJob, pin: str, q: int, clock_high: bool = False) -> tuple:
+    """Rise and fall energy of CLK (D held at Q) or of D (CLK held), one pair a slew of the index."""
+    vdd = job.vdd
+    columns = [f"v({job.net('CLK')})", f"v({job.net('D')})", f"v({job.net('Q')})", "i(vvdd)", "v(charge)"]
+    body = [*job.bench.states[(q, q)]["r"]]
+
+    # the held pin: D at Q, or CLK low, or CLK risen once with D at Q
+    start = LEAD
+    if pin == "CLK":
+        body.append(f"vd_r {job.net('D')} 0 {q * vdd:g}")
+    elif clock_high:
+        clock_ramp = job.ramp(job.slews[ENERGY_CLOCK_SLEW])
+        body.append(pwl("clk_r", job.net("CLK"), [(0, 0), (LEAD, 0), (LEAD + clock_ramp, vdd)]))
+        start = LEAD + clock_ramp + ENERGY_CLOCK_SETTLE
+    else:
+        body.append(f"vclk_r {job.net('CLK')} 0 0")
+
+    # the moving pin leaves its level and comes back, at each slew in turn
+    away, back = (0.0, vdd) if pin == "CLK" else (q * vdd, (1 - q) * vdd)
+    body += [".param ramp=100p",
+             f"v{pin.lower()}_r {job.net(pin)} 0 pwl(0 {away:g} {start:.6g} {away:g} {{{start:.6g}+ramp}} {back:g} "
+             f"{{{start:.6g}+2*ramp+{ENERGY_HOLD:g}}} {back:g} {{{start:.6g}+3*ramp+{ENERGY_HOLD:g}}} {away:g})"]
+    control, windows = [], []
+    for index, slew in enumerate(job.slews):
+        ramp_s = job.ramp(slew)
+        middle = start + ramp_s + ENERGY_HOLD
+        stop = flop.whole_ps(middle + ramp_s + ENERGY_HOLD)
+        windows.append((start, middle, stop))
+        control += [f"alterparam ramp = {ramp_s:.6g}"] + transient(stop, f"point{index}.txt", columns)
+    held = f"D = Q = {q}" if pin == "CLK" else f"CLK {'high' if clock_high else 'low'}, Q = {q}"
+    found = run(job, "energy", f"{pin} energy with {held}",
+                deck(job, f"{pin} energy with {held}", body, control, job.loads[CONSTRAINT_LOAD]), 0.0)
+
+    rises, falls = [], []
+    for index, (begin, middle, stop) in enumerate(windows):
+        data = wave(found, f"point{index}.txt", columns, stop)
+        if np.max(np.abs(data[f"v({job.net('Q')})".lower()] - q * vdd)) > flop.RAIL_SHARE * vdd:
+            raise SequentialError(f"{found.name}: Q moved (see {found.folder})")
+        first, second = supply_energy(data, vdd, (begin, middle)), supply_energy(data, vdd, (middle, stop))
+
+        # D leaving a high Q falls first
+        if pin == "D" and q == 1:
+            first, second = second, first
+        rises.append(first)
+        falls.append(second)
+    return np.array(rises), np.array(falls)
+
+
+def supply_energy(data: dict, vdd: float, window: tuple) -> float:
+    """Supply energy over the window from the charge integrator, less the static draw."""
+    start, stop = window
+    time = data["time"]
+    charge, current = data["v(charge)"], data["i(vvdd)"]
+    drawn = vdd * decks.CHARGE_FARAD * (value_at(time, charge, stop) - value_at(time, charge, start))
+    static = -vdd * 0.5 * (value_at(time, current, start) + value_at(time, current, stop))
+    return drawn - static * (stop - start)
+
+
+def power_tables(job: FlopJob, pool: ThreadPoolExecutor) -> dict:
+    futures = {("CLK", q, False): pool.submit(energy_run, job, "CLK", q) for q in (0, 1)}
+    futures.update({("D", q, high): pool.submit(energy_run, job, "D", q, high) for q in (0, 1) for high in (False, True)})
+    return futures
+
+
+def power_groups(futures: dict) -> dict:
+    found = {"CLK": [], "D": []}
+    for q in (0, 1):
+        rise, fall = futures[("CLK", q, False)].result()
+        found["CLK"].append(Power({"D": q, "Q": q}, rise, fall))
+    for high in (False, True):
+        pairs = [futures[("D", q, high)].result() for q in (0, 1)]
+        found["D"].append(Power({"CLK": int(high)}, np.mean([p[0] for p in pairs], axis=0),
+                                np.mean([p[1] for p in pairs], axis=0)))
+    return found
+
+
+# pin capacitance
+
+def capacitance_run(job: FlopJob, q: int) -> dict:
+    """Charge over swing of CLK, pulsed with D at Q, then of D, pulsed while CLK is low."""
+    vdd, ramp_s = job.vdd, job.ramp(job.slews[decks.CAP_SLEW])
+    edges = {"CLK": (LEAD + ramp_s, LEAD + ramp_s + 0.6e-9), "D": (LEAD + ramp_s + 1.2e-9, LEAD + ramp_s + 1.8e-9)}
+    stop = flop.whole_ps(edges["D"][1] + ramp_s + 0.4e-9)
+    body = [*job.bench.states[(q, q)]["r"],
+            pwl("clk_r", job.net("CLK"), [(0, 0), *ramp_points(0, vdd, edges["CLK"][0], ramp_s),
+                                          *ramp_points(vdd, 0, edges["CLK"][1], ramp_s)]),
+            pwl("d_r", job.net("D"), [(0, q * vdd), *ramp_points(q * vdd, (1 - q) * vdd, edges["D"][0], ramp_s),
+                                      *ramp_points((1 - q) * vdd, q * vdd, edges["D"][1], ramp_s)])]
+    columns = [f"v({job.net('Q')})", "i(vclk_r)", "i(vd_r)"]
+    found = run(job, "capacitance", f"pin capacitance, Q = {q}",
+                deck(job, "pin capacitance", body, transient(stop, "pins.txt", columns), job.loads[CONSTRAINT_LOAD]),
+                stop)
+    data = wave(found, "pins.txt", columns, stop)
+    if np.max(np.abs(data[f"v({job.net('Q')})".lower()] - q * vdd)) > flop.RAIL_SHARE * vdd:
+        raise SequentialError(f"{found.name}: Q moved (see {found.folder})")
+    charges = {}
+    for pin, (first, second) in edges.items():
+        current = data[f"i(v{pin.lower()}_r)"]
+        taken = [-integral(data["time"], current, at - ramp_s / 2, at + ramp_s / 2 + 0.4e-9) / vdd
+                 for at in (first, second)]
+        # CLK and a D that starts low rise first; a D that starts high falls first
+        rising_first = pin == "CLK" or q == 0
+        rise, fall = (taken[0], -taken[1]) if rising_first else (taken[1], -taken[0])
+        if min(rise, fall) <= 0:
+            raise SequentialError(f"{found.name}: {pin} took no charge (see {found.folder})")
+        charges[pin] = (rise, fall)
+    return charges
+
+
+def capacitances(futures: list) -> dict:
+    found = {pin: PinCap([], []) for pin in ("CLK", "D")}
+    for future in futures:
+        for pin, (rise, fall) in future.result().items():
+            found[pin].rises.append(rise)
+            found[pin].falls.append(fall)
+    return found
+
+
+# leakage by state
+
+def leakage_states(job: FlopJob, value: int) -> dict:
+    """The .ic lines of the four states (CLK, D, Q) that one written value passes through."""
+    vdd, ramp_s = job.vdd, job.ramp(job.slews[1])
+    clock_up, d_flip, clock_down, d_back = LEAK_EDGES
+    stop = flop.whole_ps(d_back + ramp_s + LEAK_SAMPLE + 20e-12)
+    body = [pwl("clk_r", job.net("CLK"), [(0, 0), *ramp_points(0, vdd, clock_up + ramp_s / 2, ramp_s),
+                                          *ramp_points(vdd, 0, clock_down + ramp_s / 2, ramp_s)]),
+            pwl("d_r", job.net("D"), [(0, value * vdd), *ramp_points(value * vdd, (1 - value) * vdd,
+                                                                      d_flip + ramp_s / 2, ramp_s),
+                                      *ramp_points((1 - value) * vdd, value * vdd, d_back + ramp_s / 2, ramp_s)])]
+    control = ["reset", f"tran 1p {stop:.6g} 0 {STEP_MAX:g}", "set filetype=ascii", "write state.raw", "destroy all"]
+    found = run(job, "leakage", f"leakage states, Q = {value}",
+                deck(job, f"leakage states, Q = {value}", body, control, job.loads[CONSTRAINT_LOAD]), stop)
+    try:
+        names, data = flop.read_raw(found.folder / "state.raw")
+    except flop.FlopError as error:
+        raise SequentialError(f"{found.name}: {error}") from None
+    names = [name.lower() for name in names]
+    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in names]
+    states = {}
+    levels = [(1, value), (1, 1 - value), (0, 1 - value), (0, value)]
+    for moment, (clock, data_level) in zip(LEAK_EDGES, levels):
+        when = moment + ramp_s + LEAK_SAMPLE
+        try:
+            states[(clock, data_level, value)] = flop.sample(names, data, when, job.side, vdd, value)
+        except flop.FlopError as error:
+            raise SequentialError(f"{found.name}: {error} (see {found.folder})") from None
+    return states
+
+
+def leakage_point(job: FlopJob, state: tuple, lines: list) -> float:
+    """The operating point of one state, held near its stored levels by .nodeset; power in W."""
+    vdd = job.vdd
+    clock, data_level, q = state
+    body = [line.replace(".ic ", ".nodeset ", 1) for line in lines if not line.startswith(".ic v(charge)")]
+    body += [f"vclk_r {job.net('CLK')} 0 {clock * vdd:g}", f"vd_r {job.net('D')} 0 {data_level * vdd:g}"]
+    power = f"-({vdd:g} * i(vvdd) + {clock * vdd:g} * i(vclk_r) + {data_level * vdd:g} * i(vd_r))"
+    control = ["op", f"let power = {power}", f"let level = v({job.net('Q')})", "echo leakage $&power $&level"]
+    label = f"CLK={clock} D={data_level} Q={q}"
+    found = run(job, "leakage", f"leakage {label}", deck(job, f"leakage at {label}", body, control), 0.0)
+    words = [line.split() for line in found.log.splitlines() if line.split()[:1] == ["leakage"]]
+    if len(words) != 1 or len(words[0]) != 3:
+        raise SequentialError(f"{found.name}: no single 'leakage' line in the log (see {found.folder})")
+    try:
+        watts, level = float(words[0][1]), float(words[0][2])
+    except ValueError:
+        raise SequentialError(f"{found.name}: garbled leakage line {' '.join(words[0])!r}") from None
+    if abs(level - q * vdd) > flop.RAIL_SHARE * vdd:
+        raise SequentialError(f"{found.name}: the operating point put Q at {level:.3g} V, not {q}")
+    if watts <= 0:
+        raise SequentialError(f"{found.name}: leakage of {watts:.3g} W is not above zero")
+    return watts
+
+
+def leakage(job: FlopJob, pool: ThreadPoolExecutor) -> list:
+    stored = {}
+    for future in [pool.submit(leakage_states, job, value) for value in (0, 1)]:
+        stored.update(future.result())
+    order = sorted(stored)
+    futures = [pool.submit(leakage_point, job, state, stored[state]) for state in order]
+    return [({"CLK": state[0], "D": state[1], "Q": state[2]}, future.result())
+            for state, future in zip(order, futures)]
+
+
+# the whole flop
+
+def characterise_flops(jobs: list) -> list:
+    """Every figure of every job, on one pool over the machine's cores."""
+    with ThreadPoolExecutor(max_workers=max(2, len(jobs))) as pool:
+        for future in [pool.submit(flop.store, job.bench) for job in jobs]:
+            try:
+                future.result()
+            except flop.FlopError as error:
+                raise SequentialError(f"stored states: {error}") from None
+    for job in jobs:
+        count(job, "stored states", 2, job.bench.cost.cpu_seconds)
+
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        parts = []
+        for job in jobs:
+            parts.append({
+                "chains": constraint_chains(job, pool),
+                "pulses": {(high, q_rises): pool.submit(pulse_search, job, high, q_rises)
+                           for high in (True, False) for q_rises in (True, False)},
+                "rows": clock_tables(job, pool),
+                "power": power_tables(job, pool),
+                "caps": [pool.submit(capacitance_run, job, q) for q in (0, 1)],
+            })
+        for job, part in zip(jobs, parts):
+            result = job.result
+            result.arcs = [clock_arc(job, part["rows"])]
+            result.constraints = constraint_tables(job, part["chains"])
+            widths = {key: future.result()[0] for key, future in part["pulses"].items()}
+            result.pulse = {"high": larger(widths[(True, True)], widths[(True, False)]),
+                            "low": larger(widths[(False, True)], widths[(False, False)])}
+            result.power = power_groups(part["power"])
+            result.capacitance = capacitances(part["caps"])
+        for job in jobs:
+            job.result.leakage = leakage(job, pool)
+    return [job.result for job in jobs]
