@@ -10,6 +10,9 @@ from rutile.libread import LibertyError, read_library
 # the specify delays are the table entries at these indices
 SLEW_INDEX, LOAD_INDEX = 1, 1
 
+# rutile's flip-flops hold three copies of their state
+COPIES = ("x1", "x2", "x3")
+
 
 def _entry(timing, kind: str) -> float:
     return float(timing.tables[kind][SLEW_INDEX, LOAD_INDEX])
@@ -36,8 +39,114 @@ def _delays(pin, related: str, source: str, cell: str) -> str:
     return ", ".join(f"{value:.6g}" for value in values)
 
 
+def _at_slew(table, slew: float) -> float:
+    """A constraint at one slew on every pin it depends on; a scalar is taken as it is."""
+    try:
+        return table.lookup(**{variable: slew for variable in table.variables})
+    except LibertyError as error:
+        raise LibertyError(f"{error} (the model takes constraints at {slew * 1000:.1f} ps)") from None
+
+
+def _polarity(function: Function, flop, where: str) -> str:
+    """+ when the output follows the stored state, - when it is its inverse."""
+    follows = [function({flop.state: level, flop.inverse: 1 - level}) for level in (0, 1)]
+    if follows == [0, 1]:
+        return "+"
+    if follows == [1, 0]:
+        return "-"
+    raise LibertyError(f"{where} is neither {flop.state} nor its inverse")
+
+
+def flop_model(cell, source: str) -> str:
+    """A triple-redundant flip-flop: a register a copy, their majority on the outputs, and typ timing."""
+    flop, where = cell.ff, f"{source}: {cell.name}"
+    inputs = [p.name for p in cell.inputs]
+    outputs = [p.name for p in cell.outputs]
+    clock, data = flop.clocked_on, flop.next_state
+    if flop.clear or flop.preset:
+        raise LibertyError(f"{where} has a clear or preset, which the model writer does not take")
+    for role, name in (("clocked_on", clock), ("next_state", data)):
+        if name not in inputs:
+            raise LibertyError(f"{where} ff {role} is '{name}', not one of its inputs "
+                               f"({', '.join(inputs)}); the model takes a rising clock pin and a data pin")
+
+    # outputs read the stored state
+    functions = {}
+    for pin in cell.outputs:
+        if not pin.function:
+            raise LibertyError(f"{where} pin {pin.name} has no function")
+        try:
+            functions[pin.name] = Function(pin.function)
+        except LogicError as error:
+            raise LibertyError(f"{where} pin {pin.name}: {error}") from None
+        unknown = sorted(set(functions[pin.name].pins) - {flop.state, flop.inverse})
+        if unknown:
+            raise LibertyError(f"{where} pin {pin.name} reads {', '.join(unknown)}, not the state "
+                               f"{flop.state} or {flop.inverse}")
+
+    # timing at the second slew and load
+    arcs = {name: cell.timing(name, "rising_edge", clock) for name in outputs}
+    slew = arcs[outputs[0]].slews[SLEW_INDEX]
+    limits = {}
+    for kind in ("setup_rising", "hold_rising"):
+        timing = cell.timing(data, kind, clock)
+        limits[kind] = max(_at_slew(timing.table(edge), slew) for edge in ("rise_constraint", "fall_constraint"))
+    if limits["setup_rising"] + limits["hold_rising"] <= 0:
+        raise LibertyError(f"{where}: setup {limits['setup_rising']:.6g} ns and hold {limits['hold_rising']:.6g} ns "
+                           "leave no window in which D must hold")
+    pulse = cell.timing(clock, "min_pulse_width", clock)
+    high, low = (_at_slew(pulse.table(edge), slew) for edge in ("rise_constraint", "fall_constraint"))
+
+    copies = ", ".join(COPIES)
+    lines = [f"// {cell.name}: written by rutile verilog from {source}. Do not edit.",
+             "`timescale 1ns/1ps",
+             "`celldefine",
+             f"module {cell.name} ({', '.join(inputs + outputs)});",
+             *[f"  input {name};" for name in inputs],
+             *[f"  output {name};" for name in outputs],
+             "",
+             "  // one register a copy, named as the copies in the netlist",
+             f"  reg {copies};",
+             "  reg notifier;",
+             f"  wire {clock}_delayed, {data}_delayed;",
+             f"  always @(posedge {clock}_delayed) begin",
+             *[f"    {copy} <= {data}_delayed;" for copy in COPIES],
+             "  end",
+             "",
+             "  // a timing violation leaves every copy unknown",
+             "  always @(notifier) begin",
+             *[f"    {copy} <= 1'bx;" for copy in COPIES],
+             "  end",
+             "",
+             "  // majority vote",
+             f"  wire {flop.state};",
+             f"  assign {flop.state} = ({COPIES[0]} & {COPIES[1]}) | ({COPIES[0]} & {COPIES[2]}) | "
+             f"({COPIES[1]} & {COPIES[2]});"]
+    if any(flop.inverse in function.pins for function in functions.values()):
+        lines += [f"  wire {flop.inverse};", f"  assign {flop.inverse} = ~{flop.state};"]
+    for name, function in functions.items():
+        lines += [f"  wire {name}_function;", f"  assign {name}_function = {function.verilog()};",
+                  f"  buf ({name}, {name}_function);"]
+
+    # Negative setup or hold limits take effect only with the delayed signals, so
+    # the registers sample those.
+    lines += ["", "  specify"]
+    for name, arc in arcs.items():
+        polarity = _polarity(functions[name], flop, f"{where} pin {name}")
+        lines.append(f"    (posedge {clock} => ({name} {polarity}: {data})) = "
+                     f"({_entry(arc, 'cell_rise'):.6g}, {_entry(arc, 'cell_fall'):.6g});")
+    lines += [f"    $setuphold(posedge {clock}, {data}, {limits['setup_rising']:.6g}, {limits['hold_rising']:.6g}, "
+              f"notifier, , , {clock}_delayed, {data}_delayed);",
+              f"    $width(posedge {clock}, {high:.6g}, 0, notifier);",
+              f"    $width(negedge {clock}, {low:.6g}, 0, notifier);",
+              "  endspecify", "endmodule", "`endcelldefine"]
+    return "\n".join(lines) + "\n"
+
+
 def model(cell, source: str) -> str:
     """One cell's model: its function through a buffer, and a specify block of typ delays."""
+    if cell.sequential:
+        return flop_model(cell, source)
     inputs = [p.name for p in cell.inputs]
     outputs = [p.name for p in cell.outputs]
     lines = [f"// {cell.name}: written by rutile verilog from {source}. Do not edit.",

@@ -115,7 +115,7 @@ One setting bounds every pool: the tests, the cell builds, characterisation, `ma
 | `.venv/bin/rutile build CELL` | generates the cell and runs the kit's DRC and LVS decks on it |
 | `.venv/bin/rutile build --no-decks CELL` | generates the cell only |
 | `.venv/bin/rutile char CELL --corner typ,slow` | characterises the cell and puts its group into each corner's Liberty in build/lib/, keeping the other cells of the library (see doc/characterisation.md) |
-| `.venv/bin/rutile verilog` | writes build/verilog/CELL.v from the committed typ Liberty |
+| `.venv/bin/rutile verilog` | writes build/verilog/CELL.v from the committed typ Liberty (see doc/verilog.md) |
 | `.venv/bin/rutile access CELL...` | places each cell at the seven offsets from the Metal2 tracks in four orientations, runs OpenROAD's pin access, prints a table of the pins without an access point and the access points on a track, and exits with 1 when a pin has none (see doc/access.md) |
 | `.venv/bin/rutile spacing CELL` | measures the least distance between critical nodes of different copies in build/gds/CELL.gds, writes build/spacing/CELL.md and exits with 1 under the specification's spacing (see doc/spacing.md) |
 | `.venv/bin/rutile stack CELL...` | draws the power grid's via stack, as the platform's pdn.tcl builds it, over both rails of each cell in build/gds at every Metal2 track position, runs the kit's DRC deck on it and on the bare rails, and exits with 1 on any error (see doc/stack.md) |
@@ -154,5 +154,5 @@ The committed views in lef/, lib/ and verilog/ are copied from build/ by `make v
 | benches/ | sign-off benches (the filter bench) |
 | tests/ | pytest tests, with own inputs in cases/ (among them the separation case, a small project of its own), files from elsewhere in fixtures/ and deliberate faults in faults/ |
 | tools/ | CI helpers |
-| doc/ | how to write a template (doc/templates.md), how cells are characterised (doc/characterisation.md), the copy spacing study (doc/spacing.md), the power grid stack check (doc/stack.md), the pin access check (doc/access.md), the datasheets and the design review table |
+| doc/ | how to write a template (doc/templates.md), how cells are characterised (doc/characterisation.md), the copy spacing study (doc/spacing.md), the power grid stack check (doc/stack.md), the pin access check (doc/access.md), the Verilog models (doc/verilog.md), the datasheets and the design review table |
 | .ci/run | the CI script |
