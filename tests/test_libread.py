@@ -105,11 +105,12 @@ def test_missing_constraint_table_fails(tmp_path):
 
 
 GARBLED = {
-    "a word for a figure": ('"0.06, 0.05", \\', '"0.06, x", \\', "pin D setup_rising from CLK: garbled rise_constraint"),
+    "a word for a figure": ('"0.06, 0.05", \\', '"0.06, x", \\',
+                            "pin D setup_rising from CLK: garbled rise_constraint"),
     "a row short": ('"0.06, 0.05", \\', '"0.06", \\', "pin D setup_rising from CLK: garbled rise_constraint, rows of"),
     "a row missing": ('"0.06, 0.05", \\\n', "", "pin D setup_rising from CLK: rise_constraint is 3 by 2, not 4 by 2"),
-    "a falling index": ('      index_2 ("0.0186, 1.263");', '      index_2 ("1.263, 0.0186");', "pin D setup_rising from CLK "
-                        "rise_constraint: index_2 is not increasing"),
+    "a falling index": ('      index_2 ("0.0186, 1.263");', '      index_2 ("1.263, 0.0186");',
+                        "pin D setup_rising from CLK rise_constraint: index_2 is not increasing"),
     "an unknown template": ("rise_constraint (constraint_4x2)", "rise_constraint (constraint_4x3)",
                             "template 'constraint_4x3', which the library does not define"),
     "a pulse width of two values": ('values ("0.085");', 'values ("0.085, 0.09");',
