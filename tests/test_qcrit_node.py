@@ -113,3 +113,72 @@ def test_flop_without_the_copy_net_fails(tmp_path, capsys):
     _, err = capsys.readouterr()
     assert code != 0
     assert "has no net x1_m1" in err
+
+
+# A stand-in ngspice that flips m1 above 13 fC and every other node above 20 fC, from the deck's title line.
+THRESHOLD_RUN = r"""charge=$(head -1 deck.sp | sed -E 's/.*, ([0-9.e+-]+) fC$/\1/')
+value=$(head -1 deck.sp | sed -E 's/.*holding ([01]),.*/\1/')
+limit=20
+if head -1 deck.sp | grep -q 'charge: m1 '; then limit=13; fi
+awk -v q="$charge" -v v="$value" -v limit="$limit" 'BEGIN {
+  flip = (q > limit); level = (v == 1) ? (flip ? 0 : 1.2) : (flip ? 1.2 : 0)
+  print "final " level; print "ngspice-45 done" }'"""
+
+STORAGE_NETLIST = f".subckt {qcrit.CELL} CLK D Z VDD VSS\nR1 m1 m2 1k\nR2 s1 s2 1k\n.ends\n"
+
+
+def stand_in(tmp_path, monkeypatch, text):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    fake = folder / "ngspice"
+    fake.write_text(f"#!/bin/sh\n{text}\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(STORAGE_NETLIST)
+    return netlist
+
+
+def test_table_holds_every_node_and_value(tmp_path, monkeypatch, capsys):
+    from rutile.datasheet import least_strike, read_qcrit
+    netlist = stand_in(tmp_path, monkeypatch, THRESHOLD_RUN)
+    table = tmp_path / "qcrit.toml"
+    code = qcrit.main(["--table", str(table), "--netlist", str(netlist), "--folder", str(tmp_path / "runs")])
+    _, err = capsys.readouterr()
+    print(f"table on a stand-in ngspice: exit {code}, {err.strip().splitlines()[-1]}")
+    assert code == 0
+    assert table.read_text().startswith("# Critical charge of the storage nodes of rut_tmrdff_copy, written by "
+                                        "tools/qcrit_node.py.")
+    found = read_qcrit(table)
+    print(f"  {len(found['strikes'])} searches, command {found['command']!r}")
+    assert found["command"] == f"tools/qcrit_node.py --table {table} --netlist {netlist} --folder {tmp_path / 'runs'}"
+    assert len(found["strikes"]) == 8
+    for strike in found["strikes"]:
+        limit = 13.0 if strike.node == "m1" else 20.0
+        assert strike.held <= limit < strike.flipped
+        assert strike.flipped - strike.held == pytest.approx(100 / 2 ** 10, abs=1e-3)
+    assert least_strike(found["strikes"]).node == "m1"
+
+
+def test_table_writes_nothing_when_a_search_fails(tmp_path, monkeypatch, capsys):
+    netlist = stand_in(tmp_path, monkeypatch, "echo 'final 1.2.3'; echo 'ngspice-45 done'")
+    table = tmp_path / "qcrit.toml"
+    code = qcrit.main(["--table", str(table), "--netlist", str(netlist), "--folder", str(tmp_path / "runs")])
+    _, err = capsys.readouterr()
+    print(f"table with a garbled run: exit {code}, {err.strip().splitlines()[-1]}")
+    assert code != 0
+    assert "garbled final level" in err
+    assert not table.exists()
+
+
+@pytest.mark.parametrize("words, error", [
+    (["--table", "x.toml", "m1", "0"], "takes no NODE or VALUE"),
+    (["m1"], "give a NODE and a VALUE"),
+    (["m1", "0", "--copy", "x1", "--copy", "x2"], "give --copy once"),
+])
+def test_table_arguments(words, error, capsys):
+    with pytest.raises(SystemExit):
+        qcrit.main(words)
+    _, err = capsys.readouterr()
+    print(f"{' '.join(words)}: {err.strip().splitlines()[-1]}")
+    assert error in err

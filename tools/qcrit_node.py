@@ -4,13 +4,18 @@
 from __future__ import annotations
 
 import argparse
+import hashlib
 import math
 import os
+import shlex
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 from rutile.char import decks
 from rutile.char.runs import Run, RunError, execute
+from rutile.project import cores
 from rutile.studies.keeper import KeeperError, flatten
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,6 +43,12 @@ HOLDING_CLOCK = {"m1": 1, "m2": 1, "s1": 0, "s2": 0}
 
 class QcritError(Exception):
     """The search can't run, can't read a run or can't bracket the critical charge."""
+
+
+class Bracket(NamedTuple):
+    held: float         # fC
+    flipped: float      # fC
+    cpu_seconds: float
 
 
 def hold_state(node: str, value: int) -> tuple[dict, int, int]:
@@ -119,7 +130,7 @@ def final_level(log: str, where: str) -> float:
 
 
 def search(netlist: Path, node: str, value: int, folder: Path, pdk_root: Path,
-           ceiling: float = CEILING, copy: str | None = None) -> tuple[float, float]:
+           ceiling: float = CEILING, copy: str | None = None) -> Bracket:
     """Bisect the charge and return the largest held and the smallest flipping charge in fC."""
     hold_state(node, value)
     if copy is not None and copy not in COPIES:
@@ -135,16 +146,17 @@ def search(netlist: Path, node: str, value: int, folder: Path, pdk_root: Path,
     if not any(struck in line.split() for line in body):
         raise QcritError(f"{netlist}: {cell} has no net {struck}")
     corner = decks.pick(decks.corners(ROOT / "signoff" / "rutile.limits.toml"), CORNER)[0]
-    count = 0
+    count, cpu_seconds = 0, 0.0
 
     def flips(charge: float) -> bool:
-        nonlocal count
+        nonlocal count, cpu_seconds
         count += 1
-        run = execute(Run(f"{node} holding {value}, run {count}", folder / f"run{count:02d}",
+        run = execute(Run(f"{struck} holding {value}, run {count}", folder / f"run{count:02d}",
                           deck(body, corner, pdk_root, node, value, charge, copy)), pdk_root)
+        cpu_seconds += run.cpu_seconds
         final = final_level(run.log, str(run.folder))
         flipped = final < corner.vdd / 2 if value else final > corner.vdd / 2
-        print(f"qcrit: run {count}/{RUNS}, {node} holding {value}, {charge:.2f} fC: ends at {final:.3f} V, "
+        print(f"qcrit: run {count}/{RUNS}, {struck} holding {value}, {charge:.2f} fC: ends at {final:.3f} V, "
               f"{'flipped' if flipped else 'held'}", file=sys.stderr, flush=True)
         return flipped
 
@@ -163,30 +175,116 @@ def search(netlist: Path, node: str, value: int, folder: Path, pdk_root: Path,
             high = middle
         else:
             low = middle
-    return low, high
+    return Bracket(low, high, cpu_seconds)
+
+
+def default_netlist(copy: str | None) -> Path:
+    if copy is None:
+        return ROOT / "build" / "schem" / f"{CELL}.spice"
+    return ROOT / "build" / "extracted" / f"{FLOP}.spice"
+
+
+def shown(path: Path) -> str:
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def quoted(text: str) -> str:
+    return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
+
+
+def table(netlist: Path, copies: list, path: Path, command: str, pdk_root: Path, ceiling: float = CEILING,
+          folder: Path | None = None) -> Path:
+    """Search every storage node holding 0 and 1 in each copy, and write the brackets to a TOML file.
+
+    Nothing is written unless every search closes.
+    """
+    folder = folder or ROOT / "build" / "qcrit"
+    if not netlist.is_file():
+        raise QcritError(f"missing netlist {netlist} (run rutile schem {CELL}, or signoff extract for {FLOP})")
+    digest = hashlib.sha256(netlist.read_bytes()).hexdigest()
+    jobs = [(copy, node, value) for copy in copies for node in sorted(HOLDING_CLOCK) for value in (0, 1)]
+    print(f"qcrit: {len(jobs)} searches of {RUNS} runs on {shown(netlist)}, {cores()} at a time", file=sys.stderr,
+          flush=True)
+
+    # one run folder a search
+    def one(job):
+        copy, node, value = job
+        return search(netlist, node, value, folder / f"{copy or 'copy'}_{node}_{value}", pdk_root, ceiling, copy)
+
+    # drop the searches not yet started once one fails
+    with ThreadPoolExecutor(max_workers=min(len(jobs), cores())) as pool:
+        futures = [pool.submit(one, job) for job in jobs]
+        try:
+            brackets = [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    corner = decks.pick(decks.corners(ROOT / "signoff" / "rutile.limits.toml"), CORNER)[0]
+
+    # write the file whole, once every search has closed
+    lines = [f"# Critical charge of the storage nodes of {FLOP if copies[0] else CELL}, written by "
+             "tools/qcrit_node.py. Do not edit it; run the command again.",
+             f"command = {quoted(command)}",
+             f"netlist = {quoted(shown(netlist))}",
+             f"netlist_sha256 = {quoted(digest)}",
+             f"corner = {quoted(corner.name)}",
+             f"runs = {RUNS}",
+             f"ceiling_fc = {ceiling:g}",
+             f"tau_rise_ps = {TAU_RISE * 1e12:g}",
+             f"tau_fall_ps = {TAU_FALL * 1e12:g}",
+             f"cpu_s = {sum(b.cpu_seconds for b in brackets):.1f}"]
+    for (copy, node, value), bracket in zip(jobs, brackets):
+        lines += ["", "[[search]]", f"copy = {quoted(copy or '')}", f"node = {quoted(node)}", f"value = {value}",
+                  f"held_fc = {bracket.held:.4f}", f"flipped_fc = {bracket.flipped:.4f}"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(description=f"critical charge of one storage node of {CELL} at typ, "
                                                  "by bisection on the strike's charge")
-    parser.add_argument("node", choices=sorted(HOLDING_CLOCK))
-    parser.add_argument("value", type=int, choices=(0, 1), help="the level that the node holds")
-    parser.add_argument("--copy", choices=COPIES,
-                        help=f"strike this copy of the extracted {FLOP} (default: the copy's schematic netlist)")
+    parser.add_argument("node", nargs="?", choices=sorted(HOLDING_CLOCK))
+    parser.add_argument("value", nargs="?", type=int, choices=(0, 1), help="the level that the node holds")
+    parser.add_argument("--copy", action="append", choices=COPIES,
+                        help=f"strike this copy of the extracted {FLOP} (default: the copy's schematic netlist); "
+                             "with --table, give it once for each copy to search")
     parser.add_argument("--netlist", type=Path, help=f"netlist (default build/schem/{CELL}.spice, or with --copy "
                                                       f"build/extracted/{FLOP}.spice)")
     parser.add_argument("--folder", type=Path, help="run folder (default build/qcrit/NODE_VALUE)")
     parser.add_argument("--ceiling", type=float, default=CEILING, help="upper end of the search in fC")
+    parser.add_argument("--table", type=Path, metavar="FILE",
+                        help="search every node holding 0 and 1 instead of one, and write the brackets to this "
+                             "TOML file")
     args = parser.parse_args(argv)
-    folder = args.folder or ROOT / "build" / "qcrit" / f"{args.copy or 'copy'}_{args.node}_{args.value}"
-    netlist = args.netlist
-    if netlist is None:
-        netlist = ROOT / "build" / ("schem" if args.copy is None else "extracted") / \
-            f"{CELL if args.copy is None else FLOP}.spice"
+    copies = list(dict.fromkeys(args.copy or [None]))
+    if args.table is None and (args.node is None or args.value is None):
+        parser.error("give a NODE and a VALUE, or --table FILE")
+    if args.table is not None and args.node is not None:
+        parser.error("--table searches every node, so it takes no NODE or VALUE")
+    if args.table is None and len(copies) > 1:
+        parser.error("one search strikes one copy, so give --copy once")
+    netlist = args.netlist or default_netlist(copies[0])
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
+    # every node, in a file
+    if args.table is not None:
+        command = " ".join(["tools/qcrit_node.py", *(shlex.quote(word) for word in argv)])
+        try:
+            path = table(netlist, copies, args.table, command, pdk_root, args.ceiling, args.folder)
+        except (QcritError, RunError, decks.DeckError) as error:
+            print(f"qcrit: {error}", file=sys.stderr)
+            return 1
+        print(f"qcrit: wrote {path}", file=sys.stderr)
+        return 0
+
+    # one node
+    copy = copies[0]
+    folder = args.folder or ROOT / "build" / "qcrit" / f"{copy or 'copy'}_{args.node}_{args.value}"
     try:
-        low, high = search(netlist, args.node, args.value, folder, pdk_root, args.ceiling, args.copy)
+        low, high, _ = search(netlist, args.node, args.value, folder, pdk_root, args.ceiling, copy)
     except (QcritError, RunError, decks.DeckError) as error:
         print(f"qcrit: {error}", file=sys.stderr)
         return 1
