@@ -172,7 +172,14 @@ def _toggle(args, root):
 def _datasheet(args, root):
     import difflib
     import os
-    from rutile.datasheet import pages
+    from rutile.datasheet import pages, write_toggle
+    if args.toggle:
+        if args.check:
+            print("rutile datasheet: --toggle runs the bench and writes its file, so it takes no --check",
+                  file=sys.stderr)
+            return 2
+        write_toggle(list(dict.fromkeys(args.cells)), root, Path(os.environ.get("PDK_ROOT", "/opt/pdk")))
+        return 0
     folder = root / "doc" / "datasheets"
     stale = []
     for name, page in pages(args.cells, root, Path(os.environ.get("PDK_ROOT", "/opt/pdk"))).items():
@@ -252,6 +259,9 @@ def main(argv=None) -> int:
     datasheet = commands.add_parser("datasheet", help="write doc/datasheets/CELL.md from the committed Liberty")
     datasheet.add_argument("cells", nargs="+", type=cell_name)
     datasheet.add_argument("--check", action="store_true", help="compare with the committed pages, write nothing")
+    datasheet.add_argument("--toggle", action="store_true",
+                           help="run a flip-flop's toggle bench at every corner and write "
+                                "doc/datasheets/CELL.toggle.toml, which its page reads, instead of the page")
     datasheet.set_defaults(run=_datasheet)
 
     args = parser.parse_args(argv)
