@@ -704,7 +704,7 @@ def render_flop(cell: Cell, libraries: list[Path], kit_libraries: list[Path], ro
                 toggle_path: Path, qcrit_path: Path) -> str:
     """A flip-flop's page, from the Liberty of every corner, the kit's Liberty of the same corners, the LEF
     views and the committed toggle and critical charge files."""
-    from rutile.studies.flop import KIT_FLOP, KIT_INVERTER
+    from rutile.studies.flop import KIT_FLOP
 
     row_height, site = tech.row.height / 1000, tech.row.site / 1000
     if len(kit_libraries) != len(libraries):

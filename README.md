@@ -121,10 +121,12 @@ One setting bounds every pool: the tests, the cell builds, characterisation, `ma
 | `.venv/bin/rutile stack CELL...` | draws the power grid's via stack, as the platform's pdn.tcl builds it, over both rails of each cell in build/gds at every Metal2 track position, runs the kit's DRC deck on it and on the bare rails, and exits with 1 on any error (see doc/stack.md) |
 | `.venv/bin/rutile toggle CELL --corner typ,slow` | finds the flip-flop's highest toggle rate beside sg13g2_dfrbp_1 on both extracted netlists and writes build/toggle/CELL.md (see doc/timing.md) |
 | `.venv/bin/python tools/case.py CASE COMMAND...` | runs a rutile command in a copy of a test case project from tests/cases/, under build/cases/ |
-| `.venv/bin/rutile datasheet CELL` | writes doc/datasheets/CELL.md from the committed Liberty, and runs the studies that the page reports (the comparison with a kit netlist, a filter's bench and keeper check) |
+| `.venv/bin/rutile datasheet CELL` | writes doc/datasheets/CELL.md from the committed Liberty, and runs the studies that the page reports (the comparison with a kit netlist, a filter's bench and keeper check). A flip-flop's page runs nothing and reads its toggle and critical charge figures from the committed doc/datasheets/CELL.toggle.toml and CELL.qcrit.toml |
+| `.venv/bin/rutile datasheet --toggle CELL` | runs a flip-flop's toggle bench beside sg13g2_dfrbp_1 at every corner and writes doc/datasheets/CELL.toggle.toml for its page |
 | `.venv/bin/rutile datasheet --check CELL` | compares the committed page with one written now, and writes nothing |
 | `python3 tools/flop_templates.py` | writes templates/rut_tmrdff_copy.toml, templates/rut_tmrdff_1.toml and the split-gate test template from their points in nm; `--check` compares and writes nothing |
 | `.venv/bin/python tools/qcrit_node.py NODE VALUE [--copy x1]` | finds the critical charge of one storage node (m1, m2, s1 or s2) of the flip-flop copy holding 0 or 1, at typ, on the copy's schematic netlist or, with `--copy`, in that copy of the extracted rut_tmrdff_1 |
+| `.venv/bin/python tools/qcrit_node.py --table FILE --copy x1 --copy x2 --copy x3` | runs that search for every storage node holding 0 and 1 in each copy named, and writes the brackets with the command and netlist to FILE (doc/datasheets/rut_tmrdff_1.qcrit.toml for the datasheet) |
 | `.venv/bin/python tools/flop_table.py` | runs clock-to-Q, setup, hold and CLK and D load of the extracted rut_tmrdff_1 beside sg13g2_dfrbp_1 and prints a row of the sizing table in doc/templates.md (see doc/timing.md) |
 | `make seeds CELL=CELL SEEDS=1-24` | builds a template for each seed without the decks, in copies under build/seeds/, and prints the width, router violations and opens of each and the clean count |
 
