@@ -831,7 +831,8 @@ def render_flop(cell: Cell, libraries: list[Path], kit_libraries: list[Path], ro
               f"The energy of a clock cycle is the internal energy of {clock} in Liberty, rise plus fall, in the "
               f"states in which {data} equals {output} and no reset acts, so {output} stays put. Of the two such "
               f"states, {data} and {output} at 0 and at 1, the page gives the larger and names it. The ratio "
-              "compares the two figures given.",
+              f"compares the two figures given. For {cell.name}, `rutile char` takes this energy from VDD over "
+              f"{clock}'s rise and fall, less the static draw.",
               "",
               f"Leakage is cell_leakage_power, the mean over each flop's leakage states. Those of {KIT_FLOP} "
               "include the states with RESET_B low.",
@@ -860,7 +861,9 @@ def _qcrit(cell: Cell, qcrit: dict, path: Path, root: Path) -> list[str]:
     flipped = {(s.copy, s.node, s.value): s.flipped for s in strikes}
     least = least_strike(strikes)
     step = qcrit["ceiling_fc"] / 2 ** (qcrit["runs"] - 2)
-    where = (f"{least.node} of {least.copy}" if least.copy else least.node) + f" holding {least.value}"
+    ties = [s for s in strikes if s.flipped == least.flipped]
+    where = " and ".join(f"{s.node} of {s.copy} holding {s.value}" if s.copy else f"{s.node} holding {s.value}"
+                         for s in ties)
     lines = ["", "## Critical charge", "",
              f"A particle strike is taken as a double-exponential current, with time constants of "
              f"{qcrit['tau_rise_ps']:g} ps and {qcrit['tau_fall_ps']:g} ps, from a storage node to the rail "
@@ -871,7 +874,7 @@ def _qcrit(cell: Cell, qcrit: dict, path: Path, root: Path) -> list[str]:
              "nodes of a copy's master latch, and s1 and s2 those of its slave latch. A copy that flips is "
              f"outvoted at Q, and the next rising edge of {cell.ff['clocked_on']} writes it again.", "",
              f"The figures come from {shown(path, root)}, which `{qcrit['command']}` wrote from runs at "
-             f"{qcrit['corner']} on {qcrit['netlist']} (sha256 {qcrit['netlist_sha256'][:12]}), "
+             f"{qcrit['corner']} on the netlist {qcrit['netlist']} (sha256 {qcrit['netlist_sha256'][:12]}), "
              f"{qcrit['cpu_s']:.0f} CPU-s of ngspice in all.", "",
              "| copy | node | holding 0 (fC) | holding 1 (fC) |", "| --- | --- | --- | --- |"]
     for copy in copies:

@@ -344,6 +344,12 @@ def test_least_critical_charge_in_both_orders(tmp_path, order, flop_page):
     assert least_strike(strikes).flipped == least_strike(list(reversed(strikes))).flipped == 9.5
 
 
+def test_equal_least_critical_charges_are_all_named(tmp_path, flop_page):
+    text = flop_page(qcrit=qcrit_file(tmp_path, {("m1", 0): 9.5, ("s2", 1): 9.5}))
+    print([line for line in text.splitlines() if line.startswith("The least")])
+    assert "The least is 9.50 fC, at m1 of x1 holding 0 and s2 of x1 holding 1." in text
+
+
 @pytest.mark.parametrize("first, second", [(1.0, 2.0), (2.0, 1.0)])
 def test_larger_and_worst_state_in_both_orders(first, second):
     assert larger(first, second) == 2.0
