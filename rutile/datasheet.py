@@ -371,61 +371,6 @@ def pages(names: list[str], root: Path, pdk_root: Path) -> dict:
     return written
 
 
-def _quoted(text: str) -> str:
-    return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
-
-
-def write_toggle(names: list[str], root: Path, pdk_root: Path) -> list[Path]:
-    """Run the toggle bench of each named flop at every corner and write the file that its page reads."""
-    from rutile.cells import cell as read_cell
-    from rutile.char.characterise import extract
-    from rutile.char.decks import corners as read_corners
-    from rutile.studies import flop
-
-    cells = [read_cell(root / "cells.toml", name) for name in names]
-    plain = [cell.name for cell in cells if not cell.sequential]
-    if plain:
-        raise LibertyError(f"{', '.join(plain)} is not a flip-flop, so it has no toggle bench")
-    corners = read_corners(root / "signoff" / "rutile.limits.toml")
-    netlists = extract(root, names)
-    kit = extract(root, [flop.KIT_FLOP, flop.KIT_INVERTER], kit=True)
-
-    written = []
-    for name in names:
-        blocks = []
-        for corner in corners:
-            print(f"datasheet: toggle bench of {name} at {corner.name}", flush=True)
-            folder = root / "build" / "datasheet" / name / corner.name / "toggle"
-            bench = flop.prepare(netlists[name], name, kit[flop.KIT_FLOP], flop.header(corner, pdk_root),
-                                 corner.vdd, folder, pdk_root, kit[flop.KIT_INVERTER])
-            found = flop.lines("toggle", bench)
-            for key, value in found:
-                print(f"datasheet: {corner.name} {flop.formatted(key, value)}", flush=True)
-            blocks.append((corner, found))
-
-        # write the file whole, once every corner has run
-        path = flop_paths(root, name)[0]
-        lines = [f"# Toggle rate of {name} beside {flop.KIT_FLOP}, written by `rutile datasheet --toggle {name}` "
-                 "from the toggle bench. Do not edit it; run the command again.",
-                 f"command = {_quoted(f'rutile datasheet --toggle {name}')}",
-                 f"netlist = {_quoted(shown(netlists[name], root))}",
-                 f"netlist_sha256 = {_quoted(digest(netlists[name]))}",
-                 f"kit_flop = {_quoted(flop.KIT_FLOP)}",
-                 f"kit_inverter = {_quoted(flop.KIT_INVERTER)}",
-                 f"slew_ps = {flop.SLEW * 1e12:.1f}",
-                 f"load_ff = {flop.LOAD * 1e15:.1f}",
-                 f"rail_share = {flop.RAIL_SHARE:g}",
-                 f"cycles = {flop.TOGGLE_CYCLES}"]
-        for corner, found in blocks:
-            lines += ["", "[[corner]]", f"name = {_quoted(corner.name)}"]
-            lines += [f"{key} = {value}" if isinstance(value, int) else f"{key} = {value:.6g}" for key, value in found]
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text("\n".join(lines) + "\n")
-        print(f"datasheet: wrote {path}", flush=True)
-        written.append(path)
-    return written
-
-
 # flip-flop page
 
 # what a triple-redundant flop is set against: the kit flop that the benches
@@ -902,3 +847,58 @@ def _grid(cell: Cell, tech) -> list[str]:
             "against that platform's own stack (see the power grid stack guide, section Grid assumption). The "
             f"reach is m2_grid_pad of the rutile row table, and {space:.2f} um and {wide:.2f} um are Mn.b and the "
             "width above which Mn.e applies in the kit's rule table."]
+
+
+def _quoted(text: str) -> str:
+    return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
+
+
+def write_toggle(names: list[str], root: Path, pdk_root: Path) -> list[Path]:
+    """Run the toggle bench of each named flop at every corner and write the file that its page reads."""
+    from rutile.cells import cell as read_cell
+    from rutile.char.characterise import extract
+    from rutile.char.decks import corners as read_corners
+    from rutile.studies import flop
+
+    cells = [read_cell(root / "cells.toml", name) for name in names]
+    plain = [cell.name for cell in cells if not cell.sequential]
+    if plain:
+        raise LibertyError(f"{', '.join(plain)} is not a flip-flop, so it has no toggle bench")
+    corners = read_corners(root / "signoff" / "rutile.limits.toml")
+    netlists = extract(root, names)
+    kit = extract(root, [flop.KIT_FLOP, flop.KIT_INVERTER], kit=True)
+
+    written = []
+    for name in names:
+        blocks = []
+        for corner in corners:
+            print(f"datasheet: toggle bench of {name} at {corner.name}", flush=True)
+            folder = root / "build" / "datasheet" / name / corner.name / "toggle"
+            bench = flop.prepare(netlists[name], name, kit[flop.KIT_FLOP], flop.header(corner, pdk_root),
+                                 corner.vdd, folder, pdk_root, kit[flop.KIT_INVERTER])
+            found = flop.lines("toggle", bench)
+            for key, value in found:
+                print(f"datasheet: {corner.name} {flop.formatted(key, value)}", flush=True)
+            blocks.append((corner, found))
+
+        # write the file whole, once every corner has run
+        path = flop_paths(root, name)[0]
+        lines = [f"# Toggle rate of {name} beside {flop.KIT_FLOP}, written by `rutile datasheet --toggle {name}` "
+                 "from the toggle bench. Do not edit it; run the command again.",
+                 f"command = {_quoted(f'rutile datasheet --toggle {name}')}",
+                 f"netlist = {_quoted(shown(netlists[name], root))}",
+                 f"netlist_sha256 = {_quoted(digest(netlists[name]))}",
+                 f"kit_flop = {_quoted(flop.KIT_FLOP)}",
+                 f"kit_inverter = {_quoted(flop.KIT_INVERTER)}",
+                 f"slew_ps = {flop.SLEW * 1e12:.1f}",
+                 f"load_ff = {flop.LOAD * 1e15:.1f}",
+                 f"rail_share = {flop.RAIL_SHARE:g}",
+                 f"cycles = {flop.TOGGLE_CYCLES}"]
+        for corner, found in blocks:
+            lines += ["", "[[corner]]", f"name = {_quoted(corner.name)}"]
+            lines += [f"{key} = {value}" if isinstance(value, int) else f"{key} = {value:.6g}" for key, value in found]
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(lines) + "\n")
+        print(f"datasheet: wrote {path}", flush=True)
+        written.append(path)
+    return written
