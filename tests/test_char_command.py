@@ -74,12 +74,12 @@ def group(text, name):
 
 
 def test_one_cell_replaced_two_kept_byte_for_byte(copy, extracted, capsys):
-    print("a library of three cells, rc_line in the middle; char rc_line keeps the other two groups byte for byte")
+    print("a library with rc_line in rut_gg_1's place; char rc_line keeps the other groups byte for byte")
     start = COMMITTED.read_text().replace("  cell (rut_gg_1) {", "  cell (rc_line) {")
     (copy / "lib" / TYP).write_text(start)
     code, text = run(capsys, "char", "rc_line", "--corner", "typ")
     assert code == 0
-    assert "replaced rc_line, added none, kept rut_maj3_1 rut_filt_1" in text
+    assert "replaced rc_line, added none, kept rut_maj3_1 rut_filt_1 rut_tmrdff_1" in text
 
     written = (copy / "build" / "lib" / TYP).read_text()
     print("  the header and rut_maj3_1 come first, rut_filt_1 and the end last, each as it was")
@@ -90,22 +90,23 @@ def test_one_cell_replaced_two_kept_byte_for_byte(copy, extracted, capsys):
 
     print("  rc_line holds its new group, with one input, in its old place")
     assert group(written, "rc_line") != group(start, "rc_line")
-    assert list(read_library(copy / "build" / "lib" / TYP).cells) == ["rut_maj3_1", "rc_line", "rut_filt_1"]
+    assert list(read_library(copy / "build" / "lib" / TYP).cells) == ["rut_maj3_1", "rc_line", "rut_filt_1",
+                                                                       "rut_tmrdff_1"]
     assert read_library(copy / "build" / "lib" / TYP).cells["rc_line"].pins.keys() == {"A", "Y"}
     assert (copy / "lib" / TYP).read_text() == start
 
 
 def test_new_cell_is_added_after_the_others(copy, extracted, capsys):
-    print("char rc_line on the committed library: its three cells stay, rc_line follows them")
+    print("char rc_line on the committed library: its four cells stay, rc_line follows them")
     code, text = run(capsys, "char", "rc_line", "--corner", "typ")
     assert code == 0
-    assert "replaced none, added rc_line, kept rut_maj3_1 rut_gg_1 rut_filt_1" in text
+    assert "replaced none, added rc_line, kept rut_maj3_1 rut_gg_1 rut_filt_1 rut_tmrdff_1" in text
     assert f"starts from lib/{TYP}" in text
     committed = COMMITTED.read_text()
     written = (copy / "build" / "lib" / TYP).read_text()
     assert written.startswith(committed.removesuffix("}\n"))
     assert list(read_library(copy / "build" / "lib" / TYP).cells) == ["rut_maj3_1", "rut_gg_1", "rut_filt_1",
-                                                                       "rc_line"]
+                                                                       "rut_tmrdff_1", "rc_line"]
 
     print("  a second run starts from build/lib and gives the same file")
     code, text = run(capsys, "char", "rc_line", "--corner", "typ")
@@ -119,7 +120,7 @@ def test_other_header_stops_before_any_run(copy, extracted, capsys):
     code, text = run(capsys, "char", "rc_line", "--corner", "typ")
     assert code == 2
     assert "line 23 is 'nom_temperature : 27;' and would now be 'nom_temperature : 25;'" in text
-    assert "rut_maj3_1, rut_gg_1, rut_filt_1 can't be kept" in text
+    assert "rut_maj3_1, rut_gg_1, rut_filt_1, rut_tmrdff_1 can't be kept" in text
     assert not extracted and not (copy / "build" / "lib" / TYP).exists()
 
 
@@ -237,9 +238,10 @@ def test_kit_cell_netlist_needs_no_drawn_layout(copy):
 
 @pytest.mark.parametrize("command", ["char", "datasheet"])
 def test_drawn_cell_without_an_entry(copy, extracted, capsys, command):
-    print(f"{command} rut_tmrdff_1, which is drawn but has no entry in cells.toml")
-    code, text = run(capsys, command, "rut_tmrdff_1")
-    assert code == 2 and "rut_tmrdff_1 has no characterisation entry yet" in text and "Traceback" not in text
+    print(f"{command} rut_drawn_1, which has a template but no entry in cells.toml")
+    (copy / "templates" / "rut_drawn_1.toml").write_text('cell = "rut_drawn_1"\nschematic = "xschem/rc_line.sch"\n')
+    code, text = run(capsys, command, "rut_drawn_1")
+    assert code == 2 and "rut_drawn_1 has no characterisation entry yet" in text and "Traceback" not in text
     code, text = run(capsys, command, "rut_none_1")
     assert code == 2 and "no cell rut_none_1, and no template templates/rut_none_1.toml" in text
 

@@ -9,7 +9,7 @@ rutile is a library of radiation-tolerant standard cells for the IHP SG13G2 proc
 | rut_maj3_1 | Y = majority(A, B, C) | A B C Y | built and characterised ([datasheet](doc/datasheets/rut_maj3_1.md)) |
 | rut_gg_1 | guard gate, Y = !A while A = B, high impedance otherwise | A B Y | built and characterised ([datasheet](doc/datasheets/rut_gg_1.md)) |
 | rut_filt_1 | transient filter, drops pulses on A shorter than its delay | A Y | built and characterised ([datasheet](doc/datasheets/rut_filt_1.md)) |
-| rut_tmrdff_1 | triple-redundant D flip-flop, Q is the vote of three copies | CLK D Q | drawn, through sign-off's layout checks (DRC, LVS, extraction, LEF) and the copy spacing study ([spacing](doc/spacing.md)), not characterised yet |
+| rut_tmrdff_1 | triple-redundant D flip-flop, Q is the vote of three copies | CLK D Q | built and characterised ([datasheet](doc/datasheets/rut_tmrdff_1.md)); its SEU bench is not built yet |
 | rut_maj3_2, rut_maj3_4 | majority, 2x and 4x drive | A B C Y | planned |
 | rut_tmrdffr_1 | rut_tmrdff_1 with asynchronous reset (active low) | CLK D RESET_B Q | planned |
 | rut_tmrdff_2 | rut_tmrdff_1 with 2x drive | CLK D Q | planned |
@@ -59,7 +59,7 @@ Run this from the repository's root. Every rutile command takes the project from
 make library
 ```
 
-It creates the virtual environment .venv, installs the package with its test extras, exports every schematic, generates every cell, characterises every cell except rut_tmrdff_1 (not characterised yet) and writes the Verilog models. Set `PYTHON` if `python3` is not Python 3.11 on your machine (for example `make library PYTHON=python3.11`). Every file a command writes goes under build/:
+It creates the virtual environment .venv, installs the package with its test extras, exports every schematic, generates every cell, characterises every cell and writes the Verilog models. Set `PYTHON` if `python3` is not Python 3.11 on your machine (for example `make library PYTHON=python3.11`). Every file a command writes goes under build/:
 
 | output | path |
 | --- | --- |
@@ -86,7 +86,7 @@ It creates the virtual environment .venv, installs the package with its test ext
 make check
 ```
 
-It runs the unit and model tests, exports every schematic, regenerates every cell, checks every cell with the power grid's via stack over its rails (see doc/stack.md) and the pin access of every cell (see doc/access.md), builds the separation case of tests/cases/separation (see doc/spacing.md), characterises all but rut_tmrdff_1, writes the Verilog models from the committed Liberty, checks that every committed datasheet is current and then runs the project's sign-off, `signoff run signoff/rutile.toml`. Sign-off runs the filter bench, benches/filter.py, for the specification's filter rows, the clock-to-Q, setup and toggle benches of benches/flop.py for rut_tmrdff_1's timing rows (see doc/timing.md), and `rutile spacing rut_tmrdff_1` for the spacing row. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
+It runs the unit and model tests, exports every schematic, regenerates every cell, checks every cell with the power grid's via stack over its rails (see doc/stack.md) and the pin access of every cell (see doc/access.md), builds the separation case of tests/cases/separation (see doc/spacing.md), characterises every cell, writes the Verilog models from the committed Liberty, checks that every committed datasheet is current and then runs the project's sign-off, `signoff run signoff/rutile.toml`. Sign-off runs the filter bench, benches/filter.py, for the specification's filter rows, the clock-to-Q, setup and toggle benches of benches/flop.py for rut_tmrdff_1's timing rows (see doc/timing.md), and `rutile spacing rut_tmrdff_1` for the spacing row. It stops at the first stage that fails, and it fails when sign-off ends in FAIL or ERROR. The wall and CPU seconds of each stage are appended to build/ci/stages.tsv. CI runs the same command through .ci/run, which prints the open items and a table of those times at the end.
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are not met yet are listed in signoff/pending. A run in which everything that failed is on that list ends with SIGNOFF OPEN. That lets `make check` pass, but the library is not signed off until the verdict is SIGNOFF PASS.
 
