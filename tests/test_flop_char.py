@@ -103,6 +103,12 @@ def test_larger_picks_the_greater_in_both_orders(first, second, expected):
     assert sequential.larger(first, second) == expected
 
 
+@pytest.mark.parametrize("first, second", [([80e-12, 120e-12], [95e-12, 110e-12]),
+                                           ([95e-12, 110e-12], [80e-12, 120e-12])])
+def test_larger_picks_each_entry_of_two_pulse_columns(first, second):
+    assert list(sequential.larger(first, second)) == [95e-12, 120e-12]
+
+
 @pytest.mark.parametrize("kind, d_rises, q_rises", [("setup_rising", True, True), ("setup_rising", False, False),
                                                     ("hold_rising", True, False), ("hold_rising", False, True)])
 def test_reference_edge_is_the_q_edge_that_the_entry_pushes_out(kind, d_rises, q_rises):

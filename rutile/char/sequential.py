@@ -539,9 +539,9 @@ def pulse_column(job: FlopJob, high: bool, q_rises: bool) -> list:
     return found
 
 
-def larger(first: float, second: float) -> float:
-    """A pulse width or constraint that two edges give is the larger of them."""
-    return max(first, second)
+def larger(first, second) -> np.ndarray:
+    """Entry by entry, the larger of two pulse-width columns, one for each Q edge."""
+    return np.maximum(np.asarray(first, dtype=float), np.asarray(second, dtype=float))
 
 
 # energy while Q holds
@@ -761,8 +761,8 @@ def characterise_flops(jobs: list) -> list:
             result.arcs = [clock_arc(job, part["rows"])]
             result.constraints = constraint_tables(job, part["chains"])
             widths = {key: future.result() for key, future in part["pulses"].items()}
-            result.pulse = {"high": np.maximum(widths[(True, True)], widths[(True, False)]),
-                            "low": np.maximum(widths[(False, True)], widths[(False, False)])}
+            result.pulse = {"high": larger(widths[(True, True)], widths[(True, False)]),
+                            "low": larger(widths[(False, True)], widths[(False, False)])}
             result.pulse_slews = [job.slews[i] for i in decks.PULSE_INDEX]
             result.power = power_groups(part["power"])
             result.capacitance = capacitances(part["caps"])

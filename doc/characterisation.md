@@ -126,7 +126,7 @@ A cell with an `ff` entry gets an `ff (IQ, IQN)` group and the sequential tables
 | clock-to-Q | CLK rising, from 50% to 50%, over the kit's 7 slews by 7 loads, one run a slew and Q edge. Each point runs until Q is within 2% of its rail, which takes 0.8 ns plus 18 ns per pF of load after the ramp, so these decks run past 3 ns at the largest slews and loads |
 | Q internal energy | from the same runs: the supply energy of the clock edge that moves Q, less the static draw and, on a rising Q, the load's C V dV |
 | setup and hold | four data slews (18.6, 174, 640.8 and 1263 ps) by two clock slews (18.6 and 1263 ps), D rising and falling, at the second load (23.4 fF). An entry is the setup or hold at which clock-to-Q has grown by 10% over its value with D long settled |
-| pulse width | the narrowest CLK high pulse, and the narrowest low pulse, through which the flop still takes a new D, at the first slew (18.6 ps). Each is the larger of Q rising and Q falling |
+| pulse width | the narrowest CLK high pulse, and the narrowest low pulse, through which the flop still takes a new D, at the three fastest slews (18.6, 96.6 and 174 ps). Each is the larger of Q rising and Q falling. A pulse is never narrower than its own ramps, so where a pulse as wide as its ramps passes, that width is the entry |
 | CLK internal energy | CLK rising and falling with D held at Q, at each of the 7 slews, one table for Q = 0 and one for Q = 1 |
 | D internal energy | D rising and falling with CLK held low, and with CLK held high, at each of the 7 slews, the mean over Q = 0 and Q = 1 |
 | capacitance | charge over swing of CLK (pulsed with D at Q) and of D (pulsed while CLK is low), at 96.6 ps, in both stored values of Q |
@@ -139,6 +139,8 @@ The data and clock slews of the constraint tables stop at 1263 ps, because a 250
 Push-out can be measured only in a window of about 40 ps before the capture fails, and that window moves by about 0.3 ps for each ps of data slew. Each column of a table (one clock slew, one D edge) is searched from the fastest data slew up. The first entry starts from the time the stored-state run took to settle after D moved (setup) or from 0 ps (hold). Every later entry starts from its neighbour's value plus 0.3 ps per ps of added data slew for setup, and minus that for hold. The search steps out by 20 ps (10 ps from a neighbour), doubling each time, until it has one run that captures within the 10% limit and one that does not. It then closes on the limit by secant on the logarithm of the push-out, leaning to the passing side, until the bracket is 1 ps wide or it has used eight runs. The entry is the passing end of the bracket, rounded up to the next 0.1 ps. A search that has no bracket after eight runs stops `rutile char` with the entry named (kind, D edge, data and clock slew).
 
 Hold is written as found, negative where D may leave its level before the clock edge.
+
+Each pulse width is found by stepping out from 120 ps (by 40 ps, doubling) to a bracket of pass and fail, then bisecting to 1 ps, in at most eight runs. The search at the next slew starts from the width found at the one before, with 10 ps steps. The entry is the narrowest pulse that passed.
 
 The 32 entries of a corner may take 256 runs. build/char/report.md gives the runs and CPU time of each part of the flop's characterisation, and the runs and final bracket of every constraint entry.
 
@@ -157,6 +159,18 @@ tests/test_char_hand.py runs the characteriser on three small test cells in test
 | disable delay and transition | ideal_gg | the input's time from 50% to the level at which the conductance falls to 20%, and from 80% to 20% |
 | output capacitance | ideal_gg | its 10 fF output capacitor |
 | leakage | kit_inv, two kit transistors | the end of a 20 ns transient in each state (within 1%) |
+
+tests/test_flop_char.py checks the flip-flop method on the kit's sg13g2_dfrbp_1, from the kit's own schematic netlist at typ, because its runs are short. The figures below come from one run of that file.
+
+| figure | compared with | result |
+| --- | --- | --- |
+| setup, D rising, 18.6 ps data and clock slew | a plain bisection of 12 runs of the same 10% point, within 2 ps | 114.18 ps in 7 runs, against 113.87 to 113.96 ps |
+| hold, D rising, 18.6 ps and 18.6 ps (negative) | the flop captures at the entry, and clock-to-Q passes 10% 3 ps short of it | -48.1 ps |
+| hold, D falling, 18.6 ps and 1263 ps (positive) | as above | +140.0 ps |
+| clock-to-Q at 96.6 ps and 23.4 fF | the timing benches' own transient on a bench of the same netlist, within 1% | 280.26 against 280.27 ps rising, 248.78 against 248.78 ps falling |
+| CLK energy with D at Q, rise plus fall, plus the CLK pin's C V squared | C V squared of the CLK pin and the inner clock nodes clkneg and clkpos, from their gate and drain widths, within a factor of 1.5 | 24.49 fJ against 19.97 fJ (1.23) |
+
+The hand capacitance takes 1.542 fF per um of gate width from the kit Liberty's sg13g2_inv_1 input capacitance over its 1.86 um of gate, and 0.42 fF per um of drain width from the zero-bias junction terms of the kit's MOS model cards. The same file tests the searches on fake flops (a case just past each limit, picks in both orders) and stops on a missing netlist, a missing node, a run cut short and a garbled leakage line.
 
 tests/test_gg_enable.py holds rut_gg_1's enable delay from A to Y rising at the slow corner, 2.5074 ns and 1 fF, against a transient of its own. The bench, tests/cases/gg_enable.sp, runs the extracted netlist of a fresh build with a 1 ps step cap and measures with ngspice's own `.meas`. Y is clamped at 0 V by a switch through the operating point, and the switch opens 30 ps before A starts to fall. The bench must start Y within 5 mV of 0 V, end it within 2% of VDD and agree with the committed entry within 3 ps. In the run of `pytest tests/test_gg_enable.py` on this Liberty, the bench gave 68.74 ps against the entry's 67.70 ps.
 
