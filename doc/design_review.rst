@@ -211,7 +211,7 @@ A block built outside the project with rut_tmrdff_1, and a reading of the tree a
 Characterisation
 ----------------
 
-Sign-off's arcs check found the enable tables of rut_gg_1 slower than its own simulation at the largest slew. The entry was kept, and this row gives the miss and its cause.
+The rows below give where the tables missed a simulation of their own cell, and what was done.
 
 .. list-table::
    :header-rows: 1
@@ -229,6 +229,12 @@ Sign-off's arcs check found the enable tables of rut_gg_1 slower than its own si
      - Kept. The characteriser follows its rule, and a separate transient of that entry gives 68.7 ps with Y clamped at 0 V until 30 ps before A falls. The characteriser's 50 ps step cap accounts for the 1.0 ps between them. The bench differs from the characteriser's run in its window, its step cap and the way it holds Y at the other rail, and there is one side state (B low) to pick, so none of these is the cause. The cause of the gap is the entry itself. Y begins to rise 366 ps before A's midpoint and nothing pulls against it, so in runs of the bench the delay moved 17 ps with 37 mV of start level, 0.2 fF of load, 5 degrees or 10 mV of supply. Which setting of sign-off's bench gives the gap was not found, because that bench was neither run nor read.
      - tests/test_gg_enable.py, which runs the bench tests/cases/gg_enable.sp on a fresh extraction and holds the entry to it within 3 ps. The bench and its settings are in the three-state part of the characterisation guide, under Measurements.
      - entry covered, gap to sign-off open
+   * - C2
+     - Between the 1 fF and 23.4 fF load points, rut_gg_1's B to Y enable fall was 13.8% under ngspice at typ, 329.4 ps and 6 fF.
+     - high
+     - Load points at 2.5, 5 and 10 fF, and index growth where the points between grid points miss.
+     - tests/test_between_points.py and tests/test_grid.py
+     - covered, rut_gg_1's disable tables listed
 
 Flip-flop timing
 ----------------

@@ -9,7 +9,8 @@ from pathlib import Path
 from rutile.char.logic import Function, LogicError
 from rutile.errors import RutileError
 
-KEYS = {"description", "drive", "function", "three_state", "dont_use", "nodes", "kit", "ff"}
+KEYS = {"description", "drive", "function", "three_state", "dont_use", "nodes", "kit", "ff", "index"}
+INDEX_KEYS = {"slews_ns", "loads_pf"}
 FF_KEYS = {"clocked_on", "next_state"}
 NODES = {"guard", "feedback", "delayed"}
 
@@ -36,6 +37,8 @@ class Cell:
     dont_use: bool = False
     nodes: dict = field(default_factory=dict)         # a filter's inner nodes by role
     ff: dict = field(default_factory=dict)            # a flip-flop's clocked_on and next_state pins
+    slews_ns: list = field(default_factory=list)      # table points beside the kit's index
+    loads_pf: list = field(default_factory=list)
 
     @property
     def sequential(self) -> bool:
@@ -95,6 +98,11 @@ def read_cells(path: Path) -> dict:
             stored = [output for output, function in parsed.items() if function.pins != ["IQ"]]
             if stored:
                 raise CellError(f"{path}: {name}: a flip-flop's outputs must read IQ, not {', '.join(stored)}")
+        index = entry.get("index", {})
+        if not isinstance(index, dict) or not set(index) <= INDEX_KEYS or not all(
+                isinstance(values, list) and values and all(isinstance(v, (int, float)) and not isinstance(v, bool)
+                                                            and v > 0 for v in values) for values in index.values()):
+            raise CellError(f"{path}: {name}: index must give slews_ns and loads_pf as lists of positive figures")
         kit = []
         for item in entry.get("kit", []):
             if not {"netlist", "cells"} <= set(item) <= {"netlist", "cells", "instances"} or not item["cells"]:
@@ -104,7 +112,8 @@ def read_cells(path: Path) -> dict:
                 raise CellError(f"{path}: {name}: the instances of {item['netlist']} are not its cells")
             kit.append(KitNetlist(item["netlist"], list(item["cells"]), list(instances)))
         cells[name] = Cell(name, entry.get("description", ""), drive, parsed, kit, three_state, dont_use, dict(nodes),
-                           dict(ff))
+                           dict(ff), [float(v) for v in index.get("slews_ns", [])],
+                           [float(v) for v in index.get("loads_pf", [])])
     return cells
 
 

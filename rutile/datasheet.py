@@ -12,13 +12,13 @@ import numpy as np
 from rutile.cells import Cell
 from rutile.char.logic import Function, LogicError, states
 from rutile.lef import macro_size
-from rutile.libread import LibertyError, read_library
+from rutile.libread import REFERENCE_LOAD_PF, REFERENCE_SLEW_NS, LibertyError, read_library
 
 KIT_LEF = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
 KIT_LIBERTY = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lib"
 
-# the timing table takes this slew and load index, as the Verilog model does
-SLEW_INDEX, LOAD_INDEX = 1, 1
+# the drive table's middle load: the kit index's middle one, times the drive
+DRIVE_MIDDLE_PF = 0.0648
 
 
 def kit_widths(pdk_root: Path, names: list[str]) -> dict:
@@ -56,25 +56,20 @@ def slope(loads: list, delays) -> float:
     return float(np.polyfit(loads, delays, 1)[0])
 
 
-def drive_loads(loads: list) -> list[int]:
-    """Indices of the smallest, a middle and the largest load of a table."""
-    return [0, len(loads) // 2, len(loads) - 1]
-
-
-def _index(views: list) -> tuple[list, list]:
-    """The slews and loads that every timing table of the page shares."""
-    found = None
+def _reach(views: list) -> tuple[float, float, int]:
+    """The largest slew (ns) and load (pF) that every timing table of the page reaches, and the drive."""
+    found = set()
     for library, view in views:
         for pin in view.outputs:
             for arc in pin.timings:
-                if found is None:
-                    found = (arc.slews, arc.loads)
-                elif (arc.slews, arc.loads) != found:
-                    raise LibertyError(f"{library.path}: {view.name} {arc.pin} to {pin.name} has other slews or "
-                                       "loads than the page's first table")
-    if found is None:
+                for table in arc.delays.values():
+                    found.add((table.index_1[-1], table.index_2[-1], arc.drive()))
+    if not found:
         raise LibertyError(f"{views[0][0].path}: {views[0][1].name} has no timing arc")
-    return found
+    if len(found) != 1:
+        raise LibertyError(f"{views[0][0].path}: the timing tables of {views[0][1].name} end at other slews or "
+                           "loads, or start at other loads, from arc to arc or corner to corner")
+    return found.pop()
 
 
 def _limit(library, pin, name: str) -> str:
@@ -161,8 +156,8 @@ def render(cell: Cell, libraries: list[Path], root: Path, pdk_root: Path, row_he
         lines += ["", f"{cell.name} takes {width / min(totals):.0%} of the width of the narrowest kit netlist listed."]
 
     # timing
-    slews, loads = _index(views)
-    slew, load = slews[SLEW_INDEX], loads[LOAD_INDEX]
+    last_slew, last_load, drive = _reach(views)
+    slew, load = REFERENCE_SLEW_NS, REFERENCE_LOAD_PF * drive
     lines += ["", "## Timing", "",
               f"Delays are taken from 50% of the input to 50% of the output, and transitions from 20% to 80%, "
               f"with a straight input ramp of {_ps(slew)} ps (20% to 80%) and a load of {_ff(load)} fF.", "",
@@ -171,8 +166,7 @@ def render(cell: Cell, libraries: list[Path], root: Path, pdk_root: Path, row_he
     for corner, (_, view) in zip(corners, views):
         for name in outputs:
             for arc in view.pins[name].timings:
-                cells = [arc.tables[k][SLEW_INDEX, LOAD_INDEX]
-                         for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+                cells = [arc.reference(k) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
                 kind = f" ({KINDS[arc.kind]})" if KINDS.get(arc.kind) else ""
                 lines.append(f"| {corner} | {arc.pin} to {name}{kind} | " + " | ".join(_ps(v) for v in cells) + " |")
     if any(arc.kind == "three_state_disable" for pin in first.outputs for arc in pin.timings):
@@ -181,13 +175,14 @@ def render(cell: Cell, libraries: list[Path], root: Path, pdk_root: Path, row_he
                   "transition is that current's fall from 80% to 20%."]
 
     # drive
-    picked = drive_loads(loads)
+    first_table = next(arc for pin in first.outputs for arc in pin.timings).table("cell_rise")
+    picked = [first_table.index_2[0], DRIVE_MIDDLE_PF * drive, first_table.index_2[-1]]
     lines += ["", "## Drive", "",
               f"The drive of an output is given by its delay at three loads of the timing tables, with the same "
               f"{_ps(slew)} ps input ramp, and by the slope of delay with load. The slope is a least-squares straight "
-              f"line through the delays at all {len(loads)} loads of the table at that ramp. It is given in kohm, "
+              "line through the delays at every load of the table at that ramp. It is given in kohm, "
               "which is also ps per fF.", "",
-              "| corner | arc | edge | " + " | ".join(f"delay at {_ff(loads[n])} fF (ps)" for n in picked)
+              "| corner | arc | edge | " + " | ".join(f"delay at {_ff(value)} fF (ps)" for value in picked)
               + " | slope (kohm) |", "| --- | --- | --- |" + " --- |" * (len(picked) + 1)]
     for corner, (_, view) in zip(corners, views):
         for name in outputs:
@@ -195,11 +190,13 @@ def render(cell: Cell, libraries: list[Path], root: Path, pdk_root: Path, row_he
                 if arc.kind == "three_state_disable":
                     continue
                 for edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
-                    row = arc.tables[kind][SLEW_INDEX]
+                    table = arc.table(kind)
+                    row = [table.at(slew, value) for value in table.index_2]
                     if arc.kind == "three_state_enable":
                         edge += ", Z to 1" if edge == "rise" else ", Z to 0"
                     lines.append(f"| {corner} | {arc.pin} to {name} | {edge} | "
-                                 + " | ".join(_ps(row[n]) for n in picked) + f" | {slope(loads, row):.2f} |")
+                                 + " | ".join(_ps(table.at(slew, value)) for value in picked)
+                                 + f" | {slope(table.index_2, row):.2f} |")
     if any(arc.kind == "three_state_disable" for pin in first.outputs for arc in pin.timings):
         lines += ["", "The disable arcs are left out because their delay does not depend on the load."]
 
@@ -208,7 +205,7 @@ def render(cell: Cell, libraries: list[Path], root: Path, pdk_root: Path, row_he
               "These are the limits that Liberty gives: the largest load on an output (max_capacitance) and the "
               "slowest transition at a pin (max_transition). A pin without a max_transition of its own takes the "
               "library's default_max_transition, marked default. The timing tables run to a load of "
-              f"{_ff(max(loads))} fF and an input ramp of {_ps(max(slews))} ps.", "",
+              f"{_ff(last_load)} fF and an input ramp of {_ps(last_slew)} ps.", "",
               "| pin | limit | " + " | ".join(corners) + " |", "| --- | --- |" + " --- |" * len(corners)]
     for name in outputs:
         lines.append(f"| {name} | max_capacitance (fF) | "
@@ -667,7 +664,7 @@ def render_flop(cell: Cell, libraries: list[Path], kit_libraries: list[Path], ro
     corners = [library.name.removeprefix("rutile_") for library, _, _ in views]
     first = views[0][1]
 
-    # the page's ramp and load, those of the clock-to-Q table
+    # the page's ramp and load, 96.6 ps and 23.4 fF times the drive
     points = set()
     for _, view, _ in views:
         if view.ff is None:
@@ -676,10 +673,10 @@ def render_flop(cell: Cell, libraries: list[Path], kit_libraries: list[Path], ro
         if len(outputs) != 1:
             raise LibertyError(f"{view.where} has {len(outputs)} outputs of the state {view.ff.state}, not one")
         arc = view.timing(outputs[0], "rising_edge", view.ff.clocked_on)
-        points.add((arc.slews[SLEW_INDEX], arc.loads[LOAD_INDEX]))
+        points.add(arc.drive())
     if len(points) != 1:
-        raise LibertyError(f"the corners' clock-to-Q tables of {cell.name} differ in index")
-    slew, load = points.pop()
+        raise LibertyError(f"the corners' clock-to-Q tables of {cell.name} start at other loads")
+    slew, load = REFERENCE_SLEW_NS, REFERENCE_LOAD_PF * points.pop()
 
     figures = [(FlopFigures(view, slew, load), FlopFigures(kit, slew, load)) for _, view, kit in views]
     rutile = figures[0][0]

@@ -10,6 +10,13 @@ import numpy as np
 from rutile.errors import RutileError
 
 
+# Views take a table at the kit's second slew and second load. The smallest
+# load of every table is the kit's first, 1 fF, times the cell's drive.
+REFERENCE_SLEW_NS = 0.0966
+REFERENCE_LOAD_PF = 0.0234
+KIT_FIRST_LOAD_PF = 0.001
+
+
 class LibertyError(RutileError):
     """A Liberty file can't be read or lacks what a view needs."""
 
@@ -103,6 +110,20 @@ class Timing:
     def loads(self) -> list:
         """pF, shared by every delay table of the arc"""
         return self._grid()[1]
+
+    def drive(self) -> int:
+        """The drive strength, from the smallest load of the delay tables."""
+        smallest = {table.index_2[0] for table in self.delays.values() if table.index_2}
+        if len(smallest) != 1:
+            raise LibertyError(f"{self.where}: its delay tables start at {len(smallest)} different loads")
+        drive = round(smallest.pop() / KIT_FIRST_LOAD_PF)
+        if drive < 1:
+            raise LibertyError(f"{self.where}: its smallest load is under the kit's {KIT_FIRST_LOAD_PF} pF")
+        return drive
+
+    def reference(self, name: str) -> float:
+        """A delay table at the views' slew and load, linear between its entries."""
+        return self.table(name).at(REFERENCE_SLEW_NS, REFERENCE_LOAD_PF * self.drive())
 
     def table(self, name: str) -> Table:
         """A delay or constraint table of the arc."""

@@ -5,17 +5,15 @@ from __future__ import annotations
 from pathlib import Path
 
 from rutile.char.logic import Function, LogicError
-from rutile.libread import LibertyError, read_library
-
-# the specify delays are the table entries at these indices
-SLEW_INDEX, LOAD_INDEX = 1, 1
+from rutile.libread import REFERENCE_SLEW_NS, LibertyError, read_library
 
 # rutile's flip-flops hold three copies of their state
 COPIES = ("x1", "x2", "x3")
 
 
 def _entry(timing, kind: str) -> float:
-    return float(timing.tables[kind][SLEW_INDEX, LOAD_INDEX])
+    """A specify delay: the table at 96.6 ps and 23.4 fF times the drive, whatever points the index holds."""
+    return timing.reference(kind)
 
 
 def _delays(pin, related: str, source: str, cell: str) -> str:
@@ -86,7 +84,7 @@ def flop_model(cell, source: str) -> str:
 
     # timing at the second slew and load
     arcs = {name: cell.timing(name, "rising_edge", clock) for name in outputs}
-    slew = arcs[outputs[0]].slews[SLEW_INDEX]
+    slew = REFERENCE_SLEW_NS
     limits = {}
     for kind in ("setup_rising", "hold_rising"):
         timing = cell.timing(data, kind, clock)

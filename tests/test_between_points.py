@@ -215,13 +215,8 @@ def extracted(tmp_path_factory):
 between = pytest.mark.xdist_group("between")
 
 
-# The kit's load index has no point between 1 fF and 23.4 fF, and the tables bend there.
-missed = pytest.mark.xfail(strict=True, raises=PointError,
-                           reason="listed miss: the tables have no load point between 1 fF and 23.4 fF")
-
-
 @between
-@pytest.mark.parametrize("case", [pytest.param(case, marks=missed) for case in CASES], ids=[case.name for case in CASES])
+@pytest.mark.parametrize("case", CASES, ids=[case.name for case in CASES])
 def test_liberty_between_its_points(extracted, tmp_path, case):
     corner = corner_of(case.corner)
     netlist = extracted[case.cell]

@@ -94,10 +94,11 @@ def test_drive_slope_against_hand_calculation():
         loads, delays = table_row(liberty, "rut_maj3_1", "Y", "A", kind, 1)
         slope = hand_slope(loads, delays)
         figures = row(text, f"| typ_1p20V_25C | A to Y | {edge} |")
-        print(f"  {edge}: hand {slope:.4f} kohm, page {figures[-1]} kohm; delays {delays[0]}, {delays[3]}, "
-              f"{delays[6]} ns, page {figures[:3]} ps")
+        print(f"  {edge}: hand {slope:.4f} kohm, page {figures[-1]} kohm; delays {delays[0]}, "
+              f"{delays[loads.index(0.0648)]}, {delays[-1]} ns, page {figures[:3]} ps")
         assert float(figures[-1]) == pytest.approx(slope, abs=0.006)
-        assert [float(f) for f in figures[:3]] == pytest.approx([1000 * delays[n] for n in (0, 3, 6)], abs=0.06)
+        assert [float(f) for f in figures[:3]] == pytest.approx([1000 * delays[loads.index(value)]
+                                                                 for value in (0.001, 0.0648, 0.3)], abs=0.06)
     rise = hand_slope(*table_row(liberty, "rut_maj3_1", "Y", "A", "cell_rise", 1))
     fall = hand_slope(*table_row(liberty, "rut_maj3_1", "Y", "A", "cell_fall", 1))
     print(f"  rise and fall slopes differ by {abs(rise - fall) / fall:.0%}, so a swap shows")
@@ -109,12 +110,13 @@ def test_page_for_a_new_cell():
     text = sheet([SHEET])
     positions = [text.index(section) for section in SECTIONS]
     assert positions == sorted(positions)
-    print("  drive: planes in load give slopes 2, 1, 4 and 0.5 kohm, loads smallest first")
-    assert "| delay at 1.00 fF (ps) | delay at 50.00 fF (ps) | delay at 100.00 fF (ps) | slope (kohm) |" in text
-    assert row(text, "| sheet_1p20V_25C | A to Y | rise |") == ["42.0", "140.0", "240.0", "2.00"]
-    assert row(text, "| sheet_1p20V_25C | A to Y | fall |") == ["31.0", "80.0", "130.0", "1.00"]
-    assert row(text, "| sheet_1p20V_25C | B to Y | rise |") == ["64.0", "260.0", "460.0", "4.00"]
-    assert row(text, "| sheet_1p20V_25C | B to Y | fall |") == ["50.5", "75.0", "100.0", "0.50"]
+    print("  drive: planes in load give slopes 2, 1, 4 and 0.5 kohm, at the smallest load, 64.8 fF and the largest")
+    print("  at 96.6 ps, which lies 0.34 ps under the 100 ps row, because the rows grow by 0.1 ps per ps")
+    assert "| delay at 1.00 fF (ps) | delay at 64.80 fF (ps) | delay at 100.00 fF (ps) | slope (kohm) |" in text
+    assert row(text, "| sheet_1p20V_25C | A to Y | rise |") == ["41.7", "169.3", "239.7", "2.00"]
+    assert row(text, "| sheet_1p20V_25C | A to Y | fall |") == ["30.7", "94.5", "129.7", "1.00"]
+    assert row(text, "| sheet_1p20V_25C | B to Y | rise |") == ["63.7", "318.9", "459.7", "4.00"]
+    assert row(text, "| sheet_1p20V_25C | B to Y | fall |") == ["50.2", "82.1", "99.7", "0.50"]
     print("  limits: the pins' own, and the library default on Y")
     assert row(text, "| Y | max_capacitance (fF) |") == ["100.00"]
     assert row(text, "| Y | max_transition (ps) |") == ["500.0 (default)"]
@@ -144,7 +146,7 @@ def test_missing_or_garbled_attribute_fails(tmp_path, old, new, error):
 
 def test_loads_in_both_orders(tmp_path):
     print("increasing loads: the smallest heads the drive table; swapped loads fail")
-    assert "| delay at 1.00 fF (ps) | delay at 50.00 fF (ps) | delay at 100.00 fF (ps) |" in sheet([SHEET])
+    assert "| delay at 1.00 fF (ps) | delay at 64.80 fF (ps) | delay at 100.00 fF (ps) |" in sheet([SHEET])
     with pytest.raises(LibertyError, match="index_2 is not increasing"):
         sheet([changed(tmp_path, 'index_2 ("0.001, 0.05, 0.1")', 'index_2 ("0.05, 0.001, 0.1")')])
     with pytest.raises(LibertyError, match="index_1 is not increasing"):
@@ -152,10 +154,13 @@ def test_loads_in_both_orders(tmp_path):
 
 
 def test_corners_must_share_tables_and_states(tmp_path):
-    print("a second corner with other loads, or other leakage states, fails")
-    other = changed(tmp_path, 'index_2 ("0.001, 0.05, 0.1")', 'index_2 ("0.001, 0.06, 0.1")', "rutile_other.lib")
+    print("a second corner whose tables end at another load, or with other leakage states, fails")
+    other = changed(tmp_path, 'index_2 ("0.001, 0.05, 0.1")', 'index_2 ("0.001, 0.05, 0.12")', "rutile_other.lib")
     with pytest.raises(LibertyError, match="other slews or loads"):
         sheet([SHEET, other])
+    print("  one with another load between the same ends is read table by table")
+    sheet([SHEET, changed(tmp_path, 'index_2 ("0.001, 0.05, 0.1")', 'index_2 ("0.001, 0.06, 0.1")',
+                          "rutile_inner.lib")])
     other = changed(tmp_path, 'when : "A&B";', 'when : "A|B";', "rutile_other.lib")
     with pytest.raises(LibertyError, match="other input states"):
         sheet([SHEET, other])

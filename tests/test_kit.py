@@ -40,7 +40,7 @@ def test_unconnected_kit_pin_fails():
 
 def point_arcs(cell, corner, netlist, folder):
     """The characteriser's own arc runs for one slew and load: 96.6 ps and 23.4 fF."""
-    job = plan(cell, corner, netlist, 1.0, PDK_ROOT, folder)
+    job = plan(cell, corner, netlist, 1.0, PDK_ROOT, folder, decks.kit_indices(PDK_ROOT, corner))
     job.ramps, job.loads = [job.ramps[1]], [job.loads[1]]
     runs = [run for run in job.runs if run.meta["kind"] == "arc"]
     for run in runs:
@@ -50,7 +50,7 @@ def point_arcs(cell, corner, netlist, folder):
         run.deck = decks.table_deck(run.name, cell.name, job.ports, job.inputs, job.outputs, corner, PDK_ROOT,
                                     netlist, levels, job.ramps, job.loads, cell.drive)
     run_all(runs, PDK_ROOT)
-    return [arc_tables(run, job, (1, 1)) for run in runs]
+    return [arc_tables(run, job) for run in runs]
 
 
 def test_against_the_characteriser(tmp_path):

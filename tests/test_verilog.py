@@ -107,9 +107,10 @@ def test_model_against_truth_table(tmp_path, name):
 
 
 def test_majority_model_delay_is_the_liberty_entry(tmp_path):
-    print("Y rises after A by the typ cell_rise at index (1, 1), with B = 1 and C = 0")
+    print("Y rises after A by the typ cell_rise at 96.6 ps and 23.4 fF, with B = 1 and C = 0")
     timing = {t.pin: t for t in read_library(TYP).cells["rut_maj3_1"].pins["Y"].timings}["A"]
-    rise, fall = timing.tables["cell_rise"][1, 1], timing.tables["cell_fall"][1, 1]
+    row, column = timing.slews.index(0.0966), timing.loads.index(0.0234)
+    rise, fall = timing.tables["cell_rise"][row, column], timing.tables["cell_fall"][row, column]
     body = """
   reg A, B, C;
   wire Y;

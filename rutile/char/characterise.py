@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from rutile.cells import Cell, cell as read_cell, read_cells
-from rutile.char import decks, sequential
+from rutile.char import decks, grid, sequential
 from rutile.char.liberty import Groups, group_text, head_text, header_difference, join_library, read_groups
 from rutile.char.logic import sense, sensitising, states, three_state_events
 from rutile.char.measure import (MeasureError, Thresholds, check_levels, edge, input_charge, read_wrdata,
@@ -53,6 +53,7 @@ class Result:
     capacitance: dict = field(default_factory=dict)
     output_capacitance: dict = field(default_factory=dict)     # three-state outputs, driver off
     leakage: list = field(default_factory=list)   # (state, W)
+    slews_ns: list | None = None                  # the tables' own slew index, when it is not the library's
 
 
 def extract(root: Path, cells: list[str], kit: bool = False) -> dict:
@@ -102,6 +103,13 @@ def _label(side: dict) -> str:
     return "".join(f"{pin}{level}" for pin, level in side.items()) or "none"
 
 
+def table_deck(job, deck: dict, ramps: list, loads: list) -> str:
+    """A table run of the job over the given ramps and loads."""
+    return decks.table_deck(deck["title"], job.cell.name, job.ports, job.inputs, job.outputs, job.corner,
+                            job.pdk_root, job.netlist, deck["levels"], ramps, loads, job.cell.drive,
+                            edges=deck["edges"], **deck["extra"])
+
+
 @dataclass
 class Job:
     """What a cell needs at one corner: its runs and how to read them."""
@@ -115,10 +123,29 @@ class Job:
     ramps: list
     loads: list
     area_um2: float
+    slews_ns: list
+    loads_pf: list                  # the index, before the drive scales it
+    folder: Path
+    pdk_root: Path
     runs: list = field(default_factory=list)
+    checks: list = field(default_factory=list)
+    cap_ramp: float = 0.0
+    cap_load: float = 0.0
+
+    @property
+    def slews(self) -> list:
+        return [s * 1e-9 for s in self.slews_ns]
 
 
-def plan(cell: Cell, corner: decks.Corner, netlist: Path, area: float, pdk_root: Path, folder: Path) -> Job:
+def cell_index(cell: Cell, pdk_root: Path, corner: decks.Corner) -> tuple[list, list]:
+    """The kit's slew and load index with the cell's own points added, in ns and pF."""
+    slews_ns, loads_pf = decks.kit_indices(pdk_root, corner)
+    return sorted(set(slews_ns) | set(cell.slews_ns)), sorted(set(loads_pf) | set(cell.loads_pf))
+
+
+def plan(cell: Cell, corner: decks.Corner, netlist: Path, area: float, pdk_root: Path, folder: Path,
+         index: tuple | None = None) -> Job:
+    """Every run of a cell at a corner, over the kit's index and the cell's own points, or over the index given."""
     ports = subckt_ports(netlist.read_text(), cell.name)
     if ports is None:
         raise CharError(f"{netlist}: no .subckt {cell.name}")
@@ -128,10 +155,16 @@ def plan(cell: Cell, corner: decks.Corner, netlist: Path, area: float, pdk_root:
             or not set(SUPPLIES) <= set(ports):
         raise CharError(f"{cell.name}: ports {' '.join(ports)} do not fit the functions "
                         f"{', '.join(f'{o} = {f.text}' for o, f in cell.functions.items())}")
-    slews_ns, loads_pf = decks.kit_indices(pdk_root, corner)
+    slews_ns, loads_pf = index if index is not None else cell_index(cell, pdk_root, corner)
     ramps = [decks.ramp(s * 1e-9, THRESHOLDS) for s in slews_ns]
     loads = [c * 1e-12 * cell.drive for c in loads_pf]
-    job = Job(cell, corner, netlist, ports, inputs, list(cell.functions), ramps, loads, area)
+    job = Job(cell, corner, netlist, ports, inputs, list(cell.functions), ramps, loads, area, list(slews_ns),
+              list(loads_pf), folder, pdk_root)
+
+    # capacitance is taken at the kit's second slew and first load, whatever points the index gains
+    kit_slews, kit_loads = decks.kit_indices(pdk_root, corner)
+    job.cap_ramp = decks.ramp(kit_slews[CAP_SLEW] * 1e-9, THRESHOLDS)
+    job.cap_load = kit_loads[CAP_LOAD] * 1e-12 * cell.drive
     title = f"{cell.name} at {corner.name}"
     common = (cell.name, ports, inputs, job.outputs, corner, pdk_root, netlist)
 
@@ -145,10 +178,10 @@ def plan(cell: Cell, corner: decks.Corner, netlist: Path, area: float, pdk_root:
                 levels = {p: (side[p] * corner.vdd,) * 2 for p in side}
                 levels[pin] = (0.0, corner.vdd)
                 name = f"{corner.short}.{cell.name}.arc_{pin}_{output}_{_label(side)}"
-                deck = decks.table_deck(f"{title}: {pin} to {output} with {_label(side)}", *common,
-                                        levels, ramps, loads, cell.drive)
-                job.runs.append(Run(name, folder / name, deck, meta={"kind": "arc", "pin": pin,
-                                                                      "output": output, "side": side}))
+                deck = {"title": f"{title}: {pin} to {output} with {_label(side)}", "levels": levels,
+                        "edges": 2, "extra": {}}
+                job.runs.append(Run(name, folder / name, table_deck(job, deck, ramps, loads),
+                                    meta={"kind": "arc", "pin": pin, "output": output, "side": side, "deck": deck}))
 
             # one single-edge table an edge that enables or disables a three-state output
             if disabled is None:
@@ -163,16 +196,16 @@ def plan(cell: Cell, corner: decks.Corner, netlist: Path, area: float, pdk_root:
                     held = FORCE_SHARE if event.output_rises else 1 - FORCE_SHARE
                     extra = {"force": {output: held * corner.vdd}}
                 name = f"{corner.short}.{cell.name}.{event.kind.split('_')[-1]}_{pin}{edge_word}_{output}_{_label(event.side)}"
-                deck = decks.table_deck(f"{title}: {pin} {edge_word} {event.kind} {output} with {_label(event.side)}",
-                                        *common, levels, ramps, loads, cell.drive, edges=1, **extra)
-                job.runs.append(Run(name, folder / name, deck, meta={"kind": "event", "event": event,
-                                                                      "output": output}))
+                deck = {"title": f"{title}: {pin} {edge_word} {event.kind} {output} with {_label(event.side)}",
+                        "levels": levels, "edges": 1, "extra": extra}
+                job.runs.append(Run(name, folder / name, table_deck(job, deck, ramps, loads),
+                                    meta={"kind": "event", "event": event, "output": output, "deck": deck}))
 
     # one capacitance run a pin, over every side state
     for pin in inputs:
         name = f"{corner.short}.{cell.name}.cap_{pin}"
-        deck = decks.sides_deck(f"{title}: capacitance of {pin}", *common, pin,
-                                ramps[CAP_SLEW], loads[CAP_LOAD], cell.drive)
+        deck = decks.sides_deck(f"{title}: capacitance of {pin}", *common, pin, job.cap_ramp, job.cap_load,
+                                cell.drive)
         job.runs.append(Run(name, folder / name, deck, meta={"kind": "cap", "pin": pin}))
 
     # a three-state output's capacitance, driven from outside in every input state
@@ -180,7 +213,7 @@ def plan(cell: Cell, corner: decks.Corner, netlist: Path, area: float, pdk_root:
         name = f"{corner.short}.{cell.name}.cap_{output}"
         deck = decks.sides_deck(f"{title}: capacitance of {output} with the driver off", cell.name, ports,
                                 inputs + [output], [], corner, pdk_root, netlist, output,
-                                ramps[CAP_SLEW], loads[CAP_LOAD], cell.drive)
+                                job.cap_ramp, job.cap_load, cell.drive)
         job.runs.append(Run(name, folder / name, deck, meta={"kind": "floating", "pin": output}))
 
     # one leakage run over every input state
@@ -212,13 +245,15 @@ def read_point(run: Run, job: Job, index: int, ramp_s: float, load: float, pin: 
     return up, down
 
 
-def arc_tables(run: Run, job: Job, shape: tuple) -> dict:
+def arc_tables(run: Run, job: Job, ramps: list | None = None, loads: list | None = None) -> dict:
+    """The tables of one arc run, over the job's grid or the ramps and loads that the run was written for."""
+    ramps, loads = ramps or job.ramps, loads or job.loads
     pin, output, side = run.meta["pin"], run.meta["output"], run.meta["side"]
-    tables = {key: np.zeros(shape) for key in ("rise", "fall", "rise_slew", "fall_slew", "rise_energy",
-                                                 "fall_energy")}
-    for i, ramp_s in enumerate(job.ramps):
-        for j, load in enumerate(job.loads):
-            up, down = read_point(run, job, i * len(job.loads) + j, ramp_s, load, pin, output, side)
+    tables = {key: np.zeros((len(ramps), len(loads))) for key in ("rise", "fall", "rise_slew", "fall_slew",
+                                                                    "rise_energy", "fall_energy")}
+    for i, ramp_s in enumerate(ramps):
+        for j, load in enumerate(loads):
+            up, down = read_point(run, job, i * len(loads) + j, ramp_s, load, pin, output, side)
             rising, falling = (up, down) if job.cell.functions[output]({**side, pin: 1}) else (down, up)
             tables["rise"][i, j], tables["rise_slew"][i, j] = rising.delay, rising.slew
             tables["fall"][i, j], tables["fall_slew"][i, j] = falling.delay, falling.slew
@@ -226,16 +261,17 @@ def arc_tables(run: Run, job: Job, shape: tuple) -> dict:
     return tables
 
 
-def _event_tables(run: Run, job: Job, shape: tuple) -> dict:
+def _event_tables(run: Run, job: Job, ramps: list | None = None, loads: list | None = None) -> dict:
     """Delay, transition and, for an enable, energy of one single-edge table."""
+    ramps, loads = ramps or job.ramps, loads or job.loads
     event, output = run.meta["event"], run.meta["output"]
     forced = (output,) if event.kind == "three_state_disable" else ()
     columns = decks.vectors(job.inputs, job.outputs, forced)
-    tables = {key: np.zeros(shape) for key in ("delay", "slew", "energy")}
-    for i, ramp_s in enumerate(job.ramps):
-        for j, load in enumerate(job.loads):
+    tables = {key: np.zeros((len(ramps), len(loads))) for key in ("delay", "slew", "energy")}
+    for i, ramp_s in enumerate(ramps):
+        for j, load in enumerate(loads):
             hold = decks.hold(ramp_s, load, job.cell.drive)
-            wave = read_wrdata(run.folder / f"point{i * len(job.loads) + j}.txt", columns,
+            wave = read_wrdata(run.folder / f"point{i * len(loads) + j}.txt", columns,
                                decks.stop(ramp_s, hold, edges=1))
             window = (decks.START, float(wave["time"][-1]))
             check_levels(wave, event.side, job.corner.vdd)
@@ -251,7 +287,7 @@ def _event_tables(run: Run, job: Job, shape: tuple) -> dict:
 def _charges(run: Run, job: Job, pin: str, others: list, inputs: list, outputs: list, wanted) -> PinCap:
     """Charge over swing of a pin driven by its own source, in the side states that `wanted` keeps."""
     cap = PinCap([], [])
-    ramp_s, load = job.ramps[CAP_SLEW], job.loads[CAP_LOAD]
+    ramp_s, load = job.cap_ramp, job.cap_load
     for index, side in enumerate(states(others)):
         if not wanted(side):
             continue
@@ -268,37 +304,24 @@ def _charges(run: Run, job: Job, pin: str, others: list, inputs: list, outputs: 
     return cap
 
 
-def collect(job: Job) -> Result:
-    """Turn a job's finished runs into tables, capacitances and leakage."""
-    result = Result(job.cell, job.corner, job.area_um2, job.inputs, job.loads)
-    shape = (len(job.ramps), len(job.loads))
+def arcs_of(job: Job, runs: list, ramps: list | None = None, loads: list | None = None) -> list:
+    """The arcs of the table runs: the slowest side state at each point, the mean energy."""
     by_arc, by_event = {}, {}
-    for run in job.runs:
+    for run in runs:
         try:
-            kind = run.meta["kind"]
-            if kind == "arc":
-                by_arc.setdefault((run.meta["pin"], run.meta["output"]), []).append(arc_tables(run, job, shape))
-            elif kind == "event":
+            if run.meta["kind"] == "arc":
+                by_arc.setdefault((run.meta["pin"], run.meta["output"]), []).append(
+                    arc_tables(run, job, ramps, loads))
+            elif run.meta["kind"] == "event":
                 event = run.meta["event"]
                 key = (event.pin, run.meta["output"], event.kind)
-                by_event.setdefault(key, []).append((event, _event_tables(run, job, shape)))
-            elif kind == "cap":
-                pin = run.meta["pin"]
-                others = [p for p in job.inputs if p != pin]
-                result.capacitance[pin] = _charges(run, job, pin, others, job.inputs, job.outputs, lambda side: True)
-            elif kind == "floating":
-                pin = run.meta["pin"]
-                disabled = job.cell.three_state[pin]
-                result.output_capacitance[pin] = _charges(run, job, pin, job.inputs, job.inputs + [pin], [],
-                                                          lambda side: bool(disabled(side)))
-            else:
-                result.leakage = read_leakage(run.log, job.inputs, job.corner.vdd)
+                by_event.setdefault(key, []).append((event, _event_tables(run, job, ramps, loads)))
         except MeasureError as error:
             raise RunError(f"{run.name}: {error} (see {run.folder})") from None
 
-    # the slowest side state at each grid point, the mean energy
+    arcs = []
     for (pin, output), tables in by_arc.items():
-        result.arcs.append(Arc(
+        arcs.append(Arc(
             pin, output, sense(job.cell.functions[output], pin, job.inputs),
             slowest([t["rise"] for t in tables]), slowest([t["fall"] for t in tables]),
             slowest([t["rise_slew"] for t in tables]), slowest([t["fall_slew"] for t in tables]),
@@ -315,15 +338,88 @@ def collect(job: Job) -> Result:
         edges = {event.input_rises for event, _ in found}
         arc_sense = "non_unate" if len(edges) == 2 else ("positive_unate" if edges == {True} else "negative_unate")
         energy = kind == "three_state_enable"
-        result.arcs.append(Arc(
+        arcs.append(Arc(
             pin, output, arc_sense,
             slowest([t["delay"] for t in rises]), slowest([t["delay"] for t in falls]),
             slowest([t["slew"] for t in rises]), slowest([t["slew"] for t in falls]),
             np.mean([t["energy"] for t in rises], axis=0) if energy else None,
             np.mean([t["energy"] for t in falls], axis=0) if energy else None, kind))
     order = ["combinational", "three_state_enable", "three_state_disable"]
-    result.arcs.sort(key=lambda arc: (job.outputs.index(arc.output), order.index(arc.kind), job.inputs.index(arc.pin)))
+    arcs.sort(key=lambda arc: (job.outputs.index(arc.output), order.index(arc.kind), job.inputs.index(arc.pin)))
+    return arcs
+
+
+def collect(job: Job) -> Result:
+    """Turn a job's finished runs into tables, capacitances and leakage."""
+    result = Result(job.cell, job.corner, job.area_um2, job.inputs, job.loads, slews_ns=job.slews_ns)
+    result.arcs = arcs_of(job, [run for run in job.runs if run.meta["kind"] in ("arc", "event")])
+    for run in job.runs:
+        try:
+            kind = run.meta["kind"]
+            if kind == "cap":
+                pin = run.meta["pin"]
+                others = [p for p in job.inputs if p != pin]
+                result.capacitance[pin] = _charges(run, job, pin, others, job.inputs, job.outputs, lambda side: True)
+            elif kind == "floating":
+                pin = run.meta["pin"]
+                disabled = job.cell.three_state[pin]
+                result.output_capacitance[pin] = _charges(run, job, pin, job.inputs, job.inputs + [pin], [],
+                                                          lambda side: bool(disabled(side)))
+            elif kind == "leakage":
+                result.leakage = read_leakage(run.log, job.inputs, job.corner.vdd)
+        except MeasureError as error:
+            raise RunError(f"{run.name}: {error} (see {run.folder})") from None
     return result
+
+
+# between the grid points
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def check_runs(job: Job) -> list:
+    """Two runs a table run, over the check grids between the job's grid points."""
+    runs = []
+    for grid_name, (slews, loads) in zip("ab", grid.check_grids(job.slews, job.loads)):
+        ramps = [decks.ramp(s, THRESHOLDS) for s in slews]
+        for run in job.runs:
+            if run.meta["kind"] not in ("arc", "event"):
+                continue
+            name = f"{run.name}.between_{grid_name}"
+            deck = {**run.meta["deck"], "title": run.meta["deck"]["title"] + ", between grid points"}
+            runs.append(Run(name, job.folder / name, table_deck(job, deck, ramps, loads),
+                            meta={**run.meta, "grid": grid_name, "slews": slews, "loads": loads}))
+    return runs
+
+
+def grows(miss: grid.Miss) -> bool:
+    """Whether a miss may grow the index.
+
+    A disable arc's current falls through its threshold at the end of the input
+    ramp at small slews, where the gate-drain coupling stops, so its delay jumps
+    with slew. No index point removes a jump, so these misses are listed and
+    leave the index to the tables that points can mend.
+    """
+    return "three_state_disable" not in miss.table
+
+
+def check(job: Job, result: Result) -> list:
+    """Every check point of every delay and transition table, as (Miss, missed)."""
+    found = []
+    for grid_name in "ab":
+        runs = [run for run in job.checks if run.meta["grid"] == grid_name]
+        if not runs:
+            raise CharError(f"{job.cell.name} at {job.corner.name}: no check runs of grid {grid_name}")
+        slews, loads = runs[0].meta["slews"], runs[0].meta["loads"]
+        checked = arcs_of(job, runs, [decks.ramp(s, THRESHOLDS) for s in slews], loads)
+        if [(a.pin, a.output, a.kind) for a in checked] != [(a.pin, a.output, a.kind) for a in result.arcs]:
+            raise CharError(f"{job.cell.name} at {job.corner.name}: the check runs give other arcs than the tables")
+        for arc, between in zip(result.arcs, checked):
+            for name in TABLES:
+                label = f"{job.corner.name} {job.cell.name} {arc.pin} to {arc.output} {arc.kind} {name}"
+                found += grid.compare(label, getattr(arc, name), job.slews, job.loads, getattr(between, name),
+                                      slews, loads)
+    return found
 
 
 def read_leakage(log: str, inputs: list, vdd: float) -> list:
@@ -478,13 +574,43 @@ def characterise(names: list[str], corner_words: str, root: Path) -> list[Path]:
                 flops.append(sequential.prepare(cell, corner, netlists[cell.name], area, pdk_root, folder))
             else:
                 jobs.append(plan(cell, corner, netlists[cell.name], area, pdk_root, folder))
-    runs = [run for job in jobs for run in job.runs]
-    print(f"char: {len(runs)} ngspice runs on {workers()} workers"
-          + (f", then the flip-flop runs of {len(flops)} cell corners" if flops else ""), flush=True)
+    # simulate the tables and the points between them, and grow an index where interpolation misses
+    pending, results, history = list(jobs), {}, {}
+    for attempt in range(grid.ROUNDS + 1):
+        for job in pending:
+            job.checks = check_runs(job)
+        runs = [run for job in pending for run in job.runs + job.checks]
+        print(f"char: {len(runs)} ngspice runs on {workers()} workers"
+              + (f", then the flip-flop runs of {len(flops)} cell corners" if flops and attempt == 0 else ""),
+              flush=True)
+        with Progress(len(runs)) as progress:
+            run_all(runs, pdk_root, progress)
 
-    # simulate
-    with Progress(len(runs)) as progress:
-        run_all(runs, pdk_root, progress)
+        grown = []
+        for job in pending:
+            key = (job.corner.name, job.cell.name)
+            result = collect(job)
+            found = check(job, result)
+            missed = [miss for miss, bad in found if bad and grows(miss)]
+            results[key] = (job, result, found)
+            spent = job.runs + job.checks
+            history.setdefault(key, []).append((len(job.slews_ns), len(job.loads_pf), len(found),
+                                                sum(bad for _, bad in found),
+                                                len(spent), sum(run.cpu_seconds for run in spent)))
+            if not missed or attempt == grid.ROUNDS:
+                continue
+            slews, loads = grid.grow(job.slews, job.loads, sorted(missed, key=lambda m: -abs(m.share)))
+            index = ([round(s * 1e9, 6) for s in slews], [round(c * 1e12 / job.cell.drive, 6) for c in loads])
+            if index == (job.slews_ns, job.loads_pf):
+                continue
+            print(f"char: {job.cell.name} at {job.corner.name} misses {len(missed)} of {len(found)} points between "
+                  f"its grid points; its index grows to {len(index[0])} slews by {len(index[1])} loads", flush=True)
+            grown.append(plan(job.cell, job.corner, job.netlist, job.area_um2, pdk_root, job.folder, index))
+        pending = grown
+        if not pending:
+            break
+    jobs = [results[key][0] for key in results]
+
     try:
         flop_results = sequential.characterise_flops(flops) if flops else []
     except sequential.SequentialError as error:
@@ -493,16 +619,31 @@ def characterise(names: list[str], corner_words: str, root: Path) -> list[Path]:
     # tables and Liberty
     written = []
     for found in targets:
-        results = [collect(job) for job in jobs if job.corner == found.corner]
-        results += [result for result in flop_results if result.corner == found.corner]
-        written.append(write_target(found, results, order, root))
+        corner_results = [result for job, result, _ in results.values() if job.corner == found.corner]
+        corner_results += [result for result in flop_results if result.corner == found.corner]
+        written.append(write_target(found, corner_results, order, root))
 
-    write_report(root / "build" / "char" / "report.md", jobs, flops, time.perf_counter() - started)
+    for (corner, name), (job, _, found) in results.items():
+        if job.slews_ns != cell_index(job.cell, pdk_root, job.corner)[0] or \
+                job.loads_pf != cell_index(job.cell, pdk_root, job.corner)[1]:
+            print(f"char: {name} at {corner} took the index slews_ns = {job.slews_ns}, loads_pf = {job.loads_pf}; "
+                  "give cells.toml its new points so that the next run starts from it", flush=True)
+        missed = [miss for miss, bad in found if bad]
+        if missed:
+            print(f"char: listed miss: {len(missed)} points of {name} at {corner} still miss with "
+                  f"{len(job.slews_ns)} slews by {len(job.loads_pf)} loads, the worst {grid.worst(found).table} at "
+                  f"{grid.worst(found).slew * 1e12:.1f} ps, {grid.worst(found).load * 1e15:.1f} fF", flush=True)
+
+    write_report(root / "build" / "char" / "report.md", jobs, flops, time.perf_counter() - started,
+                 results, history)
     return written
 
 
-def write_report(path: Path, jobs: list[Job], flops: list, wall: float):
-    rows = [(job.corner.name, job.cell.name, len(job.runs), sum(r.cpu_seconds for r in job.runs)) for job in jobs]
+def write_report(path: Path, jobs: list[Job], flops: list, wall: float, results: dict | None = None,
+                 history: dict | None = None):
+    results, history = results or {}, history or {}
+    rows = [(job.corner.name, job.cell.name, sum(h[4] for h in history.get((job.corner.name, job.cell.name), [])),
+             sum(h[5] for h in history.get((job.corner.name, job.cell.name), []))) for job in jobs]
     rows += [(job.corner.name, job.cell.name, sum(c[0] for c in job.result.cost.values()),
               sum(c[1] for c in job.result.cost.values())) for job in flops]
     lines = ["# Characterisation report", "",
@@ -511,6 +652,41 @@ def write_report(path: Path, jobs: list[Job], flops: list, wall: float):
     lines += [f"| {corner} | {cell} | {count} | {cpu:.1f} |" for corner, cell, count, cpu in rows]
     lines += [f"| all | | {sum(r[2] for r in rows)} | {sum(r[3] for r in rows):.1f} |", "",
               f"Wall time: {wall:.1f} s on {workers()} workers."]
+
+    # between the grid points
+    if history:
+        lines += ["", "## Between grid points", "",
+                  f"A check point misses where bilinear interpolation is more than {grid.SHARE:.0%} or "
+                  f"{grid.FLOOR_S * 1e12:g} ps from ngspice. Each round is one pass of table and check runs.", "",
+                  "| corner | cell | round | slews | loads | points checked | missed | runs | CPU s |",
+                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+        for (corner, name), rounds in history.items():
+            for number, (slews, loads, checked, missed, count, cpu) in enumerate(rounds):
+                lines.append(f"| {corner} | {name} | {number} | {slews} | {loads} | {checked} | {missed} | {count} | "
+                             f"{cpu:.1f} |")
+        lines += ["", "| corner | cell | worst point | slew, ps | load, fF | ngspice, ps | Liberty, ps | error |",
+                  "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+        for (corner, name), (_, _, found) in results.items():
+            miss = grid.worst(found)
+            if miss is not None:
+                lines.append(f"| {corner} | {name} | {miss.table.split(' ', 2)[2]} | {miss.slew * 1e12:.1f} | "
+                             f"{miss.load * 1e15:.2f} | {miss.simulated * 1e12:.2f} | {miss.interpolated * 1e12:.2f} | "
+                             f"{miss.share:+.1%} |")
+
+        # the tables that still miss, each with its worst point
+        tables = {}
+        for (_, _, found) in results.values():
+            for miss, bad in found:
+                if bad:
+                    tables.setdefault(miss.table, []).append((miss, bad))
+        if tables:
+            lines += ["", "Tables with points that still miss:", "",
+                      "| table | points missed | worst slew, ps | load, fF | ngspice, ps | Liberty, ps | error |",
+                      "| --- | --- | --- | --- | --- | --- | --- |"]
+            for table, missed in tables.items():
+                miss = grid.worst(missed)
+                lines.append(f"| {table} | {len(missed)} | {miss.slew * 1e12:.1f} | {miss.load * 1e15:.2f} | "
+                             f"{miss.simulated * 1e12:.2f} | {miss.interpolated * 1e12:.2f} | {miss.share:+.1%} |")
 
     # flip-flop runs by part, the constraint tables against their budget
     if flops:

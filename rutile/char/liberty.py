@@ -215,6 +215,7 @@ def cell_group(result, slews_ns) -> list[str]:
     cell = result.cell
     if cell.sequential:
         return flop_group(result, slews_ns)
+    slews_ns = result.slews_ns or slews_ns
     loads_pf = [load / PF for load in result.loads]
     lines = [f"  cell ({cell.name}) {{",
              f"    area : {number(result.area_um2)};"]

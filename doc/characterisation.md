@@ -62,13 +62,22 @@ Every run is one ngspice process with one thread in a folder of its own, with th
 
 | run | count per cell and corner | what it does |
 | --- | --- | --- |
-| arc | one per input and side state in which that input switches an output | 7 slews by 7 loads, the input rising and then falling in each transient |
+| arc | one per input and side state in which that input switches an output | every slew by every load of the cell's index, the input rising and then falling in each transient |
 | capacitance | one per input | every state of the other inputs, at the second slew (96.6 ps) and the first load |
-| enable or disable | one per input edge that enables or disables a three-state output | 7 slews by 7 loads, one edge |
+| enable or disable | one per input edge that enables or disables a three-state output | every slew by every load of the cell's index, one edge |
+| between grid points | two for each arc, enable and disable run | the same transients at the middle of every edge and every cell of the grid |
 | output capacitance | one per three-state output | the output driven from outside in every state that disables it |
 | leakage | one | an operating point in every input state |
 
-The slews and loads are the indices of the kit's TIMING_DELAY_7x7ds1 template at the same corner, read from the kit's Liberty. The loads are multiplied by the cell's drive.
+The index starts from the slews and loads of the kit's TIMING_DELAY_7x7ds1 template at the same corner, read from the kit's Liberty, with the points that the cell's `index` entry in cells.toml adds. The loads are multiplied by the cell's drive.
+
+### Between the grid points
+
+OpenSTA reads a table between its points by bilinear interpolation, so a table must hold there too. For every arc, enable and disable run, two more runs simulate the same transients at the middle of every edge and every cell of the grid: every slew and every mid slew by every mid load, and every mid slew by every load. A point misses where the interpolated table is more than 4% or 1.6 ps from that run, inside sign-off's 5% or 2 ps. When a point misses, the cell's index gains the point's load where the point lies on a grid slew, its slew where it lies on a grid load, and both inside a cell, and the cell is characterised again. An axis holds at most 12 points, and the growth stops after three rounds. `rutile char` then prints the index that it took, so that you can put the new points into cells.toml and the next run starts from them. A point that still misses after three rounds is printed as a listed miss, with the worst point of each cell in build/char/report.md.
+
+The kit's grid has no load between 1 fF and 23.4 fF, where the enable delay of rut_gg_1 bends sharply with load and the loads of most real fanouts lie. The combinational cells therefore add 2.5, 5 and 10 fF to the kit's loads. rut_gg_1 also adds 1.75 and 3.75 fF and the slews 57.6, 951.9, 1574.1, 1885.2 and 2196.3 ps, the points that its growth took at typ. Its enable tables then hold within sign-off's 5% or 2 ps at every check point, and seven points at typ (at 2351.9 ps and 2507.4 ps) stay within 1.7 ps or 4.1%, outside the growth's own 4% or 1.6 ps.
+
+The disable tables of rut_gg_1 are checked like the others, but their misses do not grow the index. At small slews the forced output's current includes the gate-drain coupling of the input ramp, so it falls through its threshold when the ramp ends, and the delay then jumps with slew (17.6 ps at 18.6 ps and 35.5 ps at 42.6 ps, back to 18.8 ps at 48.6 ps, A rising with B low at typ). No index point can follow a jump. These tables are listed misses, and sign-off does not simulate disable arcs.
 
 ## Measurements
 
@@ -183,12 +192,12 @@ tests/test_measure.py tests the measurement code on written waveforms: a thresho
 | section | Liberty source |
 | --- | --- |
 | ports | each pin's capacitance |
-| timing | the delay and transition tables at the second slew and second load |
-| drive | the delay tables at the second slew, at the smallest, middle and largest load, and the least-squares slope of delay over every load of the table |
+| timing | the delay and transition tables at 96.6 ps and 23.4 fF times the drive, linear between their points |
+| drive | the delay tables at 96.6 ps, at the kit index's first, middle and last load (1, 64.8 and 300 fF times the drive), and the least-squares slope of delay over every load of the table |
 | limits | max_capacitance on each output and max_transition on each pin, or the library's default_max_transition where a pin has none |
 | leakage | cell_leakage_power, which must be the mean of the leakage_power groups by input state |
 
-rutile char writes the largest load of the tables as max_capacitance and the largest slew as max_transition. A missing or garbled attribute that the page needs stops the command with its name, and so do tables whose indices differ between arcs or corners or do not increase. Disable arcs are left out of the drive table because their tables do not depend on the load. tests/test_datasheet.py compares the slope on rut_maj3_1's page for A to Y at the typical corner with a least-squares fit worked from the Liberty text, and renders a page for a test cell from a small Liberty whose delays are planes in slew and load.
+rutile char writes the largest load of the tables as max_capacitance and the largest slew as max_transition. A missing or garbled attribute that the page needs stops the command with its name, and so do tables that end at other slews or loads from arc to arc or corner to corner, or whose indices do not increase. Disable arcs are left out of the drive table because their tables do not depend on the load. tests/test_datasheet.py compares the slope on rut_maj3_1's page for A to Y at the typical corner with a least-squares fit worked from the Liberty text, and renders a page for a test cell from a small Liberty whose delays are planes in slew and load.
 
 ## Filter bench and keeper check
 

@@ -1,6 +1,6 @@
 # Verilog models
 
-`rutile verilog` writes one model for each cell of the committed typ Liberty, lib/rutile_typ_1p20V_25C.lib, to build/verilog/CELL.v, and `make views` copies the models to verilog/. Each model is a `celldefine` module with a timescale of 1ns/1ps. Its specify block carries the typ figures at the second slew (96.6 ps) and the second load (23.4 fF) of the Liberty tables, the same point as the datasheet's timing table. Sign-off's liberty check compares every specify delay and limit with its tables' range, and its logic check compares the model's outputs with a simulation of the extracted netlist.
+`rutile verilog` writes one model for each cell of the committed typ Liberty, lib/rutile_typ_1p20V_25C.lib, to build/verilog/CELL.v, and `make views` copies the models to verilog/. Each model is a `celldefine` module with a timescale of 1ns/1ps. Its specify block carries the typ figures at 96.6 ps and 23.4 fF times the drive, read from the Liberty tables linearly between their points, the same point as the datasheet's timing table. Sign-off's liberty check compares every specify delay and limit with its tables' range, and its logic check compares the model's outputs with a simulation of the extracted netlist.
 
 ## Combinational cells
 

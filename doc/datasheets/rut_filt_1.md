@@ -42,14 +42,14 @@ Delays are taken from 50% of the input to 50% of the output, and transitions fro
 
 ## Drive
 
-The drive of an output is given by its delay at three loads of the timing tables, with the same 96.6 ps input ramp, and by the slope of delay with load. The slope is a least-squares straight line through the delays at all 7 loads of the table at that ramp. It is given in kohm, which is also ps per fF.
+The drive of an output is given by its delay at three loads of the timing tables, with the same 96.6 ps input ramp, and by the slope of delay with load. The slope is a least-squares straight line through the delays at every load of the table at that ramp. It is given in kohm, which is also ps per fF.
 
 | corner | arc | edge | delay at 1.00 fF (ps) | delay at 64.80 fF (ps) | delay at 300.00 fF (ps) | slope (kohm) |
 | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | A to Y | rise | 273.7 | 494.1 | 1218.4 | 3.13 |
-| typ_1p20V_25C | A to Y | fall | 273.6 | 480.4 | 1011.9 | 2.37 |
-| slow_1p08V_125C | A to Y | rise | 424.0 | 769.5 | 1903.0 | 4.89 |
-| slow_1p08V_125C | A to Y | fall | 402.7 | 732.8 | 1621.7 | 3.94 |
+| typ_1p20V_25C | A to Y | rise | 273.7 | 494.1 | 1218.4 | 3.15 |
+| typ_1p20V_25C | A to Y | fall | 273.6 | 480.4 | 1011.9 | 2.42 |
+| slow_1p08V_125C | A to Y | rise | 424.0 | 769.5 | 1903.0 | 4.92 |
+| slow_1p08V_125C | A to Y | fall | 402.7 | 732.8 | 1621.7 | 4.01 |
 
 ## Limits
 

@@ -53,12 +53,12 @@ A disable arc is timed while a source holds the output 10% of the supply off its
 
 ## Drive
 
-The drive of an output is given by its delay at three loads of the timing tables, with the same 96.6 ps input ramp, and by the slope of delay with load. The slope is a least-squares straight line through the delays at all 7 loads of the table at that ramp. It is given in kohm, which is also ps per fF.
+The drive of an output is given by its delay at three loads of the timing tables, with the same 96.6 ps input ramp, and by the slope of delay with load. The slope is a least-squares straight line through the delays at every load of the table at that ramp. It is given in kohm, which is also ps per fF.
 
 | corner | arc | edge | delay at 1.00 fF (ps) | delay at 64.80 fF (ps) | delay at 300.00 fF (ps) | slope (kohm) |
 | --- | --- | --- | --- | --- | --- | --- |
 | typ_1p20V_25C | A to Y | rise, Z to 1 | 55.9 | 468.0 | 1974.4 | 6.41 |
-| typ_1p20V_25C | A to Y | fall, Z to 0 | 49.2 | 322.1 | 1306.4 | 4.19 |
+| typ_1p20V_25C | A to Y | fall, Z to 0 | 49.2 | 322.1 | 1306.4 | 4.20 |
 | typ_1p20V_25C | B to Y | rise, Z to 1 | 66.0 | 477.5 | 1983.9 | 6.41 |
 | typ_1p20V_25C | B to Y | fall, Z to 0 | 55.2 | 327.5 | 1311.8 | 4.19 |
 | slow_1p08V_125C | A to Y | rise, Z to 1 | 77.8 | 721.7 | 3094.1 | 10.09 |

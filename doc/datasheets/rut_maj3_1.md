@@ -55,22 +55,22 @@ Delays are taken from 50% of the input to 50% of the output, and transitions fro
 
 ## Drive
 
-The drive of an output is given by its delay at three loads of the timing tables, with the same 96.6 ps input ramp, and by the slope of delay with load. The slope is a least-squares straight line through the delays at all 7 loads of the table at that ramp. It is given in kohm, which is also ps per fF.
+The drive of an output is given by its delay at three loads of the timing tables, with the same 96.6 ps input ramp, and by the slope of delay with load. The slope is a least-squares straight line through the delays at every load of the table at that ramp. It is given in kohm, which is also ps per fF.
 
 | corner | arc | edge | delay at 1.00 fF (ps) | delay at 64.80 fF (ps) | delay at 300.00 fF (ps) | slope (kohm) |
 | --- | --- | --- | --- | --- | --- | --- |
 | typ_1p20V_25C | A to Y | rise | 100.4 | 303.5 | 1027.9 | 3.09 |
-| typ_1p20V_25C | A to Y | fall | 118.6 | 277.7 | 809.9 | 2.29 |
+| typ_1p20V_25C | A to Y | fall | 118.6 | 277.7 | 809.9 | 2.30 |
 | typ_1p20V_25C | B to Y | rise | 99.3 | 301.7 | 1025.8 | 3.09 |
-| typ_1p20V_25C | B to Y | fall | 114.9 | 274.2 | 806.7 | 2.29 |
+| typ_1p20V_25C | B to Y | fall | 114.9 | 274.2 | 806.7 | 2.30 |
 | typ_1p20V_25C | C to Y | rise | 92.8 | 295.2 | 1019.3 | 3.09 |
 | typ_1p20V_25C | C to Y | fall | 107.7 | 266.5 | 798.3 | 2.29 |
 | slow_1p08V_125C | A to Y | rise | 142.0 | 460.0 | 1594.0 | 4.84 |
-| slow_1p08V_125C | A to Y | fall | 169.7 | 432.3 | 1323.0 | 3.82 |
+| slow_1p08V_125C | A to Y | fall | 169.7 | 432.3 | 1323.0 | 3.84 |
 | slow_1p08V_125C | B to Y | rise | 143.0 | 460.0 | 1594.0 | 4.84 |
-| slow_1p08V_125C | B to Y | fall | 167.8 | 430.9 | 1322.0 | 3.83 |
-| slow_1p08V_125C | C to Y | rise | 129.6 | 446.3 | 1579.6 | 4.83 |
-| slow_1p08V_125C | C to Y | fall | 152.0 | 414.5 | 1304.2 | 3.82 |
+| slow_1p08V_125C | B to Y | fall | 167.8 | 430.9 | 1322.0 | 3.84 |
+| slow_1p08V_125C | C to Y | rise | 129.6 | 446.3 | 1579.6 | 4.84 |
+| slow_1p08V_125C | C to Y | fall | 152.0 | 414.5 | 1304.2 | 3.83 |
 
 ## Limits
 
