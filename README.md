@@ -8,7 +8,7 @@ rutile is a library of radiation-tolerant standard cells for the IHP SG13G2 proc
 | --- | --- | --- | --- |
 | rut_maj3_1 | Y = majority(A, B, C) | A B C Y | built and characterised ([datasheet](doc/datasheets/rut_maj3_1.md)) |
 | rut_gg_1 | guard gate, Y = !A while A = B, high impedance otherwise | A B Y | built and characterised ([datasheet](doc/datasheets/rut_gg_1.md)) |
-| rut_filt_1 | transient filter, drops pulses on A shorter than its delay | A Y | built and characterised ([datasheet](doc/datasheets/rut_filt_1.md)) |
+| rut_filt_1 | transient filter, drops pulses on A narrower than the widest suppressed pulse in its datasheet's Filtering table | A Y | built and characterised ([datasheet](doc/datasheets/rut_filt_1.md)) |
 | rut_tmrdff_1 | triple-redundant D flip-flop, Q is the vote of three copies | CLK D Q | built and characterised ([datasheet](doc/datasheets/rut_tmrdff_1.md)); its SEU bench is not built yet |
 | rut_maj3_2, rut_maj3_4 | majority, 2x and 4x drive | A B C Y | planned |
 | rut_tmrdffr_1 | rut_tmrdff_1 with asynchronous reset (active low) | CLK D RESET_B Q | planned |

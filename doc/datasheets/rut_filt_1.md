@@ -1,6 +1,6 @@
 # rut_filt_1
 
-rut_filt_1 is a transient filter, a buffer that drops pulses on A shorter than its delay, with the row height, site and rails of sg13g2_stdcell. The capacitance, timing, drive, limit and leakage figures on this page are read from lib/rutile_typ_1p20V_25C.lib and lib/rutile_slow_1p08V_125C.lib, which `rutile char rut_filt_1 --corner typ,slow` wrote from ngspice runs on the netlist that `signoff extract` draws from the layout. `rutile datasheet rut_filt_1` wrote this page from them, and ran the studies whose figures close the page.
+rut_filt_1 is a transient filter, a buffer that drops pulses on A narrower than the widest suppressed pulse of its Filtering table, with the row height, site and rails of sg13g2_stdcell. The capacitance, timing, drive, limit and leakage figures on this page are read from lib/rutile_typ_1p20V_25C.lib and lib/rutile_slow_1p08V_125C.lib, which `rutile char rut_filt_1 --corner typ,slow` wrote from ngspice runs on the netlist that `signoff extract` draws from the layout. `rutile datasheet rut_filt_1` wrote this page from them, and ran the studies whose figures close the page.
 
 ## Function
 
