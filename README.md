@@ -90,17 +90,17 @@ It runs the unit and model tests, exports every schematic, regenerates every cel
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are not met yet are listed in signoff/pending. A run in which everything that failed is on that list ends with SIGNOFF OPEN. That lets `make check` pass, but the library is not signed off until the verdict is SIGNOFF PASS.
 
-`make check` repeats every step of `make library` but the install (the schematic export, the cell builds, characterisation and the models), so that sign-off judges a build of its own. You need not run `make library` first. On this 8-core machine the two targets took these times on clean clones of the flip-flop's characterisation, with the default cores:
+`make check` repeats every step of `make library` but the install (the schematic export, the cell builds, characterisation and the models), so that sign-off judges a build of its own. You need not run `make library` first. On this 8-core machine the two targets took these times on clean clones of the table check between grid points, with the default cores:
 
 | target | wall | CPU |
 | --- | --- | --- |
-| `make library` | 486 s | 2397 s |
-| `make check`, through .ci/run | 1061 s | 5153 s |
-| of which pytest | 178 s | 842 s |
-| of which the stack check | 52 s | 181 s |
-| of which the pin access check | 40 s | 256 s |
-| of which characterisation | 436 s | 2846 s |
-| of which sign-off | 189 s | 839 s |
+| `make library` | 844 s | 4783 s |
+| `make check`, through .ci/run | 1296 s | 6582 s |
+| of which pytest | 179 s | 926 s |
+| of which the stack check | 35 s | 119 s |
+| of which the pin access check | 31 s | 214 s |
+| of which characterisation | 690 s | 4399 s |
+| of which sign-off | 188 s | 728 s |
 
 ### Cores
 
