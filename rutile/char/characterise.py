@@ -624,8 +624,7 @@ def characterise(names: list[str], corner_words: str, root: Path) -> list[Path]:
         written.append(write_target(found, corner_results, order, root))
 
     for (corner, name), (job, _, found) in results.items():
-        if job.slews_ns != cell_index(job.cell, pdk_root, job.corner)[0] or \
-                job.loads_pf != cell_index(job.cell, pdk_root, job.corner)[1]:
+        if (job.slews_ns, job.loads_pf) != cell_index(job.cell, pdk_root, job.corner):
             print(f"char: {name} at {corner} took the index slews_ns = {job.slews_ns}, loads_pf = {job.loads_pf}; "
                   "give cells.toml its new points so that the next run starts from it", flush=True)
         missed = [miss for miss, bad in found if bad]

@@ -19,15 +19,12 @@ from rutile.studies import flop
 
 THRESHOLDS = Thresholds()
 
-# Every deck caps its step at 5 ps; constraint and pulse decks stop within 3 ns.
-STEP_MAX = 5e-12
-DECK_MAX = 3e-9
+# The timing benches' step cap (5 ps), deck limit (3 ns) and window after the
+# last clock edge (1.3 ns) hold for every flop deck here too.
+STEP_MAX, DECK_MAX, EDGE_WINDOW = flop.STEP_MAX, flop.DECK_MAX, flop.EDGE_WINDOW
 
 # The first ramp of a deck starts here, after the stored state's operating point.
 LEAD = 20e-12
-
-# A constraint or pulse deck ends this long after its last clock edge.
-EDGE_WINDOW = 1.3e-9
 
 # A clock-to-Q point runs until Q has settled within 2% of its rail, which
 # takes about 18 ns/pF of load at the slow corner.
@@ -213,10 +210,6 @@ def transient(stop: float, file: str, columns: list, load: float | None = None) 
                     "destroy all"]
 
 
-def pwl(name: str, node: str, points: list) -> str:
-    return f"v{name} {node} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
-
-
 def ramp_points(start: float, end: float, middle: float, ramp_s: float) -> list:
     return [(middle - ramp_s / 2, start), (middle + ramp_s / 2, end)]
 
@@ -239,7 +232,7 @@ def clock_row(job: FlopJob, q_rises: bool, row: int) -> list:
     vdd, ramp_s = job.vdd, job.ramp(job.slews[row])
     state = (0, 1) if q_rises else (1, 0)
     body = [*stored(job, state),
-            pwl("clk_r", job.net("CLK"), [(0, 0), (LEAD, 0), (LEAD + ramp_s, vdd)]),
+            flop.ramp_source("clk_r", job.net("CLK"), [(0, 0), (LEAD, 0), (LEAD + ramp_s, vdd)]),
             f"vd_r {job.net('D')} 0 {state[1] * vdd:g}"]
     columns = [f"v({job.net('CLK')})", f"v({job.net('Q')})", "i(vvdd)", "v(charge)", f"i(vclk_r)"]
     control = []
@@ -300,15 +293,16 @@ def trial(job: FlopJob, part: str, name: str, item: Trial) -> flop.Edge:
     if stop > DECK_MAX:
         raise SequentialError(f"{name}: the deck would run {stop * 1e9:.2f} ns, past {DECK_MAX * 1e9:g} ns")
     body = [*stored(job, item.state),
-            pwl("clk_r", job.net("CLK"), [(0, 0), *ramp_points(0, vdd, item.clock_mid, item.clock_ramp)])]
+            flop.ramp_source("clk_r", job.net("CLK"),
+                             [(0, 0), *ramp_points(0, vdd, item.clock_mid, item.clock_ramp)])]
     d_start = item.state[1] * vdd
     if item.data_mid is None:
         body.append(f"vd_r {job.net('D')} 0 {d_start:g}")
     else:
         if item.data_mid - item.data_ramp / 2 < LEAD / 2:
             raise SequentialError(f"{name}: D would move before the run starts")
-        body.append(pwl("d_r", job.net("D"), [(0, d_start), *ramp_points(d_start, vdd - d_start, item.data_mid,
-                                                                          item.data_ramp)]))
+        body.append(flop.ramp_source("d_r", job.net("D"), [(0, d_start), *ramp_points(d_start, vdd - d_start,
+                                                                                      item.data_mid, item.data_ramp)]))
     columns = [f"v({job.net('CLK')})", f"v({job.net('Q')})"]
     load = job.loads[CONSTRAINT_LOAD]
     found = run(job, part, name, deck(job, name, body, transient(stop, "edge.txt", columns), load), stop)
@@ -474,13 +468,13 @@ def pulse_trial(job: FlopJob, high: bool, q_rises: bool, width: float, slew: int
         state = (q, q)
         clock = [(0, 0), *ramp_points(0, vdd, first, ramp_s), *ramp_points(vdd, 0, fall, ramp_s),
                  *ramp_points(0, vdd, fall + width, ramp_s)]
-        data = [pwl("d_r", job.net("D"), [(0, q * vdd), *ramp_points(q * vdd, (1 - q) * vdd, first + 0.2e-9,
-                                                                       ramp_s)])]
+        data = [flop.ramp_source("d_r", job.net("D"), [(0, q * vdd), *ramp_points(q * vdd, (1 - q) * vdd,
+                                                                                  first + 0.2e-9, ramp_s)])]
         last = fall + width
     stop = flop.whole_ps(last + EDGE_WINDOW)
     if stop > DECK_MAX:
         raise SequentialError(f"the pulse deck would run {stop * 1e9:.2f} ns, past {DECK_MAX * 1e9:g} ns")
-    return state, [*stored(job, state), pwl("clk_r", job.net("CLK"), clock), *data], stop, 1 - q
+    return state, [*stored(job, state), flop.ramp_source("clk_r", job.net("CLK"), clock), *data], stop, 1 - q
 
 
 def pulse_passes(job: FlopJob, high: bool, q_rises: bool, width: float, slew: int = 0) -> bool:
@@ -558,7 +552,7 @@ def energy_run(job: FlopJob, pin: str, q: int, clock_high: bool = False) -> tupl
         body.append(f"vd_r {job.net('D')} 0 {q * vdd:g}")
     elif clock_high:
         clock_ramp = job.ramp(job.slews[ENERGY_CLOCK_SLEW])
-        body.append(pwl("clk_r", job.net("CLK"), [(0, 0), (LEAD, 0), (LEAD + clock_ramp, vdd)]))
+        body.append(flop.ramp_source("clk_r", job.net("CLK"), [(0, 0), (LEAD, 0), (LEAD + clock_ramp, vdd)]))
         start = LEAD + clock_ramp + ENERGY_CLOCK_SETTLE
     else:
         body.append(f"vclk_r {job.net('CLK')} 0 0")
@@ -630,10 +624,11 @@ def capacitance_run(job: FlopJob, q: int) -> dict:
     edges = {"CLK": (LEAD + ramp_s, LEAD + ramp_s + 0.6e-9), "D": (LEAD + ramp_s + 1.2e-9, LEAD + ramp_s + 1.8e-9)}
     stop = flop.whole_ps(edges["D"][1] + ramp_s + 0.4e-9)
     body = [*stored(job, (q, q)),
-            pwl("clk_r", job.net("CLK"), [(0, 0), *ramp_points(0, vdd, edges["CLK"][0], ramp_s),
-                                          *ramp_points(vdd, 0, edges["CLK"][1], ramp_s)]),
-            pwl("d_r", job.net("D"), [(0, q * vdd), *ramp_points(q * vdd, (1 - q) * vdd, edges["D"][0], ramp_s),
-                                      *ramp_points((1 - q) * vdd, q * vdd, edges["D"][1], ramp_s)])]
+            flop.ramp_source("clk_r", job.net("CLK"), [(0, 0), *ramp_points(0, vdd, edges["CLK"][0], ramp_s),
+                                                      *ramp_points(vdd, 0, edges["CLK"][1], ramp_s)]),
+            flop.ramp_source("d_r", job.net("D"), [(0, q * vdd),
+                                                   *ramp_points(q * vdd, (1 - q) * vdd, edges["D"][0], ramp_s),
+                                                   *ramp_points((1 - q) * vdd, q * vdd, edges["D"][1], ramp_s)])]
     columns = [f"v({job.net('Q')})", "i(vclk_r)", "i(vd_r)"]
     found = run(job, "capacitance", f"pin capacitance, Q = {q}",
                 deck(job, "pin capacitance", body, transient(stop, "pins.txt", columns), job.loads[CONSTRAINT_LOAD]),
@@ -671,11 +666,13 @@ def leakage_states(job: FlopJob, value: int) -> dict:
     vdd, ramp_s = job.vdd, job.ramp(job.slews[1])
     clock_up, d_flip, clock_down, d_back = LEAK_EDGES
     stop = flop.whole_ps(d_back + ramp_s + LEAK_SAMPLE + 20e-12)
-    body = [pwl("clk_r", job.net("CLK"), [(0, 0), *ramp_points(0, vdd, clock_up + ramp_s / 2, ramp_s),
-                                          *ramp_points(vdd, 0, clock_down + ramp_s / 2, ramp_s)]),
-            pwl("d_r", job.net("D"), [(0, value * vdd), *ramp_points(value * vdd, (1 - value) * vdd,
-                                                                      d_flip + ramp_s / 2, ramp_s),
-                                      *ramp_points((1 - value) * vdd, value * vdd, d_back + ramp_s / 2, ramp_s)])]
+    body = [flop.ramp_source("clk_r", job.net("CLK"), [(0, 0), *ramp_points(0, vdd, clock_up + ramp_s / 2, ramp_s),
+                                                      *ramp_points(vdd, 0, clock_down + ramp_s / 2, ramp_s)]),
+            flop.ramp_source("d_r", job.net("D"), [(0, value * vdd),
+                                                   *ramp_points(value * vdd, (1 - value) * vdd, d_flip + ramp_s / 2,
+                                                                ramp_s),
+                                                   *ramp_points((1 - value) * vdd, value * vdd, d_back + ramp_s / 2,
+                                                                ramp_s)])]
     control = ["reset", f"tran 1p {stop:.6g} 0 {STEP_MAX:g}", "set filetype=ascii", "write state.raw", "destroy all"]
     found = run(job, "leakage", f"leakage states, Q = {value}",
                 deck(job, f"leakage states, Q = {value}", body, control, job.loads[0]), stop)
@@ -683,8 +680,7 @@ def leakage_states(job: FlopJob, value: int) -> dict:
         names, data = flop.read_raw(found.folder / "state.raw")
     except flop.FlopError as error:
         raise SequentialError(f"{found.name}: {error}") from None
-    names = [name.lower() for name in names]
-    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in names]
+    names = flop.node_names(names)
     states = {}
     levels = [(1, value), (1, 1 - value), (0, 1 - value), (0, value)]
     for moment, (clock, data_level) in zip(LEAK_EDGES, levels):

@@ -205,6 +205,12 @@ def read_raw(path: Path) -> tuple[list, np.ndarray]:
     return names, data
 
 
+def node_names(names: list) -> list:
+    """Rawfile vector names as node names: lower case, without v( )."""
+    names = [name.lower() for name in names]
+    return [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in names]
+
+
 def inner_nodes(names: list, item: Side) -> list:
     """Nets of the side's instance and its output, not its sources or the models' own nodes."""
     found = []
@@ -275,8 +281,7 @@ def store(bench: Bench):
         text = bench.deck(f"stored states, Q = {value}", body, STATE_SECOND + 20e-12, control, start)
         run = bench.run(f"state {value}", text, STATE_SECOND + 20e-12)
         names, data = read_raw(run.folder / "state.raw")
-        names = [name.lower() for name in names]
-        names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in names]
+        names = node_names(names)
         for item in bench.sides:
             bench.states.setdefault((value, value), {})[item.key] = sample(names, data, STATE_FIRST, item, vdd, value)
             bench.states.setdefault((value, 1 - value), {})[item.key] = sample(names, data, STATE_SECOND, item, vdd,
