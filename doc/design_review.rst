@@ -64,8 +64,8 @@ The design review of the architecture found fifteen ways in which the plan could
    * - L4
      - A bisection of setup and hold over the kit's range takes about 640 runs for rut_tmrdff_1 at one corner, which is 44 CPU-min.
      - high
-     - Constraint tables of four data slews by two clock slews, each search started from its neighbour's value, bracketed by capture pass and fail and closed by a secant on clock-to-Q push-out, in at most eight runs (H2).
-     - the flip-flop part of build/char/report.md. In the run of ``rutile char`` that wrote the committed Liberty, the constraint tables of rut_tmrdff_1 took 228 runs and 597 CPU-s at typ and 215 runs and 605 CPU-s at slow, against 256 runs a corner. The four long-setup references took 10 CPU-s more at each corner.
+     - Constraint tables over a base of four data slews by four clock slews, with the cell's own points between them (eight by nine for rut_tmrdff_1, C3). Each search starts from its neighbours, is bracketed by capture pass and fail and is closed by a secant on clock-to-Q push-out, in at most eight runs (H2). The trials of a column run in one ngspice session.
+     - the flip-flop part of build/char/report.md. In the runs of ``rutile char`` that wrote the committed Liberty, the eight by nine constraint tables of rut_tmrdff_1 took 1554 runs and 2220 CPU-s at typ and 1603 runs and 2091 CPU-s at slow, against 2304 runs a corner, and their checks between grid points 1472 runs and 1704 CPU-s at typ and 1497 runs and 1795 CPU-s at slow. The 34 long-setup references took 71 and 64 CPU-s.
      - covered
    * - L5
      - ``rutile char`` and ``rutile verilog`` wrote into the committed folders during ``make check``, so the rebuilt check compared a fresh build with itself.
@@ -83,8 +83,8 @@ The design review of the architecture found fifteen ways in which the plan could
      - Characterising the four TMR flip-flops at two corners with an 8-step bisection takes 7,290 runs, 134 to 180 CPU-min instead of 40.
      - high
      - As L4, which gives about 3,000 runs and 57 CPU-min.
-     - the per-stage table and the run count in the characterisation report. In the run of ``rutile char`` that wrote the committed Liberty, rut_tmrdff_1 took 306 runs and 1129 CPU-s at typ and 305 runs and 1178 CPU-s at slow, 38 CPU-min in all. A constraint run cost 2.6 to 2.8 CPU-s, not 1.2, and the clock-to-Q and energy tables took 390 CPU-s a corner. Four flip-flops at that rate would take about 150 CPU-min.
-     - open, one flip-flop built at 38 CPU-min
+     - the per-stage table and the run count in the characterisation report. In the runs of ``rutile char`` that wrote the committed Liberty, rut_tmrdff_1 took 3134 runs and 4520 CPU-s at typ and 3220 runs and 4399 CPU-s at slow, 149 CPU-min in all. Its constraint tables and their checks between grid points (C3) took 7809 of those CPU-s, at 1.2 to 1.4 CPU-s a trial in ngspice sessions. The clock-to-Q and energy tables took 390 and 302 CPU-s.
+     - open, one flip-flop built at 149 CPU-min
    * - B3
      - Patches to the packer and the routing cost touch every cell, and the voter is nested in four flip-flops, so fault runs that rebuild the library cost about 100 CPU-min.
      - high
@@ -235,6 +235,12 @@ The rows below give where the tables missed a simulation of their own cell, and 
      - Load points at 2.5, 5 and 10 fF, and index growth where the points between grid points miss.
      - tests/test_between_points.py and tests/test_grid.py
      - covered, rut_gg_1's disable tables listed
+   * - C3
+     - rut_tmrdff_1's hold, between its two clock slews, was up to 37 ps optimistic.
+     - high
+     - Clock and data slews between the points, and a check between grid points.
+     - tests/test_constraints_between.py
+     - covered, three setup points listed
 
 Flip-flop timing
 ----------------
@@ -273,14 +279,14 @@ The benches of benches/flop.py put rut_tmrdff_1 and the kit's sg13g2_dfrbp_1, bo
    * - H2
      - A constraint search started from its neighbour can't bracket across data slews. Push-out is measurable only in a window of about 40 ps before capture fails, and that window moves by about 0.3 ps per ps of data slew.
      - high
-     - Each column of a table is searched from the fastest data slew up. An entry starts from its neighbour's value plus 0.3 ps per ps of data slew (minus for hold), steps out to a bracket of capture pass and fail, and closes by secant on the logarithm of the push-out in at most eight runs. The entry is the passing end, rounded up to 0.1 ps. The first entry of the second clock slew starts from that of the first, less 0.1 ps per ps of clock slew for setup (plus for hold), because from the stored-state settle time it once ended with a 79 ps bracket at slow.
-     - tests/test_flop_char.py: on the kit flop's schematic at typ, one setup entry (114.18 ps in 7 runs) lies within 0.4 ps of a 12-run bisection, and a negative and a positive hold entry each capture at their value and push clock-to-Q past 10% 3 ps short. In the run of ``rutile char`` that wrote the committed Liberty, every one of the 64 entries of rut_tmrdff_1 bracketed, and the widest final bracket was 9.6 ps (setup, D falling, at 1263 ps of data and clock slew, typ). Sign-off's arcs check found the flop working at each setup and hold it tried and disturbed 30% short of it.
+     - Each column of a table is searched from the fastest data slew up. The second entry starts from the first plus 0.3 ps per ps of data slew (minus for hold), and every later one on the line through the two before it. An entry steps out to a bracket of capture pass and fail and closes by secant on the logarithm of the push-out in at most eight runs. The entry is the passing end, rounded up to 0.1 ps. The first entry of the second clock slew starts from that of the first, less 0.1 ps per ps of clock slew for setup (plus for hold), because from the stored-state settle time it once ended with a 79 ps bracket at slow; the first entry of every later clock slew starts on the line through the two before it.
+     - tests/test_flop_char.py: on the kit flop's schematic at typ, one setup entry (114.18 ps in 7 runs) lies within 0.4 ps of a 12-run bisection, and a negative and a positive hold entry each capture at their value and push clock-to-Q past 10% 3 ps short. In the runs of ``rutile char`` that wrote the committed Liberty, every one of the 288 entries of rut_tmrdff_1 at each corner bracketed, in 5.4 runs on average at typ and 5.6 at slow. Every final bracket at typ is 1.0 ps or less; at slow eight are wider, the widest 7.3 ps (hold, D rising, at 18.6 ps of data and clock slew, the first entry of its table, started from 0 ps). Sign-off's arcs check found the flop working at each setup and hold it tried and disturbed 30% short of it.
      - covered
    * - H4, characterisation
      - As H4 above, for the flop's Liberty.
      - high
-     - Every flop deck starts from a stored state and caps the step at 5 ps. Constraint and pulse-width decks end 1.3 ns after their last clock edge, and the deck builder refuses one past 3 ns, so the constraint tables stop at 1263 ps of slew. The clock-to-Q tables run each point until Q has settled within 2% (0.8 ns plus 18 ns per pF after the ramp), up to 10.4 ns at 2507 ps and 0.3 pF, and the CLK and D energy tables hold each edge 0.6 ns past its ramp, up to 9.6 ns at 2507 ps.
-     - the flip-flop part of build/char/report.md. In the run of ``rutile char`` that wrote the committed Liberty, at eight cores: 306 runs and 1129 CPU-s at typ, 305 runs and 1178 CPU-s at slow. The clock-to-Q tables took 14 runs and 275 and 285 CPU-s, the energy tables 6 runs and 115 and 107 CPU-s.
+     - Every flop deck starts from a stored state and caps the step at 5 ps. Pulse-width decks end 1.3 ns after their last clock edge and constraint trials 0.3 ns after the 10% limit of clock-to-Q, and the deck builder refuses one past 3 ns, so the constraint tables stop at 1263 ps of slew. The clock-to-Q tables run each point until Q has settled within 2% (0.8 ns plus 18 ns per pF after the ramp), up to 10.4 ns at 2507 ps and 0.3 pF, and the CLK and D energy tables hold each edge 0.6 ns past its ramp, up to 9.6 ns at 2507 ps.
+     - the flip-flop part of build/char/report.md. In the runs of ``rutile char`` that wrote the committed Liberty, at eight cores: 3134 runs and 4520 CPU-s at typ, 3220 runs and 4399 CPU-s at slow. The clock-to-Q tables took 14 runs and 277 and 217 CPU-s, the energy tables 6 runs and 113 and 86 CPU-s.
      - clock-to-Q and energy decks over 3 ns, listed; the rest covered
 
 Flip-flop pins and the power grid

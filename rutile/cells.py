@@ -10,7 +10,7 @@ from rutile.char.logic import Function, LogicError
 from rutile.errors import RutileError
 
 KEYS = {"description", "drive", "function", "three_state", "dont_use", "nodes", "kit", "ff", "index"}
-INDEX_KEYS = {"slews_ns", "loads_pf"}
+INDEX_KEYS = {"slews_ns", "loads_pf", "constraint_data_ns", "constraint_clock_ns"}
 FF_KEYS = {"clocked_on", "next_state"}
 NODES = {"guard", "feedback", "delayed"}
 
@@ -39,6 +39,8 @@ class Cell:
     ff: dict = field(default_factory=dict)            # a flip-flop's clocked_on and next_state pins
     slews_ns: list = field(default_factory=list)      # table points beside the kit's index
     loads_pf: list = field(default_factory=list)
+    constraint_data_ns: list = field(default_factory=list)    # a flip-flop's constraint points beside its base
+    constraint_clock_ns: list = field(default_factory=list)
 
     @property
     def sequential(self) -> bool:
@@ -102,7 +104,10 @@ def read_cells(path: Path) -> dict:
         if not isinstance(index, dict) or not set(index) <= INDEX_KEYS or not all(
                 isinstance(values, list) and values and all(isinstance(v, (int, float)) and not isinstance(v, bool)
                                                             and v > 0 for v in values) for values in index.values()):
-            raise CellError(f"{path}: {name}: index must give slews_ns and loads_pf as lists of positive figures")
+            raise CellError(f"{path}: {name}: index must give slews_ns, loads_pf, constraint_data_ns and "
+                            "constraint_clock_ns as lists of positive figures")
+        if not ff and {"constraint_data_ns", "constraint_clock_ns"} & set(index):
+            raise CellError(f"{path}: {name}: only a flip-flop takes constraint points")
         kit = []
         for item in entry.get("kit", []):
             if not {"netlist", "cells"} <= set(item) <= {"netlist", "cells", "instances"} or not item["cells"]:
@@ -113,7 +118,9 @@ def read_cells(path: Path) -> dict:
             kit.append(KitNetlist(item["netlist"], list(item["cells"]), list(instances)))
         cells[name] = Cell(name, entry.get("description", ""), drive, parsed, kit, three_state, dont_use, dict(nodes),
                            dict(ff), [float(v) for v in index.get("slews_ns", [])],
-                           [float(v) for v in index.get("loads_pf", [])])
+                           [float(v) for v in index.get("loads_pf", [])],
+                           [float(v) for v in index.get("constraint_data_ns", [])],
+                           [float(v) for v in index.get("constraint_clock_ns", [])])
     return cells
 
 

@@ -14,6 +14,8 @@ from rutile.char.runs import Run, execute
 from rutile.libread import read_library
 from rutile.schem import subckt_ports
 
+from meas_log import read_measures as measures_in
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELLS = ("rut_maj3_1", "rut_gg_1", "rut_filt_1")
@@ -100,18 +102,7 @@ def bench(case: Case, side: tuple, corner: decks.Corner, netlist: Path, ports: l
 
 
 def read_measures(log: str) -> dict:
-    found = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[0] in MEASURES and words[1] == "=":
-            try:
-                found[words[0]] = float(words[2])
-            except ValueError:
-                raise PointError(f"garbled measure {line.strip()!r}") from None
-    missing = [name for name in MEASURES if name not in found]
-    if missing:
-        raise PointError(f"the log has no {', '.join(missing)}")
-    return found
+    return measures_in(log, MEASURES, PointError)
 
 
 def figure(case: Case, found: dict, before: float, vdd: float) -> float:

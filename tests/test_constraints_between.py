@@ -16,6 +16,8 @@ from rutile.char.runs import FATAL, environment, spiceinit
 from rutile.libread import read_library
 from rutile.schem import subckt_ports
 
+from meas_log import read_measures as measures_in
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELL = "rut_tmrdff_1"
@@ -89,6 +91,7 @@ CASES = [
     Case("slow", "hold_rising", False, 0.0186, 0.3294),
     Case("typ", "setup_rising", False, 0.0966, 0.0966),
     Case("slow", "hold_rising", True, 0.0186, 0.3294),
+    Case("typ", "setup_rising", False, 0.0186, 0.1548),
 ]
 
 
@@ -173,18 +176,7 @@ def checked(log: str, code: int, folder: Path) -> str:
 
 def read_measures(log: str) -> dict:
     """Every measure that ngspice printed; a missing q is left out, a missing other measure fails."""
-    found = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[0] in MEASURES and words[1] == "=":
-            try:
-                found[words[0]] = float(words[2])
-            except ValueError:
-                raise ConstraintError(f"garbled measure {line.strip()!r}") from None
-    missing = [name for name in MEASURES if name != "q" and name not in found]
-    if missing:
-        raise ConstraintError(f"the log has no {', '.join(missing)}")
-    return found
+    return measures_in(log, MEASURES, ConstraintError, optional=("q",))
 
 
 def clock_to_q(case: Case, found: dict, vdd: float) -> float | None:
@@ -360,17 +352,16 @@ def search(case: Case, corner: decks.Corner, netlist: Path, folder: Path) -> tup
     return found, runs + 1
 
 
-# Listed misses until the constraint tables are checked between their points.
-MISSES = {CASES[0], CASES[1], CASES[2], CASES[3]}
-MISS = pytest.mark.xfail(strict=True, reason="listed miss: the constraint tables have two clock slews, "
-                                             "18.6 ps and 1263 ps, and miss between them")
+# A listed miss that the characteriser's own check also reports (design review C3).
+MISSES = {CASES[4]: "listed miss: between the clock slews 96.6 and 213 ps, setup with D falling is about 2.3 ps "
+                    "pessimistic at typ"}
 
 between = pytest.mark.xdist_group("constraints_between")
 
 
 @between
-@pytest.mark.parametrize("case", [pytest.param(case, marks=MISS) if case in MISSES else case for case in CASES],
-                         ids=[case.name for case in CASES])
+@pytest.mark.parametrize("case", [pytest.param(case, marks=pytest.mark.xfail(strict=True, reason=MISSES[case]))
+                                  if case in MISSES else case for case in CASES], ids=[case.name for case in CASES])
 def test_constraint_between_its_points(extracted, tmp_path, case):
     corner = corner_of(case.corner)
     simulated, runs = search(case, corner, extracted, tmp_path)

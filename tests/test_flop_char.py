@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from rutile.cells import Cell
+from rutile.char import grid as index_grid
 from rutile.char import sequential
 from rutile.char.decks import CONSTRAINT_CLOCK, CONSTRAINT_DATA, PULSE_INDEX, Corner
 from rutile.char.liberty import write_library
@@ -58,9 +59,17 @@ class CannedBench(flop.Bench):
         return Run(name, folder, text, log=self.log)
 
 
+@pytest.fixture(autouse=True)
+def no_sessions(monkeypatch, request):
+    """Canned and fake searches run their trials one deck at a time, through sequential.trial."""
+    if "kit_job" not in request.fixturenames:
+        monkeypatch.setattr(sequential, "open_session", lambda job, state, name: None)
+
+
 def canned_job(folder, files=None, log="", stored=True):
     bench = CannedBench(folder, files, log, stored)
-    job = sequential.FlopJob(KIT_CELL, TYP, folder / "dut.spice", 1.0, SLEWS, LOADS, bench, bench.sides[0])
+    job = sequential.FlopJob(KIT_CELL, TYP, folder / "dut.spice", 1.0, SLEWS, LOADS, bench, bench.sides[0],
+                             *sequential.constraint_slews(SLEWS))
     job.result = sequential.FlopResult(KIT_CELL, TYP, 1.0, ["CLK", "D"], LOADS, SLEWS)
     return job
 
@@ -81,9 +90,12 @@ def edge_file(rows, columns=("v(CLK_r)", "v(Q_r)")):
 
 # budget, rounding and picks
 
-def test_budget_is_256_runs():
-    print(f"{len(CONSTRAINT_DATA)} data by {len(CONSTRAINT_CLOCK)} clock slews, {sequential.SEARCH_RUNS} runs an entry")
-    assert sequential.budget() == 256
+def test_budget_is_eight_runs_an_entry():
+    data_slews, clock_slews = sequential.constraint_slews(SLEWS)
+    print(f"{len(data_slews)} data by {len(clock_slews)} clock slews, {sequential.SEARCH_RUNS} runs an entry")
+    assert (len(data_slews), len(clock_slews)) == (len(CONSTRAINT_DATA), len(CONSTRAINT_CLOCK)) == (4, 4)
+    assert sequential.budget(data_slews, clock_slews) == 512
+    assert sequential.budget(data_slews, clock_slews[:2]) == 256
 
 
 @pytest.mark.parametrize("value, expected", [
@@ -233,7 +245,7 @@ def entry_value(kind, d_rises, data_slew):
 def test_chain_starts_each_entry_from_its_neighbour(tmp_path, monkeypatch, kind, d_rises):
     calls = []
 
-    def fake_entry(job, kind, d_rises, data_slew, clock_slew, guess, step):
+    def fake_entry(job, kind, d_rises, data_slew, clock_slew, guess, step, session=None):
         calls.append((data_slew, clock_slew, guess, step))
         return FakeSearch(entry_value(kind, d_rises, data_slew))
 
@@ -248,12 +260,16 @@ def test_chain_starts_each_entry_from_its_neighbour(tmp_path, monkeypatch, kind,
     assert [call[0] for call in calls] == data_slews
     assert all(call[1] == clock_slew for call in calls)
     assert calls[0][2:] == (first, sequential.FIRST_STEP)
-    for row in range(1, len(data_slews)):
-        previous = entry_value(kind, d_rises, data_slews[row - 1])
-        guess = previous + sign * 0.3 * (data_slews[row] - data_slews[row - 1])
+    # the second entry: its neighbour plus the slew slope
+    previous = entry_value(kind, d_rises, data_slews[0])
+    assert calls[1][2] == pytest.approx(previous + sign * 0.3 * (data_slews[1] - data_slews[0]), abs=1e-18)
+    assert calls[1][3] == sequential.NEXT_STEP
+    # later ones: the line through the two before, which a linear fake meets exactly
+    for row in range(2, len(data_slews)):
+        guess = entry_value(kind, d_rises, data_slews[row])
         print(f"{kind} row {row}: guess {calls[row][2] * 1e12:.2f} ps, expected {guess * 1e12:.2f} ps")
         assert calls[row][2] == pytest.approx(guess, abs=1e-18)
-        assert calls[row][3] == sequential.NEXT_STEP
+        assert calls[row][3] == sequential.LINE_STEP
     for (value, runs, width), data_slew in zip(found, data_slews):
         assert value == sequential.pessimistic(entry_value(kind, d_rises, data_slew))
         assert runs == 5 and width == pytest.approx(0.7e-12)
@@ -263,7 +279,7 @@ def test_chain_starts_each_entry_from_its_neighbour(tmp_path, monkeypatch, kind,
 def test_later_column_starts_from_the_first_entry_of_the_column_before(tmp_path, monkeypatch, kind):
     calls = []
 
-    def fake_entry(job, kind, d_rises, data_slew, clock_slew, guess, step):
+    def fake_entry(job, kind, d_rises, data_slew, clock_slew, guess, step, session=None):
         calls.append((clock_slew, guess))
         return FakeSearch(entry_value(kind, d_rises, data_slew) + (0 if clock_slew < 100e-12 else 30e-12))
 
@@ -271,20 +287,31 @@ def test_later_column_starts_from_the_first_entry_of_the_column_before(tmp_path,
     job = canned_job(tmp_path)
     handed = Future()
     sequential.chain(job, kind, True, 0, first=handed)
-    value, clock_slew = handed.result()
+    [(value, clock_slew)] = handed.result()
     assert value == entry_value(kind, True, SLEWS[CONSTRAINT_DATA[0]])
     assert clock_slew == SLEWS[CONSTRAINT_CLOCK[0]]
 
     calls.clear()
-    sequential.chain(job, kind, True, 1, corner_start=handed)
+    second = Future()
+    sequential.chain(job, kind, True, 1, corner_start=handed, first=second)
     sign = 1 if kind == "setup_rising" else -1
     expected = value - sign * 0.1 * (SLEWS[CONSTRAINT_CLOCK[1]] - clock_slew)
     print(f"{kind}: first guess of the second column {calls[0][1] * 1e12:.2f} ps, expected {expected * 1e12:.2f} ps")
     assert calls[0][1] == pytest.approx(expected, abs=1e-18)
 
+    # the third column: on the line through the first entries of the two before it
+    firsts = second.result()
+    assert [slew for _, slew in firsts] == [SLEWS[CONSTRAINT_CLOCK[0]], SLEWS[CONSTRAINT_CLOCK[1]]]
+    calls.clear()
+    sequential.chain(job, kind, True, 2, corner_start=second)
+    (v0, s0), (v1, s1) = firsts
+    expected = v1 + (v1 - v0) / (s1 - s0) * (SLEWS[CONSTRAINT_CLOCK[2]] - s1)
+    print(f"{kind}: first guess of the third column {calls[0][1] * 1e12:.2f} ps, expected {expected * 1e12:.2f} ps")
+    assert calls[0][1] == pytest.approx(expected, abs=1e-18)
+
 
 def test_failed_first_column_fails_the_column_that_waits_for_it(tmp_path, monkeypatch):
-    def failing_entry(job, kind, d_rises, data_slew, clock_slew, guess, step):
+    def failing_entry(job, kind, d_rises, data_slew, clock_slew, guess, step, session=None):
         raise sequential.SequentialError("no bracket")
 
     monkeypatch.setattr(sequential, "entry", failing_entry)
@@ -298,7 +325,7 @@ def test_failed_first_column_fails_the_column_that_waits_for_it(tmp_path, monkey
 def test_chain_entry_without_a_bracket_names_the_entry(tmp_path, monkeypatch):
     reference = 250e-12
 
-    def fake_trial(job, part, name, item):
+    def fake_trial(job, part, name, item, session=None):
         # the first data slew captures from 100 ps of setup, the second never
         if item.data_ramp < 100e-12 and item.clock_mid - item.data_mid >= 100e-12:
             return flop.Edge(reference, TYP.vdd)
@@ -307,10 +334,228 @@ def test_chain_entry_without_a_bracket_names_the_entry(tmp_path, monkeypatch):
     monkeypatch.setattr(sequential, "reference", lambda job, clock_slew, q_rises: reference)
     monkeypatch.setattr(sequential, "trial", fake_trial)
     with pytest.raises(sequential.SequentialError) as failure:
-        sequential.chain(canned_job(tmp_path), "setup_rising", False, 1)
+        sequential.chain(canned_job(tmp_path), "setup_rising", False, 3)
     print(failure.value)
     assert re.search(r"setup_rising D fall at data slew 174\.0 ps, clock slew 1263\.0 ps: no bracket in 8 runs",
                      str(failure.value))
+
+
+# constraint points between the grid points, on a fake flop
+
+REFERENCE = 300e-12
+
+
+def plane_table(kind, data_slews, clock_slews, base=60e-12):
+    """A table that a plane fills, so that interpolation is exact inside it."""
+    values = np.array([[base - 0.2 * d + 0.3 * c for c in clock_slews] for d in data_slews])
+    return sequential.Constraint(kind, list(data_slews), list(clock_slews), values, values + 10e-12)
+
+
+def threshold_flop(monkeypatch, threshold, tried=None):
+    """The flop captures within 10% of its reference from a margin of threshold(data slew, clock slew) up."""
+    tried = [] if tried is None else tried
+
+    def fake_trial(job, part, name, item, session=None):
+        kind = "setup_rising" if item.state[1] != item.q_end else "hold_rising"
+        margin = item.clock_mid - item.data_mid if kind == "setup_rising" else item.data_mid - item.clock_mid
+        tried.append(margin)
+        data_slew, clock_slew = item.data_ramp * 0.6, item.clock_ramp * 0.6
+        return flop.Edge(REFERENCE if margin >= threshold(data_slew, clock_slew) - 1e-16 else None, 0.0)
+
+    monkeypatch.setattr(sequential, "reference", lambda job, clock_slew, q_rises: REFERENCE)
+    monkeypatch.setattr(sequential, "trial", fake_trial)
+    return tried
+
+
+POINT = (0.0963e-9, 0.0576e-9)          # a data slew and a clock slew between the grid points
+
+
+# where the flop's own threshold lies: the end of the band it starts from, and how far past that end
+PLACES = {"middle": (None, 0.0, False), "inside the high end": (1, -0.1e-12, False),
+          "inside the low end": (0, 0.1e-12, False), "past the high end": (1, 0.1e-12, True),
+          "past the low end": (0, -0.1e-12, True), "far above": (1, 12e-12, True), "far below": (0, -12e-12, True)}
+
+
+@pytest.mark.parametrize("kind", ["setup_rising", "hold_rising"])
+@pytest.mark.parametrize("place", list(PLACES))
+def test_check_point_passes_within_its_band_and_searches_a_miss(tmp_path, monkeypatch, kind, place):
+    job = canned_job(tmp_path)
+    table = plane_table(kind, job.data_slews, job.clock_slews)
+    interpolated = 60e-12 - 0.2 * POINT[0] + 0.3 * POINT[1]
+    end, past, missed = PLACES[place]
+    start = interpolated if end is None else index_grid.band(interpolated)[end]
+    offset = start + past - interpolated
+    tried = threshold_flop(monkeypatch, lambda d, c: interpolated + offset)
+    found = sequential.check_point(job, table, True, *POINT)
+    print(f"{kind}, threshold {offset * 1e12:+.1f} ps off the table: {found}")
+    assert found.interpolated == pytest.approx(interpolated, abs=1e-18)
+    assert found.missed is missed
+    assert tried[:2] == pytest.approx(list(reversed(found.band)), abs=1e-18)
+    if missed:
+        assert interpolated + offset <= found.simulated <= interpolated + offset + 1e-12
+        assert found.runs == len(tried) <= sequential.SEARCH_RUNS + 2
+        assert found.miss().error == pytest.approx(-offset, abs=1.1e-12)
+    else:
+        assert found.simulated is None and found.runs == len(tried) == 2
+
+
+@pytest.mark.parametrize("search", ["entry", "check"])
+def test_constraint_trials_run_0p3_ns_past_the_10_percent_limit(tmp_path, monkeypatch, search):
+    windows = []
+
+    def fake_trial(job, part, name, item, session=None):
+        windows.append(item.window)
+        margin = item.data_mid - item.clock_mid
+        return flop.Edge(REFERENCE if margin >= 61e-12 else None, 0.0)
+
+    monkeypatch.setattr(sequential, "reference", lambda job, clock_slew, q_rises: REFERENCE)
+    monkeypatch.setattr(sequential, "trial", fake_trial)
+    job = canned_job(tmp_path)
+    if search == "entry":
+        sequential.entry(job, "hold_rising", True, SLEWS[0], SLEWS[0], 50e-12, 10e-12)
+    else:
+        sequential.check_point(job, plane_table("hold_rising", job.data_slews, job.clock_slews), True, *POINT)
+    assert windows and all(w == pytest.approx(1.1 * REFERENCE + 0.3e-9, abs=1e-18) for w in windows)
+
+
+def test_check_point_that_passes_short_and_fails_long_fails(tmp_path, monkeypatch):
+    job = canned_job(tmp_path)
+    table = plane_table("hold_rising", job.data_slews, job.clock_slews)
+
+    def fake_trial(job, part, name, item, session=None):
+        margin = item.data_mid - item.clock_mid
+        return flop.Edge(REFERENCE if margin < 60e-12 else None, 0.0)
+
+    monkeypatch.setattr(sequential, "reference", lambda job, clock_slew, q_rises: REFERENCE)
+    monkeypatch.setattr(sequential, "trial", fake_trial)
+    with pytest.raises(sequential.SequentialError, match="can't be judged"):
+        sequential.check_point(job, table, True, *POINT)
+
+
+def test_check_point_without_a_bracket_fails(tmp_path, monkeypatch):
+    job = canned_job(tmp_path)
+    table = plane_table("setup_rising", job.data_slews, job.clock_slews)
+    threshold_flop(monkeypatch, lambda d, c: float("inf"))
+    with pytest.raises(sequential.SequentialError, match="no bracket"):
+        sequential.check_point(job, table, False, *POINT)
+
+
+def test_check_points_are_the_middles_of_every_edge_and_cell(tmp_path):
+    job = canned_job(tmp_path)
+    table = plane_table("setup_rising", job.data_slews, job.clock_slews)
+    points = sequential.check_points(table)
+    print(f"{len(points)} check points for a 4 by 4 table")
+    assert len(points) == len(set(points)) == 7 * 3 + 3 * 4
+    assert not any(d in job.data_slews and c in job.clock_slews for d, c in points)
+
+
+def check_of(data_slew, clock_slew, simulated, interpolated=100e-12, kind="hold_rising"):
+    return sequential.Check(kind, True, data_slew, clock_slew, interpolated, (0.0, 0.0), True, simulated, 4)
+
+
+def test_check_without_a_figure_gives_no_miss():
+    with pytest.raises(sequential.SequentialError, match="no searched figure"):
+        sequential.Check("hold_rising", False, 1e-10, 1e-10, 0.0, (0.0, 0.0), False).miss()
+
+
+def test_growth_adds_a_clock_slew_on_a_grid_data_slew_and_a_data_slew_on_a_grid_clock_slew(tmp_path):
+    job = canned_job(tmp_path)
+    on_data = check_of(job.data_slews[0], (job.clock_slews[0] + job.clock_slews[1]) / 2, 120e-12)
+    on_clock = check_of((job.data_slews[1] + job.data_slews[2]) / 2, job.clock_slews[2], 80e-12)
+    passed = sequential.Check("hold_rising", True, job.data_slews[0], job.clock_slews[0] + 1e-12, 0.0, (0, 0), False)
+    data_slews, clock_slews = sequential.grown(job, [on_data, on_clock, passed])
+    assert data_slews == sorted(job.data_slews + [on_clock.data_slew])
+    assert clock_slews == sorted(job.clock_slews + [on_data.clock_slew])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_growth_at_its_cap_takes_the_worst_miss_in_both_orders(tmp_path, monkeypatch, order):
+    monkeypatch.setattr(sequential, "CONSTRAINT_MOST", 5)
+    job = canned_job(tmp_path)
+    middles = index_grid.middles(job.clock_slews)
+    small, large = check_of(job.data_slews[0], middles[0], 104.5e-12), check_of(job.data_slews[0], middles[2], 60e-12)
+    _, clock_slews = sequential.grown(job, [small, large][::order])
+    assert clock_slews == sorted(job.clock_slews + [middles[2]])
+
+
+def test_check_and_grow_searches_a_grown_index_again_and_stops_when_it_holds(tmp_path, monkeypatch):
+    job = canned_job(tmp_path)
+    job.result.constraints = [plane_table(kind, job.data_slews, job.clock_slews)
+                              for kind in ("setup_rising", "hold_rising")]
+    middle = (job.clock_slews[0] + job.clock_slews[1]) / 2
+    rounds = []
+
+    def fake_checks(job, pool):
+        rounds.append((list(job.data_slews), list(job.clock_slews)))
+        sequential.count(job, "constraint checks", 66, 132.0)
+        done = Future()
+        missed = len(rounds) == 1
+        done.set_result([sequential.Check("hold_rising", True, job.data_slews[0], middle, 100e-12, (96e-12, 104e-12),
+                                          missed, 120e-12 if missed else None)])
+        return [done]
+
+    def fake_chains(job, pool):
+        sequential.count(job, "constraint tables", 100, 250.0)
+        return "chains"
+
+    monkeypatch.setattr(sequential, "constraint_checks", fake_checks)
+    monkeypatch.setattr(sequential, "constraint_chains", fake_chains)
+    monkeypatch.setattr(sequential, "constraint_tables", lambda job, chains: [chains])
+    base = list(job.clock_slews)
+    sequential.check_and_grow([job], None)
+    assert rounds == [(job.data_slews, base), (job.data_slews, sorted(base + [middle]))]
+    assert job.result.constraints == ["chains"]
+    assert job.result.rounds == [(4, 4, 1, 1, 66, 132.0), (4, 5, 1, 0, 166, 382.0)]
+    assert not job.result.checks[0].missed
+
+
+def test_check_and_grow_stops_after_its_last_round(tmp_path, monkeypatch):
+    job = canned_job(tmp_path)
+    calls = []
+
+    def fake_checks(job, pool):
+        calls.append(len(job.clock_slews))
+        done = Future()
+        # each round misses the middle of the first clock cell
+        done.set_result([check_of(job.data_slews[0], (job.clock_slews[0] + job.clock_slews[1]) / 2, 150e-12)])
+        return [done]
+
+    monkeypatch.setattr(sequential, "constraint_checks", fake_checks)
+    monkeypatch.setattr(sequential, "constraint_chains", lambda job, pool: None)
+    monkeypatch.setattr(sequential, "constraint_tables", lambda job, chains: [])
+    sequential.check_and_grow([job], None)
+    assert calls == [4, 5, 6, 7]
+    assert len(job.result.rounds) == index_grid.ROUNDS + 1 and job.result.checks[0].missed
+
+
+@pytest.mark.parametrize("data_ns, clock_ns, message", [
+    ([1.3], [], "data slews 1300.0 ps lie outside"), ([], [0.0186], "clock slews 18.6 ps lie outside"),
+    ([], [0.0966000001], "repeat")])
+def test_constraint_points_outside_the_range_or_repeated_fail(data_ns, clock_ns, message):
+    with pytest.raises(sequential.SequentialError, match=message):
+        sequential.constraint_slews(SLEWS, data_ns, clock_ns)
+
+
+def test_constraint_points_join_the_base_in_order():
+    data_slews, clock_slews = sequential.constraint_slews(SLEWS, [0.0963], [0.0576, 0.213])
+    assert data_slews == pytest.approx([18.6e-12, 96.3e-12, 174e-12, 640.8e-12, 1263e-12], abs=1e-18)
+    assert clock_slews == pytest.approx([18.6e-12, 57.6e-12, 96.6e-12, 213e-12, 329.4e-12, 1263e-12], abs=1e-18)
+
+
+def test_report_gives_each_round_and_the_points_that_still_miss(tmp_path):
+    from rutile.char.characterise import write_report
+    job = canned_job(tmp_path)
+    job.result.cost = {"constraint tables": [450, 1200.0], "constraint checks": [270, 700.0]}
+    job.result.rounds = [(4, 4, 132, 3, 700, 1850.0), (4, 5, 164, 1, 900, 2400.0)]
+    job.result.checks = [check_of(96.3e-12, 57.6e-12, 61.0e-12, 28.2e-12, "hold_rising"),
+                         sequential.Check("setup_rising", True, 96.3e-12, 57.6e-12, 90e-12, (86e-12, 94e-12), False)]
+    write_report(tmp_path / "report.md", [], [job], 10.0)
+    text = (tmp_path / "report.md").read_text()
+    print(text)
+    assert "may take 8 runs an entry, 512 at typ_1p20V_25C over their last index" in text
+    assert "| typ_1p20V_25C | sg13g2_dfrbp_1 | 1 | 4 | 5 | 164 | 1 | 900 | 2400.0 |" in text
+    assert "| typ_1p20V_25C | sg13g2_dfrbp_1 | hold_rising D rise | 96.3 | 57.6 | 61.00 | 28.20 |" in text
+    assert "setup_rising D rise | 96.3" not in text
 
 
 # missing and garbled inputs
@@ -431,11 +676,15 @@ def flop_result():
     cell = Cell("rut_flop_test_1", "test flop", 1, {"Q": Function("IQ")}, ff={"clocked_on": "CLK", "next_state": "D"})
     data_slews, clock_slews = sequential.constraint_slews(SLEWS)
     setup = sequential.Constraint("setup_rising", data_slews, clock_slews,
-                                  np.array([[114.2, 60.1], [150.3, 95.4], [220.5, 160.6], [300.7, 240.8]]) * 1e-12,
-                                  np.array([[118.2, 40.1], [160.3, 80.4], [240.5, 150.6], [330.7, 250.8]]) * 1e-12)
+                                  np.array([[114.2, 100.1, 80.3, 60.1], [150.3, 140.2, 120.7, 95.4],
+                                            [220.5, 210.4, 190.9, 160.6], [300.7, 290.3, 270.1, 240.8]]) * 1e-12,
+                                  np.array([[118.2, 100.5, 70.2, 40.1], [160.3, 140.6, 110.3, 80.4],
+                                            [240.5, 220.7, 190.5, 150.6], [330.7, 310.2, 280.4, 250.8]]) * 1e-12)
     hold = sequential.Constraint("hold_rising", data_slews, clock_slews,
-                                 np.array([[-48.2, 26.7], [-90.3, -10.4], [-150.5, -60.6], [-200.7, -110.8]]) * 1e-12,
-                                 np.array([[-31.8, 140.0], [-70.3, 90.4], [-130.5, 30.6], [-180.7, -20.8]]) * 1e-12)
+                                 np.array([[-48.2, -20.1, 5.3, 26.7], [-90.3, -60.2, -30.8, -10.4],
+                                           [-150.5, -120.1, -90.6, -60.6], [-200.7, -170.2, -140.3, -110.8]]) * 1e-12,
+                                 np.array([[-31.8, -5.2, 61.0, 140.0], [-70.3, -40.1, 30.2, 90.4],
+                                           [-130.5, -100.3, -30.2, 30.6], [-180.7, -150.4, -80.1, -20.8]]) * 1e-12)
     arc = Arc("CLK", "Q", "non_unate", grid(2), grid(3), grid(1), grid(1.5), grid(5) * 1e-4, grid(6) * 1e-4,
               "rising_edge")
     passive = np.linspace(7e-15, 9e-15, 7)
@@ -480,11 +729,13 @@ def test_flop_liberty_has_its_groups_and_signed_hold(tmp_path):
     data = group(text, "pin (D)")
     setup, hold = (group(data, f'timing () {{\n        related_pin : "CLK";\n        timing_type : {kind};')
                    for kind in ("setup_rising", "hold_rising"))
-    assert '"0.1142, 0.0601"' in setup
+    assert '"0.1142, 0.1001, 0.0803, 0.0601"' in setup
     print("  hold rows keep their sign: negative at short clock slews, positive at long ones")
-    assert '"-0.0482, 0.0267"' in hold and '"-0.0318, 0.14"' in hold
-    assert '"-0.1807, -0.0208"' in hold
-    assert 'index_1 ("0.0186, 0.174, 0.6408, 1.263");' in hold and 'index_2 ("0.0186, 1.263");' in hold
+    assert '"-0.0482, -0.0201, 0.0053, 0.0267"' in hold and '"-0.0318, -0.0052, 0.061, 0.14"' in hold
+    assert '"-0.1807, -0.1504, -0.0801, -0.0208"' in hold
+    assert 'index_1 ("0.0186, 0.174, 0.6408, 1.263");' in hold
+    assert 'index_2 ("0.0186, 0.0966, 0.3294, 1.263");' in hold
+    assert "rise_constraint (constraint_4x4)" in hold
 
 
 def sta_read(library, folder):
@@ -556,6 +807,30 @@ def test_setup_entry_agrees_with_a_bisection_of_12_runs(kit_job):
     assert value > fail
 
 
+@kit_group
+def test_session_trial_gives_the_same_edge_as_a_deck_of_its_own(kit_job):
+    kind, d_rises, clock_slew, data_slew = "hold_rising", False, SLEWS[1], SLEWS[0]
+    limit = sequential.reference(kit_job, clock_slew, sequential.reference_edge(kind, d_rises)) * (1 + flop.PUSH_OUT)
+    session = sequential.open_session(kit_job, sequential.constraint_state(kind, d_rises), "session test")
+    outcomes = []
+    try:
+        for margin in (60e-12, -20e-12, -150e-12):
+            item = sequential.constraint_trial(kind, d_rises, margin, kit_job.ramp(clock_slew), kit_job.ramp(data_slew),
+                                               limit + sequential.CONSTRAINT_SETTLE)
+            alone = sequential.trial(kit_job, "test", f"alone, {margin * 1e12:.0f} ps", item)
+            batched = sequential.trial(kit_job, "test", f"session, {margin * 1e12:.0f} ps", item, session=session)
+            print(f"{margin * 1e12:+.0f} ps: alone {alone}, in the session {batched}")
+            assert (alone.delay is None) == (batched.delay is None)
+            if alone.delay is not None:
+                assert batched.delay == pytest.approx(alone.delay, abs=0.01e-12)
+            assert batched.q_final == pytest.approx(alone.q_final, abs=1e-4)
+            outcomes.append(alone.delay is not None and alone.delay <= limit)
+    finally:
+        session.close()
+    print(f"passes at 60, -20 and -150 ps: {outcomes}")
+    assert outcomes[0] and not outcomes[-1]
+
+
 def kit_hold(edge, row, column):
     """One entry of the kit Liberty's hold_rising table of sg13g2_dfrbp_1, in s (row: data slew, column: clock)."""
     text = KIT_LIBERTY.read_text()
@@ -571,7 +846,7 @@ def kit_hold(edge, row, column):
 # The kit table's rows and columns run over 18.6, 516, 1263 and 2507 ps.
 HOLDS = {
     "negative": (True, 0, 0, ("rise", 0, 0)),       # kit -56.2 ps
-    "positive": (False, 0, 1, ("fall", 0, 2)),      # kit +134.7 ps
+    "positive": (False, 0, 3, ("fall", 0, 2)),      # kit +134.7 ps
 }
 
 

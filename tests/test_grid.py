@@ -149,3 +149,33 @@ def test_check_runs_cover_each_table_run_twice_between_its_points(tmp_path):
     assert len(first.meta["slews"]) == 2 * len(job.slews_ns) - 1 and len(first.meta["loads"]) == 7
     assert len(second.meta["slews"]) == len(job.slews_ns) - 1 and second.meta["loads"] == job.loads
     assert first.deck.count("foreach load") == 1 and "between grid points" in first.deck
+
+
+@pytest.mark.parametrize("interpolated", [100e-12, 30e-12, 0.5e-12, 0.0, -12e-12, -100e-12])
+def test_band_ends_hold_and_just_past_them_miss(interpolated):
+    low, high = grid.band(interpolated)
+    print(f"{interpolated * 1e12:g} ps: band {low * 1e12:.3f} to {high * 1e12:.3f} ps")
+    assert low < interpolated < high
+    for end, outward in ((low, -1), (high, 1)):
+        assert not grid.misses(end - outward * 1e-18, interpolated)
+        assert grid.misses(end + outward * 0.01e-12, interpolated)
+
+
+def test_band_against_hand_values():
+    # 100 ps: 4% of the simulated figure, so 100/1.04 and 100/0.96
+    assert grid.band(100e-12) == pytest.approx((96.1538e-12, 104.1667e-12), abs=1e-16)
+    # -100 ps: the same, mirrored
+    assert grid.band(-100e-12) == pytest.approx((-104.1667e-12, -96.1538e-12), abs=1e-16)
+    # 20 ps: 1.6 ps either side
+    assert grid.band(20e-12) == pytest.approx((18.4e-12, 21.6e-12), abs=1e-16)
+
+
+def test_band_of_no_figure_fails():
+    with pytest.raises(grid.GridError):
+        grid.band(float("nan"))
+
+
+def test_growth_takes_its_own_cap():
+    missed = [grid.Miss("t", 55e-12, 10.5e-15, 1.0, 2.0), grid.Miss("t", 550e-12, 160e-15, 1.0, 2.0)]
+    slews, loads = grid.grow(SLEWS, LOADS, missed, most=4)
+    assert slews == [10e-12, 55e-12, 100e-12, 1000e-12] and loads == [1e-15, 10.5e-15, 20e-15, 300e-15]

@@ -32,7 +32,7 @@ module rut_tmrdff_1 (CLK, D, Q);
 
   specify
     (posedge CLK => (Q +: D)) = (0.319851, 0.325329);
-    $setuphold(posedge CLK, D, 0.107985, -0.0290411, notifier, , , CLK_delayed, D_delayed);
+    $setuphold(posedge CLK, D, 0.0881, -0.0152, notifier, , , CLK_delayed, D_delayed);
     $width(posedge CLK, 0.161, 0, notifier);
     $width(negedge CLK, 0.161, 0, notifier);
   endspecify

@@ -633,6 +633,19 @@ def characterise(names: list[str], corner_words: str, root: Path) -> list[Path]:
                   f"{len(job.slews_ns)} slews by {len(job.loads_pf)} loads, the worst {grid.worst(found).table} at "
                   f"{grid.worst(found).slew * 1e12:.1f} ps, {grid.worst(found).load * 1e15:.1f} fF", flush=True)
 
+    for job in flops:
+        base = sequential.constraint_slews(job.slews)
+        added = [[round(s * 1e9, 6) for s in points if s not in start]
+                 for points, start in zip((job.data_slews, job.clock_slews), base)]
+        if added != [job.cell.constraint_data_ns, job.cell.constraint_clock_ns]:
+            print(f"char: {job.cell.name} at {job.corner.name} took the constraint points constraint_data_ns = "
+                  f"{added[0]}, constraint_clock_ns = {added[1]}; give cells.toml these points so that the next run "
+                  "starts from them", flush=True)
+        missed = [check for check in job.result.checks if check.missed]
+        if missed:
+            print(f"char: listed miss: {len(missed)} constraint points of {job.cell.name} at {job.corner.name} still "
+                  f"miss with {len(job.data_slews)} data slews by {len(job.clock_slews)} clock slews", flush=True)
+
     write_report(root / "build" / "char" / "report.md", jobs, flops, time.perf_counter() - started,
                  results, history)
     return written
@@ -691,11 +704,33 @@ def write_report(path: Path, jobs: list[Job], flops: list, wall: float, results:
     if flops:
         lines += ["", "## Flip-flop runs", "",
                   f"The constraint tables may take {sequential.SEARCH_RUNS} runs an entry, "
-                  f"{sequential.budget()} a corner. The long-setup references are counted apart.", "",
+                  + ", ".join(f"{sequential.budget(job.data_slews, job.clock_slews)} at {job.corner.name}"
+                              for job in flops)
+                  + " over their last index. The long-setup references are counted apart.", "",
                   "| corner | cell | part | runs | CPU s |", "| --- | --- | --- | --- | --- |"]
         for job in flops:
             for part, (count, cpu) in job.result.cost.items():
                 lines.append(f"| {job.corner.name} | {job.cell.name} | {part} | {count} | {cpu:.1f} |")
+        lines += ["", "### Constraints between grid points", "",
+                  "Each check point is run at both ends of the band that interpolation may miss by "
+                  f"({grid.SHARE:.0%} or {grid.FLOOR_S * 1e12:g} ps): the flop must fail at the low end and pass at "
+                  "the high end. A point that misses is searched on for its figure. Each round is one pass of "
+                  "table and check runs.", "",
+                  "| corner | cell | round | data slews | clock slews | points checked | missed | runs | CPU s |",
+                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+        for job in flops:
+            for number, (data, clock, checked, missed, count, cpu) in enumerate(job.result.rounds):
+                lines.append(f"| {job.corner.name} | {job.cell.name} | {number} | {data} | {clock} | {checked} | "
+                             f"{missed} | {count} | {cpu:.1f} |")
+        missed = [(job, check) for job in flops for check in job.result.checks if check.missed]
+        if missed:
+            lines += ["", "Constraint points that still miss:", "",
+                      "| corner | cell | table | data slew, ps | clock slew, ps | ngspice, ps | Liberty, ps |",
+                      "| --- | --- | --- | --- | --- | --- | --- |"]
+            for job, check in missed:
+                lines.append(f"| {job.corner.name} | {job.cell.name} | {check.table} | {check.data_slew * 1e12:.1f} | "
+                             f"{check.clock_slew * 1e12:.1f} | {check.simulated * 1e12:.2f} | "
+                             f"{check.interpolated * 1e12:.2f} |")
         lines += ["", "Each entry is the passing end of its last bracket, rounded up to 0.1 ps.", "",
                   "| corner | cell | entry | runs | bracket, ps |", "| --- | --- | --- | --- | --- |"]
         for job in flops:

@@ -34,11 +34,12 @@ CHARGE_FARAD = 100e-15
 # the capacitance runs take the second slew and the first load of the index
 CAP_SLEW, CAP_LOAD = 1, 0
 
-# Flip-flop constraint tables: four data slews by two clock slews, from the delay index.
-# They stop at 1.263 ns, because a 2.5 ns ramp alone would fill a 3 ns deck, and
-# the flip-flop's inputs take that as their max_transition.
+# Flip-flop constraint tables: four data slews by four clock slews from the delay
+# index, and a cell's own points between them. They stop at 1.263 ns, because a
+# 2.5 ns ramp alone would fill a 3 ns deck, and the flip-flop's inputs take that
+# as their max_transition.
 CONSTRAINT_DATA = (0, 2, 4, 5)
-CONSTRAINT_CLOCK = (0, 5)
+CONSTRAINT_CLOCK = (0, 1, 3, 5)
 
 # Flip-flop pulse widths, at the three fastest slews of the delay index.
 PULSE_INDEX = (0, 1, 2)

@@ -70,6 +70,18 @@ def misses(value: float, interpolated: float) -> bool:
     return abs(interpolated - value) > max(SHARE * abs(value), FLOOR_S)
 
 
+def band(value: float) -> tuple[float, float]:
+    """The simulated figures that an interpolated value does not miss: within 4% of them or 1.6 ps."""
+    if not np.isfinite(value):
+        raise GridError(f"no figure to compare ({value!r})")
+    low, high = value - FLOOR_S, value + FLOOR_S
+    if value > 0:
+        low, high = min(low, value / (1 + SHARE)), max(high, value / (1 - SHARE))
+    elif value < 0:
+        low, high = min(low, value / (1 - SHARE)), max(high, value / (1 + SHARE))
+    return low, high
+
+
 def compare(name: str, table, slews: list, loads: list, checked, check_slews: list, check_loads: list) -> list:
     """Every check point of one table, as (Miss, missed)."""
     checked = np.asarray(checked, dtype=float)
@@ -83,9 +95,9 @@ def compare(name: str, table, slews: list, loads: list, checked, check_slews: li
     return found
 
 
-def grow(slews: list, loads: list, missed: list) -> tuple[list, list]:
+def grow(slews: list, loads: list, missed: list, most: int = MOST_POINTS) -> tuple[list, list]:
     """The index with a point added on the axis that misses: a load where the miss lies on a grid slew,
-    a slew where it lies on a grid load, and both inside a cell. An axis holds at most MOST_POINTS.
+    a slew where it lies on a grid load, and both inside a cell. An axis holds at most `most` points.
     """
     new_slews, new_loads = set(slews), set(loads)
     for miss in missed:
@@ -93,9 +105,9 @@ def grow(slews: list, loads: list, missed: list) -> tuple[list, list]:
         on_load = any(np.isclose(miss.load, c, rtol=1e-9, atol=0) for c in loads)
         if on_slew and on_load:
             raise GridError(f"{miss.table}: a check point at {miss.slew:.4g} s, {miss.load:.4g} F lies on the grid")
-        if not on_slew and len(new_slews) < MOST_POINTS:
+        if not on_slew and len(new_slews) < most:
             new_slews.add(miss.slew)
-        if not on_load and len(new_loads) < MOST_POINTS:
+        if not on_load and len(new_loads) < most:
             new_loads.add(miss.load)
     return sorted(new_slews), sorted(new_loads)
 

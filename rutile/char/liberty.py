@@ -17,7 +17,8 @@ NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
 
 DELAY_TEMPLATE = "delay_7x7"
 POWER_TEMPLATE = "energy_7x7"
-CONSTRAINT_TEMPLATE = "constraint_4x2"
+# The constraint template holds the base points; each table gives its own index.
+CONSTRAINT_TEMPLATE = f"constraint_{len(CONSTRAINT_DATA)}x{len(CONSTRAINT_CLOCK)}"
 PASSIVE_TEMPLATE = "passive_energy_7"
 PULSE_TEMPLATE = "pulse_3"
 

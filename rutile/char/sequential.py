@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import math
+import re
 import threading
 from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -10,10 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from rutile.char import decks
+from rutile.char import decks, grid
 from rutile.char.measure import MeasureError, Thresholds, crossing, edge, integral, read_wrdata, value_at
 from rutile.char.records import Arc, PinCap
 from rutile.char.runs import workers
+from rutile.char.session import Session, SessionError
 from rutile.errors import RutileError
 from rutile.studies import flop
 
@@ -36,10 +38,24 @@ SETTLE_PER_FARAD = 1.8e4
 SEARCH_RUNS = 8
 SLEW_SLOPE = 0.3
 
-# Setup falls and hold grows by about 0.1 ps per ps of clock slew.
+# Constraint points between grid points: two runs each, at the ends of the band
+# that interpolation may miss by; a point that misses is searched on for its figure.
+# Growth adds no point to an axis that holds this many or more, and a session
+# takes CHECK_BATCH check points.
+CONSTRAINT_MOST = 8
+CHECK_BATCH = 8
+
+# Setup falls and hold grows by about 0.1 ps per ps of clock slew. Where two
+# entries lie before it on its axis, an entry starts from the line through them
+# instead, with a smaller step.
 CLOCK_SLOPE = 0.1
 FIRST_STEP = 20e-12
 NEXT_STEP = 10e-12
+LINE_STEP = 5e-12
+
+# A constraint trial runs until Q has had 0.3 ns past its 10% limit to settle;
+# a later Q fails the trial either way.
+CONSTRAINT_SETTLE = 0.3e-9
 ROUNDING = 0.1e-12
 
 # Constraint and pulse-width decks drive the second load.
@@ -74,6 +90,34 @@ class Constraint:
     fall: np.ndarray
     runs: dict = field(default_factory=dict)    # (edge, i, j) -> (runs, bracket width in s)
 
+    def values(self, d_rises: bool) -> np.ndarray:
+        return self.rise if d_rises else self.fall
+
+
+@dataclass(frozen=True)
+class Check:
+    """One constraint point between the grid points: in its band, or missed with its searched figure."""
+    kind: str
+    d_rises: bool
+    data_slew: float                # s
+    clock_slew: float
+    interpolated: float             # s
+    band: tuple                     # s, the simulated figures that interpolation does not miss
+    missed: bool
+    simulated: float | None = None  # s, searched where the point misses
+    runs: int = 0
+
+    @property
+    def table(self) -> str:
+        return f"{self.kind} D {'rise' if self.d_rises else 'fall'}"
+
+    def miss(self) -> grid.Miss:
+        """As a grid miss, data slew for slew and clock slew for load."""
+        if self.simulated is None:
+            raise SequentialError(f"{self.table} at {self.data_slew * 1e12:.1f} ps, {self.clock_slew * 1e12:.1f} ps "
+                                  "has no searched figure")
+        return grid.Miss(self.table, self.data_slew, self.clock_slew, self.simulated, self.interpolated)
+
 
 @dataclass
 class Power:
@@ -98,6 +142,8 @@ class FlopResult:
     pulse_slews: list = field(default_factory=list)     # s
     power: dict = field(default_factory=dict)           # pin -> [Power]
     cost: dict = field(default_factory=dict)            # part -> [runs, CPU s]
+    checks: list = field(default_factory=list)          # Check, of the last round
+    rounds: list = field(default_factory=list)          # (data slews, clock slews, checked, missed, runs, CPU s)
 
 
 @dataclass
@@ -110,6 +156,8 @@ class FlopJob:
     loads: list                     # F
     bench: flop.Bench
     side: flop.Side
+    data_slews: list = field(default_factory=list)      # s, the constraint index
+    clock_slews: list = field(default_factory=list)
     result: FlopResult = None
     references: dict = field(default_factory=dict)
     lock: threading.Lock = field(default_factory=threading.Lock)
@@ -126,15 +174,30 @@ class FlopJob:
         return self.side.net(name)
 
 
-def budget() -> int:
-    """Runs that the constraint tables of one corner may take."""
-    entries = 2 * 2 * len(decks.CONSTRAINT_DATA) * len(decks.CONSTRAINT_CLOCK)
-    return entries * SEARCH_RUNS
+def budget(data_slews: list, clock_slews: list) -> int:
+    """Runs that the constraint tables of one corner may take over an index."""
+    return 2 * 2 * len(data_slews) * len(clock_slews) * SEARCH_RUNS
 
 
-def constraint_slews(slews: list) -> tuple[list, list]:
-    """The data and clock slews of the constraint tables, taken from the delay index."""
-    return [slews[i] for i in decks.CONSTRAINT_DATA], [slews[i] for i in decks.CONSTRAINT_CLOCK]
+def constraint_slews(slews: list, data_ns: list = (), clock_ns: list = ()) -> tuple[list, list]:
+    """The data and clock slews of the constraint tables: the base points of the delay index and the cell's own.
+
+    The cell's points must lie inside the base range, because the decks stop at its largest slew.
+    """
+    data = [slews[i] for i in decks.CONSTRAINT_DATA]
+    clock = [slews[i] for i in decks.CONSTRAINT_CLOCK]
+    found = []
+    for base, extra, word in ((data, data_ns, "data"), (clock, clock_ns, "clock")):
+        points = [value * 1e-9 for value in extra]
+        outside = [value for value in points if not base[0] < value < base[-1]]
+        if outside:
+            raise SequentialError(f"the {word} slews {', '.join(f'{v * 1e12:.1f}' for v in outside)} ps lie outside "
+                                  f"the constraint range, {base[0] * 1e12:.1f} to {base[-1] * 1e12:.1f} ps")
+        merged = sorted(set(base) | set(points))
+        if any(np.isclose(a, b, rtol=1e-6, atol=0) for a, b in zip(merged, merged[1:])):
+            raise SequentialError(f"the {word} slews of the constraint index repeat a point")
+        found.append(merged)
+    return found[0], found[1]
 
 
 def prepare(cell, corner: decks.Corner, netlist: Path, area: float, pdk_root: Path, folder: Path) -> FlopJob:
@@ -153,8 +216,10 @@ def prepare(cell, corner: decks.Corner, netlist: Path, area: float, pdk_root: Pa
         raise SequentialError(f"{cell.name}: no rule for port {', '.join(extra)}")
     slews_ns, loads_pf = decks.kit_indices(pdk_root, corner)
     bench = flop.Bench([side], [netlist], flop.header(corner, pdk_root), corner.vdd, folder, pdk_root)
-    job = FlopJob(cell, corner, netlist, area, [s * 1e-9 for s in slews_ns],
-                  [c * 1e-12 * cell.drive for c in loads_pf], bench, side)
+    slews = [s * 1e-9 for s in slews_ns]
+    data_slews, clock_slews = constraint_slews(slews, cell.constraint_data_ns, cell.constraint_clock_ns)
+    job = FlopJob(cell, corner, netlist, area, slews, [c * 1e-12 * cell.drive for c in loads_pf], bench, side,
+                  data_slews, clock_slews)
     job.result = FlopResult(cell, corner, area, ["CLK", "D"], job.loads, job.slews)
     return job
 
@@ -185,10 +250,12 @@ def stored(job: FlopJob, state: tuple) -> list:
 
 # decks
 
-def deck(job: FlopJob, title: str, body: list, control: list, load: float = 0.0, integrator: bool = True) -> str:
+def deck(job: FlopJob, title: str, body: list, control: list, load: float = 0.0, integrator: bool = True,
+         session: bool = False) -> str:
     """The flop with its supply, a load on Q and the supply charge integrator, then the control lines.
 
-    The integrator has no DC path, so an operating-point deck leaves it out.
+    The integrator has no DC path, so an operating-point deck leaves it out. A
+    session's deck does not quit, so that it takes commands after it is read.
     """
     charge = ["fcharge charge 0 vvdd 1", f"ccharge charge 0 {decks.CHARGE_FARAD:g}", ".ic v(charge)=0"]
     lines = [f"* {job.cell.name} at {job.corner.name}: {title}", job.bench.header.strip(),
@@ -200,7 +267,7 @@ def deck(job: FlopJob, title: str, body: list, control: list, load: float = 0.0,
              *(charge if integrator else []),
              *body,
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *control,
-             "quit", ".endc", ".end"]
+             *([] if session else ["quit"]), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -284,29 +351,27 @@ class Trial:
     clock_mid: float
     data_ramp: float | None = None
     data_mid: float | None = None
+    window: float = EDGE_WINDOW     # s, after the clock edge's middle
 
 
-def trial(job: FlopJob, part: str, name: str, item: Trial) -> flop.Edge:
-    """Clock-to-Q of one edge, or None in the delay where Q did not reach its level."""
+def sources(job: FlopJob, name: str, item: Trial) -> tuple[list, list | None, float]:
+    """The PWL points of CLK and D (None where D holds), and the stop time, of one trial."""
     vdd = job.vdd
-    stop = flop.whole_ps(item.clock_mid + EDGE_WINDOW)
+    stop = flop.whole_ps(item.clock_mid + item.window)
     if stop > DECK_MAX:
         raise SequentialError(f"{name}: the deck would run {stop * 1e9:.2f} ns, past {DECK_MAX * 1e9:g} ns")
-    body = [*stored(job, item.state),
-            flop.ramp_source("clk_r", job.net("CLK"),
-                             [(0, 0), *ramp_points(0, vdd, item.clock_mid, item.clock_ramp)])]
-    d_start = item.state[1] * vdd
+    clock = [(0, 0), *ramp_points(0, vdd, item.clock_mid, item.clock_ramp)]
     if item.data_mid is None:
-        body.append(f"vd_r {job.net('D')} 0 {d_start:g}")
-    else:
-        if item.data_mid - item.data_ramp / 2 < LEAD / 2:
-            raise SequentialError(f"{name}: D would move before the run starts")
-        body.append(flop.ramp_source("d_r", job.net("D"), [(0, d_start), *ramp_points(d_start, vdd - d_start,
-                                                                                      item.data_mid, item.data_ramp)]))
-    columns = [f"v({job.net('CLK')})", f"v({job.net('Q')})"]
-    load = job.loads[CONSTRAINT_LOAD]
-    found = run(job, part, name, deck(job, name, body, transient(stop, "edge.txt", columns), load), stop)
-    data = wave(found, "edge.txt", columns, stop)
+        return clock, None, stop
+    if item.data_mid - item.data_ramp / 2 < LEAD / 2:
+        raise SequentialError(f"{name}: D would move before the run starts")
+    d_start = item.state[1] * vdd
+    return clock, [(0, d_start), *ramp_points(d_start, vdd - d_start, item.data_mid, item.data_ramp)], stop
+
+
+def judge(job: FlopJob, name: str, item: Trial, data: dict, stop: float, folder: Path) -> flop.Edge:
+    """Clock-to-Q of a trial's wave, or None in the delay where Q did not reach its level."""
+    vdd = job.vdd
     time, q = data["time"], data[f"v({job.net('Q')})".lower()]
     final = value_at(time, q, stop)
     if abs(final - item.q_end * vdd) > flop.RAIL_SHARE * vdd:
@@ -315,8 +380,90 @@ def trial(job: FlopJob, part: str, name: str, item: Trial) -> flop.Edge:
     try:
         output = crossing(time, q, vdd / 2, item.q_end == 1, clock - item.clock_ramp / 2)
     except MeasureError:
-        raise SequentialError(f"{name}: Q ends at {final:.3g} V but never crosses VDD/2 (see {found.folder})") from None
+        raise SequentialError(f"{name}: Q ends at {final:.3g} V but never crosses VDD/2 (see {folder})") from None
     return flop.Edge(output - clock, final)
+
+
+def trial(job: FlopJob, part: str, name: str, item: Trial, session: TrialSession | None = None) -> flop.Edge:
+    """Clock-to-Q of one edge, in a deck of its own or as the next transient of a session."""
+    if session is not None:
+        return session.trial(part, name, item)
+    clock, data, stop = sources(job, name, item)
+    body = [*stored(job, item.state), flop.ramp_source("clk_r", job.net("CLK"), clock)]
+    if data is None:
+        body.append(f"vd_r {job.net('D')} 0 {item.state[1] * job.vdd:g}")
+    else:
+        body.append(flop.ramp_source("d_r", job.net("D"), data))
+    columns = [f"v({job.net('CLK')})", f"v({job.net('Q')})"]
+    load = job.loads[CONSTRAINT_LOAD]
+    found = run(job, part, name, deck(job, name, body, transient(stop, "edge.txt", columns), load), stop)
+    return judge(job, name, item, wave(found, "edge.txt", columns, stop), stop, found.folder)
+
+
+def pwl_vector(points: list) -> str:
+    return "[ " + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + " ]"
+
+
+class TrialSession:
+    """The trials of one stored state as transients of one ngspice session.
+
+    The deck is that of a single trial with both sources as PWL; each trial alters
+    their points and runs its own transient, so the models and netlist are read
+    once. A trial gives the same wave as in a deck of its own.
+    """
+
+    def __init__(self, job: FlopJob, state: tuple, name: str):
+        self.job, self.state, self.count = job, state, 0
+        body = [*stored(job, state), flop.ramp_source("clk_r", job.net("CLK"), [(0, 0), (1e-9, 0)]),
+                flop.ramp_source("d_r", job.net("D"), [(0, state[1] * job.vdd), (1e-9, state[1] * job.vdd)])]
+        text = deck(job, f"session: {name}", body, [], job.loads[CONSTRAINT_LOAD], session=True)
+        with job.bench.lock:
+            job.bench.serial += 1
+            folder = job.bench.folder / f"{job.bench.serial:02d}_session_{re.sub(r'[^a-z0-9]+', '_', name.lower())}"
+        try:
+            self.session = Session(folder, text, job.bench.pdk_root, f"{job.corner.short} {name}")
+        except SessionError as error:
+            raise SequentialError(f"{job.cell.name} at {job.corner.name}: {error}") from None
+        self.part = None
+
+    def trial(self, part: str, name: str, item: Trial) -> flop.Edge:
+        if item.state != self.state:
+            raise SequentialError(f"{name}: a trial from state {item.state} in a session of state {self.state}")
+        clock, data, stop = sources(self.job, name, item)
+        if data is None:
+            level = item.state[1] * self.job.vdd
+            data = [(0, level), (stop, level)]
+        self.count += 1
+        file = f"trial{self.count}.txt"
+        columns = [f"v({self.job.net('CLK')})", f"v({self.job.net('Q')})"]
+        try:
+            # no reset between trials: it would undo the alter
+            cpu = self.session.command([f"alter @vclk_r[pwl] = {pwl_vector(clock)}",
+                                        f"alter @vd_r[pwl] = {pwl_vector(data)}",
+                                        f"tran 1p {stop:.6g} 0 {STEP_MAX:g}", f"wrdata {file} {' '.join(columns)}",
+                                        "destroy all"])
+        except SessionError as error:
+            raise SequentialError(f"{name}: {error}") from None
+        count(self.job, part, 1, cpu)
+        self.part = part
+        try:
+            wave_data = read_wrdata(self.session.folder / file, columns, stop)
+        except MeasureError as error:
+            raise SequentialError(f"{name}: {error} (see {self.session.folder})") from None
+        return judge(self.job, name, item, wave_data, stop, self.session.folder)
+
+    def close(self):
+        """Stop ngspice, and count its start-up under the part of its trials."""
+        try:
+            cpu = self.session.close()
+        except SessionError as error:
+            raise SequentialError(f"{self.job.cell.name} at {self.job.corner.name}: {error}") from None
+        if self.part is not None:
+            count(self.job, self.part, 0, cpu)
+
+
+def open_session(job: FlopJob, state: tuple, name: str) -> TrialSession:
+    return TrialSession(job, state, name)
 
 
 def reference(job: FlopJob, clock_slew: float, q_rises: bool) -> float:
@@ -337,16 +484,22 @@ def reference(job: FlopJob, clock_slew: float, q_rises: bool) -> float:
     return job.references[key]
 
 
-def constraint_trial(kind: str, d_rises: bool, margin: float, clock_ramp: float, data_ramp: float) -> Trial:
+def constraint_trial(kind: str, d_rises: bool, margin: float, clock_ramp: float, data_ramp: float,
+                     window: float = EDGE_WINDOW) -> Trial:
     """Setup: D takes its new level margin before CLK. Hold: D leaves its level margin after CLK."""
     new = 1 if d_rises else 0
     if kind == "setup_rising":
         clock_mid = max(LEAD + clock_ramp / 2, LEAD + data_ramp / 2 + margin) + LEAD
-        return Trial((1 - new, 1 - new), new, clock_ramp, clock_mid, data_ramp, clock_mid - margin)
+        return Trial((1 - new, 1 - new), new, clock_ramp, clock_mid, data_ramp, clock_mid - margin, window)
     if kind == "hold_rising":
         clock_mid = max(LEAD + clock_ramp / 2, LEAD + data_ramp / 2 - margin) + LEAD
-        return Trial((new, 1 - new), 1 - new, clock_ramp, clock_mid, data_ramp, clock_mid + margin)
+        return Trial((new, 1 - new), 1 - new, clock_ramp, clock_mid, data_ramp, clock_mid + margin, window)
     raise SequentialError(f"no constraint of kind {kind}")
+
+
+def constraint_state(kind: str, d_rises: bool) -> tuple:
+    """The stored state (Q, D) that every trial of a table and D edge starts from."""
+    return constraint_trial(kind, d_rises, 0.0, LEAD, LEAD).state
 
 
 def reference_edge(kind: str, d_rises: bool) -> bool:
@@ -360,17 +513,18 @@ def pessimistic(value: float) -> float:
 
 
 def entry(job: FlopJob, kind: str, d_rises: bool, data_slew: float, clock_slew: float, guess: float,
-          step: float, runs: int = SEARCH_RUNS) -> flop.Search:
+          step: float, runs: int = SEARCH_RUNS, session: TrialSession | None = None) -> flop.Search:
     """One table entry: bracket by capture pass and fail, then close on the 10% point by secant."""
     limit_reference = reference(job, clock_slew, reference_edge(kind, d_rises))
     search = flop.Search(limit_reference, guess, step, runs=runs)
     clock_ramp, data_ramp = job.ramp(clock_slew), job.ramp(data_slew)
     edge_word = "rise" if d_rises else "fall"
     label = f"{kind} D {edge_word} at data slew {data_slew * 1e12:.1f} ps, clock slew {clock_slew * 1e12:.1f} ps"
+    window = search.limit + CONSTRAINT_SETTLE
     while not search.done():
         margin = search.next()
-        item = constraint_trial(kind, d_rises, margin, clock_ramp, data_ramp)
-        found = trial(job, "constraint tables", f"{label}, {margin * 1e12:.1f} ps", item)
+        item = constraint_trial(kind, d_rises, margin, clock_ramp, data_ramp, window)
+        found = trial(job, "constraint tables", f"{label}, {margin * 1e12:.1f} ps", item, session=session)
         search.points.append(flop.Point(margin, found.delay))
     try:
         search.result()
@@ -379,39 +533,58 @@ def entry(job: FlopJob, kind: str, d_rises: bool, data_slew: float, clock_slew: 
     return search
 
 
+def line(points: list, at: float) -> float:
+    """The value at `at` on the line through the last two (value, slew) points."""
+    (first_value, first_slew), (value, slew) = points[-2:]
+    return value + (value - first_value) / (slew - first_slew) * (at - slew)
+
+
 def chain(job: FlopJob, kind: str, d_rises: bool, column: int, corner_start: Future | None = None,
           first: Future | None = None) -> list:
     """One clock slew's column of a table, from the fastest data slew up.
 
-    Each entry starts from its neighbour in data slew plus the slew slope. The
-    first entry of a later column starts from the first entry of the column
-    before it (corner_start, with that column's clock slew), and the first
-    entry found here is handed on through `first`.
+    The second entry starts from the first plus the slew slope, and every later
+    one from the line through the two before it. The first entry of a later
+    column starts from the first entries of the columns before it (corner_start
+    gives them as (value, clock slew) pairs): on their line where there are two,
+    else by the clock slope. The first entries, this one's added, are handed on
+    through `first`.
     """
-    data_slews, clock_slews = constraint_slews(job.slews)
-    clock_slew = clock_slews[column]
+    data_slews, clock_slew = job.data_slews, job.clock_slews[column]
     sign = 1 if kind == "setup_rising" else -1
-    found, previous = [], None
+    found, before, earlier = [], [], []
+    session = None
     try:
+        session = open_session(job, constraint_state(kind, d_rises),
+                               f"{kind} D {'rise' if d_rises else 'fall'} at clock slew {clock_slew * 1e12:.1f} ps")
         for data_slew in data_slews:
-            if previous is not None:
-                value, slew = previous
+            if len(before) >= 2:
+                guess, step = line(before, data_slew), LINE_STEP
+            elif before:
+                value, slew = before[-1]
                 guess, step = value + sign * SLEW_SLOPE * (data_slew - slew), NEXT_STEP
             elif corner_start is not None:
-                value, slew = corner_start.result()
-                guess, step = value - sign * CLOCK_SLOPE * (clock_slew - slew), FIRST_STEP
+                earlier = list(corner_start.result())
+                if len(earlier) >= 2:
+                    guess, step = line(earlier, clock_slew), NEXT_STEP
+                else:
+                    value, slew = earlier[-1]
+                    guess, step = value - sign * CLOCK_SLOPE * (clock_slew - slew), FIRST_STEP
             else:
                 guess, step = first_guess(job, kind, d_rises), FIRST_STEP
-            search = entry(job, kind, d_rises, data_slew, clock_slew, guess, step)
+            search = entry(job, kind, d_rises, data_slew, clock_slew, guess, step, session=session)
             value, (low, high) = search.result()
             found.append((pessimistic(value), len(search.points), high - low))
-            if previous is None and first is not None:
-                first.set_result((value, clock_slew))
-            previous = (value, data_slew)
+            if not before and first is not None:
+                first.set_result(earlier + [(value, clock_slew)])
+            before.append((value, data_slew))
     except BaseException as error:
         if first is not None and not first.done():
             first.set_exception(error)
         raise
+    finally:
+        if session is not None:
+            session.close()
     return found
 
 
@@ -422,7 +595,7 @@ def first_guess(job: FlopJob, kind: str, d_rises: bool) -> float:
 
 def constraint_chains(job: FlopJob, pool: ThreadPoolExecutor) -> list:
     """Every column of both tables; a later column waits for the first entry of the one before it."""
-    _, clock_slews = constraint_slews(job.slews)
+    clock_slews = job.clock_slews
     chains = []
     for kind in ("setup_rising", "hold_rising"):
         for d_rises in (True, False):
@@ -436,7 +609,7 @@ def constraint_chains(job: FlopJob, pool: ThreadPoolExecutor) -> list:
 
 
 def constraint_tables(job: FlopJob, chains: list) -> list:
-    data_slews, clock_slews = constraint_slews(job.slews)
+    data_slews, clock_slews = job.data_slews, job.clock_slews
     tables = {}
     for kind, d_rises, column, future in chains:
         table = tables.setdefault(kind, Constraint(kind, data_slews, clock_slews,
@@ -447,6 +620,124 @@ def constraint_tables(job: FlopJob, chains: list) -> list:
             values[row, column] = value
             table.runs[("rise" if d_rises else "fall", row, column)] = (runs, width)
     return [tables["setup_rising"], tables["hold_rising"]]
+
+
+# constraint points between the grid points
+
+def check_point(job: FlopJob, table: Constraint, d_rises: bool, data_slew: float, clock_slew: float,
+                session: TrialSession | None = None) -> Check:
+    """A point between the grid points: the flop must fail at the low end of the band and pass at its high end.
+
+    Where it passes at both ends, or fails at both, interpolation misses the point, and the
+    search goes on from those two runs for the point's own figure.
+    """
+    kind = table.kind
+    interpolated = grid.interpolate(table.values(d_rises), table.data_slews, table.clock_slews, data_slew, clock_slew)
+    low, high = grid.band(interpolated)
+    limit_reference = reference(job, clock_slew, reference_edge(kind, d_rises))
+    search = flop.Search(limit_reference, interpolated, max(high - interpolated, NEXT_STEP), runs=SEARCH_RUNS + 2)
+    clock_ramp, data_ramp = job.ramp(clock_slew), job.ramp(data_slew)
+    label = (f"{kind} D {'rise' if d_rises else 'fall'} check at data slew {data_slew * 1e12:.1f} ps, "
+             f"clock slew {clock_slew * 1e12:.1f} ps")
+
+    def attempt(margin: float):
+        found = trial(job, "constraint checks", f"{label}, {margin * 1e12:.1f} ps",
+                      constraint_trial(kind, d_rises, margin, clock_ramp, data_ramp,
+                                       search.limit + CONSTRAINT_SETTLE), session=session)
+        search.points.append(flop.Point(margin, found.delay))
+
+    attempt(high)
+    attempt(low)
+    passes_high, passes_low = (point.passes(search.limit) for point in search.points)
+    if passes_high and not passes_low:
+        return Check(kind, d_rises, data_slew, clock_slew, interpolated, (low, high), False, runs=2)
+    if passes_low and not passes_high:
+        raise SequentialError(f"{job.cell.name} at {job.corner.name}: {label}: the flop passes "
+                              f"{low * 1e12:.1f} ps and fails {high * 1e12:.1f} ps, so the point can't be judged")
+    while not search.done():
+        attempt(search.next())
+    try:
+        value, _ = search.result()
+    except flop.FlopError as error:
+        raise SequentialError(f"{job.cell.name} at {job.corner.name}: {label}: {error}") from None
+    return Check(kind, d_rises, data_slew, clock_slew, interpolated, (low, high), True, value, len(search.points))
+
+
+def check_points(table: Constraint) -> list:
+    """The middle of every edge and cell of a table, as (data slew, clock slew)."""
+    points = []
+    for data_slews, clock_slews in grid.check_grids(table.data_slews, table.clock_slews):
+        points += [(data_slew, clock_slew) for data_slew in data_slews for clock_slew in clock_slews]
+    return points
+
+
+def check_batch(job: FlopJob, table: Constraint, d_rises: bool, points: list) -> list:
+    """Check points of one table and D edge, in one session."""
+    session = open_session(job, constraint_state(table.kind, d_rises),
+                           f"{table.kind} D {'rise' if d_rises else 'fall'} checks from "
+                           f"{points[0][0] * 1e12:.1f} ps, {points[0][1] * 1e12:.1f} ps")
+    try:
+        return [check_point(job, table, d_rises, data_slew, clock_slew, session) for data_slew, clock_slew in points]
+    finally:
+        if session is not None:
+            session.close()
+
+
+def constraint_checks(job: FlopJob, pool: ThreadPoolExecutor) -> list:
+    """Futures of every check point of both tables and both D edges, in batches of CHECK_BATCH a session."""
+    futures = []
+    for table in job.result.constraints:
+        for d_rises in (True, False):
+            points = check_points(table)
+            for start in range(0, len(points), CHECK_BATCH):
+                futures.append(pool.submit(check_batch, job, table, d_rises, points[start:start + CHECK_BATCH]))
+    return futures
+
+
+def grown(job: FlopJob, checks: list) -> tuple[list, list]:
+    """The constraint index with the points that the misses ask for, worst first."""
+    missed = sorted((check.miss() for check in checks if check.missed),
+                    key=lambda miss: -abs(miss.error) / max(grid.SHARE * abs(miss.simulated), grid.FLOOR_S))
+    return grid.grow(job.data_slews, job.clock_slews, missed, CONSTRAINT_MOST)
+
+
+def spent(job: FlopJob, parts: tuple = ("constraint tables", "constraint checks")) -> tuple[int, float]:
+    with job.lock:
+        return (sum(job.result.cost.get(part, [0, 0.0])[0] for part in parts),
+                sum(job.result.cost.get(part, [0, 0.0])[1] for part in parts))
+
+
+def check_and_grow(jobs: list, pool: ThreadPoolExecutor):
+    """Check each job's constraint tables between their points, and grow and search them again where they miss."""
+    pending = list(jobs)
+    before = {id(job): (0, 0.0) for job in jobs}
+    for attempt in range(grid.ROUNDS + 1):
+        futures = {id(job): constraint_checks(job, pool) for job in pending}
+        again = []
+        for job in pending:
+            checks = [check for future in futures[id(job)] for check in future.result()]
+            runs, cpu = spent(job)
+            job.result.checks = checks
+            job.result.rounds.append((len(job.data_slews), len(job.clock_slews), len(checks),
+                                      sum(check.missed for check in checks), runs - before[id(job)][0],
+                                      cpu - before[id(job)][1]))
+            before[id(job)] = (runs, cpu)
+            if attempt == grid.ROUNDS or not any(check.missed for check in checks):
+                continue
+            data_slews, clock_slews = grown(job, checks)
+            if (data_slews, clock_slews) == (job.data_slews, job.clock_slews):
+                continue
+            print(f"char: {job.cell.name} at {job.corner.name} misses {sum(c.missed for c in checks)} of "
+                  f"{len(checks)} constraint points between its grid points; its constraint index grows to "
+                  f"{len(data_slews)} data slews by {len(clock_slews)} clock slews", flush=True)
+            job.data_slews, job.clock_slews = data_slews, clock_slews
+            again.append(job)
+        if not again:
+            return
+        chains = {id(job): constraint_chains(job, pool) for job in again}
+        for job in again:
+            job.result.constraints = constraint_tables(job, chains[id(job)])
+        pending = again
 
 
 # minimum pulse width
@@ -763,4 +1054,5 @@ def characterise_flops(jobs: list) -> list:
             result.power = power_groups(part["power"])
             result.capacitance = capacitances(part["caps"])
             result.leakage = part["leakage"].result()
+        check_and_grow(jobs, pool)
     return [job.result for job in jobs]

@@ -128,13 +128,14 @@ A cell with an `ff` entry gets an `ff (IQ, IQN)` group and the sequential tables
 
 - Every deck starts from a stored state. Two state runs write Q = 0 and Q = 1, then flip D while CLK is low, and keep the voltage of every net of the flop as `.ic` lines, as the timing benches do (see doc/timing.md). No deck spends time writing the flop.
 - The step is capped at 5 ps.
-- Constraint and pulse-width decks stop 1.3 ns after their last clock edge and never run past 3 ns.
+- Pulse-width decks and the long-setup references stop 1.3 ns after their last clock edge. A constraint trial stops 0.3 ns after the 10% limit of its clock-to-Q, because a later Q fails it either way. None of these decks runs past 3 ns.
+- The trials of one constraint column, and of one batch of eight check points, run as transients of one ngspice session in pipe mode (rutile/char/session.py). The session reads the deck once, and each trial alters the PWL points of CLK and D and runs its own transient. A trial gives the same wave as in a deck of its own (tests/test_flop_char.py), and it costs about 1.1 CPU-s instead of 2.0, because the kit's models and the netlist are read once.
 
 | figure | how it is taken |
 | --- | --- |
 | clock-to-Q | CLK rising, from 50% to 50%, over the kit's 7 slews by 7 loads, one run a slew and Q edge. Each point runs until Q is within 2% of its rail, which takes 0.8 ns plus 18 ns per pF of load after the ramp, so these decks run past 3 ns at the largest slews and loads |
 | Q internal energy | from the same runs: the supply energy of the clock edge that moves Q, less the static draw and, on a rising Q, the load's C V dV |
-| setup and hold | four data slews (18.6, 174, 640.8 and 1263 ps) by two clock slews (18.6 and 1263 ps), D rising and falling, at the second load (23.4 fF). An entry is the setup or hold at which clock-to-Q has grown by 10% over its value with D long settled |
+| setup and hold | data slews by clock slews, D rising and falling, at the second load (23.4 fF). The base index is four data slews (18.6, 174, 640.8 and 1263 ps) by four clock slews (18.6, 96.6, 329.4 and 1263 ps), and cells.toml adds points between them (see Constraints between the grid points). An entry is the setup or hold at which clock-to-Q has grown by 10% over its value with D long settled |
 | pulse width | the narrowest CLK high pulse, and the narrowest low pulse, through which the flop still takes a new D, at the three fastest slews (18.6, 96.6 and 174 ps). Each is the larger of Q rising and Q falling. A pulse is never narrower than its own ramps, so where a pulse as wide as its ramps passes, that width is the entry |
 | CLK internal energy | CLK rising and falling with D held at Q, at each of the 7 slews, one table for Q = 0 and one for Q = 1 |
 | D internal energy | D rising and falling with CLK held low, and with CLK held high, at each of the 7 slews, the mean over Q = 0 and Q = 1 |
@@ -145,13 +146,34 @@ The data and clock slews of the constraint tables stop at 1263 ps, because a 250
 
 ### Constraint search
 
-Push-out can be measured only in a window of about 40 ps before the capture fails, and that window moves by about 0.3 ps for each ps of data slew. Each column of a table (one clock slew, one D edge) is searched from the fastest data slew up. The first entry starts from the time the stored-state run took to settle after D moved (setup) or from 0 ps (hold). Every later entry starts from its neighbour's value plus 0.3 ps per ps of added data slew for setup, and minus that for hold. The search steps out by 20 ps (10 ps from a neighbour), doubling each time, until it has one run that captures within the 10% limit and one that does not. It then closes on the limit by secant on the logarithm of the push-out, leaning to the passing side, until the bracket is 1 ps wide or it has used eight runs. The entry is the passing end of the bracket, rounded up to the next 0.1 ps. A search that has no bracket after eight runs stops `rutile char` with the entry named (kind, D edge, data and clock slew).
+Push-out can be measured only in a window of about 40 ps before the capture fails, and that window moves by about 0.3 ps for each ps of data slew. Each column of a table (one clock slew, one D edge) is searched from the fastest data slew up. The first entry of the first column starts from the time the stored-state run took to settle after D moved (setup) or from 0 ps (hold). The first entry of a later column starts on the line through the first entries of the two columns before it, or, in the second column, from the first column's value less 0.1 ps per ps of added clock slew for setup (plus for hold). In a column, the second entry starts from the first one's value plus 0.3 ps per ps of added data slew for setup (minus for hold), and every later entry starts on the line through the two entries before it. The search steps out by 20 ps from a first entry, 10 ps from one neighbour and 5 ps from a line, doubling each time, until it has one run that captures within the 10% limit and one that does not. It then closes on the limit by secant on the logarithm of the push-out, leaning to the passing side, until the bracket is 1 ps wide or it has used eight runs. The entry is the passing end of the bracket, rounded up to the next 0.1 ps. A search that has no bracket after eight runs stops `rutile char` with the entry named (kind, D edge, data and clock slew).
 
 Hold is written as found, negative where D may leave its level before the clock edge.
 
 Each pulse width is found by stepping out from 120 ps (by 40 ps, doubling) to a bracket of pass and fail, then bisecting to 1 ps, in at most eight runs. The search at the next slew starts from the width found at the one before, with 10 ps steps. The entry is the narrowest pulse that passed.
 
-The 32 entries of a corner may take 256 runs. build/char/report.md gives the runs and CPU time of each part of the flop's characterisation, and the runs and final bracket of every constraint entry.
+Each entry may take eight runs. build/char/report.md gives the runs and CPU time of each part of the flop's characterisation, and the runs and final bracket of every constraint entry.
+
+### Constraints between the grid points
+
+OpenSTA reads the setup and hold tables between their points by bilinear interpolation too, so they are checked at the same points as the combinational tables: the middle of every edge and every cell of each table. A check point takes two trials, at the ends of the band of figures that the interpolated value does not miss by 4% or 1.6 ps. The flop must fail at the low end and pass at the high end. Where it passes at both ends, or fails at both, the point misses, and the search goes on from those two trials for the point's own figure. A flop that passes at the low end and fails at the high end stops `rutile char`, because the point can't be judged.
+
+When a point misses, the constraint index grows as a combinational index does: a clock slew where the point lies on a grid data slew, a data slew where it lies on a grid clock slew, and both inside a cell, the worst miss against its limit first. Growth adds no point to an axis that holds eight points or more, and it stops after three rounds. `rutile char` prints the points that it took, so that you can put them into cells.toml as `constraint_data_ns` and `constraint_clock_ns`. Points that still miss are printed as listed misses and given in build/char/report.md.
+
+Setup and hold bend with clock slew most between 329.4 and 1263 ps, and with data slew between 174 and 640.8 ps. rut_tmrdff_1 adds the data slews 96.6, 290.7, 407.4 and 951.9 ps and the clock slews 57.6, 213, 562.8, 796.2 and 1029.6 ps, eight by nine in all, so growth adds no point to it. In the runs of `rutile char` that wrote the committed Liberty, 2 of its 732 check points miss at typ and 9 at slow, each by 2.3 ps or less:
+
+| corner | table | data slew, ps | clock slew, ps | ngspice, ps | Liberty, ps |
+| --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | setup, D falling | 18.6 | 154.8 | 37.92 | 40.20 |
+| typ_1p20V_25C | setup, D falling | 96.6 | 446.1 | 12.50 | 14.10 |
+| slow_1p08V_125C | setup, D falling | 18.6 | 446.1 | 6.85 | 9.05 |
+| slow_1p08V_125C | setup, D falling | 57.6 | 446.1 | 23.09 | 25.32 |
+| slow_1p08V_125C | setup, D falling | 96.6 | 446.1 | 39.69 | 41.60 |
+| slow_1p08V_125C | hold, D falling | 407.4 | 446.1 | -26.84 | -28.80 |
+| slow_1p08V_125C | hold, D falling | 524.1 | 562.8, 796.2 and 1029.6 | -33.45, 0.65, 29.15 | -31.85, 2.25, 30.75 |
+| slow_1p08V_125C | hold, D falling | 796.4 | 1029.6 and 1263 | -23.40, 1.14 | -21.80, 3.05 |
+
+Three of them, the first setup point at typ and the first two at slow, lie past sign-off's 5% or 2 ps as well, each on the pessimistic side. They are listed misses (design review C3). tests/test_constraints_between.py holds the first against a bisection of its own (see Checks of the measurements).
 
 ## Checks of the measurements
 
@@ -180,6 +202,16 @@ tests/test_flop_char.py checks the flip-flop method on the kit's sg13g2_dfrbp_1,
 | CLK energy with D at Q, rise plus fall, plus the CLK pin's C V squared | C V squared of the CLK pin and the inner clock nodes clkneg and clkpos, from their gate and drain widths, within a factor of 1.5 | 24.49 fJ against 19.97 fJ (1.23) |
 
 The hand capacitance takes 1.542 fF per um of gate width from the kit Liberty's sg13g2_inv_1 input capacitance over its 1.86 um of gate, and 0.42 fF per um of drain width from the zero-bias junction terms of the kit's MOS model cards. The same file tests the searches on fake flops (a case just past each limit, picks in both orders) and stops on a missing netlist, a missing node, a run cut short and a garbled leakage line.
+
+tests/test_constraints_between.py searches the extracted rut_tmrdff_1 of a fresh build by the same 10% definition, with decks of its own: each writes the flop's state with a first clock pulse, measures with ngspice's `.meas` and bisects a fixed bracket to 0.4 ps. It holds the committed Liberty, read between its points as OpenSTA reads it, within 5% or 2 ps. The figures come from runs of that file on this Liberty.
+
+| case | ngspice | Liberty |
+| --- | --- | --- |
+| typ hold, D falling, 18.6 ps on D, 329.4 ps on CLK | 60.99 ps | 60.80 ps |
+| slow hold, D falling, 18.6 ps and 329.4 ps | 79.54 ps | 79.60 ps |
+| typ setup, D falling, 96.6 ps and 96.6 ps | 87.50 ps | 88.10 ps |
+| slow hold, D rising, 18.6 ps and 329.4 ps | -8.84 ps | -8.90 ps |
+| typ setup, D falling, 18.6 ps and 154.8 ps | 37.45 ps | 40.20 ps, a listed miss |
 
 tests/test_gg_enable.py holds rut_gg_1's enable delay from A to Y rising at the slow corner, 2.5074 ns and 1 fF, against a transient of its own. The bench, tests/cases/gg_enable.sp, runs the extracted netlist of a fresh build with a 1 ps step cap and measures with ngspice's own `.meas`. Y is clamped at 0 V by a switch through the operating point, and the switch opens 30 ps before A starts to fall. The bench must start Y within 5 mV of 0 V, end it within 2% of VDD and agree with the committed entry within 3 ps. In the run of `pytest tests/test_gg_enable.py` on this Liberty, the bench gave 68.74 ps against the entry's 67.70 ps.
 

@@ -40,8 +40,8 @@ Every figure but the toggle rate is read from Liberty with a straight ramp of 96
 | --- | --- | --- | --- | --- |
 | typ_1p20V_25C | clock to Q rising (ps) | 319.9 | 286.6 | 1.12 |
 | typ_1p20V_25C | clock to Q falling (ps) | 325.3 | 261.6 | 1.24 |
-| typ_1p20V_25C | setup (ps) | 108.0 | 125.8 | 0.86 |
-| typ_1p20V_25C | hold (ps) | -29.0 | -40.8 |  |
+| typ_1p20V_25C | setup (ps) | 88.1 | 125.8 | 0.70 |
+| typ_1p20V_25C | hold (ps) | -15.2 | -40.8 |  |
 | typ_1p20V_25C | toggle rate (MHz) | 1930 | 2212 | 0.87 |
 | typ_1p20V_25C | CLK capacitance (fF) | 17.19 | 2.80 | 6.15 |
 | typ_1p20V_25C | D capacitance (fF) | 13.38 | 1.55 | 8.63 |
@@ -49,8 +49,8 @@ Every figure but the toggle rate is read from Liberty with a straight ramp of 96
 | typ_1p20V_25C | leakage (pW) | 1416.8 | 567.0 | 2.50 |
 | slow_1p08V_125C | clock to Q rising (ps) | 492.4 | 429.1 | 1.15 |
 | slow_1p08V_125C | clock to Q falling (ps) | 506.9 | 398.3 | 1.27 |
-| slow_1p08V_125C | setup (ps) | 167.2 | 205.2 | 0.81 |
-| slow_1p08V_125C | hold (ps) | -32.1 | -55.3 |  |
+| slow_1p08V_125C | setup (ps) | 147.8 | 205.2 | 0.72 |
+| slow_1p08V_125C | hold (ps) | -18.0 | -55.3 |  |
 | slow_1p08V_125C | toggle rate (MHz) | 1149 | 1363 | 0.84 |
 | slow_1p08V_125C | CLK capacitance (fF) | 16.76 | 2.61 | 6.41 |
 | slow_1p08V_125C | D capacitance (fF) | 13.16 | 1.46 | 9.00 |
