@@ -356,10 +356,8 @@ def search(case: Case, corner: decks.Corner, netlist: Path, folder: Path) -> tup
 MISSES = {CASES[4]: "listed miss: between the clock slews 96.6 and 213 ps, setup with D falling is about 2.3 ps "
                     "pessimistic at typ"}
 
-between = pytest.mark.xdist_group("constraints_between")
-
-
-@between
+# The cases carry no xdist group, so that they spread over the pytest workers;
+# each worker that takes one builds and extracts the flop once.
 @pytest.mark.parametrize("case", [pytest.param(case, marks=pytest.mark.xfail(strict=True, reason=MISSES[case]))
                                   if case in MISSES else case for case in CASES], ids=[case.name for case in CASES])
 def test_constraint_between_its_points(extracted, tmp_path, case):

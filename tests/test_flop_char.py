@@ -478,6 +478,16 @@ def test_growth_at_its_cap_takes_the_worst_miss_in_both_orders(tmp_path, monkeyp
     assert clock_slews == sorted(job.clock_slews + [middles[2]])
 
 
+def test_growth_adds_no_point_to_an_axis_of_eight_or_more(tmp_path):
+    job = canned_job(tmp_path)
+    job.data_slews, job.clock_slews = sequential.constraint_slews(SLEWS, [0.0966, 0.2907, 0.4074, 0.9519],
+                                                                  [0.0576, 0.213, 0.5628, 0.7962, 1.0296])
+    assert (len(job.data_slews), len(job.clock_slews)) == (sequential.CONSTRAINT_MOST, 9)
+    missed = [check_of(job.data_slews[0], (job.clock_slews[5] + job.clock_slews[6]) / 2, 6.85e-12, 9.05e-12),
+              check_of((job.data_slews[5] + job.data_slews[6]) / 2, job.clock_slews[5], -33.45e-12, -31.85e-12)]
+    assert sequential.grown(job, missed) == (job.data_slews, job.clock_slews)
+
+
 def test_check_and_grow_searches_a_grown_index_again_and_stops_when_it_holds(tmp_path, monkeypatch):
     job = canned_job(tmp_path)
     job.result.constraints = [plane_table(kind, job.data_slews, job.clock_slews)

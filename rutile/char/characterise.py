@@ -6,6 +6,7 @@ import os
 import shutil
 import subprocess
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -541,6 +542,48 @@ def write_target(target: Target, results: list, order: list[str], root: Path) ->
     return target.path
 
 
+def combinational(jobs: list, pdk_root: Path, flop_count: int = 0) -> tuple[dict, dict]:
+    """Simulate the tables and the points between them, growing an index where interpolation misses.
+
+    Returns each (corner, cell)'s last job, result and check points, and each one's rounds.
+    """
+    pending, results, history = list(jobs), {}, {}
+    for attempt in range(grid.ROUNDS + 1):
+        for job in pending:
+            job.checks = check_runs(job)
+        runs = [run for job in pending for run in job.runs + job.checks]
+        print(f"char: {len(runs)} ngspice runs on {workers()} workers"
+              + (f", beside the flip-flop runs of {flop_count} cell corners" if flop_count and attempt == 0 else ""),
+              flush=True)
+        with Progress(len(runs)) as progress:
+            run_all(runs, pdk_root, progress)
+
+        grown = []
+        for job in pending:
+            key = (job.corner.name, job.cell.name)
+            result = collect(job)
+            found = check(job, result)
+            missed = [miss for miss, bad in found if bad and grows(miss)]
+            results[key] = (job, result, found)
+            spent = job.runs + job.checks
+            history.setdefault(key, []).append((len(job.slews_ns), len(job.loads_pf), len(found),
+                                                sum(bad for _, bad in found),
+                                                len(spent), sum(run.cpu_seconds for run in spent)))
+            if not missed or attempt == grid.ROUNDS:
+                continue
+            slews, loads = grid.grow(job.slews, job.loads, sorted(missed, key=lambda m: -abs(m.share)))
+            index = ([round(s * 1e9, 6) for s in slews], [round(c * 1e12 / job.cell.drive, 6) for c in loads])
+            if index == (job.slews_ns, job.loads_pf):
+                continue
+            print(f"char: {job.cell.name} at {job.corner.name} misses {len(missed)} of {len(found)} points between "
+                  f"its grid points; its index grows to {len(index[0])} slews by {len(index[1])} loads", flush=True)
+            grown.append(plan(job.cell, job.corner, job.netlist, job.area_um2, pdk_root, job.folder, index))
+        pending = grown
+        if not pending:
+            break
+    return results, history
+
+
 def characterise(names: list[str], corner_words: str, root: Path) -> list[Path]:
     """Extract, simulate and write each corner's Liberty file with the new cell groups."""
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -574,47 +617,19 @@ def characterise(names: list[str], corner_words: str, root: Path) -> list[Path]:
                 flops.append(sequential.prepare(cell, corner, netlists[cell.name], area, pdk_root, folder))
             else:
                 jobs.append(plan(cell, corner, netlists[cell.name], area, pdk_root, folder))
-    # simulate the tables and the points between them, and grow an index where interpolation misses
-    pending, results, history = list(jobs), {}, {}
-    for attempt in range(grid.ROUNDS + 1):
-        for job in pending:
-            job.checks = check_runs(job)
-        runs = [run for job in pending for run in job.runs + job.checks]
-        print(f"char: {len(runs)} ngspice runs on {workers()} workers"
-              + (f", then the flip-flop runs of {len(flops)} cell corners" if flops and attempt == 0 else ""),
-              flush=True)
-        with Progress(len(runs)) as progress:
-            run_all(runs, pdk_root, progress)
-
-        grown = []
-        for job in pending:
-            key = (job.corner.name, job.cell.name)
-            result = collect(job)
-            found = check(job, result)
-            missed = [miss for miss, bad in found if bad and grows(miss)]
-            results[key] = (job, result, found)
-            spent = job.runs + job.checks
-            history.setdefault(key, []).append((len(job.slews_ns), len(job.loads_pf), len(found),
-                                                sum(bad for _, bad in found),
-                                                len(spent), sum(run.cpu_seconds for run in spent)))
-            if not missed or attempt == grid.ROUNDS:
-                continue
-            slews, loads = grid.grow(job.slews, job.loads, sorted(missed, key=lambda m: -abs(m.share)))
-            index = ([round(s * 1e9, 6) for s in slews], [round(c * 1e12 / job.cell.drive, 6) for c in loads])
-            if index == (job.slews_ns, job.loads_pf):
-                continue
-            print(f"char: {job.cell.name} at {job.corner.name} misses {len(missed)} of {len(found)} points between "
-                  f"its grid points; its index grows to {len(index[0])} slews by {len(index[1])} loads", flush=True)
-            grown.append(plan(job.cell, job.corner, job.netlist, job.area_um2, pdk_root, job.folder, index))
-        pending = grown
-        if not pending:
-            break
-    jobs = [results[key][0] for key in results]
-
+    # The flip-flops run beside the combinational cells, each part on a pool of its own, so
+    # that the cores stay busy while the slowest table runs of either part finish.
+    beside = ThreadPoolExecutor(max_workers=1)
+    flop_future = beside.submit(sequential.characterise_flops, flops) if flops else None
     try:
-        flop_results = sequential.characterise_flops(flops) if flops else []
-    except sequential.SequentialError as error:
-        raise CharError(str(error)) from None
+        results, history = combinational(jobs, pdk_root, len(flops))
+        try:
+            flop_results = flop_future.result() if flop_future is not None else []
+        except sequential.SequentialError as error:
+            raise CharError(str(error)) from None
+    finally:
+        beside.shutdown(wait=True)
+    jobs = [results[key][0] for key in results]
 
     # tables and Liberty
     written = []

@@ -90,17 +90,19 @@ It runs the unit and model tests, exports every schematic, regenerates every cel
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. Items that are not met yet are listed in signoff/pending. A run in which everything that failed is on that list ends with SIGNOFF OPEN. That lets `make check` pass, but the library is not signed off until the verdict is SIGNOFF PASS.
 
-`make check` repeats every step of `make library` but the install (the schematic export, the cell builds, characterisation and the models), so that sign-off judges a build of its own. You need not run `make library` first. On this 8-core machine the two targets took these times on clean clones of the table check between grid points, with the default cores:
+`make check` repeats every step of `make library` but the install (the schematic export, the cell builds, characterisation and the models), so that sign-off judges a build of its own. You need not run `make library` first. On this 8-core machine, `.ci/run` took these times on a clean clone of the setup and hold check between grid points, with the default cores. In that run the flip-flop's characterisation started after the combinational cells'; it now runs beside them. `make library` was not timed on that change; its main steps are the cell builds and characterisation below.
 
-| target | wall | CPU |
+| stage of `make check`, through .ci/run | wall | CPU |
 | --- | --- | --- |
-| `make library` | 844 s | 4783 s |
-| `make check`, through .ci/run | 1296 s | 6582 s |
-| of which pytest | 179 s | 926 s |
-| of which the stack check | 35 s | 119 s |
-| of which the pin access check | 31 s | 214 s |
-| of which characterisation | 690 s | 4399 s |
-| of which sign-off | 188 s | 728 s |
+| all | 2921 s | 15535 s |
+| pytest | 505 s | 1624 s |
+| the cell builds | 92 s | 118 s |
+| the stack check | 64 s | 214 s |
+| the pin access check | 41 s | 243 s |
+| characterisation | 1853 s | 12393 s |
+| sign-off | 264 s | 839 s |
+
+Characterisation is the longest stage. In that run, rut_tmrdff_1's setup and hold tables and their check between grid points took 8260 of its CPU-s, over both corners (the characterisation guide, under Flip-flops).
 
 ### Cores
 

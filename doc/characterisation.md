@@ -128,8 +128,9 @@ A cell with an `ff` entry gets an `ff (IQ, IQN)` group and the sequential tables
 
 - Every deck starts from a stored state. Two state runs write Q = 0 and Q = 1, then flip D while CLK is low, and keep the voltage of every net of the flop as `.ic` lines, as the timing benches do (see doc/timing.md). No deck spends time writing the flop.
 - The step is capped at 5 ps.
+- The flip-flop runs go on a pool of their own, beside the combinational cells' runs, so that the two parts share the cores until both end.
 - Pulse-width decks and the long-setup references stop 1.3 ns after their last clock edge. A constraint trial stops 0.3 ns after the 10% limit of its clock-to-Q, because a later Q fails it either way. None of these decks runs past 3 ns.
-- The trials of one constraint column, and of one batch of eight check points, run as transients of one ngspice session in pipe mode (rutile/char/session.py). The session reads the deck once, and each trial alters the PWL points of CLK and D and runs its own transient. A trial gives the same wave as in a deck of its own (tests/test_flop_char.py), and it costs about 1.1 CPU-s instead of 2.0, because the kit's models and the netlist are read once.
+- The trials of one constraint column, and of one batch of eight check points, run as transients of one ngspice session in pipe mode (rutile/char/session.py). The session reads the deck once, and each trial alters the PWL points of CLK and D and runs its own transient. A trial gives the same wave as in a deck of its own (tests/test_flop_char.py). Because the kit's models and the netlist are read once a session, a trial cost 1.2 to 1.4 CPU-s in the runs of `rutile char` that wrote the committed Liberty.
 
 | figure | how it is taken |
 | --- | --- |
